@@ -1,0 +1,74 @@
+"""`sitlatch COMMAND BLOCK`: the tool's steps, one command each.
+
+    sitlatch schematic dtdc   write designs/dtdc/xschem/ (schematic, symbol, benches) from design.toml
+    sitlatch netlist dtdc     netlist them with xschem into build/dtdc/
+    sitlatch draw dtdc        draw build/dtdc/dtdc.gds from design.toml on the project's primitives
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from sitlatch import SitlatchError, design, xschem
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ("dtdc",)
+BENCHES = {"dtdc": ("delay",)}
+
+
+def _design(block: str) -> design.Design:
+    if block not in BLOCKS:
+        raise SitlatchError(f"block '{block}': unknown (blocks: {', '.join(BLOCKS)})")
+    return design.load(ROOT / "designs" / block / "design.toml")
+
+
+def cmd_schematic(block: str) -> None:
+    d = _design(block)
+    outdir = ROOT / "designs" / block / "xschem"
+    for path in xschem.write_views(d, outdir):
+        print(f"wrote {path.relative_to(ROOT)}")
+    for bench in BENCHES[block]:
+        path = xschem.write_bench(d, bench, outdir / "benches")
+        print(f"wrote {path.relative_to(ROOT)}")
+
+
+def cmd_netlist(block: str) -> None:
+    _design(block)
+    src = ROOT / "designs" / block / "xschem"
+    out = ROOT / "build" / block
+    path = xschem.netlist(src / f"{block}.sch", out / f"{block}.spice", subckt=True)
+    print(f"wrote {path.relative_to(ROOT)}")
+    for bench in BENCHES[block]:
+        path = xschem.netlist(src / "benches" / f"{bench}.sch", out / "benches" / f"{bench}.spice", subckt=False)
+        print(f"wrote {path.relative_to(ROOT)}")
+
+
+def cmd_draw(block: str) -> None:
+    d = _design(block)
+    from sitlatch.layout import blocks  # klayout.db is loaded only for drawing
+
+    path = blocks.draw(d, ROOT / "build" / block)
+    print(f"wrote {path.relative_to(ROOT)}")
+
+
+COMMANDS = {"schematic": cmd_schematic, "netlist": cmd_netlist, "draw": cmd_draw}
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="sitlatch", description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("command", choices=sorted(COMMANDS))
+    parser.add_argument("block")
+    args = parser.parse_args(argv)
+    try:
+        COMMANDS[args.command](args.block)
+    except SitlatchError as exc:
+        print(f"sitlatch {args.command}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

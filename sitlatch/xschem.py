@@ -1,0 +1,232 @@
+"""xschem writers and the one way to netlist an xschem schematic.
+
+The block schematic and symbol are written from the design point with jinja2 templates
+(sitlatch/templates); every device pin carries a net label, so the schematic reads as a
+device list with names in circuit terms. `netlist()` runs xschem in batch with the kit's
+xschemrc and fails loudly when xschem writes nothing.
+"""
+
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from sitlatch import SitlatchError, kit
+from sitlatch.design import Design
+
+TEMPLATES = Path(__file__).parent / "templates"
+PORT_DIRS = {"clk": "in", "inp": "in", "inn": "in", "outp": "out", "outn": "out"}
+
+# Pin points of the kit's MOS symbols relative to the instance origin.
+_N_PINS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
+_P_PINS = {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}
+
+
+@dataclass
+class _Label:
+    term: str
+    net: str
+    x: float
+    y: float
+    rot: int
+    flip: int
+
+
+def _env() -> jinja2.Environment:
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def port_dir(net: str) -> str:
+    return PORT_DIRS.get(net, "inout")
+
+
+def schematic_text(design: Design) -> str:
+    devices = []
+    cols = 6
+    for i, dev in enumerate(design.devices):
+        x = 200 + (i % cols) * 260
+        y = 100 + (i // cols) * 220
+        pins = _P_PINS if dev.is_p else _N_PINS
+        labels = []
+        for term in ("d", "g", "s", "b"):
+            px, py = pins[term]
+            # labels to the left of the gate are mirrored so that their text stands clear
+            rot, flip = (0, 0) if term == "g" else (2, 0)
+            labels.append(_Label(term, getattr(dev, term), x + px, y + py, rot, flip))
+        devices.append(dict(name=dev.name, flavour=dev.flavour, w=f"{dev.w:g}", l=f"{dev.l:g}", nf=dev.nf,
+                            role=dev.role.replace("{", "(").replace("}", ")"), x=x, y=y, labels=labels))
+    pins = []
+    for j, port in enumerate(design.ports):
+        sym = {"in": "ipin.sym", "out": "opin.sym"}.get(port_dir(port), "iopin.sym")
+        pins.append(dict(sym=sym, x=-100, y=-100 + j * 30, net=port))
+    return _env().get_template("block.sch.j2").render(design=design, devices=devices, pins=pins,
+                                                      origin=design.origin)
+
+
+def symbol_text(design: Design) -> str:
+    left = [p for p in design.ports if port_dir(p) != "out"]
+    right = [p for p in design.ports if port_dir(p) == "out"]
+    rows = max(len(left), len(right))
+    half = 10 * rows + 10
+    pins = []
+    for i, p in enumerate(left):
+        pins.append(dict(net=p, dir=port_dir(p), x=-100, y=-half + 20 + 20 * i, stub=20, text_dx=25, text_flip=0))
+    for i, p in enumerate(right):
+        pins.append(dict(net=p, dir=port_dir(p), x=100, y=-half + 20 + 20 * i, stub=-20, text_dx=-25, text_flip=1))
+    order = {p: i for i, p in enumerate(design.ports)}
+    pins.sort(key=lambda p: order[p["net"]])
+    return _env().get_template("block.sym.j2").render(name=design.name, pins=pins, half=half)
+
+
+def write_views(design: Design, outdir: Path) -> list[Path]:
+    """Write BLOCK.sch and BLOCK.sym into outdir (atomically); returns the paths."""
+    outdir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, text in ((f"{design.name}.sch", schematic_text(design)), (f"{design.name}.sym", symbol_text(design))):
+        written.append(_write_atomic(outdir / name, text))
+    return written
+
+
+def _write_atomic(path: Path, text: str) -> Path:
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    with os.fdopen(fd, "w") as fh:
+        fh.write(text)
+    os.replace(tmp, path)
+    return path
+
+
+def netlist(sch: Path, out: Path, subckt: bool = True) -> Path:
+    """Netlist an xschem schematic into `out` with the kit's xschemrc; fail if nothing is written."""
+    if shutil.which("xschem") is None:
+        raise SitlatchError("xschem: not on PATH; the schematic cannot be netlisted")
+    if not sch.is_file():
+        raise SitlatchError(f"{sch}: schematic missing")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    home = Path(os.environ.get("HOME", "/"))
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)  # xschem exits 1 without it
+    if out.exists():
+        out.unlink()
+    tcl = "set undo_type memory" + ("; set top_is_subckt 1" if subckt else "")
+    cmd = ["xschem", "-n", "-s", "-q", "-x", "--tcl", tcl, "--rcfile", str(project_rc()),
+           "-o", str(out.parent.resolve()), "-N", out.name, str(sch.resolve())]
+    kit.xschem_rc()  # fails early, naming the kit's file, when it is missing
+    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=sch.parent, timeout=300)
+    if proc.returncode != 0 or not out.is_file() or out.stat().st_size == 0:
+        tail = (proc.stderr or proc.stdout).strip().splitlines()[-3:]
+        raise SitlatchError(f"{sch}: xschem wrote no netlist (exit {proc.returncode}): {' | '.join(tail)}")
+    text = out.read_text()
+    if "IS MISSING" in text:
+        missing = [ln for ln in text.splitlines() if "IS MISSING" in ln][0]
+        raise SitlatchError(f"{sch}: xschem could not find a symbol: {missing.strip('* ')}")
+    last = text.rstrip().splitlines()[-1].strip().lower() if text.strip() else ""
+    if last not in (".end", ".ends"):
+        raise SitlatchError(f"{out}: xschem output is not a whole netlist")
+    return out
+
+
+def project_rc() -> Path:
+    """The project's xschemrc: the kit's, plus designs/ as a symbol library."""
+    rc = Path(__file__).resolve().parent.parent / "xschemrc"
+    if not rc.is_file():
+        raise SitlatchError(f"{rc}: the project's xschemrc is missing")
+    return rc
+
+
+# ---------------------------------------------------------------- benches
+
+PERIOD_NS = 5.0  # 200 MS/s
+HALF_NS = PERIOD_NS / 2
+_TWO_PIN = {"p": (0, -30), "m": (0, 30)}
+_DUT_PIN_X = 100  # symbol pins stand at x = -100 (inputs, supplies) and +100 (outputs)
+
+
+@dataclass
+class _Element:
+    idx: int
+    sym: str
+    x: float
+    y: float
+    attrs: str
+    labels: list[_Label]
+
+
+def _two_pin(idx: int, sym: str, x: float, y: float, attrs: str, p: str, m: str) -> _Element:
+    labels = [_Label("p", p, x, y - 30, 3, 0), _Label("m", m, x, y + 30, 1, 0)]
+    return _Element(idx, sym, x, y, attrs, labels)
+
+
+def _mos(idx: int, flavour: str, name: str, x: float, y: float, w: float, l: float,
+         d: str, g: str, s: str, b: str) -> _Element:
+    pins = _P_PINS if flavour.startswith("pfet") else _N_PINS
+    labels = [_Label(t, n, x + pins[t][0], y + pins[t][1], 0 if t == "g" else 2, 0)
+              for t, n in (("d", d), ("g", g), ("s", s), ("b", b))]
+    attrs = f"name={name} L={l:g} W={w:g} nf=1 mult=1 model={flavour} spiceprefix=X"
+    return _Element(idx, f"sky130_fd_pr/{flavour}.sym", x, y, attrs, labels)
+
+
+def _pwl_alternating(sign0: int, step_v: float, changes_ns: list[float], node_sign: int) -> str:
+    """PWL of vcm +- step/2, flipping sign at each change time (changed while clk is low)."""
+    pts = []
+    sign = sign0
+    t_prev = 0.0
+    pts.append(f"0 'vcm{'+' if sign * node_sign > 0 else '-'}{step_v / 2:g}'")
+    for t in changes_ns:
+        pts.append(f"{t:g}n 'vcm{'+' if sign * node_sign > 0 else '-'}{step_v / 2:g}'")
+        sign = -sign
+        pts.append(f"{t + 0.1:g}n 'vcm{'+' if sign * node_sign > 0 else '-'}{step_v / 2:g}'")
+        t_prev = t
+    del t_prev
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def delay_bench_elements(design: Design) -> list[_Element]:
+    """Sources, clock driver (two kit-device inverters), the block and its 20 fF loads."""
+    els: list[_Element] = []
+    els.append(_two_pin(len(els), "vsource.sym", 0, 0, "name=Vdd value=vdd", "vdd", "0"))
+    els.append(_two_pin(len(els), "vsource.sym", 120, 0, "name=Vss value=0", "vss", "0"))
+    els.append(_two_pin(len(els), "vsource.sym", 240, 0,
+                        f"name=Vck value=\"pulse(0 'vdd' 0 50p 50p {HALF_NS - 0.05:g}n {PERIOD_NS:g}n)\"",
+                        "ck0", "0"))
+    changes = [PERIOD_NS * k + 0.75 * PERIOD_NS for k in range(3)]  # mid clk-low of cycles 1-3
+    for name, node, nsign in (("Vinp", "inp", +1), ("Vinn", "inn", -1)):
+        wave = _pwl_alternating(+1, 1e-3, changes, nsign)
+        els.append(_two_pin(len(els), "vsource.sym", 360 + 120 * len(els[3:]), 0,
+                            f'name={name} value="{wave}"', node, "0"))
+    # clock driver: ideal pulse -> inverter -> inverter -> clk pin (kit devices)
+    els.append(_mos(len(els), "pfet_01v8", "MPD1", 0, 200, 2, 0.15, "ck1", "ck0", "vdd", "vdd"))
+    els.append(_mos(len(els), "nfet_01v8", "MND1", 0, 300, 1, 0.15, "ck1", "ck0", "vss", "vss"))
+    els.append(_mos(len(els), "pfet_01v8", "MPD2", 160, 200, 4, 0.15, "clk", "ck1", "vdd", "vdd"))
+    els.append(_mos(len(els), "nfet_01v8", "MND2", 160, 300, 2, 0.15, "clk", "ck1", "vss", "vss"))
+    # the block
+    left = [p for p in design.ports if port_dir(p) != "out"]
+    right = [p for p in design.ports if port_dir(p) == "out"]
+    half = 10 * max(len(left), len(right)) + 10
+    x0, y0 = 500, 250
+    labels = [_Label(p, p, x0 - _DUT_PIN_X, y0 - half + 20 + 20 * i, 0, 0) for i, p in enumerate(left)]
+    labels += [_Label(p, p, x0 + _DUT_PIN_X, y0 - half + 20 + 20 * i, 2, 0) for i, p in enumerate(right)]
+    els.append(_Element(len(els), f"{design.name}/xschem/{design.name}.sym", x0, y0, "name=xdut", labels))
+    # loads: 20 fF on each output (specification conditions)
+    els.append(_two_pin(len(els), "capa.sym", 700, 250, "name=Cp value=20f", "outp", "vss"))
+    els.append(_two_pin(len(els), "capa.sym", 800, 250, "name=Cn value=20f", "outn", "vss"))
+    return els
+
+
+def bench_text(design: Design, bench: str) -> str:
+    if bench != "delay":
+        raise SitlatchError(f"bench '{bench}': no writer (benches: delay)")
+    code = _env().get_template(f"{bench}.spice.j2").render(period_ns=PERIOD_NS, half_ns=HALF_NS)
+    return _env().get_template("bench.sch.j2").render(
+        title=f"{design.name}: {bench} bench", block=design.name, bench=bench,
+        elements=delay_bench_elements(design), code=code.replace('"', '\\"'), code_y=500)
+
+
+def write_bench(design: Design, bench: str, outdir: Path) -> Path:
+    outdir.mkdir(parents=True, exist_ok=True)
+    return _write_atomic(outdir / f"{bench}.sch", bench_text(design, bench))
