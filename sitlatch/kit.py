@@ -213,6 +213,14 @@ RULES: dict[str, float] = {
     "met3.width": 0.3,
     "met3.space": 0.3,
     "met3.area": 0.24,  # m3.6
+    "via3.size": 0.2,  # via3.1
+    "via3.space": 0.2,  # via3.2
+    "met3.via3_enc": 0.06,  # via3.4
+    "met3.via3_enc_one": 0.09,  # via3.5
+    "met4.via3_enc": 0.065,  # m4.3
+    "met4.width": 0.3,  # m4.1
+    "met4.space": 0.3,  # m4.2
+    "met4.area": 0.24,  # m4.4a
 }
 
 
