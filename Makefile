@@ -1,13 +1,14 @@
 # sitlatch: size, draw and sign off comparators on SKY130.
 #   make        set up (venv, Python packages) and build every view, netlist and layout from source
 #   make test   pytest, then signoff on the primitives (drc, lvs) and on every block; prints signoff/pending
+#   make schematics   rewrite the committed xschem views of every block from its design.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 VENV ?= .venv
 PY := $(VENV)/bin/python
 BLOCKS := dtdc
 
-.PHONY: all setup views netlists layouts prims test pytest signoff pending clean
+.PHONY: all setup views schematics netlists layouts prims test pytest signoff pending budget clean
 all: setup views netlists layouts prims
 
 setup: $(VENV)/.done
@@ -17,11 +18,14 @@ $(VENV)/.done: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# schematic, symbol and benches of each block, written from its design point
+# a fresh build of each block's views, which signoff's rebuilt check compares with the committed ones
 views: setup
+	for b in $(BLOCKS); do $(PY) -m sitlatch.cli schematic $$b --out build/$$b/views; done
+
+schematics: setup
 	for b in $(BLOCKS); do $(PY) -m sitlatch.cli schematic $$b; done
 
-netlists: views
+netlists: setup
 	for b in $(BLOCKS); do $(PY) -m sitlatch.cli netlist $$b; done
 
 layouts: setup
@@ -30,18 +34,33 @@ layouts: setup
 prims: setup
 	$(PY) -m sitlatch.layout.prims build/prims
 
+# pytest's exit status 5 (no tests collected) fails too
 pytest: setup
-	$(PY) -m pytest -q -p no:cacheprovider; rc=$$?; \
+	rc=0; $(PY) -m pytest -q -p no:cacheprovider || rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "pytest collected no tests: failing" >&2; exit 1; fi; exit $$rc
 
-# signoff's exit status is 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR; OPEN and PARTIAL exit 0
+# signoff's last line is SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR; this target fails on FAIL and ERROR
+# (and on a run that prints no verdict), whatever the exit status
 signoff: all
-	signoff run signoff/prims.toml --only drc,lvs
-	for b in $(BLOCKS); do signoff run signoff/$$b.toml; done
+	mkdir -p build
+	for cfg in prims $(BLOCKS); do \
+	  only=""; [ $$cfg = prims ] && only="--only drc,lvs"; \
+	  signoff run signoff/$$cfg.toml $$only 2>&1 | tee build/signoff-$$cfg.txt || true; \
+	done
+	@bad=0; for cfg in prims $(BLOCKS); do \
+	  last=$$(grep -E '^SIGNOFF ' build/signoff-$$cfg.txt | tail -1); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*|"SIGNOFF PARTIAL"*) ;; \
+	    *) echo "signoff $$cfg: '$${last:-no verdict}'" >&2; bad=1;; esac; \
+	done; exit $$bad
 
 pending:
-	@echo "---- signoff/pending: unmet items ----"
+	@echo "---- signoff/pending: items not met yet ----"
 	@cat signoff/pending
+
+# core-seconds of one 1 us transient (200 decisions), extracted against schematic netlist (docs/budget.md)
+budget: all
+	signoff run signoff/dtdc.toml --only pex
+	$(PY) -m sitlatch.budget dtdc
 
 test: all pytest signoff pending
 

@@ -1,6 +1,8 @@
 """`sitlatch COMMAND BLOCK`: the tool's steps, one command each.
 
-    sitlatch schematic dtdc   write designs/dtdc/xschem/ (schematic, symbol, benches) from design.toml
+    sitlatch schematic dtdc   write designs/dtdc/xschem/ (schematic, symbol, benches) from design.toml;
+                              with --out DIR, write them there instead (make's fresh build, compared
+                              with the committed views by signoff's rebuilt check)
     sitlatch netlist dtdc     netlist them with xschem into build/dtdc/
     sitlatch draw dtdc        draw build/dtdc/dtdc.gds from design.toml on the project's primitives
 """
@@ -24,14 +26,14 @@ def _design(block: str) -> design.Design:
     return design.load(ROOT / "designs" / block / "design.toml")
 
 
-def cmd_schematic(block: str) -> None:
+def cmd_schematic(block: str, out: Path | None = None) -> None:
     d = _design(block)
-    outdir = ROOT / "designs" / block / "xschem"
+    outdir = out if out is not None else ROOT / "designs" / block / "xschem"
     for path in xschem.write_views(d, outdir):
-        print(f"wrote {path.relative_to(ROOT)}")
+        print(f"wrote {path}")
     for bench in BENCHES[block]:
         path = xschem.write_bench(d, bench, outdir / "benches")
-        print(f"wrote {path.relative_to(ROOT)}")
+        print(f"wrote {path}")
 
 
 def cmd_netlist(block: str) -> None:
@@ -61,9 +63,15 @@ def main(argv: list[str] | None = None) -> int:
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("command", choices=sorted(COMMANDS))
     parser.add_argument("block")
+    parser.add_argument("--out", type=Path, help="schematic only: write the views into this folder")
     args = parser.parse_args(argv)
     try:
-        COMMANDS[args.command](args.block)
+        if args.out is not None and args.command != "schematic":
+            raise SitlatchError("--out belongs to the schematic command only")
+        if args.command == "schematic":
+            cmd_schematic(args.block, args.out)
+        else:
+            COMMANDS[args.command](args.block)
     except SitlatchError as exc:
         print(f"sitlatch {args.command}: {exc}", file=sys.stderr)
         return 1

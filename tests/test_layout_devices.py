@@ -189,7 +189,7 @@ def test_guard_ring_is_closed_and_contacted_all_round(kind: str, layout: db.Layo
     inner = db.DBox(0, 0, 3.0, 2.0)
     ring = devices.guard_ring(layout, kind, inner, 0.29)
     tap = region(ring.cell, "tap.drawing")
-    assert tap.count() == 1 and len(list(tap.each())[0].each_point_hole(0)) == 4  # one closed ring
+    assert tap.count() == 1 and len(list(list(tap.each())[0].each_point_hole(0))) == 4  # one closed ring
     assert tap.holes().area() == 3000 * 2000
     licon, met1 = region(ring.cell, "licon1.drawing"), region(ring.cell, "met1.drawing")
     for side in ring.terminals["b"]:

@@ -123,6 +123,10 @@ def _half(dev: Device, side: str) -> Device:
         raise SitlatchError(f"{dev.name}: {dev.nf} fingers do not split in two halves")
     half = dataclasses.replace(dev, name=f"{dev.name}_{side}", w=round(dev.w / 2, 6), nf=max(1, dev.nf // 2))
     fl = kit.flavour(dev.flavour)
+    steps = half.w / half.nf / kit.GRID_UM
+    if abs(steps - round(steps)) > 1e-6:
+        raise SitlatchError(f"{dev.name}: half of w = {dev.w} um, {half.w / half.nf} um a finger, is off the "
+                            f"{kit.GRID_UM * 1000:g} nm grid; refused, not snapped")
     if half.w / half.nf < fl.min_w:
         raise SitlatchError(f"{dev.name}: half of w = {dev.w} um is under the {dev.flavour} minimum width")
     return half
