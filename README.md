@@ -1,0 +1,55 @@
+# sitlatch
+
+A Python tool that sizes clocked and continuous-time comparators on SKY130 (sky130A), and proves
+itself on blocks that it sizes, draws and signs off. The first block is the low-power double-tail
+dynamic comparator (`designs/dtdc/`), now in its first cut: schematic, symbol and delay bench in
+xschem, a layout drawn on the project's own primitives, clean in DRC and LVS, with its delay
+measured after RC extraction at five corners and three common modes. What is not met yet is listed
+in `signoff/pending`.
+
+## Set-up and use
+
+On a fresh machine, from a clone:
+
+    make        # set up (venv and Python packages) and build every view, netlist and layout from source
+    make test   # pytest, signoff on the primitives and on every block, then print signoff/pending
+
+`make test` fails when pytest fails (no tests collected counts as a failure) or when a signoff run's
+last line is `SIGNOFF FAIL` or `SIGNOFF ERROR`. CI (`.ci/run`) runs `make test` with an empty HOME.
+
+Other targets: `make schematics` rewrites the committed xschem views from `design.toml`;
+`make budget` times one 1 us transient, extracted against schematic (`docs/budget.md`).
+
+## Sign-off
+
+The project needs the `signoff` command (on PATH; `signoff help` describes it). It is the project's
+sign-off: it runs the kit's DRC (KLayout and Magic), LVS (Magic and netgen), RC extraction, the
+project's benches at every corner of `signoff/dtdc.limits.toml`, and the planted faults. **Only a
+last line of `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that everything that failed is on
+`signoff/pending`; it is not a sign-off. The lock (`signoff/dtdc.limits.toml`) is a copy of the
+project's locked specification, taken unchanged.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | sign-off (DRC, LVS, extraction, benches, faults) |
+| xschem | schematics, symbols, testbenches; netlisting |
+| ngspice 45 | every simulation (`sitlatch/ngspice.py`), with the kit's `combined/sky130.lib.spice` |
+| magic, netgen | extraction and LVS, run by signoff |
+| klayout (Python module `klayout.db`) | drawing the layouts; the kit's KLayout DRC, run by signoff |
+| Python 3.11 | numpy, scipy, pandas, jinja2, spicelib, klayout, pytest (`pyproject.toml`) |
+
+spicelib is used to read ngspice's raw files. The process kit is sky130A under `$PDK_ROOT`.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `sitlatch/` | the tool: `kit.py` (sky130A facts), `ngspice.py` (the one runner), `design.py` (design points), `xschem.py` and `templates/` (views and benches), `layout/devices.py` (MOS, taps, guard rings, via stacks), `layout/prims.py` (primitive test cells), `layout/blocks.py` (block layouts), `budget.py`, `cli.py` |
+| `designs/dtdc/` | the comparator: design point, hand calculation, generated xschem views, results |
+| `signoff/` | signoff configurations, the locked limits, `pending` |
+| `tests/` | pytest; `tests/cases/` inputs the project writes; `tests/faults/` planted faults |
+| `docs/review.md` | the design review's findings and what shows each fixed |
+| `doc/design_review.rst` | the second review of the plan (cases and their state) |
+| `docs/budget.md` | simulation cost, extracted against schematic |

@@ -1,0 +1,25 @@
+# Budget: cost of a simulation, extracted against schematic (design review R9)
+
+Measured by `make budget` (`python -m sitlatch.budget dtdc`), which runs the dtdc delay bench for
+1 us, 200 decisions at 200 MS/s with +-1 mV alternating every cycle, tt, 27 C, vcm 0.9 V, one ngspice
+thread, saving only outp, outn and clk. Core-seconds are the CPU time (user + system) of the ngspice
+process as the operating system counts it, model loading included (about 3 s a run).
+
+Run: commit c092ee7, 2026-12-24, on this project's 2-core machine, one run each, nothing else running.
+
+| netlist | devices | resistors | capacitors | decisions | core-s | core-s a decision |
+|---|---|---|---|---|---|---|
+| schematic (`build/dtdc/dtdc.spice`) | 20 | 0 | 0 | 200 | 14.4 | 0.07 |
+| extracted, RC (`build/signoff/dtdc/netlists/dtdc.spice`) | 34 | 753 | 339 | 200 | 131.7 | 0.64 |
+
+The extracted netlist costs 9.1 times the schematic. What that means for the per-run budgets of
+architecture section 7 (estimates from the line above, not measured runs):
+
+| bench run | decisions | estimate on the extracted netlist | budget | |
+|---|---|---|---|---|
+| delay (4 cycles) | 4 | about 5 s | under 30 s | within |
+| offset sample | about 70 | about 45 s | under 30 s | over: per-run cost must come down (fewer resistors, coarser step) before the offset bench lands |
+| noise | at most 600, plus centring | about 400 s | under 300 s | over, for the same reason |
+
+The whole CI trial of the same commit (a clean clone, `.ci/run`: set-up, pytest, signoff on the
+primitives and on dtdc with its 15 delay runs) took 79 s of wall time and 257 core-s.
