@@ -46,7 +46,7 @@ spicelib is used to read ngspice's raw files. The process kit is sky130A under `
 
 | path | what |
 |---|---|
-| `sitlatch/` | the tool: `kit.py` (sky130A facts), `ngspice.py` (the one runner), `design.py` (design points), `xschem.py` and `templates/` (views and benches), `layout/devices.py` (MOS, taps, guard rings, via stacks), `layout/prims.py` (primitive test cells), `layout/blocks.py` (block layouts), `budget.py`, `cli.py` |
+| `sitlatch/` | the tool: `kit.py` (sky130A facts), `ngspice.py` (the one runner), `design.py` (design points), `xschem.py` and `templates/` (views and benches), `layout/devices.py` (MOS, taps, guard rings, via stacks), `layout/prims.py` (primitive test cells), `layout/blocks.py` (block layouts), `budget.py` (simulation cost), `netcap.py` (capacitance per net and pair balance of an extracted netlist), `cli.py` |
 | `designs/dtdc/` | the comparator: design point, hand calculation, generated xschem views, results |
 | `signoff/` | signoff configurations, the locked limits, `pending` |
 | `tests/` | pytest; `tests/cases/` inputs the project writes; `tests/faults/` planted faults |

@@ -12,7 +12,9 @@ Run: commit c092ee7, 2026-12-24, on this project's 2-core machine, one run each,
 | schematic (`build/dtdc/dtdc.spice`) | 20 | 0 | 0 | 200 | 14.4 | 0.07 |
 | extracted, RC (`build/signoff/dtdc/netlists/dtdc.spice`) | 34 | 753 | 339 | 200 | 131.7 | 0.64 |
 
-The extracted netlist costs 9.1 times the schematic. What that means for the per-run budgets of
+The extracted netlist costs 9.1 times the schematic. A second reading of the same runs: the wall time
+of the whole command, 2 min 26 s on an idle machine with one thread a run, against the sum of the two
+CPU times, 146 s. What that means for the per-run budgets of
 architecture section 7 (estimates from the line above, not measured runs):
 
 | bench run | decisions | estimate on the extracted netlist | budget | |

@@ -79,10 +79,19 @@ axis (a met3 jog and a met4 bridge), so both nets see the same neighbours and cr
 inn and outn on met3 at the left edge, inp and outp at the right, clk at the left; vdd and vss on
 the strips' met1. No ABBA, dummies or guard rings yet (layout v2, issue 9).
 
-A first try without the mirror (one track a net, in the order met) was clean in DRC and LVS but
-its extracted netlist always decided outp high, even at 16 mV: clk coupled 2.66 fF into fn against
-0.63 fF into fp. With the mirrored layout the extracted fn and fp totals are 21.69 and 21.67 fF, and
-xn/xp and inn/inp are equal to 0.001 fF (extracted netlist of commit c092ee7, summed per net).
+A first try without the mirror (one track a net, in the order met; not kept) was clean in DRC and
+LVS, but its extracted netlist decided outp high in every cycle of the delay bench, even at 16 mV
+overdrive: clk coupled 2.66 fF into fn against 0.63 fF into fp (that try's extracted netlist,
+summed per net by the count that is now `sitlatch.netcap`). The mirrored layout, from
+`python -m sitlatch.netcap build/signoff/dtdc/netlists/dtdc.spice fn:fp outn:outp xn:xp inn:inp`
+on the extraction of commit c092ee7:
+
+| pair | totals, fF | largest coupling difference, fF |
+|---|---|---|
+| fn : fp | 21.692 : 21.674 | fn-outn 1.156 : fp-outp 1.321 (the crossovers at the axis) |
+| outn : outp | 20.266 : 20.392 | outn-vss 7.033 : outp-vss 6.916 |
+| xn : xp | 7.431 : 7.431 | none over 0.01 |
+| inn : inp | 6.706 : 6.706 | none over 0.01 |
 
 ## Results of the first cut
 
