@@ -40,8 +40,8 @@ def bench_body(deck: str, block: str) -> str:
     if not any(re.match(rf"^x\S*\s.*\b{block}\s*$", ln.strip(), re.I) for ln in lines):
         raise SitlatchError(f"delay bench of {block}: no instance of {block} found")
     # inputs change while clk is low (0.75 of a period), sign alternating every cycle
-    lines.append(f"Vinp inp 0 pulse('vcm+0.0005' 'vcm-0.0005' {0.75 * PERIOD_NS}n 100p 100p {PERIOD_NS - 0.1}n {2 * PERIOD_NS}n)")
-    lines.append(f"Vinn inn 0 pulse('vcm-0.0005' 'vcm+0.0005' {0.75 * PERIOD_NS}n 100p 100p {PERIOD_NS - 0.1}n {2 * PERIOD_NS}n)")
+    lines.append(f"Vinp inp 0 pulse('vcm+0.0005' 'vcm-0.0005' {0.75 * PERIOD_NS:g}n 100p 100p {PERIOD_NS - 0.1:g}n {2 * PERIOD_NS:g}n)")
+    lines.append(f"Vinn inn 0 pulse('vcm-0.0005' 'vcm+0.0005' {0.75 * PERIOD_NS:g}n 100p 100p {PERIOD_NS - 0.1:g}n {2 * PERIOD_NS:g}n)")
     return "\n".join(lines)
 
 
