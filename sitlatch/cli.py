@@ -17,7 +17,7 @@ from sitlatch import SitlatchError, design, xschem
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ("dtdc",)
-BENCHES = {"dtdc": ("delay",)}
+BENCHES = {"dtdc": xschem.BENCHES}
 
 
 def _design(block: str) -> design.Design:

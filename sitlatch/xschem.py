@@ -175,56 +175,174 @@ def _pwl_alternating(sign0: int, step_v: float, changes_ns: list[float], node_si
     """PWL of vcm +- step/2, flipping sign at each change time (changed while clk is low)."""
     pts = []
     sign = sign0
-    t_prev = 0.0
     pts.append(f"0 'vcm{'+' if sign * node_sign > 0 else '-'}{step_v / 2:g}'")
     for t in changes_ns:
         pts.append(f"{t:g}n 'vcm{'+' if sign * node_sign > 0 else '-'}{step_v / 2:g}'")
         sign = -sign
         pts.append(f"{t + 0.1:g}n 'vcm{'+' if sign * node_sign > 0 else '-'}{step_v / 2:g}'")
-        t_prev = t
-    del t_prev
     return "pwl(" + " ".join(pts) + ")"
 
 
-def delay_bench_elements(design: Design) -> list[_Element]:
-    """Sources, clock driver (two kit-device inverters), the block and its 20 fF loads."""
-    els: list[_Element] = []
-    els.append(_two_pin(len(els), "vsource.sym", 0, 0, "name=Vdd value=vdd", "vdd", "0"))
-    els.append(_two_pin(len(els), "vsource.sym", 120, 0, "name=Vss value=0", "vss", "0"))
-    els.append(_two_pin(len(els), "vsource.sym", 240, 0,
-                        f"name=Vck value=\"pulse(0 'vdd' 0 50p 50p {HALF_NS - 0.05:g}n {PERIOD_NS:g}n)\"",
-                        "ck0", "0"))
-    changes = [PERIOD_NS * k + 0.75 * PERIOD_NS for k in range(3)]  # mid clk-low of cycles 1-3
-    for name, node, nsign in (("Vinp", "inp", +1), ("Vinn", "inn", -1)):
-        wave = _pwl_alternating(+1, 1e-3, changes, nsign)
-        els.append(_two_pin(len(els), "vsource.sym", 360 + 120 * len(els[3:]), 0,
-                            f'name={name} value="{wave}"', node, "0"))
-    # clock driver: ideal pulse -> inverter -> inverter -> clk pin (kit devices)
-    els.append(_mos(len(els), "pfet_01v8", "MPD1", 0, 200, 2, 0.15, "ck1", "ck0", "vdd", "vdd"))
-    els.append(_mos(len(els), "nfet_01v8", "MND1", 0, 300, 1, 0.15, "ck1", "ck0", "vss", "vss"))
-    els.append(_mos(len(els), "pfet_01v8", "MPD2", 160, 200, 4, 0.15, "clk", "ck1", "vdd", "vdd"))
-    els.append(_mos(len(els), "nfet_01v8", "MND2", 160, 300, 2, 0.15, "clk", "ck1", "vss", "vss"))
-    # the block
-    left = [p for p in design.ports if port_dir(p) != "out"]
-    right = [p for p in design.ports if port_dir(p) == "out"]
-    half = 10 * max(len(left), len(right)) + 10
-    x0, y0 = 500, 250
-    labels = [_Label(p, p, x0 - _DUT_PIN_X, y0 - half + 20 + 20 * i, 0, 0) for i, p in enumerate(left)]
-    labels += [_Label(p, p, x0 + _DUT_PIN_X, y0 - half + 20 + 20 * i, 2, 0) for i, p in enumerate(right)]
-    els.append(_Element(len(els), f"{design.name}/xschem/{design.name}.sym", x0, y0, "name=xdut", labels))
-    # loads: 20 fF on each output (specification conditions)
-    els.append(_two_pin(len(els), "capa.sym", 700, 250, "name=Cp value=20f", "outp", "vss"))
-    els.append(_two_pin(len(els), "capa.sym", 800, 250, "name=Cn value=20f", "outn", "vss"))
-    return els
+class _Bench:
+    """Places a testbench's elements on a grid (every pin at its own point, so that only the net labels
+    connect them) and collects them for bench.sch.j2."""
+
+    COLS, DX, DY = 8, 200, 200
+
+    def __init__(self, design: Design) -> None:
+        self.design = design
+        self.els: list[_Element] = []
+        self.slot = 0
+        self.dut_row = 0
+
+    def _at(self) -> tuple[float, float]:
+        x, y = (self.slot % self.COLS) * self.DX, (self.slot // self.COLS) * self.DY
+        self.slot += 1
+        return x, y
+
+    def source(self, name: str, value: str, p: str, m: str = "0") -> None:
+        x, y = self._at()
+        self.els.append(_two_pin(len(self.els), "vsource.sym", x, y, f'name={name} value="{value}"', p, m))
+
+    def res(self, name: str, value: str, p: str, m: str) -> None:
+        x, y = self._at()
+        self.els.append(_two_pin(len(self.els), "res.sym", x, y, f"name={name} value={value} m=1", p, m))
+
+    def cap(self, name: str, value: str, p: str, m: str) -> None:
+        x, y = self._at()
+        self.els.append(_two_pin(len(self.els), "capa.sym", x, y, f"name={name} value={value}", p, m))
+
+    def inverter(self, suffix: str, inp: str, out: str, supply: str, wp: float, wn: float) -> None:
+        """A kit-device inverter (L = 0.15 um) between supply and vss."""
+        x, y = self._at()
+        self.els.append(_mos(len(self.els), "pfet_01v8", f"MPD{suffix}", x, y, wp, 0.15, out, inp, supply, supply))
+        x, y = self._at()
+        self.els.append(_mos(len(self.els), "nfet_01v8", f"MND{suffix}", x, y, wn, 0.15, out, inp, "vss", "vss"))
+
+    def driver(self, suffix: str, ideal: str, clk: str, supply: str = "vdd", first: str = "vdd") -> None:
+        """The clock pin's driver: an ideal pulse into two kit-device inverters, as a clock tree's last stages."""
+        self.inverter(f"{suffix}1", ideal, f"ck1{suffix}", first, 2, 1)
+        self.inverter(f"{suffix}2", f"ck1{suffix}", clk, supply, 4, 2)
+
+    def dut(self, name: str, nets: dict[str, str] | None = None, load_f: str = "20f") -> None:
+        """The block, its ports on the nets given (default: the port's own name), 20 fF on each output."""
+        nets = nets or {}
+        d = self.design
+        left = [p for p in d.ports if port_dir(p) != "out"]
+        right = [p for p in d.ports if port_dir(p) == "out"]
+        half = 10 * max(len(left), len(right)) + 10
+        x0, y0 = 2 * self.DX * (self.dut_row % 4) + 100, -400 - 300 * (self.dut_row // 4)
+        self.dut_row += 1
+        labels = [_Label(p, nets.get(p, p), x0 - _DUT_PIN_X, y0 - half + 20 + 20 * i, 0, 0) for i, p in enumerate(left)]
+        labels += [_Label(p, nets.get(p, p), x0 + _DUT_PIN_X, y0 - half + 20 + 20 * i, 2, 0) for i, p in enumerate(right)]
+        self.els.append(_Element(len(self.els), f"{d.name}/xschem/{d.name}.sym", x0, y0, f"name={name}", labels))
+        for port in right:
+            self.cap(f"C{port[3:]}{name[4:]}", load_f, nets.get(port, port), nets.get("vss", "vss"))
+
+
+def _pulse_alternating(node_sign: int, step_v: float) -> str:
+    """vcm +- step/2, the sign flipping every cycle, changed while clk is low (0.75 of a period)."""
+    hi, lo = ("+", "-") if node_sign > 0 else ("-", "+")
+    return (f"pulse('vcm{hi}{step_v / 2:g}' 'vcm{lo}{step_v / 2:g}' {0.75 * PERIOD_NS:g}n 100p 100p "
+            f"{PERIOD_NS - 0.1:g}n {2 * PERIOD_NS:g}n)")
+
+
+def _clock(stop: str | None = None, cycles: int = 0) -> str:
+    """The ideal clock: a pulse, or a PWL that runs `cycles` evaluation phases and then stays low, or
+    one more rising edge and stays high."""
+    if stop is None:
+        return f"pulse(0 'vdd' 0 50p 50p {HALF_NS - 0.05:g}n {PERIOD_NS:g}n)"
+    pts = ["0 0"]
+    for k in range(cycles):
+        t0 = k * PERIOD_NS
+        pts += [f"{t0 + 0.05:g}n 'vdd'", f"{t0 + HALF_NS:g}n 'vdd'", f"{t0 + HALF_NS + 0.05:g}n 0"]
+    if stop == "high":
+        t0 = cycles * PERIOD_NS
+        pts += [f"{t0:g}n 0", f"{t0 + 0.05:g}n 'vdd'"]
+    return "pwl(" + " ".join(pts) + ")"
+
+
+# Counts of each bench (cycles, not seconds)
+ENERGY_DECISIONS = 8
+STANDBY_DECISIONS = 2  # evaluation phases before a stop
+STANDBY_SETTLE = 2000  # cycles after the stop (10 us); the current is averaged over the last
+KICKBACK_CYCLES = 2
+LOWVDD_DECISIONS = 16
+BENCHES = ("delay", "energy", "standby", "kickback", "lowvdd")
+
+
+def bench_elements(design: Design, bench: str) -> list[_Element]:
+    b = _Bench(design)
+    if bench == "delay":
+        b.source("Vdd", "vdd", "vdd")
+        b.source("Vss", "0", "vss")
+        b.source("Vck", _clock(), "ck0")
+        changes = [PERIOD_NS * k + 0.75 * PERIOD_NS for k in range(3)]  # mid clk-low of cycles 1-3
+        b.source("Vinp", _pwl_alternating(+1, 1e-3, changes, +1), "inp")
+        b.source("Vinn", _pwl_alternating(+1, 1e-3, changes, -1), "inn")
+        b.driver("", "ck0", "clk")
+        b.dut("xdut")
+    elif bench == "energy":
+        b.source("Vdd", "vdd", "vdd")  # the block's supply, metered
+        b.source("Vss", "0", "vss")
+        b.source("Vaux", "vdd", "vaux")  # the driver's first stage, not counted
+        b.source("Vclk", "vdd", "vclk")  # the clock pin's driver, metered
+        b.source("Vref", "vdd", "vref")  # its unloaded twin, metered
+        b.source("Vck", _clock(), "ck0")
+        b.source("Vinp", _pulse_alternating(+1, 1e-3), "inp")
+        b.source("Vinn", _pulse_alternating(-1, 1e-3), "inn")
+        b.driver("", "ck0", "clk", supply="vclk", first="vaux")
+        b.inverter("3", "ck1", "ckref", "vref", 4, 2)
+        b.dut("xdut")
+    elif bench == "standby":
+        b.source("Vss", "0", "vss")
+        b.source("Vaux", "vdd", "vaux")
+        b.source("Vinp", "'vcm+0.0005'", "inp")
+        b.source("Vinn", "'vcm-0.0005'", "inn")
+        states = [("low", False), ("high", False), ("low", True), ("high", True)]
+        for k, (stop, negative) in enumerate(states, 1):
+            b.source(f"Vdd{k}", "vdd", f"vdd{k}")
+            b.source(f"Vck{k}", _clock(stop, STANDBY_DECISIONS), f"ck0_{k}")
+            b.driver(f"_{k}_", f"ck0_{k}", f"clk{k}", supply="vaux", first="vaux")
+            nets = {"clk": f"clk{k}", "vdd": f"vdd{k}", "outp": f"outp{k}", "outn": f"outn{k}",
+                    "inp": "inn" if negative else "inp", "inn": "inp" if negative else "inn"}
+            b.dut(f"xdut{k}", nets)
+    elif bench == "kickback":
+        b.source("Vdd", "vdd", "vdd")
+        b.source("Vss", "0", "vss")
+        b.source("Vck", _clock(), "ck0")
+        b.source("Vinp", "'vcm+0.0005'", "inps")
+        b.source("Vinn", "'vcm-0.0005'", "inns")
+        b.res("Rinp", "10k", "inps", "inp")
+        b.res("Rinn", "10k", "inns", "inn")
+        b.driver("", "ck0", "clk")
+        b.dut("xdut")
+    elif bench == "lowvdd":
+        b.source("Vdd", "vdd", "vdd")
+        b.source("Vss", "0", "vss")
+        b.source("Vck", _clock(), "ck0")
+        b.source("Vinp", _pulse_alternating(+1, 10e-3), "inp")
+        b.source("Vinn", _pulse_alternating(-1, 10e-3), "inn")
+        b.driver("", "ck0", "clk")
+        b.dut("xdut")
+    else:
+        raise SitlatchError(f"bench '{bench}': no writer (benches: {', '.join(BENCHES)})")
+    return b.els
+
+
+def measures(bench: str) -> str:
+    """The bench's control code: its measures, from sitlatch/templates/BENCH.spice.j2."""
+    counts = {"energy": {"n": ENERGY_DECISIONS}, "kickback": {"n": KICKBACK_CYCLES}, "lowvdd": {"n": LOWVDD_DECISIONS},
+              "standby": {"settle": STANDBY_SETTLE, "stop_ns": (STANDBY_DECISIONS + 1) * PERIOD_NS}}
+    return _env().get_template(f"{bench}.spice.j2").render(period_ns=PERIOD_NS, half_ns=HALF_NS, **counts.get(bench, {}))
 
 
 def bench_text(design: Design, bench: str) -> str:
-    if bench != "delay":
-        raise SitlatchError(f"bench '{bench}': no writer (benches: delay)")
-    code = _env().get_template(f"{bench}.spice.j2").render(period_ns=PERIOD_NS, half_ns=HALF_NS)
+    elements = bench_elements(design, bench)
+    code = measures(bench)
     return _env().get_template("bench.sch.j2").render(
         title=f"{design.name}: {bench} bench", block=design.name, bench=bench,
-        elements=delay_bench_elements(design), code=code.replace('"', '\\"'), code_y=500)
+        elements=elements, code=code.replace('"', '\\"'), code_y=400)
 
 
 def write_bench(design: Design, bench: str, outdir: Path) -> Path:

@@ -148,3 +148,11 @@ def test_header_names_corner() -> None:
     assert text.splitlines()[0].endswith(" ss_mm")
     with pytest.raises(SitlatchError, match="xx"):
         ngspice.header("xx", 27)
+
+
+def test_measure_named_errors_is_not_an_error_line(tmp_path: Path) -> None:
+    # a measure whose name starts with "error" prints "errors = ..."; ngspice's own "Error: ..." still fails
+    deck = "* errors measure\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 10n\n.meas tran errors find v(a) at=5n\n.end\n"
+    assert ngspice.run(deck, tmp_path / "ok").measures["errors"] == pytest.approx(1.0)
+    with pytest.raises(SitlatchError, match="Error"):
+        ngspice.check_log(tmp_path / "x.sp", "Error: unknown parameter (vcm)\n")
