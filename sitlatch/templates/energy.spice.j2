@@ -7,7 +7,7 @@
 ** twin (Vref) removes the driver's own crowbar and drain charge. Currents out of a supply read
 ** negative in ngspice, hence the minus signs.
 .param vdd=1.8 vcm=0.9
-.tran 2p {{ (2 + n) * period_ns }}n
+.tran 2p {{ (2 + n) * period_ns }}n 0 20p
 .meas tran q_vdd integ i(Vdd) from={{ 2 * period_ns }}n to={{ (2 + n) * period_ns }}n
 .meas tran q_clk integ i(Vclk) from={{ 2 * period_ns }}n to={{ (2 + n) * period_ns }}n
 .meas tran q_ref integ i(Vref) from={{ 2 * period_ns }}n to={{ (2 + n) * period_ns }}n

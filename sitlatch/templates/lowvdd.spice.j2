@@ -4,7 +4,7 @@
 ** end of its evaluation phase, the expected output is above vdd/2 and the other below; an
 ** undecided or wrong one is an error. errors counts them.
 .param vdd=1.2 vcm=0.6
-.tran 2p {{ (2 + n) * period_ns }}n
+.tran 2p {{ (2 + n) * period_ns }}n 0 20p
 Bokp okp 0 V = min(v(outp)-vdd/2, vdd/2-v(outn))
 Bokn okn 0 V = min(v(outn)-vdd/2, vdd/2-v(outp))
 {% for k in range(2, 2 + n) -%}
