@@ -3,9 +3,10 @@
 A Python tool that sizes clocked and continuous-time comparators on SKY130 (sky130A), and proves
 itself on blocks that it sizes, draws and signs off. The first block is the low-power double-tail
 dynamic comparator (`designs/dtdc/`), now in its first cut: schematic, symbol and delay bench in
-xschem, a layout drawn on the project's own primitives, clean in DRC and LVS, with its delay
-measured after RC extraction at five corners and three common modes. What is not met yet is listed
-in `signoff/pending`.
+xschem, a layout drawn on the project's own primitives, clean in DRC and LVS, and its delay,
+energy, standby, kickback and 1.2 V benches measured after RC extraction at the five corners of
+its specification. What is not met yet is listed in `signoff/pending`; the figures are in
+`designs/dtdc/README.md`.
 
 ## Set-up and use
 

@@ -23,5 +23,17 @@ architecture section 7 (estimates from the line above, not measured runs):
 | offset sample | about 70 | about 45 s | under 30 s | over: per-run cost must come down (fewer resistors, coarser step) before the offset bench lands |
 | noise | at most 600, plus centring | about 400 s | under 300 s | over, for the same reason |
 
+Per-run cost in the whole sign-off run, as ngspice reports it (its "Total elapsed time", on the
+extracted netlist, eight runs at a time on this machine's 8 cores, so each is slower than alone):
+`signoff run signoff/dtdc.toml` at commit 9dd024b, 2026-12-24; 5 min 45 s of wall time, 36 min of CPU.
+
+| bench | runs | seconds a run, least to most | budget a run (architecture section 7) | |
+|---|---|---|---|---|
+| delay | 15 | 12.1 to 16.0 | under 30 s | within |
+| energy | 15 | 4.0 to 5.7 | under 30 s | within |
+| standby | 10 | 144 to 209 | under 30 s | over: 2,000 cycles of settling at a step of at most 0.5 ns, four copies of the block; a coarser step (2.5 ns) read 14% low on the schematic and 5 ns read wrong, so the step stays until the settling is done another way |
+| kickback | 10 | 11.8 to 15.7 | under 30 s | within |
+| lowvdd | 5 | 7.5 to 8.7 | under 30 s | within |
+
 The whole CI trial of the same commit (a clean clone, `.ci/run`: set-up, pytest, signoff on the
 primitives and on dtdc with its 15 delay runs) took 79 s of wall time and 257 core-s.

@@ -6,9 +6,9 @@ fix" names the issue that carries it, and nothing has been shown for it yet.
 
 | id | finding (short) | state | what shows it, or where it is to be fixed |
 |---|---|---|---|
-| R1 | static current through the control PMOS pair while clk is high | in the circuit; not yet measured | the NMOS switch pair MS1/MS2 is in `designs/dtdc/design.toml` and the schematic, and the layout matches it (signoff lvs, 20 devices and 7 ports). The standby and energy benches that measure the current are issue 3 (`dtdc:spec:standby_current`, `dtdc:spec:energy` pending) |
-| R2 | standby `.op` sits on the latch's metastable point | to fix | issue 3: the standby bench reaches stopped states by a transient |
-| R3 | clock energy from ideal sources nets to about zero | partly in place | the delay bench already drives clk through two kit-device inverters (`xschem/benches/delay.sch`); the metered clock supply and the energy bench are issue 3 |
+| R1 | static current through the control PMOS pair while clk is high | shown | the NMOS switch pair MS1/MS2 is in `designs/dtdc/design.toml`, the schematic and the layout (signoff lvs, 20 devices and 7 ports). The standby bench's clock-high states draw at most 1.63 nA, at ff_hot (`signoff run` at commit 9dd024b), where the reviewer's path would draw tens of uA |
+| R2 | standby `.op` sits on the latch's metastable point | shown | the standby bench (`designs/dtdc/xschem/benches/standby.sch`) reaches the four stopped states by a transient: two decisions at +1 mV or -1 mV, clk stopped low or high, 2,000 cycles of settling, the current averaged over the last; the largest of the four is printed. Its measure is tested on made-up currents (`tests/test_bench_measures.py`, the largest in each of the four places, 100.5 nA just past the limit, a missing supply failing) |
+| R3 | clock energy from ideal sources nets to about zero | shown | the energy bench charges clk from a kit-device inverter on its own metered supply (Vclk) and subtracts an identical unloaded inverter's supply (Vref); its clock term, 164.8 fJ at tt vcm 0.9 V (`signoff run` at commit 9dd024b), was checked against C_clk*VDD^2 = 122 fJ from the extracted wiring and the gates' capacitance (`designs/dtdc/README.md`, hand checks); the measure is tested on made-up currents, the window's edges and a negative clock term included |
 | R4 | trnoise injected sqrt(2) too high | to fix | issue 8 (noise bench); the rule is also in the `dtdc:spec:noise` pending row |
 | R5 | a run made to read its own report | held to so far | no committed file is built from a signoff report: the `[[rebuilt]]` entries of `signoff/dtdc.toml` name only the xschem views. The datasheet and the Monte Carlo reference are later issues (7, and the hand-over) |
 | R6 | offset ramp too narrow for the w_halved fault | to fix | issue 7 (offset bench with bisection over the whole range) |
