@@ -35,5 +35,7 @@ extracted netlist, eight runs at a time on this machine's 8 cores, so each is sl
 | kickback | 10 | 11.8 to 15.7 | under 30 s | within |
 | lowvdd | 5 | 7.5 to 8.7 | under 30 s | within |
 
-The whole CI trial of the same commit (a clean clone, `.ci/run`: set-up, pytest, signoff on the
-primitives and on dtdc with its 15 delay runs) took 79 s of wall time and 257 core-s.
+The whole CI trial on a clean clone of commit 4380077 (`.ci/run`: set-up, pytest, signoff on the
+primitives and on dtdc with all its benches at every corner) took 6 min 45 s of wall time and
+2,075 core-s (34 min 20 s user, 15 s system) on this machine's 8 cores; at commit c092ee7, with the
+delay bench alone, it took 79 s and 257 core-s.
