@@ -8,8 +8,8 @@ VENV ?= .venv
 PY := $(VENV)/bin/python
 BLOCKS := dtdc
 
-.PHONY: all setup views schematics netlists layouts prims test pytest signoff pending budget clean
-all: setup views netlists layouts prims
+.PHONY: all setup views schematics netlists layouts prims tables test pytest signoff pending budget clean
+all: setup views netlists layouts prims tables
 
 setup: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -30,6 +30,10 @@ netlists: setup
 
 layouts: setup
 	for b in $(BLOCKS); do $(PY) -m sitlatch.cli draw $$b; done
+
+# gm/ID tables of every flavour at the nine process and temperature corners (a stale one is rebuilt)
+tables: setup
+	$(PY) -m sitlatch.cli gmid
 
 prims: setup
 	$(PY) -m sitlatch.layout.prims build/prims

@@ -39,7 +39,7 @@ For this design (an estimate, not a run): fn and fp hold about 22 fF each in the
 of the first cut, so the reset noise is sqrt(2kT/C) = 0.61 mV between them at 27 C, about 0.09 mV
 at the input for the hand calculation's preamp gain of 6.7 (``designs/dtdc/README.md``).
 
-Not built yet: the noise bench is issue 8. Its rule, in the bench's description in
+Not built yet: the noise bench is issue 9. Its rule, in the bench's description in
 ``designs/dtdc/README.md`` and in the ``dtdc:spec:noise`` row of ``signoff/pending``: a trnoise
 current source across each preamp, latch and reset device, sized from ``.noise`` at that device's
 bias and scaled as the bias changes through the cycle, and the reset noise checked against kT/C.

@@ -5,6 +5,7 @@
                               with the committed views by signoff's rebuilt check)
     sitlatch netlist dtdc     netlist them with xschem into build/dtdc/
     sitlatch draw dtdc        draw build/dtdc/dtdc.gds from design.toml on the project's primitives
+    sitlatch gmid [FLAVOUR]   build the missing or stale gm/ID tables into build/tables/ (sitlatch.gmid)
 """
 
 from __future__ import annotations
@@ -59,12 +60,17 @@ COMMANDS = {"schematic": cmd_schematic, "netlist": cmd_netlist, "draw": cmd_draw
 
 
 def main(argv: list[str] | None = None) -> int:
+    args_in = sys.argv[1:] if argv is None else argv
+    if args_in[:1] == ["gmid"]:
+        from sitlatch import gmid
+
+        return gmid.main(args_in[1:])
     parser = argparse.ArgumentParser(prog="sitlatch", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("command", choices=sorted(COMMANDS))
     parser.add_argument("block")
     parser.add_argument("--out", type=Path, help="schematic only: write the views into this folder")
-    args = parser.parse_args(argv)
+    args = parser.parse_args(args_in)
     try:
         if args.out is not None and args.command != "schematic":
             raise SitlatchError("--out belongs to the schematic command only")

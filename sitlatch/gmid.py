@@ -1,0 +1,350 @@
+"""gm/ID tables of the kit's 1.8 V MOS flavours, swept in ngspice (architecture section 5).
+
+    sitlatch gmid                        build every missing or stale table into build/tables/
+    sitlatch gmid nfet_01v8_lvt          one flavour
+
+One table a (flavour, process, temperature): every W and L of the grid is an instance of one deck
+under shared gate, drain and bulk sources (one model load a corner), swept in VGS for each VDS and
+VSB. PMOS values are stored as magnitudes (|VGS|, |VDS|, |VSB|, |id|, |vth|). Stored quantities:
+id, gm, gds, gmbs, cgg, cgs, cgd, cdd, vth, as ngspice's BSIM4 gives them at each point (cgs and cgd
+are its transcapacitances, negative where the gate charge falls as that node rises). Noise densities
+are not stored: ngspice gives them only from a .noise analysis at one bias point, not as an
+operating-point value of a sweep.
+
+A table file (build/tables/FLAVOUR_PROCESS_TEMP.npz) holds its header (kit version, flavour,
+corner, grid) beside the arrays; a table whose header differs from what is asked is rebuilt,
+never read. Writes go to a temporary file, then rename.
+
+Lookup (`point`) takes flavour, process, temperature, L, VDS, VSB, W and a gm/ID and returns the
+current density and the rest at the VGS where the device has that gm/ID, on the strong-inversion
+side of the gm/ID peak, interpolated between grid points (log W, log L, linear VDS and VSB). A
+point outside the grid is an error, not an extrapolation.
+"""
+
+from __future__ import annotations
+
+import argparse
+import concurrent.futures
+import io
+import json
+import math
+import os
+import sys
+import tempfile
+import zipfile
+import zlib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from sitlatch import SitlatchError, kit, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "build" / "tables"
+FORMAT = 1
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth")
+PROCESSES = ("tt", "ss", "ff")
+TEMPS = (-40, 27, 125)
+FLAVOURS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")  # nfet_01v8_lvt: the dtdc input pair
+
+
+@dataclass(frozen=True)
+class Grid:
+    w: tuple[float, ...] = (0.42, 1.0, 2.0, 5.0)
+    l: tuple[float, ...] = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0)
+    vds: tuple[float, ...] = (0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5, 1.8)
+    vsb: tuple[float, ...] = (0.0, 0.3)
+    vgs_step: float = 0.01
+    vgs_max: float = 1.8
+
+    @property
+    def vgs(self) -> np.ndarray:
+        n = int(round(self.vgs_max / self.vgs_step))
+        return np.round(np.arange(n + 1) * self.vgs_step, 6)
+
+    def for_flavour(self, flavour: str) -> Grid:
+        """The grid cut to the flavour's least W and L (pfet_01v8_lvt starts at L = 0.35 um)."""
+        fl = kit.flavour(flavour)
+        ws = tuple(w for w in self.w if w >= fl.min_w - 1e-9)
+        ls = tuple(l for l in self.l if l >= fl.min_l - 1e-9)
+        if not ws or not ls:
+            raise SitlatchError(f"{flavour}: no grid point at or above its least W {fl.min_w} and L {fl.min_l} um")
+        return Grid(ws, ls, self.vds, self.vsb, self.vgs_step, self.vgs_max)
+
+    def header(self) -> dict:
+        return {"w": list(self.w), "l": list(self.l), "vds": list(self.vds), "vsb": list(self.vsb),
+                "vgs_step": self.vgs_step, "vgs_max": self.vgs_max}
+
+
+GRID = Grid()
+
+
+def corner_name(process: str, temp: float) -> str:
+    return f"{process}_{int(temp)}C".replace("-", "m")
+
+
+def table_path(flavour: str, process: str, temp: float, where: Path = TABLES) -> Path:
+    return where / f"{flavour}_{corner_name(process, temp)}.npz"
+
+
+def _param(i: int, flavour: str, q: str) -> str:
+    return f"@m.x{i}.msky130_fd_pr__{flavour}[{q}]"
+
+
+def deck(flavour: str, process: str, temp: float, grid: Grid) -> str:
+    """One deck: every (W, L) an instance under shared sources; the control block sweeps VGS for each
+    VSB and VDS and writes one text file a (VSB, VDS)."""
+    kit.flavour(flavour)
+    if process not in PROCESSES:
+        raise SitlatchError(f"process '{process}': one of {', '.join(PROCESSES)}")
+    sign = -1 if kit.flavour(flavour).is_p else 1
+    lines = [f"* gm/ID sweep of {flavour} at {process}, {temp} C (sitlatch.gmid)", ngspice.header(process, temp),
+             "Vg g 0 0", "Vd d 0 0", "Vb b 0 0"]
+    pairs = [(w, l) for w in grid.w for l in grid.l]
+    for i, (w, l) in enumerate(pairs):
+        lines.append(f"X{i} d g 0 b sky130_fd_pr__{flavour} W={w:g} L={l:g} nf=1")
+    names = [_param(i, flavour, q) for i in range(len(pairs)) for q in QUANTITIES]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(names)]
+    for a, vsb in enumerate(grid.vsb):
+        lines.append(f"alter vb dc = {-sign * vsb:g}")
+        for b, vds in enumerate(grid.vds):
+            lines.append(f"alter vd dc = {sign * vds:g}")
+            lines.append(f"dc vg 0 {sign * grid.vgs_max:g} {sign * grid.vgs_step:g}")
+            lines.append(f"wrdata sweep_{a}_{b}.txt " + " ".join(names))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep(flavour: str, process: str, temp: float, grid: Grid, workdir: Path) -> dict[str, np.ndarray]:
+    """Run the deck; arrays [q] of shape (W, L, VSB, VDS, VGS), PMOS as magnitudes."""
+    grid = grid.for_flavour(flavour)
+    ngspice.run(deck(flavour, process, temp, grid), workdir, name="sweep", timeout_s=1800)
+    nw, nl, nv = len(grid.w), len(grid.l), len(grid.vgs)
+    out = {q: np.empty((nw, nl, len(grid.vsb), len(grid.vds), nv)) for q in QUANTITIES}
+    names = [_param(i, flavour, q) for i in range(nw * nl) for q in QUANTITIES]
+    for a in range(len(grid.vsb)):
+        for b in range(len(grid.vds)):
+            path = workdir / f"sweep_{a}_{b}.txt"
+            if not path.is_file():
+                raise SitlatchError(f"{path}: ngspice wrote no sweep data")
+            data = read_wrdata(path, names, nv)
+            for i in range(nw * nl):
+                for q in QUANTITIES:
+                    out[q][i // nl, i % nl, a, b, :] = data[_param(i, flavour, q)]
+    if kit.flavour(flavour).is_p:
+        for q in ("id", "vth"):
+            out[q] = np.abs(out[q])
+    return out
+
+
+def read_wrdata(path: Path, names: list[str], rows: int) -> dict[str, np.ndarray]:
+    text = path.read_text().splitlines()
+    if not text:
+        raise SitlatchError(f"{path}: empty")
+    head = text[0].split()
+    missing = [n for n in names if n not in head]
+    if missing:
+        raise SitlatchError(f"{path}: no column {missing[0]}")
+    try:
+        values = np.loadtxt(io.StringIO("\n".join(text[1:])), ndmin=2)
+    except ValueError as exc:
+        raise SitlatchError(f"{path}: unreadable ({exc})") from None
+    if values.shape != (rows, len(head)) or not np.all(np.isfinite(values)):
+        raise SitlatchError(f"{path}: {values.shape} values, {rows} x {len(head)} expected, all finite")
+    return {n: values[:, head.index(n)] for n in names}
+
+
+def header(flavour: str, process: str, temp: float, grid: Grid) -> dict:
+    return {"format": FORMAT, "kit": "sky130A", "kit_version": kit.kit_version(), "flavour": flavour,
+            "process": process, "temp": temp, "grid": grid.for_flavour(flavour).header(),
+            "quantities": list(QUANTITIES)}
+
+
+def write_table(path: Path, head: dict, arrays: dict[str, np.ndarray]) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=path.name, suffix=".tmp")
+    try:
+        with os.fdopen(fd, "wb") as fh:
+            np.savez_compressed(fh, header=np.array(json.dumps(head, sort_keys=True)), **arrays)
+        os.replace(tmp, path)
+    finally:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+    return path
+
+
+@dataclass
+class Table:
+    head: dict
+    data: dict[str, np.ndarray] = field(repr=False)
+
+    @property
+    def grid(self) -> Grid:
+        g = self.head["grid"]
+        return Grid(tuple(g["w"]), tuple(g["l"]), tuple(g["vds"]), tuple(g["vsb"]), g["vgs_step"], g["vgs_max"])
+
+
+def load(path: Path, expect: dict | None = None) -> Table:
+    """Read a table; fails on a missing, garbled or unexpected one (another kit version or grid)."""
+    if not path.is_file():
+        raise SitlatchError(f"{path}: no such table; build it with `sitlatch gmid`")
+    try:
+        with np.load(path, allow_pickle=False) as z:
+            head = json.loads(str(z["header"]))
+            data = {q: np.array(z[q]) for q in head["quantities"]}
+    except (ValueError, KeyError, OSError, EOFError, TypeError, zipfile.BadZipFile, zlib.error) as exc:
+        raise SitlatchError(f"{path}: not a readable gm/ID table ({exc.__class__.__name__}: {exc})") from None
+    if head.get("format") != FORMAT:
+        raise SitlatchError(f"{path}: table format {head.get('format')}, this sitlatch reads {FORMAT}")
+    if expect is not None:
+        for key, want in expect.items():
+            if head.get(key) != want:
+                raise SitlatchError(f"{path}: {key} is {head.get(key)!r}, {want!r} expected; rebuild it")
+    table = Table(head, data)
+    g = table.grid
+    shape = (len(g.w), len(g.l), len(g.vsb), len(g.vds), len(g.vgs))
+    for q in QUANTITIES:
+        if q not in data or data[q].shape != shape:
+            raise SitlatchError(f"{path}: quantity {q} missing or not of shape {shape}")
+        if not np.all(np.isfinite(data[q])):
+            raise SitlatchError(f"{path}: quantity {q} holds values that are not finite")
+    rising = data["id"][..., -1] > data["id"][..., 0]
+    if not np.all(rising):
+        raise SitlatchError(f"{path}: id does not rise from the first to the last VGS on {int((~rising).sum())} "
+                            "curves; an axis is swapped or reversed, or the table is not a sweep in VGS")
+    return table
+
+
+def build(flavour: str, process: str, temp: float, grid: Grid = GRID, where: Path = TABLES,
+          work: Path | None = None) -> Path:
+    """Sweep and write one table (atomically); returns its path."""
+    head = header(flavour, process, temp, grid)
+    workdir = (work or ROOT / "build" / "gmid") / f"{flavour}_{corner_name(process, temp)}"
+    arrays = sweep(flavour, process, temp, grid, workdir)
+    return write_table(table_path(flavour, process, temp, where), head, arrays)
+
+
+def ensure(flavour: str, process: str, temp: float, grid: Grid = GRID, where: Path = TABLES,
+           work: Path | None = None) -> Table:
+    """The table, rebuilt first when missing, unreadable or made for another kit version or grid."""
+    path = table_path(flavour, process, temp, where)
+    head = header(flavour, process, temp, grid)
+    try:
+        return load(path, expect=head)
+    except SitlatchError:
+        build(flavour, process, temp, grid, where, work)
+        return load(path, expect=head)
+
+
+def build_all(flavours: tuple[str, ...] = FLAVOURS, grid: Grid = GRID, where: Path = TABLES,
+              jobs: int | None = None) -> list[Path]:
+    """Every missing or stale table, corners in parallel (one worker, one folder, one ngspice thread each)."""
+    todo = []
+    for fl in flavours:
+        for p in PROCESSES:
+            for t in TEMPS:
+                path = table_path(fl, p, t, where)
+                try:
+                    load(path, expect=header(fl, p, t, grid))
+                except SitlatchError:
+                    todo.append((fl, p, t))
+    jobs = jobs or max(1, (os.cpu_count() or 1))
+    done = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(build, fl, p, t, grid, where): (fl, p, t) for fl, p, t in todo}
+        for fut in concurrent.futures.as_completed(futures):
+            done.append(fut.result())
+            print(f"wrote {done[-1]}", flush=True)
+    return done
+
+
+# ---------------------------------------------------------------- lookup
+
+def _bracket(values: tuple[float, ...], x: float, what: str, log: bool = False) -> list[tuple[int, float]]:
+    """Grid indices around x with their weights; x outside the grid is an error."""
+    lo, hi = values[0], values[-1]
+    if not (lo - 1e-9 <= x <= hi + 1e-9):
+        raise SitlatchError(f"{what} = {x:g}: outside the table's grid [{lo:g}, {hi:g}]; no extrapolation")
+    for i, v in enumerate(values):
+        if abs(v - x) <= 1e-9:
+            return [(i, 1.0)]
+    j = next(i for i, v in enumerate(values) if v > x)
+    a, b = values[j - 1], values[j]
+    f = (math.log(x) - math.log(a)) / (math.log(b) - math.log(a)) if log else (x - a) / (b - a)
+    return [(j - 1, 1.0 - f), (j, f)]
+
+
+def _at_gm_id(table: Table, iw: int, il: int, ia: int, ib: int, gm_id: float, where: str) -> dict[str, float]:
+    """Quantities at the VGS where gm/ID equals gm_id, on the side above the gm/ID peak."""
+    vgs = table.grid.vgs
+    idv = table.data["id"][iw, il, ia, ib]
+    gmv = table.data["gm"][iw, il, ia, ib]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = np.where(idv > 0, gmv / idv, np.nan)
+    peak = int(np.nanargmax(ratio))
+    branch = ratio[peak:]
+    if not (np.nanmin(branch) <= gm_id <= branch[0]):
+        raise SitlatchError(f"gm/ID = {gm_id:g} /V at {where}: outside the table's range "
+                            f"[{np.nanmin(branch):.3g}, {branch[0]:.3g}] /V")
+    k = int(np.argmax(branch <= gm_id))  # first point at or below the target, falling branch
+    if k == 0:
+        f, k = 0.0, 1
+    else:
+        f = (branch[k - 1] - gm_id) / (branch[k - 1] - branch[k])
+    i0, i1 = peak + k - 1, peak + k
+    out = {"vgs": float(vgs[i0] + f * (vgs[i1] - vgs[i0]))}
+    for q in QUANTITIES:
+        arr = table.data[q][iw, il, ia, ib]
+        out[q] = float(arr[i0] + f * (arr[i1] - arr[i0]))
+    return out
+
+
+def point(table: Table, l: float, vds: float, vsb: float, gm_id: float, w: float = 1.0) -> dict[str, float]:
+    """The device of width w um at gm/ID (1/V): vgs, id (A), id_w (A/um), gm, gds, cgg, ... (per the
+    device of width w), gm_gds, ft_hz."""
+    g = table.grid
+    where = f"{table.head['flavour']} {corner_name(table.head['process'], table.head['temp'])} W={w:g} L={l:g} VDS={vds:g} VSB={vsb:g}"
+    ws = _bracket(g.w, w, "W", log=True)
+    ls = _bracket(g.l, l, "L", log=True)
+    vas = _bracket(g.vsb, vsb, "VSB")
+    vbs = _bracket(g.vds, vds, "VDS")
+    acc: dict[str, float] = {}
+    for iw, fw in ws:
+        for il, fl in ls:
+            for ia, fa in vas:
+                for ib, fb in vbs:
+                    weight = fw * fl * fa * fb
+                    if weight == 0:
+                        continue
+                    at = _at_gm_id(table, iw, il, ia, ib, gm_id, where)
+                    scale = 1.0 / g.w[iw]  # per um of width, then to w
+                    for q, v in at.items():
+                        v = v if q in ("vgs", "vth") else v * scale
+                        acc[q] = acc.get(q, 0.0) + weight * v
+    out = {q: (v if q in ("vgs", "vth") else v * w) for q, v in acc.items()}
+    out["id_w"] = acc["id"]
+    out["gm_gds"] = out["gm"] / out["gds"]
+    out["ft_hz"] = out["gm"] / (2 * math.pi * out["cgg"])
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="sitlatch gmid", description="build the gm/ID tables")
+    parser.add_argument("flavours", nargs="*", default=list(FLAVOURS))
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--kit", default="sky130", help="process kit (sky130 only)")
+    args = parser.parse_args(argv)
+    try:
+        kit.check_kit(args.kit)
+        for fl in args.flavours:
+            kit.flavour(fl)
+        build_all(tuple(args.flavours), jobs=args.jobs)
+    except SitlatchError as exc:
+        print(f"sitlatch gmid: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
