@@ -39,3 +39,30 @@ The whole CI trial on a clean clone of commit 4380077 (`.ci/run`: set-up, pytest
 primitives and on dtdc with all its benches at every corner) took 6 min 45 s of wall time and
 2,075 core-s (34 min 20 s user, 15 s system) on this machine's 8 cores; at commit c092ee7, with the
 delay bench alone, it took 79 s and 257 core-s.
+
+## gm/ID tables
+
+Budget (architecture section 7): the tables from an empty cache in under 3 min on one core a flavour.
+
+| run | what | wall | CPU (user + system) |
+|---|---|---|---|
+| `sitlatch gmid nfet_01v8 --jobs 1`, commit 1f68a8c, 2026-12-24 | the nine tables of one flavour (tt/ss/ff at -40/27/125 C) on one core, from an empty cache | 82 s | 82 s |
+| `make tables`, working tree of issue 4 over commit 8d6ccfc, 2026-12-24 | all 27 tables (three flavours), eight at a time on 8 cores, from an empty cache | 33 s | 210 s |
+
+Within the budget: 82 s a flavour on one core against 180 s. A helper's Pelgrom runs shared the
+machine during the first row, so it may read a little high.
+
+Benchmark of the batched deck (`python -m sitlatch.gmid_bench --jobs 4`, commit 1f68a8c,
+2026-12-24 22:32 UTC, nfet_01v8 tt 27 C, the full grid: 4 W x 9 L x 2 VSB x 10 VDS x 181 VGS),
+both ways side by side in one run; CPU time of the ngspice children as the operating system
+counts it:
+
+| way | decks | core-s | wall |
+|---|---|---|---|
+| every W and L an instance of one deck under shared sources | 1 | 9.3 | 9.8 s |
+| one deck per (W, L) | 36 | 178.3 | 47.3 s (4 at a time) |
+
+One deck per (W, L) costs 19.1 times the batched deck's CPU time: each of its 36 decks loads the
+models again (about 3 s of the 5 s each takes). The two ways' values agree to 4e-9 of the largest
+|id|. An earlier run of the same command on the uncommitted working tree (2026-12-24 22:28 UTC) read
+7.1 against 172.9 core-s, a ratio of 24.2; both runs shared the machine with other simulations.
