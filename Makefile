@@ -8,8 +8,8 @@ VENV ?= .venv
 PY := $(VENV)/bin/python
 BLOCKS := dtdc
 
-.PHONY: all setup views schematics netlists layouts prims tables test pytest signoff pending budget clean
-all: setup views netlists layouts prims tables
+.PHONY: all setup views schematics netlists layouts prims tables models test pytest signoff pending budget clean
+all: setup views netlists layouts prims tables models
 
 setup: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -34,6 +34,10 @@ layouts: setup
 # gm/ID tables of every flavour at the nine process and temperature corners (a stale one is rebuilt)
 tables: setup
 	$(PY) -m sitlatch.cli gmid
+
+# Pelgrom coefficients of every flavour from a fixed-seed mismatch run at tt_mm (a stale fit is rebuilt)
+models: setup
+	$(PY) -m sitlatch.cli pelgrom
 
 prims: setup
 	$(PY) -m sitlatch.layout.prims build/prims

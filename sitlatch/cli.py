@@ -6,6 +6,7 @@
     sitlatch netlist dtdc     netlist them with xschem into build/dtdc/
     sitlatch draw dtdc        draw build/dtdc/dtdc.gds from design.toml on the project's primitives
     sitlatch gmid [FLAVOUR]   build the missing or stale gm/ID tables into build/tables/ (sitlatch.gmid)
+    sitlatch pelgrom [FLAVOUR]  fit the Pelgrom coefficients from a fixed-seed mismatch run into build/pelgrom/
 """
 
 from __future__ import annotations
@@ -65,6 +66,10 @@ def main(argv: list[str] | None = None) -> int:
         from sitlatch import gmid
 
         return gmid.main(args_in[1:])
+    if args_in[:1] == ["pelgrom"]:
+        from sitlatch import pelgrom
+
+        return pelgrom.main(args_in[1:])
     parser = argparse.ArgumentParser(prog="sitlatch", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("command", choices=sorted(COMMANDS))

@@ -156,3 +156,12 @@ def test_measure_named_errors_is_not_an_error_line(tmp_path: Path) -> None:
     assert ngspice.run(deck, tmp_path / "ok").measures["errors"] == pytest.approx(1.0)
     with pytest.raises(SitlatchError, match="Error"):
         ngspice.check_log(tmp_path / "x.sp", "Error: unknown parameter (vcm)\n")
+
+
+def test_save_with_too_many_vectors_fails(tmp_path: Path) -> None:
+    # ngspice says "save: too many args." and runs on, saving nothing asked for: a failure, not a pass
+    n = 3000
+    lines = ["* many saves", "V1 a 0 1", *(f"R{i} a 0 1k" for i in range(n)), ".control",
+             "save " + " ".join(f"@r{i}[i]" for i in range(n)), "op", ".endc", ".end"]
+    with pytest.raises(SitlatchError, match="too many args"):
+        ngspice.run("\n".join(lines) + "\n", tmp_path, name="many")

@@ -13,7 +13,7 @@ fix" names the issue that carries it, and nothing has been shown for it yet.
 | R5 | a run made to read its own report | held to so far | no committed file is built from a signoff report: the `[[rebuilt]]` entries of `signoff/dtdc.toml` name only the xschem views. The datasheet and the Monte Carlo reference are later issues (7, and the hand-over) |
 | R6 | offset ramp too narrow for the w_halved fault | to fix | issue 8 (offset bench with bisection over the whole range) |
 | R7 | the `dtdc:*` wildcard lets a met row regress | shown | `signoff/pending` lists each failing item by name (`dtdc:spec:delay`, ...) and holds no `dtdc:*` row; signoff's lock check passes on it (run of commit c092ee7) and its spec check refuses a row under which nothing fails |
-| R8 | the sqrt(WL) fault absorbed by the Pelgrom refit | to fix | issue 5 (two areas 16x apart at each L) and issue 8 (the fault) |
+| R8 | the sqrt(WL) fault absorbed by the Pelgrom refit | in part | the Pelgrom fit (`sitlatch/pelgrom.py`, issue 5) fits areas 16x apart at every L and fails above a stated residual (15% rms, 35% at any geometry); `tests/test_pelgrom.py` shows a W x L law refitted to the same run missing the bound (81-152% rms, `docs/models.md`). The planted fault and the prediction test are issue 8 |
 | R9 | run count over the CI budget | measured, open | `docs/budget.md`: one 1 us transient, 200 decisions, 14.4 core-s on the schematic and 131.7 on the extracted netlist (commit c092ee7); the offset and noise runs estimated from it exceed their per-run budgets, which issues 7 and 8 must meet |
 | R10 | noise bench too slow and mis-centred | to fix | issue 9 |
 | R11 | flash slice ramp has no budget | to fix | the flash4 issues (after the dtdc work); `flash4:*` pending |
