@@ -6,8 +6,11 @@
 One table a (flavour, process, temperature): every W and L of the grid is an instance of one deck
 under shared gate, drain and bulk sources (one model load a corner), swept in VGS for each VDS and
 VSB. PMOS values are stored as magnitudes (|VGS|, |VDS|, |VSB|, |id|, |vth|). Stored quantities:
-id, gm, gds, gmbs, cgg, cgs, cgd, cdd, vth, as ngspice's BSIM4 gives them at each point (cgs and cgd
-are its transcapacitances, negative where the gate charge falls as that node rises). Noise densities
+id, gm, gds, gmbs, cgg, cgs, cgd, cdd, vth, capbd, capbs, as ngspice's BSIM4 gives them at each point
+(cgs and cgd are its transcapacitances, negative where the gate charge falls as that node rises; cdd
+is the intrinsic part only, so a drain node's capacitance is capbd - cgd; capbd and capbs are the
+junctions, with the drain and source areas and perimeters of the kit's xschem symbols, W x 0.29 um;
+ibd is the drain junction's current, stored as a magnitude, reverse-biased by VDS + VSB). Noise densities
 are not stored: ngspice gives them only from a .noise analysis at one bias point, not as an
 operating-point value of a sweep.
 
@@ -42,11 +45,12 @@ from sitlatch import SitlatchError, kit, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
-FORMAT = 1
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth")
+FORMAT = 3
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "capbd", "capbs", "ibd")
+DIFF_UM = 0.29  # source/drain diffusion length of the kit's xschem symbols (ad = W x 0.29 um)
 PROCESSES = ("tt", "ss", "ff")
 TEMPS = (-40, 27, 125)
-FLAVOURS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")  # nfet_01v8_lvt: the dtdc input pair
+FLAVOURS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")  # the lvt flavours: input-stage study
 
 
 @dataclass(frozen=True)
@@ -54,7 +58,7 @@ class Grid:
     w: tuple[float, ...] = (0.42, 1.0, 2.0, 5.0)
     l: tuple[float, ...] = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0)
     vds: tuple[float, ...] = (0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5, 1.8)
-    vsb: tuple[float, ...] = (0.0, 0.3)
+    vsb: tuple[float, ...] = (0.0, 0.3, 0.6)
     vgs_step: float = 0.01
     vgs_max: float = 1.8
 
@@ -103,7 +107,8 @@ def deck(flavour: str, process: str, temp: float, grid: Grid) -> str:
              "Vg g 0 0", "Vd d 0 0", "Vb b 0 0"]
     pairs = [(w, l) for w in grid.w for l in grid.l]
     for i, (w, l) in enumerate(pairs):
-        lines.append(f"X{i} d g 0 b sky130_fd_pr__{flavour} W={w:g} L={l:g} nf=1")
+        lines.append(f"X{i} d g 0 b sky130_fd_pr__{flavour} W={w:g} L={l:g} nf=1 ad={w * DIFF_UM:g} as={w * DIFF_UM:g} "
+                     f"pd={2 * (w + DIFF_UM):g} ps={2 * (w + DIFF_UM):g}")
     names = [_param(i, flavour, q) for i in range(len(pairs)) for q in QUANTITIES]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(names)]
     for a, vsb in enumerate(grid.vsb):
@@ -135,6 +140,7 @@ def sweep(flavour: str, process: str, temp: float, grid: Grid, workdir: Path) ->
     if kit.flavour(flavour).is_p:
         for q in ("id", "vth"):
             out[q] = np.abs(out[q])
+    out["ibd"] = np.abs(out["ibd"])  # the drain junction's leakage, a magnitude for both polarities
     return out
 
 
@@ -326,6 +332,25 @@ def point(table: Table, l: float, vds: float, vsb: float, gm_id: float, w: float
     out["id_w"] = acc["id"]
     out["gm_gds"] = out["gm"] / out["gds"]
     out["ft_hz"] = out["gm"] / (2 * math.pi * out["cgg"])
+    return out
+
+
+def at_vgs(table: Table, l: float, vds: float, vsb: float, vgs: float, w: float = 1.0) -> dict[str, float]:
+    """The device of width w um at a gate-source voltage (magnitudes for PMOS): id (A), gm, gds, gmbs,
+    cgg, cgs, cgd, cdd (per the device of width w), vth, interpolated linearly in VGS, VDS and VSB and
+    in log W and log L. Outside the grid is an error."""
+    g = table.grid
+    terms = [(iw, fw, il, fl, ia, fa, ib, fb)
+             for iw, fw in _bracket(g.w, w, "W", log=True) for il, fl in _bracket(g.l, l, "L", log=True)
+             for ia, fa in _bracket(g.vsb, vsb, "VSB") for ib, fb in _bracket(g.vds, vds, "VDS")]
+    vks = _bracket(tuple(float(v) for v in g.vgs), vgs, "VGS")
+    out = dict.fromkeys(QUANTITIES, 0.0)
+    for iw, fw, il, fl, ia, fa, ib, fb in terms:
+        weight = fw * fl * fa * fb
+        for k, fk in vks:
+            for q in QUANTITIES:
+                v = float(table.data[q][iw, il, ia, ib, k])
+                out[q] += weight * fk * (v if q == "vth" else v * w / g.w[iw])
     return out
 
 

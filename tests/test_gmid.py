@@ -286,3 +286,27 @@ def test_pfet_build_stores_magnitudes_and_ensure_rebuilds_a_stale_table(tmp_path
     again = gmid.ensure("pfet_01v8", "tt", 27, TINY, where=tmp_path, work=tmp_path / "work2")
     assert again.head["kit_version"] == kit.kit_version()
     assert np.allclose(again.data["gm"], t.data["gm"])
+
+
+# ---------------------------------------------------------------- lookup by VGS
+
+def test_at_vgs_on_a_grid_point_is_the_stored_value(table: gmid.Table) -> None:
+    g = table.grid
+    k = int(np.argmin(np.abs(g.vgs - 0.8)))
+    p = gmid.at_vgs(table, l=0.5, vds=0.9, vsb=0.3, vgs=0.8, w=2.0)
+    for q in ("id", "gm", "gds", "cgg", "vth"):
+        assert p[q] == pytest.approx(float(table.data[q][1, 1, 1, 1, k]), rel=1e-9), q
+
+
+def test_at_vgs_between_points_and_widths(table: gmid.Table) -> None:
+    a = gmid.at_vgs(table, l=0.5, vds=0.9, vsb=0.0, vgs=0.80)
+    b = gmid.at_vgs(table, l=0.5, vds=0.9, vsb=0.0, vgs=0.85)
+    m = gmid.at_vgs(table, l=0.5, vds=0.9, vsb=0.0, vgs=0.825)
+    assert m["id"] == pytest.approx(0.5 * (a["id"] + b["id"]), rel=1e-9) and a["id"] < m["id"] < b["id"]
+    assert gmid.at_vgs(table, l=0.5, vds=0.9, vsb=0.0, vgs=0.8, w=1.5)["id"] == pytest.approx(1.5 * a["id"], rel=0.1)
+
+
+@pytest.mark.parametrize("vgs", [-0.001, 1.801])
+def test_at_vgs_outside_the_sweep_is_an_error(table: gmid.Table, vgs: float) -> None:
+    with pytest.raises(SitlatchError, match="VGS = .*outside the table's grid"):
+        gmid.at_vgs(table, l=0.5, vds=0.9, vsb=0.0, vgs=vgs)
