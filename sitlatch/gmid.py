@@ -28,6 +28,7 @@ from __future__ import annotations
 
 import argparse
 import concurrent.futures
+import functools
 import io
 import json
 import math
@@ -185,10 +186,15 @@ class Table:
     head: dict
     data: dict[str, np.ndarray] = field(repr=False)
 
-    @property
+    @functools.cached_property
     def grid(self) -> Grid:
         g = self.head["grid"]
         return Grid(tuple(g["w"]), tuple(g["l"]), tuple(g["vds"]), tuple(g["vsb"]), g["vgs_step"], g["vgs_max"])
+
+    @functools.cached_property
+    def stacked(self) -> np.ndarray:
+        """Every quantity in one array, quantity last: (W, L, VSB, VDS, VGS, quantity)."""
+        return np.stack([self.data[q] for q in QUANTITIES], axis=-1)
 
 
 def load(path: Path, expect: dict | None = None) -> Table:
@@ -340,18 +346,34 @@ def at_vgs(table: Table, l: float, vds: float, vsb: float, vgs: float, w: float 
     cgg, cgs, cgd, cdd (per the device of width w), vth, interpolated linearly in VGS, VDS and VSB and
     in log W and log L. Outside the grid is an error."""
     g = table.grid
-    terms = [(iw, fw, il, fl, ia, fa, ib, fb)
-             for iw, fw in _bracket(g.w, w, "W", log=True) for il, fl in _bracket(g.l, l, "L", log=True)
-             for ia, fa in _bracket(g.vsb, vsb, "VSB") for ib, fb in _bracket(g.vds, vds, "VDS")]
-    vks = _bracket(tuple(float(v) for v in g.vgs), vgs, "VGS")
-    out = dict.fromkeys(QUANTITIES, 0.0)
-    for iw, fw, il, fl, ia, fa, ib, fb in terms:
-        weight = fw * fl * fa * fb
-        for k, fk in vks:
-            for q in QUANTITIES:
-                v = float(table.data[q][iw, il, ia, ib, k])
-                out[q] += weight * fk * (v if q == "vth" else v * w / g.w[iw])
-    return out
+    n = len(g.vgs) - 1
+    x = vgs / g.vgs_step
+    if not (-1e-9 <= vgs <= g.vgs_max + 1e-9):
+        raise SitlatchError(f"VGS = {vgs:g}: outside the table's grid [0, {g.vgs_max:g}]; no extrapolation")
+    k0 = min(max(int(math.floor(x + 1e-9)), 0), n)
+    fk = min(max(x - k0, 0.0), 1.0)
+    vks = [(k0, 1.0)] if fk < 1e-12 or k0 == n else [(k0, 1.0 - fk), (k0 + 1, fk)]
+    arr = table.stacked
+    out = np.zeros(len(QUANTITIES))
+    for iw, fw in _bracket(g.w, w, "W", log=True):
+        scale = w / g.w[iw]
+        for il, fl in _bracket(g.l, l, "L", log=True):
+            for ia, fa in _bracket(g.vsb, vsb, "VSB"):
+                for ib, fb in _bracket(g.vds, vds, "VDS"):
+                    weight = fw * fl * fa * fb
+                    for k, f in vks:
+                        out += (weight * f * scale) * arr[iw, il, ia, ib, k]
+    res = dict(zip(QUANTITIES, (float(v) for v in out)))
+    # vth is not per width: undo the width scaling (the weights sum to one)
+    vth = 0.0
+    for iw, fw in _bracket(g.w, w, "W", log=True):
+        for il, fl in _bracket(g.l, l, "L", log=True):
+            for ia, fa in _bracket(g.vsb, vsb, "VSB"):
+                for ib, fb in _bracket(g.vds, vds, "VDS"):
+                    for k, f in vks:
+                        vth += fw * fl * fa * fb * f * float(table.data["vth"][iw, il, ia, ib, k])
+    res["vth"] = vth
+    return res
 
 
 def main(argv: list[str] | None = None) -> int:

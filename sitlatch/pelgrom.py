@@ -66,6 +66,7 @@ import resource
 import sys
 import tempfile
 from collections.abc import Mapping, Sequence
+import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -78,9 +79,11 @@ from sitlatch import SitlatchError, kit, ngspice
 ROOT = Path(__file__).resolve().parent.parent
 FITS = ROOT / "build" / "pelgrom"
 FORMAT = 1
-FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")  # nfet_01v8_lvt: the dtdc input pair
-# Lengths the designs use now: nfet_01v8 0.15, nfet_01v8_lvt 0.5, pfet_01v8 0.25 um; each is a fitted L.
-DESIGN_L_UM = {"nfet_01v8": 0.15, "nfet_01v8_lvt": 0.5, "pfet_01v8": 0.25}
+# nfet_01v8_lvt: the dtdc input pair; pfet_01v8_lvt: the complementary input of the input-stage study
+FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
+# Lengths the designs use now: nfet_01v8 0.15, nfet_01v8_lvt 0.5, pfet_01v8 0.25, pfet_01v8_lvt 0.35 um;
+# each is a fitted L.
+DESIGN_L_UM = {"nfet_01v8": 0.15, "nfet_01v8_lvt": 0.5, "pfet_01v8": 0.25, "pfet_01v8_lvt": 0.35}
 
 PROCESS = "tt"  # at its mismatch section, tt_mm
 TEMP_C = 27.0
@@ -134,10 +137,20 @@ class Plan:
         out = [(w, l, "fit") for l in self.fit_l_um for w in self.fit_w_um]
         return out + [(w, l, "check") for w, l in self.check_wl_um]
 
+    def for_flavour(self, flavour: str) -> Plan:
+        """The plan cut to a flavour's least L (pfet_01v8_lvt has no model under 0.35 um): the fitted L
+        below it are dropped and the least L itself is fitted, so that the designs' L stays fitted."""
+        min_l = kit.flavour(flavour).min_l
+        ls = tuple(l for l in self.fit_l_um if l >= min_l - 1e-9)
+        if not ls or abs(ls[0] - min_l) > 1e-9:
+            ls = (min_l, *ls)
+        checks = tuple((w, l) for w, l in self.check_wl_um if l >= min_l - 1e-9)
+        return dataclasses.replace(self, fit_l_um=ls, check_wl_um=checks)
+
     def decks(self, flavour: str) -> list[tuple[str, int, list[tuple[float, float, str]]]]:
         """(name, seed, geometries) of each deck of a flavour."""
         per = max(1, self.max_instances_per_deck // self.instances)
-        geoms = self.geometries
+        geoms = self.for_flavour(flavour).geometries
         base = self.seed + 1000 * list(kit.FLAVOURS).index(kit.flavour(flavour).name)
         return [(f"deck{k}", base + k, geoms[i:i + per]) for k, i in enumerate(range(0, len(geoms), per))]
 
@@ -558,7 +571,7 @@ def fit_path(flavour: str, where: Path = FITS) -> Path:
 def header(flavour: str, plan: Plan = PLAN) -> dict:
     """What a stored fit must match to be read: format, kit version, flavour and the plan."""
     return {"format": FORMAT, "generator": "sitlatch.pelgrom", "kit": kit.VARIANT, "kit_version": kit.kit_version(),
-            "flavour": flavour, "model": kit.flavour(flavour).model, "plan": plan.header()}
+            "flavour": flavour, "model": kit.flavour(flavour).model, "plan": plan.for_flavour(flavour).header()}
 
 
 def write_json(path: Path, data: dict) -> Path:
@@ -647,6 +660,19 @@ def _measure_job(flavour: str, name: str, seed: int, geoms: list, instances: int
     return measure(flavour, name, seed, geoms, instances, workdir / name)
 
 
+def _commit() -> str:
+    """The project's commit, and whether the work tree held changes, when a fit was made."""
+    import subprocess
+
+    git = ["git", "-C", str(ROOT)]
+    try:
+        head = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(git + ["status", "--porcelain"], capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + (" with uncommitted work" if dirty else "")
+
+
 def build_all(flavours: Sequence[str] = FLAVOURS, plan: Plan = PLAN, where: Path = FITS, work: Path | None = None,
               jobs: int = 3, force: bool = False, command: str | None = None) -> dict[str, Fit]:
     """Fit every flavour whose stored fit is missing or stale (all with force); decks of all flavours run
@@ -684,6 +710,7 @@ def build_all(flavours: Sequence[str] = FLAVOURS, plan: Plan = PLAN, where: Path
         samples.to_csv(csv, index=False, float_format="%.9g")
         made = {"date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
                 "command": command or "sitlatch.pelgrom.build_all(" + ", ".join(flavours) + ")",
+                "commit": _commit(),
                 "decks": [{"name": n, "seed": s, "geometries": [[w, l] for w, l, _ in g]} for n, s, g in decks[fl]],
                 "samples": str(csv.relative_to(ROOT) if csv.is_relative_to(ROOT) else csv)}
         f = fit(fl, spreads(samples, str(csv)), header(fl, plan), made)

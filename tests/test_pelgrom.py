@@ -45,7 +45,7 @@ def made_up(law: Law, dev: dict[tuple[float, float], float] | None = None, n: in
 def run_spreads(flavour: str) -> list[Spread]:
     df = pd.read_csv(RUN, comment="#")
     df = df[df["flavour"] == flavour]
-    assert len(df) == len(pelgrom.PLAN.geometries), f"{RUN}: {flavour} rows"
+    assert len(df) == len(pelgrom.PLAN.for_flavour(flavour).geometries), f"{RUN}: {flavour} rows"
     return [Spread(r.w_um, r.l_um, r.role, int(r.n), r.vt_mean_V, r.sigma_vt_single_mV, r.sigma_beta_single_pct,
                    r.corr_vt_beta) for r in df.itertuples()]
 
@@ -356,13 +356,20 @@ def test_decks_hold_at_most_the_limit_and_each_its_own_seed() -> None:
     for fl in pelgrom.FLAVOURS:
         decks = pelgrom.PLAN.decks(fl)
         geoms = [g for _, _, gs in decks for g in gs]
-        assert geoms == pelgrom.PLAN.geometries
+        assert geoms == pelgrom.PLAN.for_flavour(fl).geometries
         assert all(len(gs) * pelgrom.PLAN.instances <= pelgrom.MAX_INSTANCES_PER_DECK for _, _, gs in decks)
     seeds = [s for fl in pelgrom.FLAVOURS for _, s, _ in pelgrom.PLAN.decks(fl)]
     assert len(set(seeds)) == len(seeds)
     for fl, length in pelgrom.DESIGN_L_UM.items():  # two areas 16x apart at each L the designs use
-        areas = [w * l for w, l, role in pelgrom.PLAN.geometries if role == "fit" and l == length]
+        areas = [w * l for w, l, role in pelgrom.PLAN.for_flavour(fl).geometries if role == "fit" and l == length]
         assert max(areas) / min(areas) >= 16
+
+
+def test_plan_is_cut_to_a_flavours_least_length() -> None:
+    cut = pelgrom.PLAN.for_flavour("pfet_01v8_lvt")  # no model under L 0.35 um
+    assert cut.fit_l_um == (0.35, 0.5, 1.0, 2.0)
+    assert all(l >= 0.35 for _, l, _ in cut.geometries)
+    assert pelgrom.PLAN.for_flavour("nfet_01v8") == pelgrom.PLAN  # nothing cut where the plan fits
 
 
 def test_deck_text() -> None:

@@ -27,8 +27,10 @@ def main() -> None:
     for fl in pelgrom.FLAVOURS:
         data = json.loads(pelgrom.fit_path(fl).read_text())
         seeds = ", ".join(str(d["seed"]) for d in data["made"]["decks"])
+        made_at = data["made"].get("commit", "commit not recorded by the fit (made before fits recorded it)")
+        made_at = made_at if made_at.startswith("commit") else f"commit {made_at}"
         notes.append(f"# {fl}: `{data['made']['command']}`, {data['made']['date']}, seeds {seeds}, "
-                     f"{data['kit_version']}, {run_at}")
+                     f"{data['kit_version']}, {made_at}; this file written at {run_at}")
         for g in data["geometries"]:
             rows.append(",".join([fl] + [f"{g[c]:.9g}" if isinstance(g[c], float) else str(g[c]) for c in COLUMNS]))
     (HERE / "spreads_run.csv").write_text("\n".join(notes + rows) + "\n")

@@ -1,0 +1,565 @@
+"""Equations of the low-power double-tail dynamic comparator (dtdc) as code.
+
+The topology is the first cut's (designs/dtdc/README.md, "Topology"): a clocked preamp (tail MT1,
+input pair M1/M2, NMOS switch pair MS1/MS2, reset PMOS pair MP1/MP2, control PMOS pair MC1/MC2) whose
+nodes fn and fp fall from vdd while clk is high, and a latch (tail MT2 on clkb, input PMOS pair
+MRP1/MRP2 gated by fn/fp, cross-coupled MLP1/MLP2 and MLN1/MLN2, reset NMOS pair MRN1/MRN2 gated by
+fn/fp, clock inverter MIP/MIN). Every device figure comes from the gm/ID tables (sitlatch.gmid) at
+the corner asked, every mismatch figure from the Pelgrom fit; nothing here is fitted to a simulation.
+
+Sources, by title and section:
+- Analysis and design of a low-voltage low-power double-tail comparator (Babayan-Mashhadi, Lotfi),
+  section III, the delay analysis of the double-tail comparator: delay = t0 + t_latch, t0 the time
+  the preamp takes to bring its output nodes to the latch's trip point, t_latch = (C_out/g_m,eff)
+  ln((vdd/2)/dV0), dV0 the output imbalance when regeneration begins.
+- Analysis and design of regenerative comparators for low offset and noise (Xu, Abidi), its
+  analysis of the dynamic preamplifier: the integration gain (gm/ID) times the voltage integrated,
+  offset of the later stages divided by that gain, and the thermal noise of the pair integrated over
+  the integration time, 4kT gamma/(gm t_int) at the input for the pair.
+
+What each function leaves out is said in its docstring; the tests compare every function once with
+ngspice on the schematic at tt (tests/test_dtdc_equations.py), and the input-stage study in
+designs/dtdc/README.md says by how much they disagree elsewhere.
+
+Units: SI inside (A, V, F, s, J); results carry their unit in their name (delay_ps, energy_fJ).
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from typing import Callable
+
+from sitlatch import SitlatchError, gmid
+from sitlatch.design import Design, Device
+
+K_B = 1.380649e-23  # J/K
+# Channel thermal-noise factor: the one figure taken from a simulation, not from the tables (which hold
+# no noise). A .noise of the first cut's input pair (nfet_01v8_lvt 8/0.5 um, nf 4) at its tt bias reads
+# an input-referred density of 4.75e-17 V^2/Hz against 8kT/gm = 2.76e-17 (tests/test_dtdc_equations.py,
+# 2026-12-25), so gamma = 1.7 for the kit's model there; gamma = 1 would understate the noise.
+GAMMA = 1.7
+VDS_MIN = 0.05  # the tables' least VDS; a device nearly at vds = 0 is read there
+
+
+# A mismatch model: flavour, W, L (um) -> (sigma of a pair's VT difference in V, sigma of a pair's
+# relative beta difference). The Pelgrom fit provides one; tests pass their own.
+Mismatch = Callable[[str, float, float], tuple[float, float]]
+
+
+@dataclass(frozen=True)
+class Condition:
+    """Where the equations are evaluated: process and temperature of the tables, supply, input common
+    mode, the 20 fF output load of the specification and the clock rate, and any wiring capacitance
+    per net (F) from an extraction (none on the schematic)."""
+
+    process: str = "tt"
+    temp: float = 27
+    vdd: float = 1.8
+    vcm: float = 0.9
+    c_load: float = 20e-15
+    f_clk: float = 200e6
+    wiring: dict[str, float] = field(default_factory=dict)
+
+    def wire(self, net: str) -> float:
+        return self.wiring.get(net, 0.0)
+
+
+class Devices:
+    """The design's devices at a condition: table look-ups by device name (per-finger width)."""
+
+    def __init__(self, design: Design, cond: Condition, tables: dict[tuple[str, str, float], gmid.Table] | None = None):
+        self.design = design
+        self.cond = cond
+        self._tables = tables if tables is not None else {}
+        self._ops: dict[tuple[str, float, float, float], dict[str, float]] = {}
+        self.memo: dict[str, object] = {}  # results of this condition (the preamp), computed once
+
+    def table(self, flavour: str) -> gmid.Table:
+        key = (flavour, self.cond.process, self.cond.temp)
+        if key not in self._tables:
+            self._tables[key] = gmid.load(gmid.table_path(flavour, self.cond.process, self.cond.temp),
+                                          expect=gmid.header(flavour, self.cond.process, self.cond.temp, gmid.GRID))
+        return self._tables[key]
+
+    def dev(self, name: str) -> Device:
+        return self.design.device(name)
+
+    def op(self, name: str, vgs: float, vds: float, vsb: float = 0.0) -> dict[str, float]:
+        """Operating point of a device (magnitudes for PMOS), whole device (all fingers)."""
+        d = self.dev(name)
+        vds = max(VDS_MIN, min(vds, self.cond.vdd))
+        vgs = max(0.0, min(vgs, self.cond.vdd))
+        key = (name, round(vgs, 6), round(vds, 6), round(vsb, 6))
+        if key not in self._ops:
+            one = gmid.at_vgs(self.table(d.flavour), l=d.l, vds=vds, vsb=vsb, vgs=vgs, w=d.finger_w)
+            self._ops[key] = {q: (v if q == "vth" else v * d.nf) for q, v in one.items()}
+        return self._ops[key]
+
+    def cgg(self, name: str, vgs: float, vds: float, vsb: float = 0.0) -> float:
+        return self.op(name, vgs, vds, vsb)["cgg"]
+
+    def cdrain(self, name: str, vgs: float, vds: float, vsb: float = 0.0) -> float:
+        """Capacitance the device adds to its drain node: junction plus gate-drain."""
+        o = self.op(name, vgs, vds, vsb)
+        return o["capbd"] - o["cgd"]
+
+    def csource(self, name: str, vgs: float, vds: float, vsb: float = 0.0) -> float:
+        """Capacitance the device adds to its source node: junction plus gate-source."""
+        o = self.op(name, vgs, vds, vsb)
+        return o["capbs"] - o["cgs"]
+
+
+def vt_cc(dv: Devices, name: str, vds: float, vsb: float = 0.0) -> float:
+    """Threshold by a constant current, |VGS| where |ID| = 100 nA x W/L (the Pelgrom fit's criterion):
+    BSIM4's own vth output of pfet_01v8_lvt reads near zero at ff 125 C, which no current confirms."""
+    d = dv.dev(name)
+    target = 100e-9 * d.w / d.l
+    if dv.op(name, vgs=dv.cond.vdd, vds=vds, vsb=vsb)["id"] < target:
+        raise SitlatchError(f"{name}: under 100 nA x W/L even at |VGS| = vdd")
+    if dv.op(name, vgs=0.0, vds=vds, vsb=vsb)["id"] >= target:
+        return 0.0  # over the criterion at VGS = 0 (pfet_01v8_lvt at ff 125 C): a threshold at or below zero
+    return _solve(lambda v: dv.op(name, vgs=v, vds=vds, vsb=vsb)["id"] - target, 0.0, dv.cond.vdd,
+                  f"{name}: constant-current threshold", n=30)
+
+
+def _solve(f: Callable[[float], float], lo: float, hi: float, what: str, n: int = 60) -> float:
+    """Root of a function that changes sign on [lo, hi], by bisection (a fixed count of steps)."""
+    flo, fhi = f(lo), f(hi)
+    if flo == 0:
+        return lo
+    if fhi == 0:
+        return hi
+    if (flo > 0) == (fhi > 0):
+        raise SitlatchError(f"{what}: no solution between {lo:g} and {hi:g} V")
+    for _ in range(n):
+        mid = 0.5 * (lo + hi)
+        fm = f(mid)
+        if (fm > 0) == (flo > 0):
+            lo, flo = mid, fm
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+# ---------------------------------------------------------------- bias of the preamp and the latch
+
+@dataclass(frozen=True)
+class Preamp:
+    v_tail: float  # V, tail node while the pair integrates
+    i_in: float  # A, each input device at balance
+    gm_id: float  # 1/V, of an input device
+    gm: float  # S, of an input device
+    c_f: float  # F, on fn (or fp): devices and wiring
+    c_x: float  # F, on xn (or xp), discharged with fn through the switch
+    v_s: float  # V, the level where fn and fp stop falling together: vdd less the control PMOS's |VT|
+    t1: float  # s, the common fall from vdd to v_s (the integration)
+    gain: float  # (fn - fp) at t1 over (inp - inn): the integration gain
+    gm_regen: float  # S, gm of the control and switch pairs (MC1 + MS1) just past v_s
+    tau2: float  # s, the preamp's own regeneration time constant
+    t2: float  # s, the regeneration from the integrated imbalance to a full swing (fp near ground)
+    gain_n: float = 0.0  # the NMOS pair's part of gain
+    p: PPath | None = None  # the complementary input's PMOS path, where the design has one
+
+
+@dataclass(frozen=True)
+class PPath:
+    """The PMOS-input preamp of the complementary input (MT1p, M1p/M2p, MR1p/MR2p, helpers MH1/MH2)."""
+
+    v_tailp: float  # V below vdd: the PMOS tail's drop
+    i_p: float  # A, each PMOS input device at balance
+    gm_p: float  # S, of a PMOS input device
+    c_g: float  # F, on gn (or gp)
+    gain_g: float  # (gn - gp) at t1 over (inp - inn)
+    gain_p: float  # the PMOS path's part of the preamp's gain
+
+
+def has_p_path(design: Design) -> bool:
+    names = {d.name for d in design.devices}
+    path = {"MT1p", "M1p", "M2p", "MR1p", "MR2p", "MH1", "MH2"}
+    if names & path and not path <= names:
+        raise SitlatchError(f"{design.path}: a complementary input needs all of {sorted(path)}")
+    return path <= names
+
+
+def p_path_bias(dv: Devices) -> tuple[float, dict[str, float], float]:
+    """PMOS tail drop, M1p's operating point and the capacitance on gn."""
+    c = dv.cond
+    vdd, vcm = c.vdd, c.vcm
+
+    def pair_op(vt: float) -> dict[str, float]:
+        return dv.op("M1p", vgs=max(0.0, vdd - vt - vcm), vds=vdd / 2 - vt, vsb=vt)
+
+    def balance(vt: float) -> float:
+        return dv.op("MT1p", vgs=vdd, vds=vt)["id"] - 2 * pair_op(vt)["id"]
+
+    hi = min(0.6, max(VDS_MIN, vdd - vcm - 0.05))
+    v_tp = VDS_MIN if balance(VDS_MIN) >= 0 or hi <= VDS_MIN else _solve(balance, VDS_MIN, hi, "PMOS tail of the preamp")
+    mp = pair_op(v_tp)
+    c_g = (dv.cdrain("M1p", vgs=max(0.0, vdd - v_tp - vcm), vds=vdd / 2, vsb=v_tp)
+           + dv.cdrain("MR1p", vgs=0.0, vds=vdd / 4) + dv.cgg("MH1", vgs=vdd / 4, vds=vdd / 2) + c.wire("gn"))
+    return v_tp, mp, c_g
+
+
+def preamp(dv: Devices, dvin: float = 1e-3) -> Preamp:
+    key = f"preamp {dvin:g}"
+    if key not in dv.memo:
+        dv.memo[key] = _preamp(dv, dvin)
+    return dv.memo[key]  # type: ignore[return-value]
+
+
+def _preamp(dv: Devices, dvin: float = 1e-3) -> Preamp:
+    """The preamp in two phases (the schematic's waveforms at tt, vcm 0.9 V show both, designs/dtdc/README.md):
+
+    1. integration: the tail node solves I(MT1, vgs = vdd) = 2 I(M1) with the pair's drains (xn,
+       through the switch from fn) at mid-supply; fn and fp fall together at I_in / (C_f + C_x) until
+       the control PMOS pair MC1/MC2 (each gated by the other node) begins to conduct, at
+       v_s = vdd - |VT(MC)|: t1 = (C_f + C_x) |VT(MC)| / I_in, and the gain there is the integration
+       gain (gm/ID) |VT(MC)| (the dynamic preamplifier's analysis in the regenerative-comparator paper).
+    2. regeneration: MC1/MC2 and the switch pair MS1/MS2 are two cross-coupled pairs on fn and fp,
+       so the imbalance grows with tau2 = (C_f + C_x) / (gm_MC + gm_MS), read just past v_s (each at
+       |VGS| = |VT| + 0.1 V; MS1's source xn a threshold below its gate), until fp is near ground:
+       t2 = tau2 ln(v_s / dV1). This is the simplest reading of the schematic's waveform; the switch
+       pair stands on the input devices, which limit its current, so tau2 reads short (the test
+       against the schematic's delay bench says by how much).
+    Left out: the pair's further integration during phase 2, the tail's fall as the drains fall."""
+    c = dv.cond
+    vdd, vcm = c.vdd, c.vcm
+
+    def pair_op(vt: float) -> dict[str, float]:
+        return dv.op("M1", vgs=vcm - vt, vds=vdd / 2 - vt, vsb=vt)
+
+    def balance(vt: float) -> float:
+        return dv.op("MT1", vgs=vdd, vds=vt)["id"] - 2 * pair_op(vt)["id"]
+
+    # a tail switch that would carry the pair's current with under VDS_MIN across it is read at VDS_MIN
+    # (the tables' least VDS): the pair, not the tail, then sets the current
+    v_tail = VDS_MIN if balance(VDS_MIN) >= 0 else _solve(balance, VDS_MIN, min(0.6, vcm - 0.05),
+                                                           "tail node of the preamp")
+    m1 = pair_op(v_tail)
+    i_in = m1["id"]
+    if i_in <= 0:
+        raise SitlatchError("input pair carries no current")
+    vt_mc = dv.op("MC1", vgs=vdd / 2, vds=vdd / 2)["vth"]
+    v_s = vdd - vt_mc
+    mid = vdd - vt_mc / 2  # fn halfway through its common fall
+    c_f = (dv.cdrain("MS1", vgs=vdd / 2, vds=0.5, vsb=0.3) + dv.cdrain("MP1", vgs=0, vds=vdd - mid)
+           + dv.cdrain("MC1", vgs=vdd - mid, vds=vdd - mid) + dv.cgg("MC2", vgs=vdd - mid, vds=vdd - mid)
+           + dv.cgg("MS2", vgs=vdd / 2, vds=0.3, vsb=0.3) + dv.cgg("MRP1", vgs=vdd - mid, vds=vdd / 2)
+           + dv.cgg("MRN1", vgs=mid, vds=0.1) + c.wire("fn"))
+    c_x = (dv.cdrain("M1", vgs=vcm - v_tail, vds=vdd / 2 - v_tail, vsb=v_tail)
+           + dv.csource("MS1", vgs=vdd / 2, vds=0.5, vsb=0.3) + c.wire("xn"))
+    p_path = has_p_path(dv.design)
+    if p_path:
+        c_x += dv.cdrain("MH1", vgs=vdd / 4, vds=vdd / 2)
+    c_node = c_f + c_x
+    gm_id = m1["gm"] / i_in
+    pp: PPath | None = None
+    if not p_path:
+        t1 = c_node * vt_mc / i_in
+        gain = gain_n = gm_id * vt_mc
+    else:
+        # The NMOS pair and the helpers MH1/MH2 (gated by gn, gp, which the PMOS pair charges from
+        # ground) discharge fn and fp together; the common fall and the imbalance per volt of input are
+        # integrated in time with the tables' helper current and gm at each gn (linearised in the input).
+        v_tp, mp, c_g = p_path_bias(dv)
+        i_p, gm_p = mp["id"], mp["gm"]
+        h_full = dv.op("MH1", vgs=vdd, vds=vdd / 2)["id"]
+        t_n = c_node * vt_mc / i_in
+        t_h = (c_g * vdd / 2 / i_p if i_p > 0 else math.inf) + c_node * vt_mc / h_full
+        dt = min(t_n, t_h) / 200
+        t = fall = vg = dvg = dvf = dvf_n = 0.0
+        for _ in range(200_000):
+            h = dv.op("MH1", vgs=min(vg, vdd), vds=vdd / 2) if vg > 0.0 else {"id": 0.0, "gm": 0.0}
+            fall += (i_in + h["id"]) * dt / c_node
+            dvf += (m1["gm"] + h["gm"] * dvg) * dt / c_node
+            dvf_n += m1["gm"] * dt / c_node
+            if vg < vdd - v_tp:
+                vg = min(vdd - v_tp, vg + i_p * dt / c_g)
+                dvg += gm_p * dt / c_g
+            t += dt
+            if fall >= vt_mc:
+                break
+        else:
+            raise SitlatchError("complementary preamp: fn does not fall to the control pair's threshold")
+        t1, gain, gain_n = t, dvf, dvf_n
+        pp = PPath(v_tp, i_p, gm_p, c_g, dvg, dvf - dvf_n)
+    # just past v_s: MC1 at |VGS| = |VT| + 0.1 V; MS1 follows its gate at v_s with xn a threshold below
+    vsb_ms = min(0.6, max(0.0, v_s - 0.6))
+    vt_ms = dv.op("MS1", vgs=0.6, vds=0.3, vsb=vsb_ms)["vth"]
+    gm_regen = (dv.op("MC1", vgs=vt_mc + 0.1, vds=vdd - v_s)["gm"]
+                + dv.op("MS1", vgs=vt_ms + 0.1, vds=0.3, vsb=vsb_ms)["gm"])
+    tau2 = c_node / gm_regen
+    dv1 = min(gain * dvin, v_s)
+    t2 = tau2 * math.log(v_s / dv1)
+    return Preamp(v_tail, i_in, gm_id, m1["gm"], c_f, c_x, v_s, t1, gain, gm_regen, tau2, t2, gain_n, pp)
+
+
+@dataclass(frozen=True)
+class Latch:
+    c_out: float  # F, on outn (or outp): load, devices, wiring
+    i_up: float  # A, MRP2's pull-up current once fp is near ground
+    t3: float  # s, the winning output's rise to vdd/2
+
+
+def latch(dv: Devices) -> Latch:
+    """The latch after the preamp has regenerated: fp near ground turns MRP2 fully on (|VGS| = vdd, its
+    source at ltail, which MT2 holds near vdd), and outp rises to vdd/2 in t3 = C_out (vdd/2) / I_MRP2,
+    the cross-coupled pair then completing the swing. Left out: the outputs' common rise during the
+    preamp's regeneration (which shortens t3) and MT2's drop in series."""
+    c = dv.cond
+    vdd = c.vdd
+    up = dv.op("MRP2", vgs=vdd, vds=vdd / 2)
+    c_out = (c.c_load + c.wire("outp") + dv.cdrain("MRP2", vgs=vdd, vds=vdd / 2)
+             + dv.cdrain("MLP2", vgs=vdd / 2, vds=vdd / 2) + dv.cdrain("MLN2", vgs=vdd / 2, vds=vdd / 2)
+             + dv.cdrain("MRN2", vgs=0.0, vds=vdd / 2) + dv.cgg("MLP1", vgs=vdd / 2, vds=vdd / 2)
+             + dv.cgg("MLN1", vgs=vdd / 2, vds=vdd / 2))
+    return Latch(c_out, up["id"], c_out * (vdd / 2) / up["id"])
+
+
+# ---------------------------------------------------------------- the figures
+
+@dataclass(frozen=True)
+class Delay:
+    t1_ps: float
+    t2_ps: float
+    t3_ps: float
+
+    @property
+    def delay_ps(self) -> float:
+        return self.t1_ps + self.t2_ps + self.t3_ps
+
+
+def delay(dv: Devices, dvin: float = 1e-3) -> Delay:
+    """Clock edge to decision at an input difference dvin (the delay analysis of the double-tail
+    comparator: the preamp's time to the trip point, then regeneration, here in three parts):
+    t1 (common fall of fn and fp), t2 (the preamp's regeneration), t3 (the output's rise).
+    The clock's own rise and the clock inverter's delay (clkb) are left out."""
+    pre = preamp(dv, dvin)
+    lat = latch(dv)
+    return Delay(pre.t1 * 1e12, pre.t2 * 1e12, lat.t3 * 1e12)
+
+
+@dataclass(frozen=True)
+class Energy:
+    terms_fJ: dict[str, float]
+
+    @property
+    def energy_fJ(self) -> float:
+        return sum(self.terms_fJ.values())
+
+
+def energy(dv: Devices) -> Energy:
+    """Supply and clock-pin energy of one comparison: each switched node's charge times vdd.
+
+    - outputs: the winner from 0 to vdd, the loser up to about the latch NMOS's VT and back;
+    - fn, fp: the winner's node from vdd to 0, the loser's to v_s (where the control pair turns on) and back (both
+      recharged from vdd, by MP1/MP2 or by the control pair);
+    - xn, xp: from vdd less the switch's threshold down to the tail, both;
+    - tail: charged to vcm less the input devices' threshold through the pair in reset, including the
+      pair's gate-source (channel) charge, which grows with vcm (design review R12);
+    - ltail: from vdd down to about |VT| of the latch PMOS while the outputs are held low in reset;
+    - clk pin: the gate capacitance on clk at mid-swing plus its wiring, C_clk vdd^2 (design review R3);
+    - clkb: the clock inverter's output node and MT2's gate, C vdd^2.
+    Left out: the latch's crowbar current and the current drawn before the switch pair opens; the
+    first cut's hand sum found these about 16% of the supply term (designs/dtdc/README.md)."""
+    c = dv.cond
+    vdd, vcm = c.vdd, c.vcm
+    pre = preamp(dv)
+    lat = latch(dv)
+    vt_ln = dv.op("MLN1", vgs=vdd / 2, vds=vdd / 2)["vth"]
+    t: dict[str, float] = {}
+    t["outputs"] = lat.c_out * (vdd + vt_ln) * vdd
+    t["fn_fp"] = pre.c_f * (vdd + (vdd - pre.v_s)) * vdd
+    vth_ms = dv.op("MS1", vgs=vdd / 2, vds=0.5, vsb=0.3)["vth"]
+    t["xn_xp"] = 2 * pre.c_x * max(0.0, vdd - vth_ms - pre.v_tail) * vdd
+    # tail in reset: the pair's sources follow vcm - VT; gate-source charge from cgs at that bias
+    vth_in = dv.op("M1", vgs=vcm, vds=0.5, vsb=0.3)["vth"]
+    v_tail_reset = max(0.0, vcm - vth_in)
+    c_tail = (2 * dv.csource("M1", vgs=vcm - pre.v_tail, vds=vdd / 2 - pre.v_tail, vsb=pre.v_tail)
+              + dv.cdrain("MT1", vgs=0, vds=max(v_tail_reset, VDS_MIN)) + c.wire("tail"))
+    t["tail"] = c_tail * v_tail_reset * vdd
+    vth_p = dv.op("MLP1", vgs=vdd / 2, vds=vdd / 2)["vth"]
+    c_ltail = (dv.cdrain("MT2", vgs=vdd, vds=0.1) + 2 * dv.csource("MRP1", vgs=0.0, vds=vdd / 2)
+               + 2 * dv.csource("MLP1", vgs=vdd / 2, vds=vdd / 2) + c.wire("ltail"))
+    t["ltail"] = c_ltail * max(0.0, vdd - vth_p) * vdd
+    c_clk = (dv.cgg("MT1", vgs=vdd / 2, vds=0.1) + dv.cgg("MP1", vgs=vdd / 2, vds=0.1)
+             + dv.cgg("MP2", vgs=vdd / 2, vds=0.1) + dv.cgg("MIP", vgs=vdd / 2, vds=vdd / 2)
+             + dv.cgg("MIN", vgs=vdd / 2, vds=vdd / 2) + c.wire("clk"))
+    t["clk"] = c_clk * vdd * vdd
+    c_clkb = (dv.cgg("MT2", vgs=vdd / 2, vds=0.1) + dv.cdrain("MIP", vgs=vdd / 2, vds=vdd / 2)
+              + dv.cdrain("MIN", vgs=vdd / 2, vds=vdd / 2) + c.wire("clkb"))
+    t["clkb"] = c_clkb * vdd * vdd
+    if pre.p is not None:
+        # gn, gp charge from ground through the PMOS pair for the whole evaluation phase (at most to
+        # vdd less the tail's drop); tailp falls to vcm + |VT| in reset and is recharged; clkb drives
+        # MT1p and the gn/gp reset pair too
+        pp = pre.p
+        v_top = vdd - pp.v_tailp
+        v_g = min(v_top, pp.i_p * 0.5 / c.f_clk / pp.c_g)
+        t["gn_gp"] = 2 * pp.c_g * v_g * vdd
+        vth_p = vt_cc(dv, "M1p", vds=0.5)
+        c_tailp = (2 * dv.csource("M1p", vgs=max(0.0, v_top - vcm), vds=vdd / 2, vsb=pp.v_tailp)
+                   + dv.cdrain("MT1p", vgs=0.0, vds=vdd / 2) + c.wire("tailp"))
+        t["tailp"] = c_tailp * max(0.0, vdd - (vcm + vth_p)) * vdd
+        t["clkb"] += (dv.cgg("MT1p", vgs=vdd / 2, vds=0.1) + dv.cgg("MR1p", vgs=vdd / 2, vds=0.1)
+                      + dv.cgg("MR2p", vgs=vdd / 2, vds=0.1)) * vdd * vdd
+    return Energy({k: v * 1e15 for k, v in t.items()})
+
+
+@dataclass(frozen=True)
+class Offset:
+    terms_mV: dict[str, float]  # each contribution's sigma at the input
+
+    @property
+    def sigma_mV(self) -> float:
+        return math.sqrt(sum(v * v for v in self.terms_mV.values()))
+
+
+def offset(dv: Devices, mismatch: Mismatch) -> Offset:
+    """Input-referred offset sigma: the input pair's VT and beta mismatch, and the VT mismatch of the
+    two cross-coupled pairs that regenerate fn and fp (control MC1/MC2 and switch MS1/MS2, weighted by
+    their share of the regeneration's gm), referred through the integration gain (the regenerative-
+    comparator paper's referral of later stages through the preamp's gain). Left out, with the
+    reason: the reset pair MP1/MP2 resets fn and fp fully to vdd, so its mismatch does not reach the
+    input; the latch (MRP, MRN, MLP, MLN) decides after the preamp has regenerated to nearly a full
+    swing, so its mismatch is divided by far more than the integration gain."""
+    c = dv.cond
+    vdd = c.vdd
+    pre = preamp(dv)
+
+    def pair(name: str) -> tuple[float, float]:
+        d = dv.dev(name)
+        return mismatch(d.flavour, d.w, d.l)
+
+    s_vt, s_beta = pair("M1")
+    share_n = pre.gain_n / pre.gain
+    terms = {"M1/M2 VT": share_n * s_vt, "M1/M2 beta": share_n * s_beta / pre.gm_id}
+    if pre.p is not None:
+        pp = pre.p
+        share_p = pp.gain_p / pre.gain
+        sp_vt, sp_beta = pair("M1p")
+        terms["M1p/M2p VT"] = share_p * sp_vt
+        terms["M1p/M2p beta"] = share_p * sp_beta * pp.i_p / pp.gm_p if pp.gm_p > 0 else 0.0
+        # a helper's VT difference acts as a difference of gn and gp: at the input, over gn's gain
+        terms["MH1/MH2 VT"] = share_p * pair("MH1")[0] / pp.gain_g if pp.gain_g > 0 else 0.0
+    # the two regenerating pairs' VT differences, each weighted by its share of the regeneration's gm,
+    # at the input divided by the integration gain
+    vt_mc = vdd - pre.v_s
+    share_mc = dv.op("MC1", vgs=vt_mc + 0.1, vds=vdd - pre.v_s)["gm"] / pre.gm_regen
+    terms["MC1/MC2 VT"] = share_mc * pair("MC1")[0] / pre.gain
+    terms["MS1/MS2 VT"] = (1 - share_mc) * pair("MS1")[0] / pre.gain
+    return Offset({k: v * 1e3 for k, v in terms.items()})
+
+
+@dataclass(frozen=True)
+class Noise:
+    terms_uV: dict[str, float]
+
+    @property
+    def sigma_uV(self) -> float:
+        return math.sqrt(sum(v * v for v in self.terms_uV.values()))
+
+
+def noise(dv: Devices) -> Noise:
+    """Input-referred noise sigma of one decision:
+    - the pair's thermal noise integrated over t1: sigma^2 = 4 k T gamma / (gm t1) for the pair
+      (each device's one-sided current density 4kT gamma gm integrated on C over t1, twice, over the
+      signal gain gm t1 / C squared; the regenerative-comparator paper's preamplifier noise);
+    - the reset noise left on fn and fp by MP1/MP2, kT/C on each, 2kT/C between them, divided by
+      the integration gain (second review of the plan, case 2);
+    - the regeneration's own noise, taken as kT/C on each of fn and fp when it begins, divided by the
+      integration gain.
+    The latch after the regeneration is left out (divided by far more); so is flicker noise, as the
+    integration lasts well under a nanosecond. gamma is GAMMA, read off one .noise run (above)."""
+    kt = K_B * (dv.cond.temp + 273.15)
+    pre = preamp(dv)
+    c_node = pre.c_f + pre.c_x
+    share_n = pre.gain_n / pre.gain
+    terms = {
+        "pair thermal": share_n * math.sqrt(4 * kt * GAMMA / (pre.gm * pre.t1)),
+        "reset kT/C on fn, fp": math.sqrt(2 * kt / c_node) / pre.gain,
+        "regeneration kT/C": math.sqrt(2 * kt / c_node) / pre.gain,
+    }
+    if pre.p is not None and pre.p.gm_p > 0:
+        terms["PMOS pair thermal"] = (pre.p.gain_p / pre.gain) * math.sqrt(4 * kt * GAMMA / (pre.p.gm_p * pre.t1))
+    return Noise({k: v * 1e6 for k, v in terms.items()})
+
+
+@dataclass(frozen=True)
+class Standby:
+    clk_low_nA: float
+    clk_high_nA: float
+    paths: dict[str, dict[str, float]]
+
+    @property
+    def idd_nA(self) -> float:
+        return max(self.clk_low_nA, self.clk_high_nA)
+
+
+SERIES_WITH_TAILP = ("M1p", "M2p")
+
+
+def stopped_states(dv: Devices) -> dict[str, dict[str, float]]:
+    """Node voltages of the two stopped states (a decision at +1 mV; the -1 mV states mirror them)."""
+    c = dv.cond
+    vdd, vcm = c.vdd, c.vcm
+    vth_in = dv.op("M1", vgs=vcm, vds=0.5, vsb=0.3)["vth"]
+    vth_ms = dv.op("MS1", vgs=vdd / 2, vds=0.5, vsb=0.6)["vth"]
+    vth_lp = dv.op("MLP1", vgs=vdd / 2, vds=vdd / 2)["vth"]
+    rails = {"vdd": vdd, "vss": 0.0, "inp": vcm, "inn": vcm}
+    low = {**rails, "clk": 0.0, "clkb": vdd, "fn": vdd, "fp": vdd, "xn": vdd - vth_ms, "xp": vdd - vth_ms,
+           "tail": max(0.0, vcm - vth_in), "outp": 0.0, "outn": 0.0, "ltail": vth_lp}
+    high = {**rails, "clk": vdd, "clkb": 0.0, "fn": vdd, "fp": 0.0, "xn": 0.0, "xp": 0.0, "tail": 0.0,
+            "outp": vdd, "outn": 0.0, "ltail": vdd}
+    if has_p_path(dv.design):
+        # tailp falls through the PMOS pair in reset until the pair carries only MT1p's leakage: taken at
+        # vcm (the most voltage across MT1p; the pair's own channel is not counted, see standby)
+        low.update(gn=0.0, gp=0.0, tailp=vcm)
+        high.update(gn=vdd, gp=vdd, tailp=vdd)
+    return {"clk low": low, "clk high": high}
+
+
+def standby(dv: Devices) -> Standby:
+    """Supply current with the clock stopped, the larger of the two stopped states (a decision at
+    +1 mV; the -1 mV states are their mirror images): the sum over devices of
+    - the channel current of each device that is off (|VGS| under 0.1 V) with a voltage across it;
+    - the leakage of each diffusion (drain and source) reverse-biased against its bulk, read from the
+      tables' drain-junction current at that reverse bias (the kit's W x 0.29 um diffusions).
+    Node voltages: clk low (reset): fn, fp at vdd, xn, xp a switch threshold below, the tail at vcm
+    less the pair's VT, outputs low, ltail about |VT| of the latch PMOS; clk high (decided, outp
+    high): fp, xn, xp, tail and outn low, fn, outp and ltail at vdd. The slow charging of the tail
+    through the pair after the clock stops (a current that falls as 1/t, designs/dtdc/README.md) is
+    left out: it is not a leakage."""
+    paths: dict[str, dict[str, float]] = {}
+    for state, v in stopped_states(dv).items():
+        out: dict[str, float] = {}
+        for d in dv.design.devices:
+            if any(n not in v for n in d.nets()):
+                raise SitlatchError(f"{d.name}: a net of {d.nets()} has no voltage in the {state} state")
+            sign = -1.0 if d.is_p else 1.0
+            vd, vg, vs, vb = (sign * v[n] for n in d.nets())
+            lo, hi = (vs, vd) if vs <= vd else (vd, vs)
+            vgs = vg - lo
+            if d.name in SERIES_WITH_TAILP and state == "clk low":
+                pass  # in series with MT1p, which is off: MT1p's leakage is the path's current
+            elif vgs < 0.1 and hi - lo > VDS_MIN:
+                # a reverse body bias past the tables' last VSB is read there: that can only overstate the leakage
+                vsb = min(max(0.0, lo - vb), gmid.GRID.vsb[-1])
+                out[f"{d.name} channel"] = dv.op(d.name, vgs=max(0.0, vgs), vds=hi - lo, vsb=vsb)["id"]
+            for term, vn in (("drain", vd), ("source", vs)):
+                rev = vn - vb
+                if rev > VDS_MIN:
+                    out[f"{d.name} {term} junction"] = dv.op(d.name, vgs=0.0, vds=rev)["ibd"]
+        paths[state] = {k: x * 1e9 for k, x in out.items()}
+    return Standby(sum(paths["clk low"].values()), sum(paths["clk high"].values()), paths)
+
+
+def summary(design: Design, cond: Condition, mismatch: Mismatch | None = None) -> dict[str, float]:
+    """Every predicted figure of one condition, named as the benches name theirs."""
+    dv = Devices(design, cond)
+    out = {"delay_ps": delay(dv).delay_ps, "energy_fJ": energy(dv).energy_fJ, "idd_nA": standby(dv).idd_nA,
+           "vn_uV": noise(dv).sigma_uV}
+    if mismatch is not None:
+        out["vos_sigma_mV"] = offset(dv, mismatch).sigma_mV
+    return out

@@ -49,8 +49,20 @@ Budget (architecture section 7): the tables from an empty cache in under 3 min o
 | `sitlatch gmid nfet_01v8 --jobs 1`, commit 1f68a8c, 2026-12-24 | the nine tables of one flavour (tt/ss/ff at -40/27/125 C) on one core, from an empty cache | 82 s | 82 s |
 | `make tables`, working tree of issue 4 over commit 8d6ccfc, 2026-12-24 | all 27 tables (three flavours), eight at a time on 8 cores, from an empty cache | 33 s | 210 s |
 
-Within the budget: 82 s a flavour on one core against 180 s. A helper's Pelgrom runs shared the
-machine during the first row, so it may read a little high.
+| `sitlatch gmid nfet_01v8 --jobs 1`, commit bbe8b43, 2026-12-24 | the same after the grid grew to VSB 0, 0.3 and 0.6 V and the tables to 12 quantities (junction capacitances and leakage) | 118 s | 95 s |
+
+Within the budget: 95 CPU-s a flavour on one core against 180 s (the last row's wall time is longer
+than its CPU time because a CI trial ran beside it). A helper's Pelgrom runs shared the machine during
+the first row, so it may read a little high. Four flavours are built now (pfet_01v8_lvt added for the
+input-stage study); `make tables` runs them eight at a time.
+
+## Pelgrom fit
+
+`sitlatch pelgrom --force` (nfet_01v8, nfet_01v8_lvt, pfet_01v8; 100 instances of 22 geometries a
+flavour, three decks a flavour): 65.2 CPU-s, 23.5 s of wall time three at a time, 2026-12-24 22:48
+UTC on commit 5ddacd7 with the issue-5 work uncommitted; 67.5 CPU-s for the same command at 23:00 UTC
+on commit bbe8b43. pfet_01v8_lvt alone (18 geometries): 17.8 CPU-s. No budget is set for it in
+architecture section 7; it is cached in `build/pelgrom/` like the tables.
 
 Benchmark of the batched deck (`python -m sitlatch.gmid_bench --jobs 4`, commit 1f68a8c,
 2026-12-24 22:32 UTC, nfet_01v8 tt 27 C, the full grid: 4 W x 9 L x 2 VSB x 10 VDS x 181 VGS),

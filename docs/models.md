@@ -7,7 +7,9 @@ models, and the law that the sizer reads them through (`sitlatch/pelgrom.py`,
 
 **Run.** `.venv/bin/python -m sitlatch.pelgrom --force`, then `--markdown` for the tables below
 (the same as `sitlatch pelgrom --force`; `make` runs `sitlatch pelgrom`, which rebuilds only a missing or stale fit); 2026-12-24 22:48 UTC,
-commit 5ddacd7 with uncommitted issue-5 work; kit `sky130A/sky130_fd_pr@afc63d29f811b65b9888b2133fd3348eefc92046`,
+commit 5ddacd7 with uncommitted issue-5 work (rerun with the same seeds at 23:00 UTC on commit bbe8b43
+with uncommitted work, giving the same figures; pfet_01v8_lvt, added for the input-stage study, by
+`sitlatch pelgrom pfet_01v8_lvt --force` at 22:59 UTC on the same tree, 17.8 CPU-s); kit `sky130A/sky130_fd_pr@afc63d29f811b65b9888b2133fd3348eefc92046`,
 ngspice 45, `combined/sky130.lib.spice` section `tt_mm`, 27 C. Nine decks (three a flavour, seeds
 5101-5103 nfet_01v8, 6101-6103 nfet_01v8_lvt, 7101-7103 pfet_01v8), three at a time on the 8-core
 machine: 23.5 s of wall time, 65.2 CPU-s for the whole command (59.7 s user, 5.5 s system; ngspice
@@ -42,8 +44,11 @@ is from this run unless its row says otherwise.
 | nfet_01v8 | 4.111 | 0.0934 | 0.3532 | 0.0347 | 5.7 % | 12.3 % (W 1 L 0.35, check) | 0.834 (W 0.42 L 0.15) |
 | nfet_01v8_lvt | 7.339 | 0 | 0 | 0 | 5.5 % | 11.4 % (W 6.72 L 0.15) | 0.222 (W 0.42 L 1) |
 | pfet_01v8 | 8.143 | 0 | 0.0031 | 0 | 10.0 % | 21.9 % (W 26.88 L 0.5) | 0.199 (W 26.88 L 2) |
+| pfet_01v8_lvt | 13.701 | 0 | 0.0005 | 0.0002 | 4.8 % | 12.8 % (W 1 L 0.35, check) | 1.701 |
 
-Bounds: rms 15 %, largest 35 %; all three fits pass. The law in mV*um (sigma_pair x sqrt(W L)) at
+Bounds: rms 15 %, largest 35 %; all four fits pass. pfet_01v8_lvt has no model under L 0.35 um, so its
+plan fits L 0.35, 0.5, 1 and 2 um (`Plan.for_flavour`); its per-geometry spreads are at the end of
+this page. The law in mV*um (sigma_pair x sqrt(W L)) at
 the fitted lengths, the "per L band" view (nfet_01v8_lvt 7.34 and pfet_01v8 8.14 to 8.20 at every W
 and L):
 
@@ -230,3 +235,36 @@ Law: sigma_pair(dVT) x sqrt(WL), mV*um, at the fitted L and W:
 | 1 | 8.20 | 8.16 | 8.15 | 8.14 |
 | 2 | 8.20 | 8.16 | 8.15 | 8.14 |
 
+### pfet_01v8_lvt
+
+Law (pair): A_VT = 13.701 mV*um, L0 = 0.0000 um, W0 = 0.0005 um, S0 = 0.0002 um2; residual rms 4.8% over the fitted geometries, largest 12.8% at W=1 L=0.35 um (bounds 15%, 35%). A_beta bound (pair) 1.701 %*um, at W=0.42 L=2 um. Run: 2026-12-24 22:59 UTC, seeds 8101, 8102, 8103, 100 instances a geometry.
+
+| W um | L um | role | VT mean V | sigma dVT single mV | sigma dVT pair mV | pair x sqrt(WL) mV*um | law mV | measured/law - 1 | sigma dbeta/beta pair % | pair x sqrt(WL) %*um | corr(dVT, dbeta) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.42 | 0.35 | fit | 0.302 | 26.35 | 37.27 | 14.29 | 35.83 | +4.0% | 4.251 | 1.630 | +1.000 |
+| 1.68 | 0.35 | fit | 0.333 | 11.36 | 16.07 | 12.32 | 17.88 | -10.1% | 1.626 | 1.247 | +1.000 |
+| 6.72 | 0.35 | fit | 0.368 | 6.44 | 9.11 | 13.97 | 8.94 | +2.0% | 0.810 | 1.243 | +1.000 |
+| 26.88 | 0.35 | fit | 0.365 | 3.20 | 4.52 | 13.87 | 4.47 | +1.2% | 0.405 | 1.241 | +1.000 |
+| 0.42 | 0.5 | fit | 0.398 | 20.30 | 28.70 | 13.15 | 29.97 | -4.2% | 2.953 | 1.353 | +1.000 |
+| 1.68 | 0.5 | fit | 0.401 | 11.54 | 16.33 | 14.96 | 14.96 | +9.1% | 1.609 | 1.475 | +1.000 |
+| 6.72 | 0.5 | fit | 0.444 | 5.15 | 7.29 | 13.36 | 7.48 | -2.5% | 0.662 | 1.214 | +1.000 |
+| 26.88 | 0.5 | fit | 0.445 | 2.58 | 3.65 | 13.37 | 3.74 | -2.4% | 0.334 | 1.224 | +1.000 |
+| 0.42 | 1 | fit | 0.435 | 15.10 | 21.36 | 13.84 | 21.18 | +0.9% | 1.886 | 1.222 | +1.000 |
+| 1.68 | 1 | fit | 0.450 | 7.33 | 10.37 | 13.44 | 10.58 | -2.0% | 0.926 | 1.201 | +1.000 |
+| 6.72 | 1 | fit | 0.486 | 3.71 | 5.24 | 13.59 | 5.29 | -0.8% | 0.452 | 1.173 | +1.000 |
+| 26.88 | 1 | fit | 0.485 | 2.00 | 2.83 | 14.68 | 2.64 | +7.2% | 0.241 | 1.250 | +1.000 |
+| 0.42 | 2 | fit | 0.451 | 10.81 | 15.29 | 14.02 | 14.97 | +2.2% | 1.856 | 1.701 | +1.000 |
+| 1.68 | 2 | fit | 0.460 | 4.96 | 7.01 | 12.86 | 7.48 | -6.2% | 0.752 | 1.378 | +1.000 |
+| 6.72 | 2 | fit | 0.493 | 2.60 | 3.68 | 13.50 | 3.74 | -1.5% | 0.368 | 1.351 | +1.000 |
+| 26.88 | 2 | fit | 0.493 | 1.39 | 1.96 | 14.39 | 1.87 | +5.1% | 0.196 | 1.434 | +1.000 |
+| 1 | 0.35 | check | 0.326 | 14.30 | 20.22 | 11.96 | 23.19 | -12.8% | 2.119 | 1.254 | +1.000 |
+| 4 | 0.75 | check | 0.462 | 6.04 | 8.55 | 14.81 | 7.91 | +8.0% | 0.766 | 1.326 | +1.000 |
+
+Law: sigma_pair(dVT) x sqrt(WL), mV*um, at the fitted L and W:
+
+| L um | W 0.42 | W 1.68 | W 6.72 | W 26.88 |
+|---|---|---|---|---|
+| 0.35 | 13.74 | 13.71 | 13.70 | 13.70 |
+| 0.5 | 13.73 | 13.71 | 13.70 | 13.70 |
+| 1 | 13.72 | 13.71 | 13.70 | 13.70 |
+| 2 | 13.72 | 13.71 | 13.70 | 13.70 |

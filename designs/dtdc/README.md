@@ -193,3 +193,111 @@ a swapped edge. Bench figures: the run above, tt, vcm 0.9 V unless said.
 | clock term `e_clk_fJ` | 164.8 fJ | 122 fJ | C_clk VDD^2 with C_clk = 25.1 fF of wiring on clk (`python -m sitlatch.netcap` on the extracted netlist of the same run) + 12.6 fF of gate capacitance at mid-swing (`handcalc/clk_gates_tt.sp`); the bench is 35% higher, as the mid-swing cgg leaves out the Miller charge of MT1's drain (tail) and the clock inverter's output (clkb), which swing against clk |
 | supply term `e_vdd_fJ` | 618.5 fJ | 535 fJ | switched charge times vdd: fn and fp (about 30 fF each with device capacitance) once fully and once half; the winning output (20 fF load + 20 fF wiring + 4 fF devices) fully, the loser to about 0.6 V; clkb (about 23 fF); ltail (about 18 fF over 1.3 V); tail (about 22 fF over 0.55 V); xn and xp (about 11 fF each over 1.5 V). The bench is 16% higher: the latch's crowbar current and the preamp's current before the switch pair opens are not in the sum |
 | standby `idd_nA`, clk low, ff_hot | 1.75 nA (vcm 1.2 V) | 0.83 nA; 1.7 nA | 0.83 nA: `.op` of the schematic with clk held low, inputs at vcm 0.6 V +- 0.5 mV (`handcalc/standby_op_ff_125.sp`; the reset state is not metastable, so a bare `.op` serves here); 1.7 nA: the off devices' leakage per um from `handcalc/leakage_ff_125.sp` at full vdd across them, MIN 1 um (0.18 nA), MT2 4 um (0.11 nA), MT1 8 um (1.43 nA, an upper bound: its drain sits at 0.6 V). The bench's figure also holds what is left of the tail node's slow charging through the input pair in weak inversion, a current that falls as 1/t: on the tt schematic (`signoff sim signoff/dtdc.toml standby --schematic --corner tt`, during the work on commit c4f5e11) it read 1.17 nA after 200 cycles of settling and 0.12 nA after 2,000, against 0.027 nA from the same deck at tt, 27 C. So the printed figure is an upper bound, about 0.1 nA high at tt |
+
+## Equations
+
+`sitlatch/topologies/dtdc.py` predicts delay, energy, offset, noise and standby current of this
+topology, and of the complementary input of the study below, from the gm/ID tables
+(`sitlatch/gmid.py`) and the Pelgrom fit (`sitlatch/pelgrom.py`, `docs/models.md`). Each function
+cites its paper by title and section in its docstring and says what it leaves out.
+
+What the schematic's waveforms show (the delay deck at tt, vcm 0.9 V, internal nodes saved; run by
+hand during the work on issue 6, 2026-12-24, not committed): fn and fp fall together for about
+100 ps, stall near 0.8 V where the control PMOS pair (each gated by the other node) begins to
+conduct, and then the preamp regenerates by itself (the control and switch pairs are two
+cross-coupled pairs): fp reaches ground about 400 ps after the clock edge while fn returns to vdd,
+and only then does outp rise. So the delay is written in three parts: t1, the common fall of fn and
+fp to vdd - |VT(MC)| (the integration, gain (gm/ID)|VT(MC)|); t2, the preamp's regeneration with
+tau2 = C/(gm_MC + gm_MS); t3, the output's rise under MRP2 fully on. The latch's own regeneration
+does not set the delay here, so its mismatch and noise are divided by far more than the integration
+gain and are left out of offset and noise.
+
+Each compared once with ngspice on the first cut's schematic at tt, 27 C, vcm 0.9 V
+(`tests/test_dtdc_equations.py`; figures from the same comparisons run by hand on commit bbe8b43 with
+the issue-6 work uncommitted, 2026-12-24):
+
+| figure | equations | ngspice | ratio | the test's band |
+|---|---|---|---|---|
+| delay, ps | 312 (t1 65, t2 111, t3 136) | 438 (delay bench) | 0.71 | 0.55 to 1.3 |
+| energy, fJ | 304 | 388 (energy bench) | 0.78 | 0.6 to 1.4 |
+| clock-pin energy, fJ | 42 | 61 (`e_clk_fJ`) | 0.69 | 0.5 to 1.5 |
+| standby, clk low, nA | 0.038 | 0.029 (`.op`) | 1.3 | 1/1.6 to 1.6 |
+| standby, clk high (decided), nA | 0.019 | 0.017 (`.op` held by `.nodeset`) | 1.1 | 1/1.6 to 1.6 |
+| offset: input shift for a 20 mV VT shift on MS1, mV | 4.1 | 2.5 (a staircase of 33 decisions, 0.5 mV steps) | 1.6 | 0.5 to 2 |
+| pair thermal noise density, V^2/Hz | 8kT gamma/gm = 4.75e-17 | 4.75e-17 (`.noise` of the pair) | 1.0 | 0.7 to 1.4 |
+
+The noise factor gamma = 1.7 was read off that `.noise` run (gamma = 1 would have read 0.58 of
+it), so the noise row holds the formula's other factors, not gamma. At the other corners the delay
+equations read 0.58 to 1.75 times the schematic delay bench (first cut: tt vcm 0.6 1964 against 1121
+ps, ss -40 C vcm 0.9 343 against 557, vcm 1.2 289 against 495, ff 125 C vcm 0.6 659 against 682,
+vcm 1.2 319 against 334; ss -40 C vcm 0.6: 11377 ps, where the bench makes no decision within the
+2.45 ns phase). The equations read low in the regeneration and high in the integration at low vcm:
+a sizing with them needs its margin.
+
+## Input-stage study
+
+Architecture section 9: meet 800 ps at 1 mV over vcm 0.6 to 1.2 V at every corner within 250 fJ.
+Candidates were swept with the equations (`python -m sitlatch.topologies.study`, which writes
+`study/equations.md`, generated; the worst figure of each over the five corners and three common
+modes, with where it occurs) and spot-checked in ngspice on schematic netlists at ss -40 C and
+ff 125 C at vcm 0.6 and 1.2 V and at tt vcm 0.9 V (`python -m sitlatch.topologies.candidates`,
+which writes `study/spotcheck.csv`; the tries of its sizes are in `study/tries.csv` and
+`study/README.md`). Both are schematic figures: extraction roughly doubled the first cut's delay
+(results above), so a schematic figure is a lower bound, not a row met.
+
+Predicted (equations, worst over corners and common modes; run on commit bbe8b43 with the issue-6
+work uncommitted, 2026-12-24; limits: delay 800 ps, energy 250 fJ, offset sigma 5 mV, noise 1000 uV):
+
+| candidate | delay ps | energy fJ | offset sigma mV | noise uV |
+|---|---|---|---|---|
+| first cut: nfet_01v8_lvt 8/0.5, MT1 8/0.15 | 11377 (ss -40 C, vcm 0.6) | 358 | 6.6 | 1337 |
+| nfet_01v8 8/0.5 | none at ss -40 C, vcm 0.6 | 353 | 5.5 | 1202 |
+| nfet_01v8_lvt 24/0.5 | 5493 (ss -40 C, vcm 0.6) | 493 | 4.5 | 949 |
+| nfet_01v8_lvt 24/0.5, MT1 2/0.15 | 5493 (ss -40 C, vcm 0.6) | 448 | 3.0 | 667 |
+| first cut, latch PMOS pfet_01v8_lvt 2/0.35 | 11584 (ss -40 C, vcm 0.6) | 407 | 6.6 | 1248 |
+| mirror: pfet_01v8_lvt 8/0.5 input | 17295 (ss -40 C, vcm 1.2) | 394 | 10.4 | 1448 |
+| mirror: pfet_01v8 8/0.5 input | none at ss -40 C, vcm 1.2 | 333 | 5.2 | 919 |
+| complementary: first cut + pfet_01v8_lvt 4/0.35 pair, helpers 1/0.15 | 426 (ss 125 C, vcm 0.6) | 411 | 12.5 | 1320 |
+| complementary, both pairs 16/0.5, MT1 2/0.15, helpers 2/0.15 | 478 (ss 125 C, vcm 0.9) | 553 | 5.0 | 789 |
+
+Simulated (schematic spot checks, `study/spotcheck.csv`, run on commit bbe8b43 with the issue-6 work
+uncommitted, 2026-12-24; delay ps / energy fJ), beside the equations' figure for the same point where
+the equations serve the candidate:
+
+| candidate | ss -40 C, vcm 0.6 | ss -40 C, vcm 1.2 | ff 125 C, vcm 0.6 | ff 125 C, vcm 1.2 | tt, vcm 0.9 |
+|---|---|---|---|---|---|
+| n: first cut | no decision / 662 (eq. 11377 / 263) | 495 / 399 (eq. 289 / 317) | 682 / 469 (eq. 659 / 291) | 334 / 447 (eq. 319 / 348) | 438 / 388 (eq. 312 / 304) |
+| p: mirror image, pfet_01v8_lvt 8/0.5 | 598 / 501 | wrong decision / 644 | 489 / 737 | 592 / 658 | 577 / 548 |
+| c: complementary, default sizes | 675 / 448 (eq. 335 / 317) | 496 / 459 (eq. 293 / 349) | 444 / 529 (eq. 327 / 374) | 338 / 534 (eq. 324 / 409) | 432 / 474 (eq. 301 / 361) |
+
+The equations read the complementary candidate's delay 0.50 to 0.96 and its energy 0.71 to 0.77 of
+the simulation; the first cut's 0.58 to 1.75 and 0.69 to 0.78. The mirror's spot checks are
+simulated only (the equations serve it with magnitudes, but its latch was built with output
+inverters, a different latch from the one the equations describe).
+
+What the study says, with its numbers:
+
+1. **The first cut's topology cannot meet the delay row.** At vcm 0.6 V and ss -40 C an
+   nfet_01v8_lvt pair has under 1 uA/um (VT about 0.6 V there); the equations need 5.5 ns even at
+   W 24 um, and the schematic makes no decision in the 2.45 ns phase. A wider pair only raises the
+   energy at vcm 1.2 V (the tail's and the pair's gate-source charge, design review R12). The
+   mirror image fails at the other end (vcm 1.2 V, ss -40 C) for the same reason.
+2. **The complementary input meets the delay on the schematic at every point checked** (675 ps
+   worst, at ss -40 C vcm 0.6 V) and, with both pairs 16/0.5 um, the equations put offset at the
+   limit (5.0 mV) and noise within it (789 uV).
+3. **Energy is out of reach of every candidate here**, predicted 333 to 553 fJ on the schematic,
+   simulated 388 to 737 fJ, against 250 fJ, before wiring. The 20 fF output loads alone take
+   about 120 fJ (the winner charged to vdd, the loser to about the latch NMOS's VT and back), the
+   clock pins 40 to 50 fJ and clkb 20 to 50 fJ more; the first cut's extraction added a further
+   165 fJ on the clock and about 14 fF a node on fn and fp.
+
+4. **Hand tries of the complementary input** (`study/README.md`, `study/tries.csv`, same run): the
+   best, pfet_01v8_lvt latch PMOS with 2 um helpers and clock-inverter NMOS, decided in 439 ps at
+   ss -40 C vcm 0.6 V on the schematic (510 to 628 fJ); the first cut's extraction ratio (1.9 to
+   2.3) would put it at about 830 to 1010 ps after extraction. A pfet_01v8_lvt 2/0.35 um with vdd
+   across it and its gate at its source carries 1.6 uA at ff 125 C, so an lvt latch PMOS would fail
+   the standby row by more than 10 times; the sizer keeps the latch on pfet_01v8.
+
+**Choice: the complementary input (c).** The topology changes; the limits do not. The sizer
+(issue 7) sizes it with these equations; energy is expected to stay open, pending by name with the
+best figure the sizer and the layout reach.

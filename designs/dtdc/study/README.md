@@ -1,0 +1,103 @@
+# dtdc input-stage study: simulated spot checks (issue 6)
+
+The ngspice side of the input-stage study (architecture section 9): candidate input stages as
+schematic subcircuits, run through the project's delay and energy benches at a few corners, so
+that the study table can set a simulated figure beside each predicted one. The candidates, their
+hand calculation and the benches are described in `sitlatch/topologies/candidates.py`.
+
+**Schematic figures only** (no layout, no extraction). After extraction the first cut's delay was
+1.9 to 2.3 times its schematic delay and its energy about twice (designs/dtdc/README.md: 438 ps
+schematic against 948 ps extracted at tt, vcm 0.9 V; 388 fJ here against 783 fJ extracted). No
+figure below meets the specification by itself: the delay limit (800 ps) applies after
+extraction, and no candidate comes near the energy limit (250 fJ) even on the schematic.
+
+| file | what | made by |
+|---|---|---|
+| `spotcheck.csv` | every candidate at its default sizes | `python -m sitlatch.topologies.candidates` |
+| `tries.csv` | the sizing tries below | `python -m sitlatch.topologies.candidates --tries` |
+
+Both from the run **bbe8b43 + working tree; 2026-12-24** (ngspice 45, sky130A, one thread a run,
+at most 4 runs at once; run folders under `build/study/VARIANT/CORNER_vcmX/{delay,follow,energy}`,
+not committed). Wall time: 95 s for the spot checks (15 points; 51 ngspice runs with the
+direction checks), 263 s for the tries (45 points; 153 runs).
+
+## How a point is judged
+
+| column | meaning |
+|---|---|
+| `delay_ps` | the delay bench's `delay_ps` (worse of +1 mV and -1 mV); or `no decision` (the bench voids the run: an output never settles on its side within the phase); or `wrong decision` (a measured cycle of the delay bench, or any cycle of the follow check, ends the wrong way) |
+| `delay_cycles` | how the delay bench's four cycles (+1, -1, +1, -1 mV; the first two are warm-up) ended: outp, outn or none, read at the end of each evaluation phase |
+| `follow_cycles` | a follow check, the delay bench's circuit with +1, +1, -1, -1, +1 mV: the alternating benches cannot tell a comparator that decides by its input from one that reverses its last decision; this one can |
+| `energy_fJ` | the energy bench (`e_vdd_fJ` + `e_clk_fJ`), 8 decisions at +-1 mV alternating; `energy_right`/`energy_wrong` count how they ended |
+
+Before any figure, each variant passes the direction check at tt, vcm 0.9 V (delay bench and follow
+check, every cycle the right way; a failure stops the run as a bug).
+
+## Default candidates (`spotcheck.csv`)
+
+delay / energy a comparison, schematic; run bbe8b43 + working tree; 2026-12-24
+
+| variant | ss_cold 0.6 V | ss_cold 1.2 V | ff_hot 0.6 V | ff_hot 1.2 V | tt 0.9 V |
+|---|---|---|---|---|---|
+| n_default (first cut) | no decision / 662 fJ | 495 ps / 399 fJ | 682 ps / 469 fJ | 334 ps / 447 fJ | 438 ps / 388 fJ |
+| p_default | 598 ps / 501 fJ | wrong decision / 644 fJ | 489 ps / 737 fJ | 592 ps / 658 fJ | 577 ps / 548 fJ |
+| c_default | 675 ps / 448 fJ | 496 ps / 459 fJ | 444 ps / 529 fJ | 338 ps / 534 fJ | 432 ps / 474 fJ |
+
+- n's delays equal the first cut's schematic delays in designs/dtdc/README.md (`signoff sim ...
+  --schematic` at commit 9dd024b) at all five points, so these benches reproduce the project's.
+- c decides at ss -40 C, vcm 0.6 V (675 ps), where n makes no decision; it costs 60 to 87 fJ more
+  than n at the four points where both decide.
+- p fails at the other end, as the hand calculation said (its pair carries 0.2 uA at ss -40 C,
+  vcm 1.2 V): its first cycle from the operating point ends the wrong way in both the delay bench
+  and the follow check. Its later cycles do end right, but on the waveform the latch has decided
+  before fn and fp have risen off ground, and fn, fp part the wrong way (the inputs' gate-drain
+  coupling outweighs the pair's current). The delay bench alone printed 643 ps there (the same
+  deck in an earlier run of the same day, before the follow check was added), a decision that came
+  through gate-drain coupling, not the pair's gain; it is reported as a wrong decision.
+- n at ss -40 C, vcm 0.6 V spends 662 fJ without deciding (the latch sits near its balance point).
+
+## Sizing tries (`tries.csv`)
+
+One change against the default at a time, then two combinations; delay / energy a comparison,
+schematic; run bbe8b43 + working tree; 2026-12-24.
+
+| try | change against the default | ss_cold 0.6 V | ss_cold 1.2 V | ff_hot 0.6 V | ff_hot 1.2 V | tt 0.9 V |
+|---|---|---|---|---|---|---|
+| p_ms_std | p; switch pair MS1/MS2 pfet_01v8 4/0.25 nf2 (p's first default) | wrong decision / 640 fJ | wrong decision / 665 fJ | 520 ps / 622 fJ | wrong decision / 725 fJ | 657 ps / 511 fJ |
+| n_latch_lvt | n; MRP1/MRP2, MLP1/MLP2 pfet_01v8_lvt 2/0.35 | 2088 ps / 938 fJ | 356 ps / 425 fJ | 584 ps / 584 fJ | 281 ps / 504 fJ | 334 ps / 427 fJ |
+| c_latch_lvt | c; MRP1/MRP2, MLP1/MLP2 pfet_01v8_lvt 2/0.35 | 504 ps / 490 fJ | 371 ps / 483 fJ | 385 ps / 601 fJ | 292 ps / 588 fJ | 342 ps / 510 fJ |
+| c_min2 | c; MIN 2/0.15 | 653 ps / 457 fJ | 490 ps / 469 fJ | 425 ps / 540 fJ | 331 ps / 549 fJ | 427 ps / 489 fJ |
+| c_helper2 | c; MH1/MH2 2/0.15 | 590 ps / 461 fJ | 492 ps / 477 fJ | 419 ps / 546 fJ | 338 ps / 556 fJ | 430 ps / 494 fJ |
+| c_pair8 | c; M1p/M2p 8/0.5 nf4 | 674 ps / 500 fJ | 496 ps / 454 fJ | 480 ps / 630 fJ | 339 ps / 572 fJ | 436 ps / 513 fJ |
+| c_tailp2 | c; MT1p 2/0.25 | 676 ps / 439 fJ | 493 ps / 445 fJ | 467 ps / 520 fJ | 336 ps / 519 fJ | 433 ps / 459 fJ |
+| c_lvt_h2_min2 | c; latch PMOS lvt 2/0.35, MH 2/0.15, MIN 2/0.15 | 439 ps / 510 fJ | 351 ps / 515 fJ | 348 ps / 626 fJ | 281 ps / 628 fJ | 332 ps / 549 fJ |
+| c_lvt_h2_min2_tailp2 | as c_lvt_h2_min2, MT1p 2/0.25 | 466 ps / 511 fJ | 348 ps / 500 fJ | 375 ps / 620 fJ | 280 ps / 613 fJ | 334 ps / 534 fJ |
+
+What the tries say:
+
+| finding | from |
+|---|---|
+| p with pfet_01v8 switches decides every cycle the wrong way after the first at ss -40 C, vcm 0.6 V and at ff 125 C, vcm 1.2 V (energy bench: 8 of 8 wrong). On the waveform (ss -40 C, vcm 0.6 V): both switches cut at fn, fp of about 0.8 V, the preamp stalls, the NMOS latch inputs decide first, and the latch's swing coupled back through MRN1/MRN2 turns the stalled preamp, which then turns the latch. pfet_01v8_lvt switches (p_default) cure it | p_ms_std |
+| pfet_01v8_lvt latch PMOS lets even n decide at ss -40 C, vcm 0.6 V, but in 2088 ps (and its first cycle from the operating point does not decide) | n_latch_lvt |
+| the latch's pfet_01v8 threshold (about 1.0 V at ss -40 C) is c's largest single delay term at vcm 0.6 V: lvt latch PMOS take 171 ps off at ss -40 C | c_latch_lvt |
+| wider helpers take 85 ps off at ss -40 C, vcm 0.6 V; a faster clkb 22 ps; a wider PMOS pair nothing (its gate and drain capacitance cancel its current) and costs energy; a smaller PMOS tail saves 9 to 15 fJ and loses 0 to 23 ps | c_helper2, c_min2, c_pair8, c_tailp2 |
+| best c, schematic: 281 to 439 ps at these five points, 510 to 628 fJ. If the first cut's extracted/schematic ratio (1.9 to 2.3) held, that is about 830 to 1010 ps at ss -40 C, vcm 0.6 V: the 800 ps row would still be unmet | c_lvt_h2_min2 |
+
+## Weak points and what was not done
+
+- **Standby of pfet_01v8_lvt.** Every lvt PMOS above (c and n latch tries, p's switch pair, the
+  PMOS pair of c) was judged on delay and energy only. A pfet_01v8_lvt 2/0.35 um with Vsg 0, Vsd
+  1.8 V carries 1.6 uA at ff 125 C (`python -m sitlatch.topologies.candidates --points`, same day;
+  pfet_01v8 2/0.25 um: 0.027 nA). With the clock stopped high, the loser's MLP and MRP (lvt tries)
+  and p's losing switch sit in exactly that state, so those variants would likely fail the 100 nA
+  standby row by more than 10 times. c's PMOS pair is not in that state (no static path from gn,
+  gp). No standby bench was run.
+- Corners run: ss -40 C and ff 125 C at vcm 0.6 and 1.2 V, and tt at 0.9 V. Not run: ss 125 C,
+  ff -40 C, tt at 0.6 and 1.2 V, and any vcm between.
+- Benches run: delay, energy, and the follow check. Not run: standby, kickback (c adds the PMOS
+  pair's gate capacitance to inp, inn), lowvdd, offset, noise.
+- No layout, no extraction: every figure is a schematic figure, and the extracted figures may be
+  about twice as large (first cut).
+- p's output inverters drive the 20 fF loads and its latch regenerates on a few fF, while n's and
+  c's latch drives the 20 fF itself: p is compared as built, not latch for latch.
+- The sizing tries are a few hand steps, not a search; energy was not worked on beyond the tail try.
