@@ -8,7 +8,7 @@ VENV ?= .venv
 PY := $(VENV)/bin/python
 BLOCKS := dtdc
 
-.PHONY: all setup views schematics netlists layouts prims tables models test pytest signoff pending budget clean
+.PHONY: all setup views schematics size netlists layouts prims tables models test pytest signoff pending budget clean
 all: setup views netlists layouts prims tables models
 
 setup: $(VENV)/.done
@@ -21,6 +21,11 @@ $(VENV)/.done: pyproject.toml
 # a fresh build of each block's views, which signoff's rebuilt check compares with the committed ones
 views: setup
 	for b in $(BLOCKS); do $(PY) -m sitlatch.cli schematic $$b --out build/$$b/views; done
+
+# Size the dtdc from the locked limits into designs/dtdc/design.toml (not part of `make`: design.toml is
+# the committed source); energy is left open with its reason (designs/dtdc/README.md, Sizing)
+size: tables models
+	$(PY) -m sitlatch.cli size dtdc --open "energy=out of reach of the input-stage study's candidates: 333 to 553 fJ predicted on the schematic against 250 (designs/dtdc/README.md)"
 
 schematics: setup
 	for b in $(BLOCKS); do $(PY) -m sitlatch.cli schematic $$b; done

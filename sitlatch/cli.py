@@ -6,6 +6,7 @@
     sitlatch netlist dtdc     netlist them with xschem into build/dtdc/
     sitlatch draw dtdc        draw build/dtdc/dtdc.gds from design.toml on the project's primitives
     sitlatch gmid [FLAVOUR]   build the missing or stale gm/ID tables into build/tables/ (sitlatch.gmid)
+    sitlatch size dtdc        size the block from the locked specification into designs/dtdc/design.toml (sitlatch.size)
     sitlatch pelgrom [FLAVOUR]  fit the Pelgrom coefficients from a fixed-seed mismatch run into build/pelgrom/
 """
 
@@ -66,6 +67,10 @@ def main(argv: list[str] | None = None) -> int:
         from sitlatch import gmid
 
         return gmid.main(args_in[1:])
+    if args_in[:1] == ["size"]:
+        from sitlatch import size
+
+        return size.main(args_in[1:])
     if args_in[:1] == ["pelgrom"]:
         from sitlatch import pelgrom
 

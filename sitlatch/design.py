@@ -5,6 +5,7 @@ Schematic writer, layout generator and benches all take their devices and sizes 
 
 from __future__ import annotations
 
+import dataclasses
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -117,9 +118,34 @@ def load(path: str | Path) -> Design:
         devices.append(dev)
     if not devices:
         raise SitlatchError(f"{path}: no devices")
+    devices = _apply_overrides(path, devices, data.get("override", {}))
     design = Design(name, ports, tuple(devices), origin, path)
     _check_connectivity(design)
     return design
+
+
+def _apply_overrides(path: Path, devices: list[Device], over: object) -> list[Device]:
+    """[override] DEVICE = { w = ..., l = ..., reason = "..." }: a size set by hand over the sizer's,
+    with its reason; the fingers stay as the sizer chose them."""
+    if not isinstance(over, dict):
+        raise SitlatchError(f"{path}: [override] is not a table")
+    by_name = {d.name: i for i, d in enumerate(devices)}
+    out = list(devices)
+    for name, entry in over.items():
+        if name not in by_name:
+            raise SitlatchError(f"{path}: [override] names {name}, which has no [[device]]")
+        if not isinstance(entry, dict) or not str(entry.get("reason", "")).strip():
+            raise SitlatchError(f"{path}: [override] {name} has no reason")
+        sizes = {k: v for k, v in entry.items() if k != "reason"}
+        if not sizes or not set(sizes) <= {"w", "l"}:
+            raise SitlatchError(f"{path}: [override] {name} may set w and l only, and sets {sorted(sizes) or 'nothing'}")
+        try:
+            dev = dataclasses.replace(out[by_name[name]], **{k: float(v) for k, v in sizes.items()})
+        except (TypeError, ValueError) as exc:
+            raise SitlatchError(f"{path}: [override] {name}: {exc}") from None
+        _check_device(path, dev)
+        out[by_name[name]] = dev
+    return out
 
 
 def _check_device(path: Path, dev: Device) -> None:

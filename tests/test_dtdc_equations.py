@@ -1,6 +1,8 @@
 """The dtdc equations (sitlatch.topologies.dtdc), each compared once with ngspice on the first cut's
-schematic (build/dtdc/dtdc.spice, made by `make`) at tt, 27 C, vcm 0.9 V, tightly enough to catch a
-factor of 2 or a swapped edge. Needs the gm/ID tables in build/tables (`make tables`); without them
+schematic at tt, 27 C, vcm 0.9 V, tightly enough to catch a factor of 2 or a swapped edge. The first
+cut's design point and xschem netlist are kept in tests/cases/dtdc_first_cut/ (the sizer's design has
+replaced it in designs/dtdc/); the benches are the committed bench decks (build/dtdc/benches, made by
+`make`) with that netlist in place of the block's. Needs the gm/ID tables in build/tables (`make tables`); without them
 the tests fail, they do not skip. About 40 s of ngspice in all.
 
 Bands: each comparison's ratio (prediction over simulation) must lie in a band that its figure at
@@ -21,19 +23,27 @@ from sitlatch.design import load
 from sitlatch.topologies import dtdc as eq
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "dtdc" / "dtdc.spice"
+FIRST_CUT = ROOT / "tests" / "cases" / "dtdc_first_cut"
+NETLIST = FIRST_CUT / "dtdc.spice"
 BENCHES = ROOT / "build" / "dtdc" / "benches"
+SUBCKT = re.compile(r"^\.subckt dtdc\b.*?^\.ends\b[^\n]*$", re.M | re.S)
 COND = eq.Condition("tt", 27, vcm=0.9)
 
 
 @pytest.fixture(scope="module")
 def dv() -> eq.Devices:
-    return eq.Devices(load(ROOT / "designs" / "dtdc" / "design.toml"), COND)
+    return eq.Devices(load(FIRST_CUT / "design.toml"), COND)
 
 
 def bench(name: str, tmp: Path) -> ngspice.Result:
-    """A committed bench deck of the schematic at tt, 27 C."""
+    """A committed bench deck at tt, 27 C, with the first cut's subcircuit in place of the block's."""
     text = (BENCHES / f"{name}.spice").read_text()
+    if len(SUBCKT.findall(text)) != 1:
+        raise SitlatchError(f"{BENCHES / name}.spice: not one .subckt dtdc")
+    first = SUBCKT.findall(NETLIST.read_text())
+    if len(first) != 1:
+        raise SitlatchError(f"{NETLIST}: not one .subckt dtdc")
+    text = SUBCKT.sub(lambda _: first[0], text)
     title, body = text.split("\n", 1)
     return ngspice.run(f"{title}\n{ngspice.header('tt', 27)}{body}", tmp, name=name)
 
@@ -191,7 +201,7 @@ def test_noise_terms(dv: eq.Devices) -> None:
 def test_missing_table_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
     monkeypatch.setattr(eq.gmid, "TABLES", tmp_path)
     monkeypatch.setattr(eq.gmid, "table_path", lambda f, p, t, where=tmp_path: tmp_path / f"{f}_{p}.npz")
-    fresh = eq.Devices(load(ROOT / "designs" / "dtdc" / "design.toml"), COND)
+    fresh = eq.Devices(load(FIRST_CUT / "design.toml"), COND)
     with pytest.raises(SitlatchError, match="no such table"):
         eq.delay(fresh)
 
@@ -202,6 +212,6 @@ def test_unknown_device_fails(dv: eq.Devices) -> None:
 
 
 def test_condition_outside_the_tables_fails() -> None:
-    bad = eq.Devices(load(ROOT / "designs" / "dtdc" / "design.toml"), eq.Condition("tt", 27, vcm=0.9, vdd=2.5))
+    bad = eq.Devices(load(FIRST_CUT / "design.toml"), eq.Condition("tt", 27, vcm=0.9, vdd=2.5))
     with pytest.raises(SitlatchError, match="outside the table's grid"):
         eq.delay(bad)

@@ -2,14 +2,16 @@
 
     sitlatch draw dtdc      ->  build/dtdc/dtdc.gds
 
-First-cut placement, mirror-symmetric about the block's vertical axis (the ABBA input pair, dummies
-and rings come with layout v2):
+Placement, mirror-symmetric about the block's vertical axis (the ABBA input pair, dummies and rings
+come with layout v2):
 
     n-tap strip  met1 = vdd  ================================================
     PMOS row     one nwell; vdd terminals rise on met2 to the strip, the others
                  fall on met4 (a met2-met4 stack on the terminal's bus) to their track
-    channel      met3 tracks: vss shield | pair | shield | pair ... | shield | clk, clkb, tail, ltail
-    NMOS row     vss terminals fall on met2 to the strip, the others rise on met2 to their track
+    lines        met1 lines of the PMOS row's own nets (ltail, tailp), met2 down to them
+    channel      met3 tracks: vss shield | pair | shield | pair ... | shield | clk, clkb
+    lines        met1 lines of the NMOS row's own nets (tail, xn/xp), under the first tracks
+    NMOS row     vss terminals fall on met2 to the strip, the others rise on met2 to their track or line
     p-tap strip  met1 = vss  ================================================
 
 Each row is drawn from the edge to the axis and mirrored: a pair (M1:M2) puts its first device on
@@ -22,13 +24,25 @@ asymmetry left is the pair's own crossing and one track pitch of column length. 
 net of a pair on the left edge, the right one on the right edge, other signals on the left edge,
 all on met3; vdd and vss on the strips' met1.
 
+A net that is no port and meets the terminals of one row only (tail, xn/xp, ltail, tailp) takes no
+track: it runs on a met1 line beside its row, which met2 columns cross without touching. A net's
+line holds other nets where their spans leave met1 space between them. The channel starts just over
+the NMOS row (no track runs over a device); the PMOS row sits as low as its stacks' met3 and the
+columns down to its lines (clear of the NMOS columns that rise under them) allow.
+
 Every terminal has its own vertical column, so no two columns of one layer meet, and met2 (NMOS)
-and met4 (PMOS) columns cross the met3 tracks joined only where a via is drawn.
+and met4 (PMOS) columns cross the met3 tracks joined only where a via is drawn. Within a device's
+slot the three columns may stand in any order (their buses span the slot); each row takes the
+orders that pack it tightest, with the columns at the pitch their layers need (met2 to met2 440 nm,
+met2 to a stack 490 nm, stack to stack 700 nm) and the slots 140 nm apart (met1 of the buses).
+Neighbouring devices' nsdm (psdm) are joined across the gap between them, which is narrower than the
+implant space.
 """
 
 from __future__ import annotations
 
 import dataclasses
+import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -45,30 +59,50 @@ ROWS = {
         "n": ("MIN/2", "MRN1:MRN2", "MLN1:MLN2", "MS1:MS2", "M1:M2", "MT1/2"),
         "p": ("MIP/2", "MT2/2", "MRP1:MRP2", "MLP1:MLP2", "MC1:MC2", "MP1:MP2"),
     },
+    # the complementary input (sitlatch.size): the first cut plus the PMOS-input preamp and the helpers
+    "dtdc+p": {
+        "n": ("MIN/2", "MRN1:MRN2", "MLN1:MLN2", "MR1p:MR2p", "MH1:MH2", "MS1:MS2", "M1:M2", "MT1/2"),
+        "p": ("MIP/2", "MT2/2", "MRP1:MRP2", "MLP1:MLP2", "MC1:MC2", "MP1:MP2", "MT1p/2", "M1p:M2p"),
+    },
 }
 SUPPLY = {"n": "vss", "p": "vdd"}
-TERMINALS = ("g", "s", "d")  # column order in a left-half slot; mirrored on the right
+TERMINALS = ("g", "s", "d")  # the terminals that get a column
+
+
+def _nm(rule: str) -> int:
+    return round(kit.rule(rule) * 1000)
+
 
 # Dimensions, nm
-EDGE = 1000  # block edge to the rows: port ends of the tracks and the shields' vss columns
-SLOT_GAP = 500  # device slot to the next: implants, diffusions, lvtn and met1 clear
-N_PITCH = 500  # met2 column pitch in an NMOS slot
-P_PITCH = 700  # column pitch in a PMOS slot: the met2-met4 stacks are 400 nm wide
+# block edge to the row's first slot: the shields' vss columns (met2, at SHIELD_X) stand in the NMOS row's
+# margin; they stop below the PMOS row, whose met4 crosses only the tracks' met3 near the edge
+EDGE = {"n": 900, "p": 500}
 COL_W = 300  # met2 column width: via1 (150) and via2 (200) enclosed
 M4_W = 400  # met4 column width: via3 (200) enclosed by 65 and more
 STACK_W, STACK_H = 400, 600  # met2-met4 stack: met3 and met4 minimum area 0.24 um2
 VIA_END = 200  # a column runs this far past the centre of its end via
+COL_MARGIN = _nm("via.size") // 2 + _nm("met1.via_enc_one")  # a column's centre to the end of its bus: 160
+PITCH = {  # centre to centre of neighbouring columns: "m2" a met2 column, "stack" a stack with its met4 column
+    ("m2", "m2"): COL_W + _nm("met2.space"),
+    ("m2", "stack"): (COL_W + STACK_W) // 2 + _nm("met2.space"),
+    ("stack", "m2"): (COL_W + STACK_W) // 2 + _nm("met2.space"),
+    ("stack", "stack"): max(STACK_W, M4_W) + max(_nm("met3.space"), _nm("met4.space")),
+}
+SLOT_GAP = _nm("met1.space")  # slot to the next: the buses' met1; diffusions are further apart
+IMPLANT_SPACE = _nm("lvtn.space")  # lvtn.2; hvtp.2 is the same 0.38 um
+LVT_HVT_SPACE = 740  # Magic's lvtn.9: lvtn to hvtp (not in sitlatch.kit.RULES)
+LINE_H = _nm("via.size") + 2 * _nm("met1.via_enc")  # met1 line of a row's own net: 260
+LINE_PITCH = LINE_H + _nm("met1.space")
 TRACK_H = 340  # met3 track height: via2 (200) enclosed by 65 and more
-TRACK_PITCH = 640  # met3 space 300
-CHANNEL_MARGIN = 700  # row extent to the first or last track centre
+TRACK_PITCH = TRACK_H + _nm("met3.space")
 STRIP_H = 500  # tap strip height
 STRIP_X = 300  # tap strip ends from the block's edges
-STRIP_GAP = 400  # tap strip to the row's devices
+STRIP_GAP = _nm("met1.space")  # tap strip to the row's gate bars
 PORT_W = 500  # port pin length at the end of a track
 SHIELD_X = 600  # the shields' vss column, from each edge
-CENTRE_GAP = 2400  # between the two halves: room for the crossovers of the pairs' tracks
 JOG_W = 400  # met3 jog of a pair's first net at the axis
 BRIDGE_X = 750  # met4 bridge of a pair's second net: its vias this far either side of the axis
+BRIDGE_CLEAR = BRIDGE_X + M4_W + _nm("met4.space")  # axis to a PMOS met4 column that passes a bridge
 
 
 @dataclass
@@ -82,13 +116,21 @@ class Placed:
 
     def bus(self, terminal: str) -> db.Box:
         """The terminal's met1 bus in block coordinates, nm."""
-        box = self.mos.pin(terminal)
-        return self.trans * db.Box(*(round(v * 1000) for v in (box.left, box.bottom, box.right, box.top)))
+        return self.trans * _box_nm(self.mos.pin(terminal))
+
+
+def _box_nm(box: db.DBox) -> db.Box:
+    return db.Box(*(round(v * 1000) for v in (box.left, box.bottom, box.right, box.top)))
 
 
 def _snap(value: float) -> int:
     grid = round(kit.GRID_UM * 1000)
     return int(round(value / grid)) * grid
+
+
+def _snap_up(value: float) -> int:
+    grid = round(kit.GRID_UM * 1000)
+    return -int(-value // grid) * grid
 
 
 def _kind(dev: Device) -> str:
@@ -137,7 +179,8 @@ def plan(design: Design) -> tuple[dict[str, list[tuple[Device, Device]]], dict[s
     Fails unless the plan names every device once, in its own row, with pairs of equal size and
     a mirror map that is consistent (a net's image's image is the net; supplies are their own)."""
     by_name = {dev.name: dev for dev in design.devices}
-    rows_plan = ROWS.get(design.name)
+    key = design.name + ("+p" if "M1p" in by_name else "")
+    rows_plan = ROWS.get(key)
     if rows_plan is None:
         raise SitlatchError(f"{design.name}: no placement in sitlatch.layout.blocks.ROWS")
     seen: list[str] = []
@@ -196,34 +239,10 @@ def plan(design: Design) -> tuple[dict[str, list[tuple[Device, Device]]], dict[s
     return rows, mirror
 
 
-def _place_row(block: _Block, pairs: list[tuple[Device, Device]], kind: str, base_y: int) -> tuple[list[Placed], int]:
-    """Place the left half, edge to axis, every device's bbox bottom on base_y; right half comes later."""
-    pitch = P_PITCH if kind == "p" else N_PITCH
-    placed = []
-    x = EDGE
-    for left, _ in pairs:
-        mos = devices.mos(block.layout, left.flavour, left.w, left.l, left.nf,
-                          name=f"{block.design.name}_{left.name}", gate_side="top" if kind == "p" else "bottom")
-        bb = mos.bbox
-        bw = _snap(bb.width() * 1000)
-        slot_w = max(bw, 3 * pitch)
-        trans = db.Trans(db.Vector(x + _snap((slot_w - bw) / 2) - _snap(bb.left * 1000), base_y - _snap(bb.bottom * 1000)))
-        cols = {t: x + _snap((k + 0.5) * slot_w / 3) for k, t in enumerate(TERMINALS)}
-        placed.append(Placed(left, kind, mos, trans, (x, x + slot_w), cols))
-        x += slot_w + SLOT_GAP
-    return placed, x - SLOT_GAP
-
-
 def _mirrored(p: Placed, right: Device, width: int) -> Placed:
     trans = db.Trans(db.Trans.M90, db.Vector(width - p.trans.disp.x, p.trans.disp.y))
     return Placed(right, p.kind, p.mos, trans, (width - p.slot[1], width - p.slot[0]),
                   {t: width - x for t, x in p.columns.items()})
-
-
-def _extent(placed: list[Placed]) -> tuple[int, int]:
-    boxes = [p.trans * db.Box(*(round(v * 1000) for v in (p.mos.bbox.left, p.mos.bbox.bottom,
-                                                            p.mos.bbox.right, p.mos.bbox.top))) for p in placed]
-    return min(b.bottom for b in boxes), max(b.top for b in boxes)
 
 
 def _sides(rows: dict[str, list[tuple[Device, Device]]]) -> tuple[set[str], set[str]]:
@@ -233,17 +252,38 @@ def _sides(rows: dict[str, list[tuple[Device, Device]]]) -> tuple[set[str], set[
     return left, right
 
 
-def _tracks(rows: dict[str, list[tuple[Device, Device]]], mirror: dict[str, str]) -> list[tuple[str, ...]]:
+def _local_nets(design: Design, rows: dict[str, list[tuple[Device, Device]]], mirror: dict[str, str]) -> dict[str, str]:
+    """The nets that take no track, each with its row ("n" or "p"): no port, no supply, met in one row only,
+    and a pair's net on its own half only."""
+    rows_of: dict[str, set[str]] = {}
+    for kind, pairs in rows.items():
+        for pair in pairs:
+            for dev in pair:
+                for t in TERMINALS:
+                    rows_of.setdefault(getattr(dev, t), set()).add(kind)
+    left, right = _sides(rows)
+    local = {}
+    for net, kinds in rows_of.items():
+        if net in SUPPLY.values() or len(kinds) > 1 or {net, mirror[net]} & set(design.ports):
+            continue
+        if mirror[net] != net and net in left and net in right:
+            continue
+        (local[net],) = kinds
+    return local
+
+
+def _tracks(rows: dict[str, list[tuple[Device, Device]]], mirror: dict[str, str],
+            local: dict[str, str]) -> list[tuple[str, ...]]:
     """Channel rows bottom to top: ("vss",) a shield; ("pair", a, b, 1 or 2) two mirrored nets between
     shields, a on the left half and b on the right (one row when neither crosses the axis, two rows with a
     crossover at the axis when they do); ("self", n) a net that is its own image. a is the net met first on
-    a left-half device."""
+    a left-half device. A row's own nets (local) take no track."""
     order: list[str] = []
     for kind in ("n", "p"):
         for left, _ in rows[kind]:
             for t in TERMINALS:
                 net = getattr(left, t)
-                if net not in SUPPLY.values() and net not in order:
+                if net not in SUPPLY.values() and net not in local and net not in order:
                     order.append(net)
     left, right = _sides(rows)
     entries: list[tuple[str, ...]] = [("vss",)]
@@ -258,56 +298,220 @@ def _tracks(rows: dict[str, list[tuple[Device, Device]]], mirror: dict[str, str]
     return entries
 
 
-def draw(design: Design, outdir: Path) -> Path:
+@dataclass(frozen=True)
+class _Fit:
+    """A device in its slot, in the slot's own x (0 at its left end), nm."""
+
+    order: tuple[str, ...]  # terminals left to right
+    kinds: tuple[str, ...]  # their column kinds
+    width: int
+    columns: tuple[int, ...]
+    dev_x: int  # the device's bbox left
+
+
+def _fits(mos: devices.Mos, kinds: dict[str, str]) -> list[_Fit]:
+    """Every column order of a device: the slot is as wide as the columns need, or as the device if wider
+    (the middle column then halfway, the outer ones at the ends)."""
+    bw = round(mos.bbox.width() * 1000)
+    fits = []
+    for order in itertools.permutations(TERMINALS):
+        k = tuple(kinds[t] for t in order)
+        p01, p12 = PITCH[k[0], k[1]], PITCH[k[1], k[2]]
+        width = max(bw, p01 + p12 + 2 * COL_MARGIN)
+        c0, c2 = COL_MARGIN, width - COL_MARGIN
+        c1 = min(max(_snap((c0 + c2) / 2), c0 + p01), c2 - p12)
+        fits.append(_Fit(order, k, width, (c0, c1, c2), _snap((width - bw) / 2)))
+    return fits
+
+
+def _implant_gap(a: Device, b: Device) -> int:
+    """Least space between the bboxes of two neighbouring devices for their threshold implants (which are
+    their bboxes' x extent); the row's nsdm or psdm is one box and needs none."""
+    ia, ib = kit.flavour(a.flavour).implant, kit.flavour(b.flavour).implant
+    if ia is None or ib is None:
+        return 0
+    return IMPLANT_SPACE if ia == ib else LVT_HVT_SPACE
+
+
+def _col_kind(kind: str, net: str, local: dict[str, str]) -> str:
+    """An NMOS column is met2; a PMOS one is met2 to the strip (vdd) or to a line (a row's own net), and
+    otherwise a stack with its met4 column down to the track."""
+    return "m2" if kind == "n" or net == SUPPLY["p"] or net in local else "stack"
+
+
+def _arrange(pairs: list[tuple[Device, Device]], mos: list[devices.Mos], kind: str, local: dict[str, str],
+             crossing: set[str]) -> tuple[list[tuple[int, _Fit]], int]:
+    """Each slot's left end and fit, edge to axis, and the least axis x that the row allows. Of all column
+    orders, those that put the axis nearest the edge (each slot as far left as its neighbour allows)."""
+    options = [_fits(m, {t: _col_kind(kind, getattr(left, t), local) for t in TERMINALS})
+               for (left, _), m in zip(pairs, mos)]
+    widths = [round(m.bbox.width() * 1000) for m in mos]
+    devs = [left for left, _ in pairs]
+    best: list[list[tuple[int, int]]] = [[(EDGE[kind], -1) for _ in options[0]]]
+    for i in range(1, len(options)):
+        row = []
+        for fit in options[i]:
+            cands = []
+            for j, (x_prev, _) in enumerate(best[i - 1]):
+                prev = options[i - 1][j]
+                x = max(x_prev + prev.width + SLOT_GAP,
+                        x_prev + prev.columns[-1] + PITCH[prev.kinds[-1], fit.kinds[0]] - fit.columns[0],
+                        x_prev + prev.dev_x + widths[i - 1] + _implant_gap(devs[i - 1], devs[i]) - fit.dev_x)
+                cands.append((x, j))
+            row.append(min(cands))
+        best.append(row)
+
+    def chosen(j: int) -> list[tuple[int, _Fit]]:
+        out = []
+        for i in range(len(options) - 1, -1, -1):
+            x, prev = best[i][j]
+            out.append((x, options[i][j]))
+            j = prev
+        return out[::-1]
+
+    least, j = min((_axis(pairs, chosen(j), mos, kind, local, crossing), j) for j in range(len(options[-1])))
+    return chosen(j), least
+
+
+def _axis(pairs: list[tuple[Device, Device]], slots: list[tuple[int, _Fit]], mos: list[devices.Mos], kind: str,
+          local: dict[str, str], crossing: set[str]) -> int:
+    """The least axis x for a row's left half so placed: the innermost slot clear of its image, and the columns
+    clear of the crossovers."""
+    (x_last, last), dev, bw = slots[-1], pairs[-1][0], round(mos[-1].bbox.width() * 1000)
+    least = max(x_last + last.width + SLOT_GAP // 2, x_last + last.dev_x + bw + _implant_gap(dev, dev) // 2)
+    for (x, fit), (left, _) in zip(slots, pairs):
+        for t, c in zip(fit.order, fit.columns):
+            net = getattr(left, t)
+            if net in crossing:  # its via on its track, clear of the crossover
+                least = max(least, x + c + BRIDGE_X)
+            if crossing and _col_kind(kind, net, local) == "stack":  # its met4 clear of the bridges
+                least = max(least, x + c + BRIDGE_CLEAR)
+    return _snap_up(least)
+
+
+def _lines(pairs: list[tuple[Device, Device]], slots: list[tuple[int, _Fit]], kind: str, local: dict[str, str],
+           mirror: dict[str, str], width: int) -> dict[str, int]:
+    """Each local net of the row -> its met1 line (0 next to the row). A pair's two nets share a line, so the
+    lines stay mirror images; a net goes on the first line where met1 space is kept to every other."""
+    xs: dict[str, list[int]] = {}
+    for (left, right), (x, fit) in zip(pairs, slots):
+        for t, c in zip(fit.order, fit.columns):
+            for dev, cx in ((left, x + c), (right, width - x - c)):
+                if local.get(getattr(dev, t)) == kind:
+                    xs.setdefault(getattr(dev, t), []).append(cx)
+    span = {net: (min(v) - COL_MARGIN, max(v) + COL_MARGIN) for net, v in xs.items()}
+    units = sorted({tuple(sorted({net, mirror[net]})) for net in span}, key=lambda u: (min(span[n][0] for n in u), u))
+    lines: list[list[tuple[int, int]]] = []
+    line_of: dict[str, int] = {}
+    space = _nm("met1.space")
+    for unit in units:
+        segs = [span[n] for n in unit]
+        k = next(k for k, used in enumerate(lines + [[]])
+                 if all(a2 + space <= b1 or b2 + space <= a1 for a1, a2 in segs for b1, b2 in used))
+        if k == len(lines):
+            lines.append([])
+        lines[k] += segs
+        line_of.update({n: k for n in unit})
+    return line_of
+
+
+def _fewer_lines(pairs: list[tuple[Device, Device]], slots: list[tuple[int, _Fit]], mos: list[devices.Mos],
+                 kind: str, local: dict[str, str], mirror: dict[str, str], crossing: set[str],
+                 centre: int) -> list[tuple[int, _Fit]]:
+    """The row's slots with column orders changed where the columns stay where they are (same kinds, same
+    places) and the row's own nets then need fewer met1 lines, or lower ones; the axis stays put."""
+    def cost(s: list[tuple[int, _Fit]]) -> tuple[int, int]:
+        lines = _lines(pairs, s, kind, local, mirror, 2 * centre)
+        return len(set(lines.values())), sum(lines.values())
+
+    kinds = [{t: _col_kind(kind, getattr(left, t), local) for t in TERMINALS} for left, _ in pairs]
+    best = cost(slots)
+    better = True
+    while better:
+        better = False
+        for i, (x, fit) in enumerate(slots):
+            for alt in _fits(mos[i], kinds[i]):
+                if (alt.kinds, alt.width, alt.columns) != (fit.kinds, fit.width, fit.columns) or alt == fit:
+                    continue
+                trial = slots[:i] + [(x, alt)] + slots[i + 1:]
+                c = cost(trial)
+                if c < best and _axis(pairs, trial, mos, kind, local, crossing) <= centre:
+                    slots, best, better = trial, c, True
+                    break
+    return slots
+
+
+def area_um2(design: Design, outdir: Path) -> float:
+    """The drawn block's area (its bounding box), from a drawing into outdir."""
+    path = draw(design, outdir, quiet=True)
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout.top_cell().dbbox().area()
+
+
+def draw(design: Design, outdir: Path, quiet: bool = False) -> Path:
     """Draw design into outdir/NAME.gds and return the path. Fails loudly on a design it cannot draw."""
     rows, mirror = plan(design)
     block = _Block(design)
     for port in design.ports:
         if port not in mirror and port not in SUPPLY.values():
             raise SitlatchError(f"{design.name}: port '{port}' reaches no device terminal")
+    local = _local_nets(design, rows, mirror)
+    entries = _tracks(rows, mirror, local)
+    crossing = [(e[1], e[2]) for e in entries if e[0] == "pair" and e[3] == "2"]
+    crossing_nets = {net for pair in crossing for net in pair}
 
-    strip_n_y = 0
-    n_left, n_half = _place_row(block, rows["n"], "n", strip_n_y + STRIP_H + STRIP_GAP)
-    _, n_top = _extent(n_left)
-    entries = _tracks(rows, mirror)
-    rows_used = sum(int(e[3]) if e[0] == "pair" else 1 for e in entries)
-    channel_top = n_top + 2 * CHANNEL_MARGIN + (rows_used - 1) * TRACK_PITCH
-    p_left, p_half = _place_row(block, rows["p"], "p", channel_top)
-    p_bottom, p_top = _extent(p_left)
-    strip_p_y = p_top + STRIP_GAP
-
-    centre = max(n_half, p_half) + CENTRE_GAP // 2  # the axis
+    # x: each row's slots edge to axis; the axis where both rows allow it
+    cells: dict[str, list[devices.Mos]] = {}
+    slots: dict[str, list[tuple[int, _Fit]]] = {}
+    centre = 0
+    for kind in ("n", "p"):
+        cells[kind] = [devices.mos(block.layout, left.flavour, left.w, left.l, left.nf,
+                                   name=f"{design.name}_{left.name}", gate_side="top" if kind == "p" else "bottom")
+                       for left, _ in rows[kind]]
+        slots[kind], least = _arrange(rows[kind], cells[kind], kind, local, crossing_nets)
+        centre = max(centre, least)
     width = 2 * centre
-    n_row = n_left + [_mirrored(p, right, width) for p, (_, right) in zip(n_left, rows["n"])]
-    p_row = p_left + [_mirrored(p, right, width) for p, (_, right) in zip(p_left, rows["p"])]
+    for kind in ("n", "p"):
+        slots[kind] = _fewer_lines(rows[kind], slots[kind], cells[kind], kind, local, mirror, crossing_nets, centre)
 
-    for p in n_row + p_row:
-        block.insert(p.mos.cell, p.trans)
-        for t in TERMINALS:  # buses across the slot
-            bus = p.bus(t)
-            block.shape("met1.drawing", db.Box(p.slot[0], bus.bottom, p.slot[1], bus.top))
+    def place(kind: str, base_y: int) -> list[Placed]:
+        """Both halves of a row, every device's bbox bottom on base_y."""
+        out = []
+        for (left, right), mos, (x, fit) in zip(rows[kind], cells[kind], slots[kind]):
+            trans = db.Trans(db.Vector(x + fit.dev_x - round(mos.bbox.left * 1000), base_y - round(mos.bbox.bottom * 1000)))
+            p = Placed(left, kind, mos, trans, (x, x + fit.width), {t: x + c for t, c in zip(fit.order, fit.columns)})
+            out += [p, _mirrored(p, right, width)]
+        return out
 
-    # tap strips and the nwell over the PMOS row
-    strip_w = (width - 2 * STRIP_X) / 1000
-    ptap = devices.tap(block.layout, "p", strip_w, STRIP_H / 1000, name=f"{design.name}_ptap")
-    ntap = devices.tap(block.layout, "n", strip_w, STRIP_H / 1000, name=f"{design.name}_ntap")
-    block.insert(ptap.cell, db.Trans(db.Vector(STRIP_X, strip_n_y)))
-    block.insert(ntap.cell, db.Trans(db.Vector(STRIP_X, strip_p_y)))
-    well_enc = round(kit.rule("nwell.tap_enc") * 1000)
-    block.shape("nwell.drawing", db.Box(STRIP_X - well_enc, p_bottom, width - STRIP_X + well_enc,
-                                        strip_p_y + STRIP_H + well_enc))
-    vss_box = db.Box(STRIP_X, strip_n_y, width - STRIP_X, strip_n_y + STRIP_H)
-    vdd_box = db.Box(STRIP_X, strip_p_y, width - STRIP_X, strip_p_y + STRIP_H)
-    block.port("vss", "met1", vss_box.center(), vss_box)
-    block.port("vdd", "met1", vdd_box.center(), vdd_box)
-    vss_y = strip_n_y + STRIP_H // 2
+    def rel(kind: str, what: str) -> int:
+        """Over the row's devices, bottom-aligned at 0: the highest top ("top"), the lowest met1 ("m1_low"),
+        the lowest stack bottom ("stack_low")."""
+        vals = []
+        for mos in cells[kind]:
+            b0 = mos.bbox.bottom
+            if what == "top":
+                vals.append(round((mos.bbox.top - b0) * 1000))
+            else:
+                vals += [round((mos.pin(t).bottom - b0) * 1000) if what == "m1_low"
+                         else round((mos.pin(t).center().y - b0) * 1000) - STACK_H // 2 for t in TERMINALS]
+        return max(vals) if what == "top" else min(vals)
+
+    # y, bottom to top: the NMOS row, its lines just over it, the channel from just over the row (its
+    # lines lie under the tracks), the PMOS row as low as its stacks and its lines' columns allow
+    strip_n_y = 0
+    n_base = STRIP_H + STRIP_GAP
+    n_row = place("n", n_base)
+    n_top = n_base + rel("n", "top")
+    n_lines = _lines(rows["n"], slots["n"], "n", local, mirror, width)
+    line_y = {net: n_top + _nm("met1.space") + LINE_H // 2 + k * LINE_PITCH for net, k in n_lines.items()}
 
     # where each net's track runs: (net, side) -> y, side "l" or "r" of the axis
     track_at: dict[tuple[str, str], int] = {}
     shields: list[int] = []
-    crossing: list[tuple[str, str, int, int]] = []
     home: dict[str, str] = {}  # the half where a pair's net has its port
-    y = n_top + CHANNEL_MARGIN
+    crossings: list[tuple[str, str, int, int]] = []
+    y = n_top + TRACK_H // 2
     for e in entries:
         if e[0] == "vss":
             shields.append(y)
@@ -320,14 +524,73 @@ def draw(design: Design, outdir: Path) -> Path:
             track_at[(a, "l")], track_at[(b, "r")] = low, low
             track_at[(a, "r")], track_at[(b, "l")] = high, high
             if n == 2:
-                crossing.append((a, b, low, high))
+                crossings.append((a, b, low, high))
         y += (int(e[3]) if e[0] == "pair" else 1) * TRACK_PITCH
+    top_track = y - TRACK_PITCH
 
     def track_y(net: str, x: int) -> int:
         return track_at[(net, "l" if x < centre else "r")]
 
+    # the PMOS row's base: its stacks' met3 clear of the top track; the met2 columns down to its lines clear
+    # of the ends of the met2 columns that rise from below (NMOS columns to their tracks, the shields' columns)
+    p_lines = _lines(rows["p"], slots["p"], "p", local, mirror, width)
+    line_off = _nm("met1.space") + LINE_H // 2 - rel("p", "m1_low")  # PMOS row's base to its first line
+    p_base = top_track + TRACK_H // 2 + _nm("met3.space") - rel("p", "stack_low")
+    if p_lines:
+        rising = [(x, max(shields)) for x in (SHIELD_X, width - SHIELD_X)]
+        rising += [(p.columns[t], track_y(getattr(p.device, t), p.columns[t])) for p in n_row for t in TERMINALS
+                   if getattr(p.device, t) != "vss" and getattr(p.device, t) not in local]
+        falling = [(x, k) for q in place("p", 0) for t, x in q.columns.items()
+                   if (k := p_lines.get(getattr(q.device, t))) is not None]
+        for x, k in falling:
+            for xr, yr in rising:
+                if abs(x - xr) < PITCH["m2", "m2"]:
+                    p_base = max(p_base, yr + 2 * VIA_END + _nm("met2.space") + line_off + k * LINE_PITCH)
+        if n_lines:  # the lowest PMOS line over the highest NMOS line
+            p_base = max(p_base, max(line_y.values()) + LINE_PITCH + line_off + max(p_lines.values()) * LINE_PITCH)
+    p_row = place("p", p_base)
+    p_top = p_base + rel("p", "top")
+    strip_p_y = p_top + STRIP_GAP
+    line_y |= {net: p_base - line_off - k * LINE_PITCH for net, k in p_lines.items()}
+
+    for p in n_row + p_row:
+        block.insert(p.mos.cell, p.trans)
+        for t in TERMINALS:  # buses across the slot
+            bus = p.bus(t)
+            block.shape("met1.drawing", db.Box(p.slot[0], bus.bottom, p.slot[1], bus.top))
+
+    # each row's source-drain implant joined across the gaps between neighbours that are closer than the
+    # implant space, over the height both have (so never nearer a PMOS poly contact than the device's own, licon.9)
+    for row, layer in ((n_row, "nsdm.drawing"), (p_row, "psdm.drawing")):
+        boxes = sorted((p.trans * p.mos.cell.bbox(block.layout.layer(*kit.layer(layer))) for p in row),
+                       key=lambda b: b.left)
+        for a, b in zip(boxes, boxes[1:]):
+            if 0 < b.left - a.right < _nm("implant.space"):
+                if min(a.top, b.top) <= max(a.bottom, b.bottom):
+                    raise SitlatchError(f"{design.name}: {layer.split('.')[0]} of neighbours at x {a.right} nm do not face")
+                block.shape(layer, db.Box(a.right, max(a.bottom, b.bottom), b.left, min(a.top, b.top)))
+
+    # tap strips and the nwell over the PMOS row
+    strip_w = (width - 2 * STRIP_X) / 1000
+    ptap = devices.tap(block.layout, "p", strip_w, STRIP_H / 1000, name=f"{design.name}_ptap")
+    ntap = devices.tap(block.layout, "n", strip_w, STRIP_H / 1000, name=f"{design.name}_ntap")
+    block.insert(ptap.cell, db.Trans(db.Vector(STRIP_X, strip_n_y)))
+    block.insert(ntap.cell, db.Trans(db.Vector(STRIP_X, strip_p_y)))
+    well_enc = round(kit.rule("nwell.tap_enc") * 1000)
+    block.shape("nwell.drawing", db.Box(STRIP_X - well_enc, p_base, width - STRIP_X + well_enc,
+                                        strip_p_y + STRIP_H + well_enc))
+    vss_box = db.Box(STRIP_X, strip_n_y, width - STRIP_X, strip_n_y + STRIP_H)
+    vdd_box = db.Box(STRIP_X, strip_p_y, width - STRIP_X, strip_p_y + STRIP_H)
+    block.port("vss", "met1", vss_box.center(), vss_box)
+    block.port("vdd", "met1", vdd_box.center(), vdd_box)
+    vss_y = strip_n_y + STRIP_H // 2
+    vdd_y = strip_p_y + STRIP_H // 2
+
+    def column(x: int, y1: int, y2: int) -> None:
+        block.shape("met2.drawing", db.Box(x - COL_W // 2, min(y1, y2) - VIA_END, x + COL_W // 2, max(y1, y2) + VIA_END))
+
     via1, via2, via3 = (round(kit.rule(f"{v}.size") * 1000) for v in ("via", "via2", "via3"))
-    span: dict[tuple[str, str], list[int]] = {}
+    span: dict[tuple[str, str], list[int]] = {}  # (net, side) -> its columns' x, tracks and lines alike
 
     for p in n_row:
         for t in TERMINALS:
@@ -335,13 +598,15 @@ def draw(design: Design, outdir: Path) -> Path:
             yb = p.bus(t).center().y
             block.cut("via.drawing", x, yb, via1)
             if net == "vss":
-                y1, y2 = vss_y, yb
-                block.cut("via.drawing", x, y1, via1)
+                block.cut("via.drawing", x, vss_y, via1)
+                column(x, vss_y, yb)
+            elif net in local:
+                block.cut("via.drawing", x, line_y[net], via1)
+                column(x, yb, line_y[net])
             else:
-                y1, y2 = yb, track_y(net, x)
-                block.cut("via2.drawing", x, y2, via2)
-                span.setdefault((net, "l" if x < centre else "r"), []).append(x)
-            block.shape("met2.drawing", db.Box(x - COL_W // 2, y1 - VIA_END, x + COL_W // 2, y2 + VIA_END))
+                block.cut("via2.drawing", x, track_y(net, x), via2)
+                column(x, yb, track_y(net, x))
+            span.setdefault((net, "l" if x < centre else "r"), []).append(x)
 
     stack = devices.via_stack(block.layout, "met2", "met4", STACK_W / 1000, STACK_H / 1000, name=f"{design.name}_stack")
     for p in p_row:
@@ -350,34 +615,42 @@ def draw(design: Design, outdir: Path) -> Path:
             yb = p.bus(t).center().y
             block.cut("via.drawing", x, yb, via1)
             if net == "vdd":
-                y2 = strip_p_y + STRIP_H // 2
-                block.cut("via.drawing", x, y2, via1)
-                block.shape("met2.drawing", db.Box(x - COL_W // 2, yb - VIA_END, x + COL_W // 2, y2 + VIA_END))
+                block.cut("via.drawing", x, vdd_y, via1)
+                column(x, yb, vdd_y)
+            elif net in local:
+                block.cut("via.drawing", x, line_y[net], via1)
+                column(x, yb, line_y[net])
             else:
                 block.insert(stack.cell, db.Trans(db.Vector(x - STACK_W // 2, yb - STACK_H // 2)))
                 ty = track_y(net, x)
                 block.cut("via3.drawing", x, ty, via3)
                 block.shape("met4.drawing", db.Box(x - M4_W // 2, ty - VIA_END, x + M4_W // 2, yb))
-                span.setdefault((net, "l" if x < centre else "r"), []).append(x)
+            span.setdefault((net, "l" if x < centre else "r"), []).append(x)
+
+    # the rows' own nets on their met1 lines: a pair's net on its half, a net that is its own image across both
+    h = LINE_H // 2
+    for net, y in line_y.items():
+        xs = span.get((net, "l"), []) + span.get((net, "r"), [])
+        block.shape("met1.drawing", db.Box(min(xs) - COL_MARGIN, y - h, max(xs) + COL_MARGIN, y + h))
 
     # Track segments. A net that is its own image runs one track across its columns (edge to edge when it
     # is a port). A pair's nets run on their own halves; where they cross the axis, a's segments meet in
     # a met3 jog at the axis and b's in a met4 bridge over it.
     h = TRACK_H // 2
-    for net in {n for n, _ in track_at}:
+    for net in sorted({n for n, _ in track_at}):
         own = mirror[net] == net
         for side in ("l", "r"):
             if own and side == "r":
                 break
             xs = span.get((net, side), []) + (span.get((net, "r"), []) if own else [])
-            crosses = any(net in (a, b) for a, b, _, _ in crossing)
+            crosses = any(net in (a, b) for a, b, _, _ in crossings)
             if not xs and not crosses:
                 continue
             y = track_at[(net, side)]
             x1 = min(xs, default=centre) - VIA_END
             x2 = max(xs, default=centre) + VIA_END
             if crosses:
-                is_a = any(net == a for a, _, _, _ in crossing)
+                is_a = any(net == a for a, _, _, _ in crossings)
                 reach = JOG_W // 2 if is_a else BRIDGE_X - VIA_END
                 if side == "l":
                     x2 = centre + reach if is_a else centre - reach
@@ -392,7 +665,7 @@ def draw(design: Design, outdir: Path) -> Path:
             if is_port:
                 pin = db.Box(x1, y - h, x1 + PORT_W, y + h) if side == "l" else db.Box(x2 - PORT_W, y - h, x2, y + h)
                 block.port(net, "met3", pin.center(), pin)
-    for a, b, low, high in crossing:
+    for a, b, low, high in crossings:
         block.shape("met3.drawing", db.Box(centre - JOG_W // 2, low - h, centre + JOG_W // 2, high + h))
         mid = (low + high) // 2
         for x, y in ((centre - BRIDGE_X, high), (centre + BRIDGE_X, low)):
@@ -418,5 +691,6 @@ def draw(design: Design, outdir: Path) -> Path:
     block.layout.write(str(tmp), options)
     tmp.replace(path)
     bb = block.top.dbbox()
-    print(f"{design.name}: {len(design.devices)} devices, {bb.width():.2f} x {bb.height():.2f} um = {bb.area():.0f} um2")
+    if not quiet:
+        print(f"{design.name}: {len(design.devices)} devices, {bb.width():.2f} x {bb.height():.2f} um = {bb.area():.0f} um2")
     return path

@@ -22,7 +22,7 @@ last line is `SIGNOFF FAIL` or `SIGNOFF ERROR`. CI (`.ci/run`) runs `make test` 
 pfet_01v8_lvt at tt, ss and ff and -40, 27 and 125 C) into `build/tables/`, and the Pelgrom fit
 (`sitlatch pelgrom`: nfet_01v8, nfet_01v8_lvt and pfet_01v8 at tt_mm) into `build/pelgrom/`; a table
 or fit made for another kit version, grid or plan is rebuilt. `python -m sitlatch.gmid_bench` (a benchmark, not a test) sweeps one table's grid both
-as one batched deck and as one deck per (W, L) and prints the two CPU times (`docs/budget.md`). Other targets: `make schematics` rewrites the committed xschem views from `design.toml`;
+as one batched deck and as one deck per (W, L) and prints the two CPU times (`docs/budget.md`). Other targets: `make size` resizes the dtdc into `designs/dtdc/design.toml`; `make schematics` rewrites the committed xschem views from `design.toml`;
 `make budget` times one 1 us transient, extracted against schematic (`docs/budget.md`).
 
 ## Sign-off
@@ -51,7 +51,7 @@ spicelib is used to read ngspice's raw files. The process kit is sky130A under `
 
 | path | what |
 |---|---|
-| `sitlatch/` | the tool: `kit.py` (sky130A facts), `ngspice.py` (the one runner), `design.py` (design points), `xschem.py` and `templates/` (views and benches), `layout/devices.py` (MOS, taps, guard rings, via stacks), `layout/prims.py` (primitive test cells), `layout/blocks.py` (block layouts), `gmid.py` (gm/ID tables and their lookup), `pelgrom.py` (Pelgrom coefficients from a fixed-seed mismatch run; `docs/models.md`), `budget.py` (simulation cost), `netcap.py` (capacitance per net and pair balance of an extracted netlist), `cli.py` |
+| `sitlatch/` | the tool: `kit.py` (sky130A facts), `ngspice.py` (the one runner), `design.py` (design points), `xschem.py` and `templates/` (views and benches), `layout/devices.py` (MOS, taps, guard rings, via stacks), `layout/prims.py` (primitive test cells), `layout/blocks.py` (block layouts), `gmid.py` (gm/ID tables and their lookup), `pelgrom.py` (Pelgrom coefficients from a fixed-seed mismatch run; `docs/models.md`), `topologies/dtdc.py` (the dtdc's equations), `topologies/study.py` and `topologies/candidates.py` (the input-stage study), `size.py` (the sizer, `sitlatch size dtdc`), `budget.py` (simulation cost), `netcap.py` (capacitance per net and pair balance of an extracted netlist), `cli.py` |
 | `designs/dtdc/` | the comparator: design point, hand calculation, generated xschem views, results |
 | `signoff/` | signoff configurations, the locked limits, `pending` |
 | `tests/` | pytest; `tests/cases/` inputs the project writes; `tests/faults/` planted faults |

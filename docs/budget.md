@@ -78,3 +78,16 @@ One deck per (W, L) costs 19.1 times the batched deck's CPU time: each of its 36
 models again (about 3 s of the 5 s each takes). The two ways' values agree to 4e-9 of the largest
 |id|. An earlier run of the same command on the uncommitted working tree (2026-12-24 22:28 UTC) read
 7.1 against 172.9 core-s, a ratio of 24.2; both runs shared the machine with other simulations.
+
+## Sizer
+
+Budget (architecture section 7): `sitlatch size dtdc` with cached tables in under 60 s.
+
+| run | what | wall | CPU (user + system) |
+|---|---|---|---|
+| `sitlatch size dtdc --open energy=...`, 2026-12-24 23:50 UTC, commit b191dc1 with the issue-7 work uncommitted | differential evolution, 8 variables, population 5 x 8, 6 generations, then 40 evaluations of a Nelder-Mead polish; 15 conditions (five corners, three common modes) and a drawn layout an evaluation; 8 worker processes | 40 s | 165 s |
+
+Within the budget. Each evaluation costs about 0.3 s of one core (equations at 15 conditions, about
+10 ms each once the tables are loaded, and one drawing of the layout, about 30 ms); each worker
+loads the tables once (about 3 s). A helper's offset-bench simulations shared the machine during
+the run.
