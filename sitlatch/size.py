@@ -28,6 +28,9 @@ writes nothing. `--open ROW` lets the sizer write its best design with ROW left 
 in the objective and in signoff/pending with its figure; its limit is not changed): the written
 design.toml names it with the reason given.
 
+`--wiring NETLIST` adds the wiring capacitance per net of an extraction (the last layout's) to the
+equations' node capacitances: a first-order view of the layout, since the wiring changes as the sizes do.
+
 Output: designs/dtdc/design.toml (sizes, predicted figures, the margin, the tables and the Pelgrom fit
 used), which `make` turns into the xschem views, the netlists and the layout. An override of a size
 goes only in design.toml's [override] table, with a reason; the sizer keeps it when it rewrites the file.
@@ -217,8 +220,22 @@ def mismatch(flavour: str, w: float, l: float) -> tuple[float, float]:
     return (pelgrom.sigma_vt_pair_mV(f, flavour, w, l) * 1e-3, pelgrom.sigma_beta_pair_pct(f, flavour, w, l) * 1e-2)
 
 
+def read_wiring(path: Path) -> dict[str, float]:
+    """Capacitance per net (F) of an extracted netlist's parasitic capacitors (sitlatch.netcap): the
+    wiring of the last layout, which the equations then add to each node's device capacitance."""
+    from sitlatch import netcap
+
+    if not path.is_file():
+        raise SitlatchError(f"{path}: no extracted netlist")
+    cc = netcap.read(path)
+    nets = {n for pair in cc for n in pair} - {"vss", "vdd", "0"}
+    if not nets:
+        raise SitlatchError(f"{path}: no parasitic capacitor found")
+    return {n: netcap.total(cc, n) * 1e-15 for n in sorted(nets)}
+
+
 def predict(design: Design, corners: list[tuple[str, str, float]], rows: dict[str, Row],
-            with_area: bool = True) -> dict[str, tuple[float, str]]:
+            with_area: bool = True, wiring: dict[str, float] | None = None) -> dict[str, tuple[float, str]]:
     """Each predicted row's worst figure and where: {kind: (value, 'corner, vcm')}."""
     worst: dict[str, tuple[float, str]] = {}
 
@@ -229,7 +246,7 @@ def predict(design: Design, corners: list[tuple[str, str, float]], rows: dict[st
     vcms = sorted({v for r in rows.values() for v in r.vcms})
     for cname, process, temp in corners:
         for vcm in vcms:
-            dv = eq.Devices(design, eq.Condition(process, temp, vcm=vcm), _TABLES)
+            dv = eq.Devices(design, eq.Condition(process, temp, vcm=vcm, wiring=dict(wiring or {})), _TABLES)
             where = f"{cname}, vcm {vcm:g}"
             if vcm in rows["delay"].vcms:
                 keep("delay", eq.delay(dv).delay_ps, where)
@@ -266,6 +283,7 @@ class Problem:
     margin: float
     open_rows: tuple[str, ...]
     overrides: dict
+    wiring: dict[str, float] = dataclasses.field(default_factory=dict)  # F a net, from an extraction
 
     def limit(self, kind: str) -> float:
         """The limit less the margin; the area is drawn, not predicted, so it holds to the limit itself."""
@@ -285,7 +303,7 @@ class Problem:
     def cost(self, x: np.ndarray) -> float:
         try:
             design = design_from(x, self.overrides)
-            figs = predict(design, self.corners, self.rows)
+            figs = predict(design, self.corners, self.rows, wiring=self.wiring)
         except SitlatchError:
             return 1e9  # a point the tables or the layout cannot serve
         miss = self.misses(figs)
@@ -386,6 +404,8 @@ def toml_text(design: Design, x: np.ndarray, figs: dict[str, tuple[float, str]],
             for fl, f in fits.items()) + "\"",
         "variables = {" + ", ".join(f"{v.name} = {float(val):.3f}" for v, val in zip(VARS, x)) + "}",
         "open = [" + ", ".join(f'"{r}"' for r in problem.open_rows) + "]",
+        "wiring_fF = {" + ", ".join(f'{n} = {c * 1e15:.2f}' for n, c in problem.wiring.items()
+                                  if n.isidentifier()) + "}",
     ]
     for row, reason in open_reasons.items():
         lines.append(f'open_reason.{row} = "{reason}"')
@@ -416,6 +436,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--margin", type=float, default=MARGIN)
     parser.add_argument("--open", action="append", default=[], metavar="ROW=REASON",
                         help="write the best design with ROW unmet, for REASON (the row stays pending)")
+    parser.add_argument("--wiring", type=Path, default=None,
+                        help="an extracted netlist whose wiring capacitance per net the equations add")
     parser.add_argument("--maxiter", type=int, default=6)
     parser.add_argument("--popsize", type=int, default=5)
     parser.add_argument("--polish", type=int, default=40, help="evaluations of the local polish")
@@ -433,11 +455,12 @@ def main(argv: list[str] | None = None) -> int:
             if row not in names or not reason.strip():
                 raise SitlatchError(f"--open {item}: ROW=REASON with ROW one of {sorted(names)}")
             open_reasons[row] = reason.strip()
-        problem = Problem(corners, rows, args.margin, tuple(open_reasons), read_overrides(args.out))
+        wiring = read_wiring(args.wiring) if args.wiring else {}
+        problem = Problem(corners, rows, args.margin, tuple(open_reasons), read_overrides(args.out), wiring)
         _fits()
         x = search(problem, args.maxiter, args.popsize, args.polish, args.jobs)
         design = design_from(x, problem.overrides, args.out)
-        figs = predict(design, corners, rows)
+        figs = predict(design, corners, rows, wiring=wiring)
     except SitlatchError as exc:
         print(f"sitlatch size: {exc}", file=sys.stderr)
         return 1

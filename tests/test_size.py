@@ -158,3 +158,19 @@ def test_bad_margin_fails(capsys: pytest.CaptureFixture[str]) -> None:
 def test_gate_area_is_the_sum_of_w_times_l() -> None:
     d = size.design_from(MID)
     assert size.gate_area_um2(d) == pytest.approx(math.fsum(x.w * x.l for x in d.devices))
+
+
+def test_read_wiring_sums_each_nets_parasitics(tmp_path: Path) -> None:
+    path = tmp_path / "x.spice"
+    path.write_text("* made-up extraction\n.subckt dtdc fn fp vss\nC1 fn vss 2f\nC2 fn__1 fp 0.5f\nC3 fp 0 1.5f\n.ends\n")
+    w = size.read_wiring(path)
+    assert w["fn"] == pytest.approx(2.5e-15) and w["fp"] == pytest.approx(2.0e-15)
+    assert "vss" not in w
+
+
+def test_read_wiring_fails_on_a_missing_or_empty_extraction(tmp_path: Path) -> None:
+    with pytest.raises(SitlatchError, match="no extracted netlist"):
+        size.read_wiring(tmp_path / "none.spice")
+    (tmp_path / "e.spice").write_text("* no capacitors\nR1 a b 1\n")
+    with pytest.raises(SitlatchError, match="no parasitic capacitor"):
+        size.read_wiring(tmp_path / "e.spice")

@@ -391,5 +391,16 @@ What it says:
 3. Energy rose from the first cut's 745 to 1005 fJ to 837 to 1454 fJ: the second preamp, the
    larger pairs and their wiring.
 
-Open, for the next sizing: the wiring of the last extraction fed back into the equations (their
-Condition takes wiring per net) and a second sizing pass; the cause of item 2.
+A second sizing with the extraction's wiring (`sitlatch size dtdc --wiring
+build/signoff/dtdc_c/netlists/dtdc.spice --open energy=...`, 2026-12-25 00:1x UTC, working tree over
+commit 5ea1dea, 62 s; written to a scratch file, not kept): the wiring per net of that extraction
+added to the equations' nodes (clk 27.1, clkb 25.1, fn and fp 23.6, outn and outp 22.7, ltail 14.2,
+tail 13.1, tailp 12.9, gn and gp 10.1, xn and xp 7.8 fF) leaves no design that meets the delay row:
+the best reached 911 ps at ss_hot vcm 0.6 against 640 ps (the limit less the 20% margin), with energy
+1222 fJ predicted, near the extracted 837 to 1454 fJ. With this layout's wiring the delay row is out
+of the sizer's reach; the wiring is the layout's (long met3 tracks across the block between vss
+shields), which the layout v2 (issue 10) reworks. Attempts on the delay row so far: the first cut by
+hand (extracted 1183 ps and no decision at vcm 0.6 at four corners), the sizer without wiring
+(extracted 708 to 1875 ps), the sizer with the extraction's wiring (infeasible, 911 ps predicted).
+
+Open: the cause of item 2.
