@@ -19,7 +19,11 @@ itself (sitlatch.layout.blocks), which is drawn, not predicted, so it holds to t
 Not predicted: noise_static_check (a property of the noise bench),
 the stretch rows kickback and function_1v2.
 
-Objective: the worst energy, then gate area. A fixed-seed global search (scipy's differential
+Objective: the worst energy, then gate area; with rows left open (`--open`), the sum of the open rows'
+figures over their limits less margin.
+
+The sizer's own constraint, from the sized design's first extraction: the reset phase must undo a
+decision (`reset` in sitlatch.topologies.dtdc: its charge time at most a third of the half period). A fixed-seed global search (scipy's differential
 evolution, deferred updating, so the result does not depend on the worker count) then a local
 polish (Nelder-Mead from the best point), both on penalties for rows missed.
 
@@ -97,7 +101,7 @@ TOPOLOGY: tuple[tuple[str, str, str, str, str, str], ...] = (
     ("MIP", "pfet_01v8", "clkb", "clk", "vdd", "clock inverter PMOS"),
     ("MIN", "nfet_01v8", "clkb", "clk", "vss", "clock inverter NMOS"),
 )
-FIXED: dict[str, tuple[float, float]] = {  # (w, l) of the groups the sizer does not vary: the first cut's
+FIXED: dict[str, tuple[float, float]] = {  # (w, l) before the variables apply: the first cut's sizes
     "MS1": (4.0, 0.15), "MS2": (4.0, 0.15), "MP1": (1.0, 0.25), "MP2": (1.0, 0.25), "MC1": (1.0, 0.25),
     "MC2": (1.0, 0.25), "MR1p": (0.5, 0.15), "MR2p": (0.5, 0.15), "MT2": (4.0, 0.25), "MLP1": (2.0, 0.25),
     "MLP2": (2.0, 0.25), "MLN1": (1.0, 0.15), "MLN2": (1.0, 0.15), "MRN1": (1.0, 0.15), "MRN2": (1.0, 0.15),
@@ -123,8 +127,14 @@ VARS: tuple[Var, ...] = (
     Var("tailp_w_um", ("MT1p",), "w", 1.0, 8.0),
     Var("helper_w_um", ("MH1", "MH2"), "w", 0.5, 4.0),
     Var("latch_in_w_um", ("MRP1", "MRP2"), "w", 1.0, 4.0),
+    Var("reset_w_um", ("MP1", "MP2"), "w", 1.0, 6.0),
 )
-VAR_L_DEFAULT = {"MT1": 0.15, "MT1p": 0.25, "MH1": 0.15, "MH2": 0.15, "MRP1": 0.25, "MRP2": 0.25}
+VAR_L_DEFAULT = {"MT1": 0.15, "MT1p": 0.25, "MH1": 0.15, "MH2": 0.15, "MRP1": 0.25, "MRP2": 0.25, "MP1": 0.25,
+                 "MP2": 0.25}
+# The sizer's own constraint, no row of the specification: the reset phase must undo a decision (its
+# charge time at most a third of the half period, so that the exponential tail settles; designs/dtdc/
+# README.md, Results of the sized design, item 2).
+RESET_FRACTION = 1 / 3
 
 
 # Devices the layout splits into two halves across its axis ("X/2" in sitlatch.layout.blocks.ROWS):
@@ -201,6 +211,9 @@ def read_spec(path: Path = LIMITS) -> tuple[list[tuple[str, str, float]], dict[s
         vcm = s.get("at", {}).get("vcm", [0.9])
         vcms = tuple(float(v) for v in (vcm if isinstance(vcm, list) else [vcm]))
         rows[kind] = Row(name, float(s["max"]), vcms, typical_only="samples" in s)
+    from sitlatch import xschem
+
+    rows["reset"] = Row("reset (the sizer's own)", xschem.HALF_NS * 1e3 * RESET_FRACTION, (0.6, 1.2))
     return corners, rows
 
 
@@ -256,6 +269,8 @@ def predict(design: Design, corners: list[tuple[str, str, float]], rows: dict[st
                 keep("noise", eq.noise(dv).sigma_uV, where)
             if vcm in rows["standby"].vcms:
                 keep("standby", eq.standby(dv).idd_nA, where)
+            if "reset" in rows and vcm in rows["reset"].vcms:
+                keep("reset", eq.reset(dv).reset_ps, where)
             if process == "tt" and vcm in rows["offset"].vcms:
                 s = eq.offset(dv, mismatch).sigma_mV
                 keep("offset", s, where)
@@ -286,8 +301,9 @@ class Problem:
     wiring: dict[str, float] = dataclasses.field(default_factory=dict)  # F a net, from an extraction
 
     def limit(self, kind: str) -> float:
-        """The limit less the margin; the area is drawn, not predicted, so it holds to the limit itself."""
-        return self.rows[kind].max * (1 - (0.0 if kind == "area" else self.margin))
+        """The limit less the margin; the area is drawn, not predicted, so it holds to the limit itself,
+        and the reset constraint carries its own allowance (RESET_FRACTION)."""
+        return self.rows[kind].max * (1 - (0.0 if kind in ("area", "reset") else self.margin))
 
     def misses(self, figs: dict[str, tuple[float, str]]) -> dict[str, float]:
         """Rows over their limit less the margin (relative excess), open rows left out."""
@@ -307,8 +323,11 @@ class Problem:
         except SitlatchError:
             return 1e9  # a point the tables or the layout cannot serve
         miss = self.misses(figs)
-        energy = figs["energy"][0]
-        base = energy + 1e-3 * gate_area_um2(design)
+        # the objective: energy; with rows left open, the sum of the open rows' figures over their
+        # limits less margin (energy among them), so that an open delay is driven down with the energy
+        opened = [k for k, r in self.rows.items() if r.name in self.open_rows and k in figs]
+        base = (sum(figs[k][0] / self.limit(k) for k in opened) if opened else figs["energy"][0] / self.limit("energy"))
+        base = 100 * base + 1e-3 * gate_area_um2(design)
         return base + (1e6 * (1 + sum(miss.values())) if miss else 0.0)
 
 
@@ -409,11 +428,13 @@ def toml_text(design: Design, x: np.ndarray, figs: dict[str, tuple[float, str]],
     ]
     for row, reason in open_reasons.items():
         lines.append(f'open_reason.{row} = "{reason}"')
-    lines += ["", "# predicted worst figure of each row (the equations, schematic, no wiring) and where"]
+    seen = "with the wiring per net of the extraction given by --wiring" if problem.wiring else "schematic, no wiring"
+    lines += ["", f"# predicted worst figure of each row (the equations, {seen}) and where"]
     lines.append("[predicted]")
     for kind, (value, where) in figs.items():
         row = problem.rows[kind]
-        lines.append(f'{row.name if kind != "offset3" else "offset_3sigma"} = {{ value = {value:.4g}, limit = {row.max:g}, '
+        key = {"offset3": "offset_3sigma", "reset": "reset_ps"}.get(kind, row.name)
+        lines.append(f'{key} = {{ value = {value:.4g}, limit = {row.max:g}, '
                      f'at = "{where}" }}')
     over = problem.overrides
     if over:

@@ -2,7 +2,7 @@
 
 | test | what it shows |
 |---|---|
-| n at first-cut sizes | same devices, nets, models, W, L, nf as build/dtdc/dtdc.spice (`make netlists`) |
+| n at first-cut sizes | same devices, nets, models, W, L, nf as the first cut's xschem netlist (tests/cases/dtdc_first_cut) |
 | every candidate | each device's bulk on its rail; no inner net with one terminal; every port used |
 | benches | the delay and energy decks hold the project's benches' lines (build/dtdc/benches) |
 | garbled sizes | a missing group, a finger under the flavour's least W, an unknown flavour, L under |
@@ -25,7 +25,7 @@ from sitlatch import SitlatchError
 from sitlatch.topologies import candidates as C
 
 ROOT = Path(__file__).resolve().parents[1]
-FIRST_CUT = ROOT / "build" / "dtdc" / "dtdc.spice"
+FIRST_CUT = ROOT / "tests" / "cases" / "dtdc_first_cut" / "dtdc.spice"  # the sized design replaced it in build/
 BENCHES = ROOT / "build" / "dtdc" / "benches"
 
 

@@ -35,9 +35,15 @@ def dv() -> eq.Devices:
     return eq.Devices(load(FIRST_CUT / "design.toml"), COND)
 
 
-def bench(name: str, tmp: Path) -> ngspice.Result:
-    """A committed bench deck at tt, 27 C, with the first cut's subcircuit in place of the block's."""
+def bench(name: str, tmp: Path, extra: str = "") -> ngspice.Result:
+    """A committed bench deck at tt, 27 C, with the first cut's subcircuit in place of the block's (and
+    extra lines, such as measures, before its .end)."""
     text = (BENCHES / f"{name}.spice").read_text()
+    if extra:
+        head, sep, tail = text.rpartition("\n.end")
+        if not sep:
+            raise SitlatchError(f"{BENCHES / name}.spice: no .end")
+        text = f"{head}\n{extra}{sep}{tail}"
     if len(SUBCKT.findall(text)) != 1:
         raise SitlatchError(f"{BENCHES / name}.spice: not one .subckt dtdc")
     first = SUBCKT.findall(NETLIST.read_text())
@@ -215,3 +221,18 @@ def test_condition_outside_the_tables_fails() -> None:
     bad = eq.Devices(load(FIRST_CUT / "design.toml"), eq.Condition("tt", 27, vcm=0.9, vdd=2.5))
     with pytest.raises(SitlatchError, match="outside the table's grid"):
         eq.delay(bad)
+
+
+# ---------------------------------------------------------------- reset
+
+def test_reset_of_the_winning_node_against_the_delay_bench(dv: eq.Devices, tmp_path: Path) -> None:
+    """fp, the winner of cycle 3 (+1 mV), is at ground when clk falls; the time from clk's fall through
+    vdd/2 to fp's rise through 0.9 vdd against the equations' charge time through MP1. The equations
+    read 473 ps against the bench's 808 ps (0.59: fp's start is slower than a charge through MP1 alone,
+    while the tail fills through the pair); band [0.4, 0.85], which a factor of 2 either way leaves."""
+    extra = ("\n.meas tran tfall3 when v(clk)='vdd/2' fall=3\n"
+             ".meas tran tfp when v(xdut.fp)='0.9*vdd' rise=1 from=12.45n\n"
+             ".meas tran reset_ps param='(tfp-tfall3)*1e12'\n")
+    sim = bench("delay", tmp_path, extra).measures["reset_ps"]
+    pred = eq.reset(dv).t_f_ps
+    assert 0.4 < pred / sim < 0.85, (pred, sim)

@@ -17,7 +17,7 @@ from sitlatch import SitlatchError, size
 from sitlatch.design import load
 
 CASES = Path(__file__).parent / "cases" / "size"
-MID = [8.0, 0.5, 8.0, 0.5, 2.0, 2.0, 1.0, 2.0]
+MID = [8.0, 0.5, 8.0, 0.5, 2.0, 2.0, 1.0, 2.0, 1.0]
 
 
 def test_snap_size_fingers_grid_and_least_sizes() -> None:

@@ -555,6 +555,58 @@ def standby(dv: Devices) -> Standby:
     return Standby(sum(paths["clk low"].values()), sum(paths["clk high"].values()), paths)
 
 
+@dataclass(frozen=True)
+class Reset:
+    t_f_ps: float  # the winning preamp node (and its x node) from ground back to vdd through MP1
+    t_out_ps: float  # the winning output from vdd back to ground through MRN2, once fp is up
+    t_g_ps: float  # gn or gp from vdd back to ground through MR1p (complementary input only)
+
+    @property
+    def reset_ps(self) -> float:
+        return max(self.t_f_ps + self.t_out_ps, self.t_g_ps)
+
+
+def reset(dv: Devices) -> Reset:
+    """Time the reset phase needs to undo a decision, each swing to 90%: the winner's preamp node
+    (C_f + C_x, the x node recharged through the switch, and half the tail's charge, which the pair
+    carries up from both sides) from ground towards vdd through MP1 (|VGS| =
+    vdd, the current read at the voltage left across it as the node rises); then the winning output
+    (C_out) from vdd towards ground through MRN2 (gate at vdd once fp is up); gn or gp through MR1p. A reset that does not finish within
+    the half period leaves the last decision on the nodes, and the next decision repeats it (found in
+    the sized design's extracted delay bench at ss -40 C, vcm 1.2 V: fp 1.52 V against fn 1.76 V at the
+    end of reset, designs/dtdc/README.md). The clock's fall and the last 10% are left out; the sizer
+    holds the sum well under the half period."""
+    c = dv.cond
+    vdd = c.vdd
+    pre = preamp(dv)
+    lat = latch(dv)
+
+    def swing_time(cap: float, name: str) -> float:
+        """C times the integral of dv / I over the swing to 90%, I read at the voltage left across the
+        device (saturation first, then triode), by the midpoint rule on 9 steps."""
+        steps = 9
+        total = 0.0
+        for k in range(steps):
+            v = (k + 0.5) / steps * 0.9 * vdd  # the node's progress
+            i = dv.op(name, vgs=vdd, vds=max(VDS_MIN, vdd - v))["id"]
+            if i <= 0:
+                raise SitlatchError(f"{name}: no current to reset its node")
+            total += cap * (0.9 * vdd / steps) / i
+        return total
+
+    # the tail node is recharged through the pair from both sides in reset, to vcm less the pair's VT:
+    # half its charge counted on the winner's side, as an equivalent capacitance over the node's swing
+    vth_in = dv.op("M1", vgs=c.vcm, vds=0.5, vsb=0.3)["vth"]
+    v_tail_reset = max(0.0, c.vcm - vth_in)
+    c_tail = (2 * dv.csource("M1", vgs=c.vcm - pre.v_tail, vds=vdd / 2 - pre.v_tail, vsb=pre.v_tail)
+              + dv.cdrain("MT1", vgs=0, vds=max(v_tail_reset, VDS_MIN)) + c.wire("tail"))
+    c_tail_eq = 0.5 * c_tail * v_tail_reset / (0.9 * vdd)
+    t_f = swing_time(pre.c_f + pre.c_x + c_tail_eq, "MP1")
+    t_out = swing_time(lat.c_out, "MRN2")
+    t_g = swing_time(pre.p.c_g, "MR1p") if pre.p is not None else 0.0
+    return Reset(t_f * 1e12, t_out * 1e12, t_g * 1e12)
+
+
 def summary(design: Design, cond: Condition, mismatch: Mismatch | None = None) -> dict[str, float]:
     """Every predicted figure of one condition, named as the benches name theirs."""
     dv = Devices(design, cond)

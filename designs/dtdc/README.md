@@ -108,7 +108,8 @@ and `sitlatch.layout.blocks.area_um2`, 2026-12-24, the working tree over commit 
 |---|---|---|
 | first cut (`tests/cases/dtdc_first_cut/`) | 34.60 x 19.05 = 659 um2 | 23.68 x 15.38 = 364 um2 |
 | complementary, both pairs 8/0.5 um | 1044 um2 | 532 um2 |
-| complementary, as sized (`design.toml`) | 1248 um2 (an earlier sizing with a similar size) | 712 um2 |
+| complementary, first sizing | 1248 um2 (an earlier sizing with a similar size) | 712 um2 |
+| complementary, as sized now (`design.toml`) | | 750 um2 (run B below) |
 
 Both designs are clean in the kit's DRC and match in LVS (the sign-off runs below; the first cut by a
 `signoff run ... --only drc,lvs` of the dense drawing during the same work).
@@ -259,6 +260,10 @@ the issue-6 work uncommitted, 2026-12-24):
 | standby, clk high (decided), nA | 0.019 | 0.017 (`.op` held by `.nodeset`) | 1.1 | 1/1.6 to 1.6 |
 | offset: input shift for a 20 mV VT shift on MS1, mV | 4.1 | 2.5 (a staircase of 33 decisions, 0.5 mV steps) | 1.6 | 0.5 to 2 |
 | pair thermal noise density, V^2/Hz | 8kT gamma/gm = 4.75e-17 | 4.75e-17 (`.noise` of the pair) | 1.0 | 0.7 to 1.4 |
+| reset of the winning node fp, clk's fall to 0.9 vdd, ps | 473 | 808 (delay bench, cycle 3) | 0.59 | 0.4 to 0.85 |
+
+The reset row was added with the sizer's reset constraint (Results of the sized design, item 2),
+on commit cfb0a53 with that work uncommitted, 2026-12-25.
 
 The noise factor gamma = 1.7 was read off that `.noise` run (gamma = 1 would have read 0.58 of
 it), so the noise row holds the formula's other factors, not gamma. At the other corners the delay
@@ -339,68 +344,71 @@ best figure the sizer and the layout reach.
 ## Sizing
 
 `sitlatch size dtdc` (`sitlatch/size.py`) sizes the complementary input from the locked
-specification: the widths (and the input pairs' lengths) of the groups that set the rows, the rest
-at the first cut's sizes; every row the equations predict held 20% under its limit at its worst
-corner and common mode (offset at tt, where the Monte Carlo runs), the area from the drawn layout at
-its limit; energy, then gate area, as the objective; a fixed-seed differential evolution then a
-Nelder-Mead polish. Energy cannot be met by any candidate of the study, so the sizer ran with
-`--open energy=...`: it minimises energy, writes the best design with energy unmet and the reason in
-`design.toml`, and the row stays pending with its figure. Without `--open`, an infeasible
-specification ends with its binding rows, exit 2, and writes nothing (`tests/test_size.py`, on a
-made-up impossible specification).
+specification: the widths (and the input pairs' lengths) of the groups that set the rows and the
+reset pair's width, the rest at the first cut's sizes; every row the equations predict held 20%
+under its limit at its worst corner and common mode (offset at tt, where the Monte Carlo runs), the
+area from the drawn layout at its limit, and the sizer's own reset constraint (below); a fixed-seed
+differential evolution then a Nelder-Mead polish. The objective is energy, or, with rows left open
+(`--open ROW=REASON`), the sum of the open rows' figures over their limits less margin; an open row
+stays pending with its figure and its reason is written in `design.toml`. Without `--open`, an
+infeasible specification ends with its binding rows, exit 2, and writes nothing (`tests/test_size.py`,
+on a made-up impossible specification). `--wiring NETLIST` adds an extraction's wiring capacitance
+per net to the equations' nodes.
 
-The sized design (`design.toml`, its header names the run: 2026-12-24 23:50 UTC, 40 s on 8 workers):
-NMOS pair nfet_01v8_lvt 18.2/0.35 um (10 fingers), PMOS pair pfet_01v8_lvt 12.88/0.85 um (7
-fingers), MT1 1.1/0.15, MT1p 1.35/0.25, helpers 1.98/0.15, latch input pair 2.4/0.25 um. Predicted
-on the schematic: delay 551 ps (ss_hot vcm 0.6), energy 560 fJ (ff_hot vcm 0.6), noise 763 uV,
-offset sigma 3.99 mV (tt vcm 0.6), standby 2.4 nA, area 712 um2 (drawn).
+Three sizings, in order (each recorded here; the rows they leave open stay in `signoff/pending`):
+
+| sizing | run | what it gave |
+|---|---|---|
+| 1. no wiring, energy open | `sitlatch size dtdc --open energy=...`, 2026-12-24 23:50 UTC, commit b191dc1 with the work uncommitted, 40 s | predicted delay 551 ps, energy 560 fJ, offset 3.99 mV, area 712 um2; extracted (run A below) delay 708 to 1875 ps with no decision in two runs, energy 837 to 1454 fJ |
+| 2. with run A's wiring, energy open | `... --wiring` (scratch output), 2026-12-25 00:1x UTC, commit 5ea1dea, 62 s | infeasible: delay binding, best 911 ps predicted against 640 (the limit less margin), energy 1222 fJ |
+| 3. with run A's wiring and the reset constraint, energy and delay open (the committed design) | `sitlatch size dtdc --wiring build/so/wiring_5ea1dea.spice --open energy=... --open delay=...`, 2026-12-25 00:2x UTC, commit cfb0a53 with the work uncommitted, 81 s on a loaded machine | predicted delay 1036 ps, energy 1145 fJ, noise 571 uV, offset 4.00 mV, standby 3.1 nA, reset 755 ps, area 750 um2; extracted (run B below) |
+
+The committed design (`design.toml`): NMOS pair nfet_01v8_lvt 15.52/0.4 um (8 fingers), PMOS pair
+pfet_01v8_lvt 16.38/0.7 um (9 fingers), MT1 5.04/0.15, MT1p 2.2/0.25, helpers 3.64/0.15, latch
+input pair 3.12/0.25, reset pair 2.62/0.25 um.
+
+The reset constraint (the sizer's own, not a row): run A's extracted delay bench at ss -40 C, vcm
+1.2 V ended its reset phase with fp at 1.52 V and fn at 1.76 V (the last winner not recharged, with
+23.6 fF of wiring on each node and a 1/0.25 um reset PMOS), so the next cycle repeated the last
+decision and the -1 mV cycle made no decision (ngspice on that run's deck with the nodes written out,
+by hand, 2026-12-25). `reset` in sitlatch/topologies/dtdc.py gives the time to undo a decision; the
+sizer holds it under a third of the half period.
 
 ## Results of the sized design
 
-Extracted (RC), from `signoff run build/so/dtdc_c.toml`: signoff/dtdc.toml without the offset bench
-that was being built at the same time (a copy under build/, named dtdc_c so as not to disturb that
-work's run folder), on the working tree over commit b191dc1, 2026-12-25 00:11 UTC. DRC, LVS,
-extraction, the rebuilt views and the latch_short fault passed; area 711.52 um2.
+Extracted (RC), run B: `signoff run build/so/dtdc_c.toml` (signoff/dtdc.toml without the offset
+bench that was being built at the same time, named dtdc_c so as not to disturb that work's run folder,
+with the cell's GDS and netlist copied to build/so/), on commit cfb0a53 with the third sizing
+uncommitted, 2026-12-25 00:52 UTC. DRC, LVS, extraction, the rebuilt views and the latch_short fault
+passed; area 750.3 um2. Run A: the same command on the first sizing, working tree over commit b191dc1,
+2026-12-25 00:11 UTC.
 
-Delay at 1 mV overdrive, ps (limit 800); "no decision": the bench voided the run.
+Delay at 1 mV overdrive, ps (limit 800), run B (run A in brackets):
 
 | corner | vcm 0.6 V | vcm 0.9 V | vcm 1.2 V |
 |---|---|---|---|
-| tt | 1542 | 966 | 865 |
-| ss_cold | 1875 | 1099 | no decision (the -1 mV cycle) |
-| ss_hot | 1640 | 1273 | no decision (the -1 mV cycle) |
-| ff_cold | 1404 | 887 | 708 |
-| ff_hot | 1289 | 892 | 747 |
+| tt | 1355 (1542) | 925 (966) | 905 (865) |
+| ss_cold | 1614 (1875) | 1184 (1099) | 1147 (no decision) |
+| ss_hot | 1485 (1640) | 991 (1273) | 963 (no decision) |
+| ff_cold | 1195 (1404) | 842 (887) | 817 (708) |
+| ff_hot | 1116 (1289) | 765 (892) | 753 (747) |
 
-Energy a comparison, fJ (limit 250): 837 (ss_cold vcm 1.2) to 1454 (ff_hot vcm 0.6); tt 1307, 1101,
-991 at vcm 0.6, 0.9, 1.2. Standby, nA (limit 100): 0.28 to 2.02 (ff_hot), met. Kickback (stretch,
-limit 5 mV): 147 to 325 mV. 1.2 V function (stretch, limit 0): 8 to 14 errors of 16.
+Energy a comparison, fJ (limit 250), run B: 978 (ss_cold vcm 1.2) to 1800 (ff_hot vcm 0.6); tt 1603,
+1392, 1256 at vcm 0.6, 0.9, 1.2 (run A: 837 to 1454). Standby, nA (limit 100): 0.29 to 2.93 (ff_hot
+vcm 1.2), met (run A 0.28 to 2.02). Kickback (stretch, limit 5 mV): 215 to 384 mV (run A 147 to
+325). 1.2 V function (stretch, limit 0): 8, 10, 8, 9, 0 errors of 16 at tt, ss_cold, ss_hot,
+ff_cold, ff_hot (run A 8 to 14).
 
 What it says:
 
-1. The complementary input decides at vcm 0.6 V at every corner, where the first cut made no
-   decision at four of five; but the extracted delay is 2.3 to 3.4 times the equations' schematic
-   prediction. fn and fp carry 23.6 fF of wiring each in this extraction
-   (`python -m sitlatch.netcap build/signoff/dtdc_c/netlists/dtdc.spice fn:fp`, same run) against
-   about 9 fF of device capacitance: the sizer saw no wiring, so it chose long input pairs whose
-   wiring it did not pay for.
-2. At vcm 1.2 V at ss_cold and ss_hot the -1 mV cycle did not end with outn high; the +1 mV cycle
-   did. The pairs' extracted capacitances balance within 0.2% (netcap, same run), so this is not a
-   coupling imbalance of the layout; its cause (an offset of the extracted design over 1 mV there,
-   or a memory of the previous decision) is not found yet.
-3. Energy rose from the first cut's 745 to 1005 fJ to 837 to 1454 fJ: the second preamp, the
-   larger pairs and their wiring.
-
-A second sizing with the extraction's wiring (`sitlatch size dtdc --wiring
-build/signoff/dtdc_c/netlists/dtdc.spice --open energy=...`, 2026-12-25 00:1x UTC, working tree over
-commit 5ea1dea, 62 s; written to a scratch file, not kept): the wiring per net of that extraction
-added to the equations' nodes (clk 27.1, clkb 25.1, fn and fp 23.6, outn and outp 22.7, ltail 14.2,
-tail 13.1, tailp 12.9, gn and gp 10.1, xn and xp 7.8 fF) leaves no design that meets the delay row:
-the best reached 911 ps at ss_hot vcm 0.6 against 640 ps (the limit less the 20% margin), with energy
-1222 fJ predicted, near the extracted 837 to 1454 fJ. With this layout's wiring the delay row is out
-of the sizer's reach; the wiring is the layout's (long met3 tracks across the block between vss
-shields), which the layout v2 (issue 10) reworks. Attempts on the delay row so far: the first cut by
-hand (extracted 1183 ps and no decision at vcm 0.6 at four corners), the sizer without wiring
-(extracted 708 to 1875 ps), the sizer with the extraction's wiring (infeasible, 911 ps predicted).
-
-Open: the cause of item 2.
+1. Every run decides now (run A made no decision at vcm 1.2 V at both ss corners: the reset fault
+   above). The delay row is met at 2 of 15 points (ff_hot vcm 0.9 and 1.2); the worst is ss_cold
+   vcm 0.6, 1614 ps. The equations with run A's wiring read 0.64 of the extracted delay and energy
+   of run B (1036 against 1614 ps, 1145 against 1800 fJ).
+2. The wiring sets both rows: in run A fn and fp carried 23.6 fF of wiring each, the outputs 22.7 fF
+   on top of their 20 fF loads, clk 27.1 fF and clkb 25.1 fF
+   (`python -m sitlatch.netcap` on run A's extraction, kept as build/so/wiring_5ea1dea.spice), against
+   about 9 fF of devices on fn. The layout's long met3 tracks between vss shields are the next lever
+   (layout v2, issue 10).
+3. Energy rose with the second preamp, the larger pairs and the wider reset pair; the sizer traded it
+   for delay with both rows open.
