@@ -87,7 +87,12 @@ Budget (architecture section 7): `sitlatch size dtdc` with cached tables in unde
 |---|---|---|---|
 | `sitlatch size dtdc --open energy=...`, 2026-12-24 23:50 UTC, commit b191dc1 with the issue-7 work uncommitted | differential evolution, 8 variables, population 5 x 8, 6 generations, then 40 evaluations of a Nelder-Mead polish; 15 conditions (five corners, three common modes) and a drawn layout an evaluation; 8 worker processes | 40 s | 165 s |
 
-Within the budget. Each evaluation costs about 0.3 s of one core (equations at 15 conditions, about
+| `sitlatch size dtdc --wiring ... --open energy=... --open delay=...`, 2026-12-25 00:2x UTC, commit cfb0a53 with the work uncommitted | the same search with 9 variables (the reset pair added) and the reset constraint | 81 s | 195 s |
+
+The first run is within the budget; the second is over it (81 s against 60 s) on a machine that three
+helpers' simulations and a signoff run were loading at the time (load average about 12 on 8 cores);
+its CPU time, 195 s over 8 workers, would take about 30 s of wall time on an idle machine, an
+estimate, not a measured run. Each evaluation costs about 0.3 s of one core (equations at 15 conditions, about
 10 ms each once the tables are loaded, and one drawing of the layout, about 30 ms); each worker
 loads the tables once (about 3 s). A helper's offset-bench simulations shared the machine during
 the run.
