@@ -247,6 +247,22 @@ def _pulse_alternating(node_sign: int, step_v: float) -> str:
             f"{PERIOD_NS - 0.1:g}n {2 * PERIOD_NS:g}n)")
 
 
+def _ramp_pwl(node_sign: int, decisions: int) -> str:
+    """vcm +- vd/2 with vd = vd0 in cycles 0 (warm-up) and 1, then vd0 + k dvd in cycle k + 1: one step a
+    cycle, changed while clk is low (0.75 of a period). With dvd = 0 the input is flat at vd0."""
+    op = "+" if node_sign > 0 else "-"
+
+    def level(k: int) -> str:
+        vd = "vd0" if k == 0 else f"vd0+{k}*dvd"
+        return f"'vcm{op}({vd})/2'"
+
+    pts = [f"0 {level(0)}"]
+    for k in range(1, decisions):  # the step into cycle k + 1, in the clk-low half of cycle k
+        t = k * PERIOD_NS + 0.75 * PERIOD_NS
+        pts += [f"{t:g}n {level(k - 1)}", f"{t + 0.1:g}n {level(k)}"]
+    return "pwl(" + " ".join(pts) + ")"
+
+
 def _clock(stop: str | None = None, cycles: int = 0) -> str:
     """The ideal clock: a pulse, or a PWL that runs `cycles` evaluation phases and then stays low, or
     one more rising edge and stays high."""
@@ -268,7 +284,23 @@ STANDBY_DECISIONS = 2  # evaluation phases before a stop
 STANDBY_SETTLE = 2000  # cycles after the stop (10 us); the current is averaged over the last
 KICKBACK_CYCLES = 2
 LOWVDD_DECISIONS = 16
-BENCHES = ("delay", "energy", "standby", "kickback", "lowvdd")
+# offset (architecture section 2; design review R6, R9): a bisection over the whole differential
+# range down to OFFSET_BISECT_MV, one transient of OFFSET_BISECT_CYCLES a step, then an up and a down
+# ramp of OFFSET_STEP_MV a decision over +-OFFSET_RAMP_MV around the bisection's result
+OFFSET_BISECT_MV = 1.0
+# one cycle from the DC reset state: a decision without memory, so the bisection ends where that
+# decision changes (with a warm-up cycle at the same input, a comparator that alternates reads
+# inverted inside its alternating stretch, and the bisection ended at an edge of it)
+OFFSET_BISECT_CYCLES = 1
+OFFSET_RAMP_MV = 3.0
+OFFSET_STEP_MV = 0.25
+OFFSET_RAMP_DECISIONS = round(2 * OFFSET_RAMP_MV / OFFSET_STEP_MV) + 1  # -3 to +3 mV: 25
+# time step: at most 50 ps, with ngspice's error control tightened (trtol 1 for its default 7, in the
+# template). Hand runs of issue 8 (2026-12-24, the first cut of commit b191dc1, extracted by signoff's
+# pex, tt, seeds 3 and 11 at vcm 0.6 and 1.2): a bisection to 2 uV read the crossing within 0.04 mV of
+# one with 2 ps steps; the default control read up to 0.09 mV off with 20 ps steps, 1.8 mV with 50 ps
+OFFSET_TSTEP, OFFSET_TMAX = "2p", "50p"
+BENCHES = ("delay", "energy", "standby", "kickback", "lowvdd", "offset")
 
 
 def bench_elements(design: Design, bench: str) -> list[_Element]:
@@ -325,6 +357,14 @@ def bench_elements(design: Design, bench: str) -> list[_Element]:
         b.source("Vinn", _pulse_alternating(-1, 10e-3), "inn")
         b.driver("", "ck0", "clk")
         b.dut("xdut")
+    elif bench == "offset":
+        b.source("Vdd", "vdd", "vdd")
+        b.source("Vss", "0", "vss")
+        b.source("Vck", _clock(), "ck0")
+        b.source("Vinp", _ramp_pwl(+1, OFFSET_RAMP_DECISIONS), "inp")
+        b.source("Vinn", _ramp_pwl(-1, OFFSET_RAMP_DECISIONS), "inn")
+        b.driver("", "ck0", "clk")
+        b.dut("xdut")
     else:
         raise SitlatchError(f"bench '{bench}': no writer (benches: {', '.join(BENCHES)})")
     return b.els
@@ -333,8 +373,20 @@ def bench_elements(design: Design, bench: str) -> list[_Element]:
 def measures(bench: str) -> str:
     """The bench's control code: its measures, from sitlatch/templates/BENCH.spice.j2."""
     counts = {"energy": {"n": ENERGY_DECISIONS}, "kickback": {"n": KICKBACK_CYCLES}, "lowvdd": {"n": LOWVDD_DECISIONS},
-              "standby": {"settle": STANDBY_SETTLE, "stop_ns": (STANDBY_DECISIONS + 1) * PERIOD_NS}}
+              "standby": {"settle": STANDBY_SETTLE, "stop_ns": (STANDBY_DECISIONS + 1) * PERIOD_NS},
+              "offset": _offset_counts()}
     return _env().get_template(f"{bench}.spice.j2").render(period_ns=PERIOD_NS, half_ns=HALF_NS, **counts.get(bench, {}))
+
+
+def _offset_counts() -> dict[str, object]:
+    """The offset template's counts and times (ns): decisions are read 50 ps before clk falls."""
+    read = HALF_NS - 0.05
+    n = OFFSET_RAMP_DECISIONS
+    return {"n": n, "step_mV": OFFSET_STEP_MV, "ramp_mV": OFFSET_RAMP_MV, "bisect_mV": OFFSET_BISECT_MV,
+            "bisect_cycles": OFFSET_BISECT_CYCLES, "read_ns": round(read, 6),
+            "bisect_read_ns": round((OFFSET_BISECT_CYCLES - 1) * PERIOD_NS + read, 6),
+            "bisect_stop_ns": round((OFFSET_BISECT_CYCLES - 1) * PERIOD_NS + HALF_NS, 6),
+            "ramp_stop_ns": round(n * PERIOD_NS + HALF_NS, 6), "tstep": OFFSET_TSTEP, "tmax": OFFSET_TMAX}
 
 
 def bench_text(design: Design, bench: str) -> str:
