@@ -1,6 +1,9 @@
 """The dtdc block layout (sitlatch.layout.blocks) read back from its GDS in KLayout: mirror symmetry about
-the block's axis, one label per port inside its pin, gate area per flavour against design.toml, cell area
-against the specification's limit, the net mirror map of the plan, and what the plan refuses.
+the block's axis (outside the matched input pairs, whose ABBA rows are mirror images in their devices but not
+in their bars; sitlatch.layoutcheck and tests/test_layoutcheck.py hold those), one label per port inside its
+pin, gate area per flavour against design.toml (plus two dummy fingers a matched pair), cell area against the
+specification's limit, the net mirror map of the plan, what the plan refuses, and layout v2's primitives
+(mos_row, tap_ring) and ABBA plans.
 
 Not covered here: no DRC, no LVS, no extraction (`signoff run signoff/dtdc.toml` runs those); nothing
 checks that the wires join the right terminals, only that the drawing is what the plan promised.
@@ -26,6 +29,8 @@ SYMMETRIC = ("diff", "poly", "li1", "met1", "met2", "nwell", "nsdm", "psdm", "lv
              "licon1", "mcon", "via", "via2")
 CROSSOVER_BAND_NM = 1200  # met3 jogs, met4 bridges and their via3 stay within this of the axis
 IMPLANTS = ("lvtn", "hvtp")  # threshold-adjust layers that tell the 1.8 V flavours apart
+DEVICE_LAYERS = ("diff", "poly_gate", "nwell", "nsdm", "psdm", "lvtn", "tap")  # mirror images everywhere
+MATCHED_MARGIN_NM = 300  # a matched group's columns' stacks and vias stand up to this past its cell
 
 
 @pytest.fixture(scope="module")
@@ -57,8 +62,31 @@ def mirror_xor(layout: db.Layout, name: str) -> db.Region:
     """The layer XOR its image about the block's vertical axis (x -> width - x)."""
     bbox = top(layout).bbox()
     assert bbox.left == 0
-    reg = region(layout, name)
+    if name == "poly_gate.drawing":
+        reg = region(layout, "poly.drawing") & region(layout, "diff.drawing")
+    else:
+        reg = region(layout, name)
     return reg ^ reg.transformed(db.Trans(db.Trans.M90, db.Vector(bbox.right, 0)))
+
+
+def matched_zone(layout: db.Layout, d: Design) -> db.Region:
+    """Where the matched groups stand: their cells, and the ends of their columns next to them."""
+    names = {f"{d.name}_{entry.replace('|', '_')}" for entry in blocks.matched_entries(d).values()}
+    boxes = [inst.bbox().enlarged(MATCHED_MARGIN_NM, MATCHED_MARGIN_NM) for inst in top(layout).each_inst()
+             if inst.cell.name in names]
+    assert len(boxes) == len(names), "a matched group's cell is missing"
+    return db.Region(boxes)
+
+
+def dummy_area_um2(d: Design, flavour: str) -> float:
+    """The two dummy fingers of each matched pair of this flavour."""
+    rows, _ = blocks.plan(d)
+    total = 0.0
+    for kind, entry in blocks.matched_entries(d).items():
+        a, _ = rows[kind][-1]
+        if a.flavour == flavour:
+            total += 2 * a.w / a.nf * a.l
+    return total
 
 
 def with_device(design: Design, name: str, **changes: object) -> Design:
@@ -71,18 +99,19 @@ def without_device(design: Design, name: str) -> Design:
 
 
 @pytest.mark.parametrize("layer", SYMMETRIC)
-def test_layer_is_its_own_mirror_image(layer: str, gds: db.Layout) -> None:
-    xor = mirror_xor(gds, f"{layer}.drawing")
+def test_layer_is_its_own_mirror_image(layer: str, dtdc: Design, gds: db.Layout) -> None:
+    xor = mirror_xor(gds, f"{layer}.drawing") - matched_zone(gds, dtdc)
     assert xor.is_empty(), f"{layer}: {xor.area() * 1e-6:.3f} um2 off mirror, within {xor.bbox()}"
 
 
 @pytest.mark.parametrize("layer", ("met3", "met4", "via3"))
-def test_crossover_layers_differ_only_near_the_axis(layer: str, gds: db.Layout) -> None:
-    """A pair's crossing (met3 jog of one net, met4 bridge of the other) is the one asymmetry drawn."""
+def test_crossover_layers_differ_only_near_the_axis(layer: str, dtdc: Design, gds: db.Layout) -> None:
+    """A pair's crossing (met3 jog of one net, met4 bridge of the other) is the one asymmetry drawn outside the
+    matched groups."""
     axis = top(gds).bbox().center().x
     bbox = top(gds).bbox()
     band = db.Region(db.Box(axis - CROSSOVER_BAND_NM, bbox.bottom, axis + CROSSOVER_BAND_NM, bbox.top))
-    off_band = mirror_xor(gds, f"{layer}.drawing") - band
+    off_band = mirror_xor(gds, f"{layer}.drawing") - band - matched_zone(gds, dtdc)
     assert off_band.is_empty(), f"{layer}: off mirror away from the axis within {off_band.bbox()}"
 
 
@@ -113,7 +142,7 @@ def test_gate_area_of_each_flavour_is_sum_of_w_times_l(flavour: str, dtdc: Desig
     for implant in IMPLANTS:
         vt = region(gds, f"{implant}.drawing")
         gate = gate & vt if fl.implant == implant else gate - vt
-    wanted_um2 = sum(dev.w * dev.l for dev in dtdc.devices if dev.flavour == flavour)
+    wanted_um2 = sum(dev.w * dev.l for dev in dtdc.devices if dev.flavour == flavour) + dummy_area_um2(dtdc, flavour)
     assert abs(gate.area() * 1e-6 - wanted_um2) < 1e-6
 
 
@@ -145,7 +174,8 @@ def test_plan_pairs_are_equal_and_halves_keep_the_width(dtdc: Design) -> None:
 @pytest.mark.parametrize(
     "alter, match",
     [
-        (lambda d: with_device(d, "M2", w=6.0), "mirror pair M1:M2 differs"),
+        (lambda d: with_device(d, "M2", w=6.0), "matched pair M1|M2 differs"),
+        (lambda d: with_device(d, "MS2", w=6.0), "mirror pair MS1:MS2 differs"),
         (lambda d: without_device(d, "MS2"), "placement names MS2"),
         (lambda d: with_device(d, "M1", b="tail"), "M1 body on 'tail'"),
         (lambda d: with_device(d, "MC1", b="vss"), "MC1 body on 'vss'"),
@@ -153,7 +183,7 @@ def test_plan_pairs_are_equal_and_halves_keep_the_width(dtdc: Design) -> None:
         (lambda d: with_device(d, "MT1", nf=3, w=6.0), "MT1: 3 fingers do not split"),
         (lambda d: with_device(d, "MRN1", flavour="pfet_01v8", b="vdd"), "MRN1 .* in the nMOS row"),
     ],
-    ids=["unequal_pair", "missing_device", "nmos_body", "pmos_body", "half_under_min_w", "odd_fingers",
+    ids=["unequal_pair", "unequal_mirror_pair", "missing_device", "nmos_body", "pmos_body", "half_under_min_w", "odd_fingers",
          "wrong_row"],
 )
 def test_plan_refuses(alter, match: str, dtdc: Design) -> None:
@@ -192,11 +222,15 @@ def complementary(point: str) -> Design:
     return size.design_from(COMPLEMENTARY[point])
 
 
-@pytest.fixture(scope="module", params=["first cut", *COMPLEMENTARY])
+DESIGN = ROOT / "designs" / "dtdc" / "design.toml"  # the sized design, whatever the sizer last wrote
+
+
+@pytest.fixture(scope="module", params=["first cut", "design", *COMPLEMENTARY])
 def drawn(request: pytest.FixtureRequest, tmp_path_factory: pytest.TempPathFactory) -> tuple[Design, db.Layout]:
-    """A design and its drawing read back: the first cut and the complementary input at each point."""
+    """A design and its drawing read back: the first cut, the sized design and the complementary input at each
+    point of the sizer's box."""
     d = designs.load(FIRST_CUT) if request.param == "first cut" \
-        else complementary(request.param)
+        else designs.load(DESIGN) if request.param == "design" else complementary(request.param)
     layout = db.Layout()
     layout.read(str(blocks.draw(d, tmp_path_factory.mktemp("drawn"), quiet=True)))
     return d, layout
@@ -214,6 +248,17 @@ def test_complementary_plan_uses_its_own_placement() -> None:
 
 @pytest.mark.parametrize("layer", SYMMETRIC)
 def test_every_drawing_is_its_own_mirror_image(layer: str, drawn: tuple[Design, db.Layout]) -> None:
+    """Outside the matched groups; inside them an odd finger count and the bars of A and B on their own
+    levels differ from their images (tests/test_layoutcheck.py holds the groups)."""
+    d, layout = drawn
+    xor = mirror_xor(layout, f"{layer}.drawing") - matched_zone(layout, d)
+    assert xor.is_empty(), f"{layer}: {xor.area() * 1e-6:.3f} um2 off mirror, within {xor.bbox()}"
+
+
+@pytest.mark.parametrize("layer", DEVICE_LAYERS)
+def test_every_drawing_is_its_own_mirror_image_in_its_devices(layer: str, drawn: tuple[Design, db.Layout]) -> None:
+    """Diffusions, gates, wells, implants and taps, the matched groups and their rings too: each device has
+    the same surroundings as its image."""
     _, layout = drawn
     xor = mirror_xor(layout, f"{layer}.drawing")
     assert xor.is_empty(), f"{layer}: {xor.area() * 1e-6:.3f} um2 off mirror, within {xor.bbox()}"
@@ -221,11 +266,11 @@ def test_every_drawing_is_its_own_mirror_image(layer: str, drawn: tuple[Design, 
 
 @pytest.mark.parametrize("layer", ("met3", "met4", "via3"))
 def test_every_drawing_differs_only_at_the_crossovers(layer: str, drawn: tuple[Design, db.Layout]) -> None:
-    _, layout = drawn
+    d, layout = drawn
     bbox = top(layout).bbox()
     axis = bbox.center().x
     band = db.Region(db.Box(axis - CROSSOVER_BAND_NM, bbox.bottom, axis + CROSSOVER_BAND_NM, bbox.top))
-    off_band = mirror_xor(layout, f"{layer}.drawing") - band
+    off_band = mirror_xor(layout, f"{layer}.drawing") - band - matched_zone(layout, d)
     assert off_band.is_empty(), f"{layer}: off mirror away from the axis within {off_band.bbox()}"
 
 
@@ -258,7 +303,8 @@ def test_every_drawing_keeps_the_gate_area_of_each_flavour(flavour: str, drawn: 
     for implant in IMPLANTS:
         vt = region(layout, f"{implant}.drawing")
         gate = gate & vt if fl.implant == implant else gate - vt
-    assert abs(gate.area() * 1e-6 - sum(dev.w * dev.l for dev in d.devices if dev.flavour == flavour)) < 1e-6
+    wanted = sum(dev.w * dev.l for dev in d.devices if dev.flavour == flavour) + dummy_area_um2(d, flavour)
+    assert abs(gate.area() * 1e-6 - wanted) < 1e-6
 
 
 @pytest.mark.parametrize("metal", METALS)
@@ -320,7 +366,7 @@ def test_arranged_columns_keep_their_pitch(point: str) -> None:
     layout = db.Layout()
     layout.dbu = 0.001
     for kind, pairs in rows.items():
-        mos = [devices_mos(layout, left, kind) for left, _ in pairs]
+        mos = blocks.row_cells(layout, d, rows, kind, local, crossing)
         slots, axis = blocks._arrange(pairs, mos, kind, local, crossing)
         cols: list[tuple[int, str]] = []
         prev_right = None
@@ -334,7 +380,10 @@ def test_arranged_columns_keep_their_pitch(point: str) -> None:
                 cols.append((x + c, k))
         for (x1, k1), (x2, k2) in zip(cols, cols[1:]):
             assert x2 - x1 >= blocks.PITCH[k1, k2], f"{kind} row: columns at {x1} and {x2} nm"
-        assert 2 * (axis - prev_right) >= blocks.SLOT_GAP
+        if isinstance(mos[-1], blocks._GroupHalf):  # the group is centred on the axis
+            assert axis == prev_right
+        else:
+            assert 2 * (axis - prev_right) >= blocks.SLOT_GAP
 
 
 def devices_mos(layout: db.Layout, dev: Device, kind: str):
@@ -353,3 +402,115 @@ def test_no_psdm_near_a_pmos_poly_contact(drawn: tuple[Design, db.Layout]) -> No
     space = round(kit.rule("licon.psdm_space") * 1000)
     assert (poly_contacts & psdm).is_empty()
     assert poly_contacts.separation_check(psdm, space).is_empty()
+
+
+# ---- layout v2: the ABBA plans, the matched row primitive, the open tap ring
+
+from sitlatch.layout import devices, place  # noqa: E402
+
+
+@pytest.mark.parametrize("nf", range(1, 14))
+def test_abba_plan_has_every_finger_once_and_a_dummy_at_each_end(nf: int) -> None:
+    segments = place.plan(nf)
+    roles = [r for gates, _ in segments for r in gates]
+    assert roles.count("A") == nf and roles.count("B") == nf and roles.count("D") == 2
+    assert roles[0] == roles[-1] == "D" and "D" not in roles[1:-1]
+    assert [len(g) for g, _ in segments] == [len(g) for g, _ in segments][::-1]  # its geometry is its own image
+    inner = [r for r in roles if r != "D"]
+    assert inner[0] == "A" and (inner[-1] == "A" or nf == 1)  # one finger each: A B, no ABBA possible
+    for gates, first in segments:  # every diffusion's strips are consistent (strip_nets refuses otherwise)
+        devices.strip_nets(["s" if r == "D" else r for r in gates], {"S": "s", "dA": "dA", "dB": "dB"}[first],
+                           "s", {"A": "dA", "B": "dB"})
+
+
+def pair_of(nf: int, kind: str = "n", l: float = 0.4, wf: float = 1.0) -> tuple[Device, Device]:
+    flavour, b = ("nfet_01v8_lvt", "vss") if kind == "n" else ("pfet_01v8_lvt", "vdd")
+    a = Device("MA", flavour, "xn", "inn", "tail", b, round(wf * nf, 6), l, nf)
+    return a, dataclasses.replace(a, name="MB", d="xp", g="inp")
+
+
+@pytest.mark.parametrize("nf", range(1, 11))
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_abba_row_centroids_meet_or_are_pitch_over_nf_apart(nf: int, kind: str) -> None:
+    """An even count puts both centroids on the row's centre; an odd one leaves them one gate pitch over nf
+    apart, A to the left (the least one row allows)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    a, b = pair_of(nf, kind)
+    g = place.abba(layout, a, b, kind, name="row")
+    xs = {net: [(box.left + box.right) / 2 for n, box in g.row.gates if n == net] for net in ("inn", "inp", "tail")}
+    assert len(xs["inn"]) == len(xs["inp"]) == nf and len(xs["tail"]) == 2
+    ca, cb = sum(xs["inn"]) / nf, sum(xs["inp"]) / nf
+    pitch = a.l + max(2 * kit.rule("licon.poly_space") + kit.rule("licon.size"), kit.rule("poly.space"))
+    if nf % 2 == 0:
+        assert ca == pytest.approx(g.centre, abs=1e-9) and cb == pytest.approx(g.centre, abs=1e-9)
+    else:
+        assert cb - ca == pytest.approx(pitch / nf, abs=1e-9)
+    assert min(xs["tail"]) < min(xs["inn"]) and max(xs["tail"]) > max(xs["inn"])
+
+
+def test_mos_row_refuses_inconsistent_strips_and_levels() -> None:
+    with pytest.raises(SitlatchError, match="dummy stands between two source strips"):
+        devices.strip_nets(["s"], "d", "s", {})
+    with pytest.raises(SitlatchError, match="its drain or the source must be on its left"):
+        devices.strip_nets(["ga", "gb"], "s", "s", {"ga": "da", "gb": "db"})
+    layout = db.Layout()
+    layout.dbu = 0.001
+    seg = [(["s", "da", "s"], ["ga", "ga"])]
+    with pytest.raises(SitlatchError, match="net 'da' needs level 1 or 2"):
+        devices.mos_row(layout, "nfet_01v8", 1.0, 0.35, seg, "s", {"ga": 1}, name="r1")
+    with pytest.raises(SitlatchError, match="a segment of 2 gates needs 3 strips"):
+        devices.mos_row(layout, "nfet_01v8", 1.0, 0.35, [(["s", "da"], ["ga", "ga"])], "s", {"ga": 1, "da": 1}, name="r2")
+    with pytest.raises(SitlatchError, match="l >= 0.33 um"):  # separately contacted gates need a contact's width
+        devices.mos_row(layout, "nfet_01v8", 1.0, 0.15, [(["s", "da", "s", "db"], ["ga", "ga", "gb"])],
+                        "s", {"ga": 2, "gb": 1, "da": 2, "db": 1}, name="r3")
+
+
+@pytest.mark.parametrize("nf, kind, l, wf", [(7, "p", 0.7, 1.82), (9, "p", 0.7, 1.82), (8, "n", 0.4, 1.94)])
+def test_crossed_drains_are_drawn_alike(nf: int, kind: str, l: float, wf: float) -> None:
+    """Each drain has a bar on the far level over one half and on the near level over the other, of equal
+    length to the other drain's; A's strips jump over B's near bar on the left, B's over A's on the right, the
+    jumpers mirror images; the gate area is the pair's and two dummies'."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    a, b = pair_of(nf, kind, l=l, wf=wf)
+    g = place.abba(layout, a, b, kind, name="row")
+    cell = g.row.cell
+    gate = (db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("poly.drawing"))))
+            & db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("diff.drawing")))))
+    assert gate.area() * 1e-6 == pytest.approx((2 * nf + 2) * wf * l)
+    bars = {net: g.row.terminals[net] for net in (a.d, b.d)}
+    assert all(len(v) == 2 for v in bars.values()), "the drains do not cross"
+    y_far, y_near = g.row.d_level_y[2], g.row.d_level_y[1]
+    (xa_left, xa_right), (xb_left, xb_right) = bars[a.d], bars[b.d]
+    assert xa_left.center().y == pytest.approx(y_far) and xa_right.center().y == pytest.approx(y_near)
+    assert xb_left.center().y == pytest.approx(y_near) and xb_right.center().y == pytest.approx(y_far)
+    for left, right in ((xa_left, xb_right), (xb_left, xa_right)):  # each bar's image is the other drain's
+        assert left.left + right.right == pytest.approx(2 * g.centre, abs=1e-6)
+        # but for the crossing: A's bars reach the jog at the axis, B's stop 0.27 um short of it
+        assert left.width() - right.width() == pytest.approx(0.4 if left is xa_left else -0.4, abs=1e-6)
+    jumpers = sorted((k.left + k.right) / 2 for k in g.row.keepout_m2[1:])
+    bridge = g.row.keepout_m2[0]
+    assert (bridge.left + bridge.right) / 2 == pytest.approx(g.centre)
+    assert len(jumpers) % 2 == 0 and len([x for x in jumpers if x < g.centre]) == len(jumpers) // 2
+
+
+@pytest.mark.parametrize("open_side", [None, "bottom", "top"])
+def test_tap_ring_is_closed_or_open_on_one_side(open_side) -> None:
+    layout = db.Layout()
+    layout.dbu = 0.001
+    ring = devices.tap_ring(layout, "p", db.DBox(0, 0, 5, 3), 0.29, open_side, 0.145, name="ring")
+    tap = db.Region(ring.cell.begin_shapes_rec(layout.layer(*kit.layer("tap.drawing")))).merged()
+    assert tap.count() == 1
+    holes = sum(p.holes() for p in tap.each())
+    assert holes == (1 if open_side is None else 0)
+    assert (db.Region(ring.cell.begin_shapes_rec(layout.layer(*kit.layer("met1.drawing"))))).is_empty()
+    if open_side == "bottom":
+        assert tap.bbox().bottom == -145 and tap.bbox().top == 3290
+
+
+def test_sized_design_draws_under_the_area_limit(tmp_path: Path) -> None:
+    limits = tomllib.loads((ROOT / "signoff" / "dtdc.limits.toml").read_text())
+    (area,) = [row for row in limits["spec"] if row["name"] == "area"]
+    area_um2 = blocks.area_um2(designs.load(DESIGN), tmp_path)
+    assert area_um2 < area["max"], f"{area_um2:.0f} um2 over the {area['max']} um2 limit"

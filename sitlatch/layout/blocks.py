@@ -2,8 +2,8 @@
 
     sitlatch draw dtdc      ->  build/dtdc/dtdc.gds
 
-Placement, mirror-symmetric about the block's vertical axis (the ABBA input pair, dummies and rings
-come with layout v2):
+Placement, mirror-symmetric about the block's vertical axis, with each input pair at the axis as one
+common-centroid ABBA row in a tap ring (layout v2, sitlatch.layout.place):
 
     n-tap strip  met1 = vdd  ================================================
     PMOS row     one nwell; vdd terminals rise on met2 to the strip, the others
@@ -30,6 +30,14 @@ line holds other nets where their spans leave met1 space between them. The chann
 the NMOS row (no track runs over a device); the PMOS row sits as low as its stacks' met3 and the
 columns down to its lines (clear of the NMOS columns that rise under them) allow.
 
+The input pairs (ROWS entries "A|B", each row's last): one row of fingers across the axis, A at both ends,
+B in the middle, a dummy finger at each end shorted to the pair's source, B's bars next to the diffusion and
+A's beyond; the group is connected like a mirror pair, A's columns on the left half landing on A's bars and
+B's at the mirrored x on B's, so everything outside the group stays a mirror image with A and B exchanged.
+Its tap ring (p+ around NMOS, n+ around PMOS: tap and li, no met1, so bars and lines cross it) is closed by
+the row's tap strip. A's far bar lies where the row's first met1 line would, and the second is kept free
+over it: a line that must cross it dips to the third line over it. The last pair's tracks and the clock tracks share no shield (for the area).
+
 Every terminal has its own vertical column, so no two columns of one layer meet, and met2 (NMOS)
 and met4 (PMOS) columns cross the met3 tracks joined only where a via is drawn. Within a device's
 slot the three columns may stand in any order (their buses span the slot); each row takes the
@@ -50,19 +58,22 @@ import klayout.db as db
 
 from sitlatch import SitlatchError, kit
 from sitlatch.design import Design, Device
-from sitlatch.layout import devices
+from sitlatch.layout import devices, place as matched
 
 # Each row from the block's left edge to its axis: "A:B" a mirror pair (A left), "X/2" a device split in
-# two halves, one each side of the axis.
+# two halves, one each side of the axis, "A|B" (a row's last entry only) an input pair drawn as one
+# common-centroid ABBA row across the axis, a dummy at each end, in a tap ring (sitlatch.layout.place).
 ROWS = {
     "dtdc": {
-        "n": ("MIN/2", "MRN1:MRN2", "MLN1:MLN2", "MS1:MS2", "M1:M2", "MT1/2"),
+        "n": ("MIN/2", "MRN1:MRN2", "MLN1:MLN2", "MS1:MS2", "MT1/2", "M1|M2"),
         "p": ("MIP/2", "MT2/2", "MRP1:MRP2", "MLP1:MLP2", "MC1:MC2", "MP1:MP2"),
     },
-    # the complementary input (sitlatch.size): the first cut plus the PMOS-input preamp and the helpers
+    # the complementary input (sitlatch.size): the first cut plus the PMOS-input preamp and the helpers; the
+    # devices on fn/fp (MRN, MS; MRP, MP, MC) stand next to each other toward the axis, which shortens the
+    # fn/fp tracks (1.2 fF less on each than with MRN and MRP second from the edge, build/l2 extractions)
     "dtdc+p": {
-        "n": ("MIN/2", "MRN1:MRN2", "MLN1:MLN2", "MR1p:MR2p", "MH1:MH2", "MS1:MS2", "M1:M2", "MT1/2"),
-        "p": ("MIP/2", "MT2/2", "MRP1:MRP2", "MLP1:MLP2", "MC1:MC2", "MP1:MP2", "MT1p/2", "M1p:M2p"),
+        "n": ("MIN/2", "MLN1:MLN2", "MR1p:MR2p", "MH1:MH2", "MRN1:MRN2", "MS1:MS2", "MT1/2", "M1|M2"),
+        "p": ("MIP/2", "MT2/2", "MLP1:MLP2", "MRP1:MRP2", "MP1:MP2", "MC1:MC2", "MT1p/2", "M1p|M2p"),
     },
 }
 SUPPLY = {"n": "vss", "p": "vdd"}
@@ -103,6 +114,7 @@ SHIELD_X = 600  # the shields' vss column, from each edge
 JOG_W = 400  # met3 jog of a pair's first net at the axis
 BRIDGE_X = 750  # met4 bridge of a pair's second net: its vias this far either side of the axis
 BRIDGE_CLEAR = BRIDGE_X + M4_W + _nm("met4.space")  # axis to a PMOS met4 column that passes a bridge
+BUS_NM = devices.BUS_NM
 
 
 @dataclass
@@ -113,10 +125,44 @@ class Placed:
     trans: db.Trans  # placement of the device cell, nm
     slot: tuple[int, int]  # x range of the slot, nm
     columns: dict[str, int]  # terminal -> column x, nm
+    member: str = ""  # "a" or "b" for a member of a matched group (the group's cell is drawn once, with "a")
 
     def bus(self, terminal: str) -> db.Box:
         """The terminal's met1 bus in block coordinates, nm."""
+        if self.member:
+            return self.trans * _box_nm(self.mos.group.pin(self.member, terminal))
         return self.trans * _box_nm(self.mos.pin(terminal))
+
+
+class _GroupHalf:
+    """A matched group (sitlatch.layout.place.Group) seen by the row as its innermost slot: the left half, from
+    the ring's implant edge to the axis. bbox is its core: from the gate side's last bar to the bar next to the
+    diffusion on the far side (the far side's second level and the ring may reach past a row's top into the
+    space of its lines, which the lines then leave free over the group)."""
+
+    def __init__(self, group: matched.Group) -> None:
+        self.group = group
+        row = group.row
+        y1 = row.d_level_y[1]
+        self.near = db.DBox(group.centre - 0.1, y1 - BUS_NM / 2000, group.centre, y1 + BUS_NM / 2000)
+        if group.kind == "n":
+            bottom, top = row.bbox.bottom, self.near.top
+        else:
+            bottom, top = self.near.bottom, row.bbox.top
+        self.bbox = db.DBox(group.centre - group.half_width, bottom, group.centre, top)
+        self.cell = row.cell
+        self.fits: list[_Fit] = []  # its column orders (row_cells sets them)
+
+    def pin(self, terminal: str) -> db.DBox:
+        """Where a terminal's column lands, for the row's heights: A's bar, but a drain stack stands on B's bar's
+        level (next to the diffusion) and reaches A's farther bar with met2."""
+        return self.near if terminal == "d" else self.group.pin("a", terminal)
+
+    def far_bars(self) -> list[db.DBox]:
+        """The drain bars on the far level (in the row cell's frame), which lie past the core."""
+        y2 = self.group.row.d_level_y[2]
+        return [b for net in (self.group.a.d, self.group.b.d) for b in self.group.row.terminals[net]
+                if abs(b.center().y - y2) < 1e-6]
 
 
 def _box_nm(box: db.DBox) -> db.Box:
@@ -194,13 +240,15 @@ def plan(design: Design) -> tuple[dict[str, list[tuple[Device, Device]]], dict[s
 
     for kind in ("n", "p"):
         rows[kind] = []
-        for entry in rows_plan[kind]:
+        for i, entry in enumerate(rows_plan[kind]):
             if entry.endswith("/2"):
                 names = [entry[:-2]]
             else:
-                names = entry.split(":")
+                names = entry.split("|" if "|" in entry else ":")
                 if len(names) != 2:
-                    raise SitlatchError(f"{design.name}: placement entry '{entry}' is neither 'A:B' nor 'X/2'")
+                    raise SitlatchError(f"{design.name}: placement entry '{entry}' is neither 'A:B', 'A|B' nor 'X/2'")
+                if "|" in entry and i != len(rows_plan[kind]) - 1:
+                    raise SitlatchError(f"{design.name}: matched pair {entry} must be its row's last entry (at the axis)")
             for name in names:
                 if name not in by_name:
                     raise SitlatchError(f"{design.name}: placement names {name}, which {design.path} has not")
@@ -215,7 +263,8 @@ def plan(design: Design) -> tuple[dict[str, list[tuple[Device, Device]]], dict[s
             else:
                 left, right = by_name[names[0]], by_name[names[1]]
                 if (left.flavour, left.w, left.l, left.nf) != (right.flavour, right.w, right.l, right.nf):
-                    raise SitlatchError(f"{design.name}: mirror pair {entry} differs in flavour or size")
+                    what = "matched" if "|" in entry else "mirror"
+                    raise SitlatchError(f"{design.name}: {what} pair {entry} differs in flavour or size")
                 for t in TERMINALS:
                     pair_nets(getattr(left, t), getattr(right, t), entry)
             rows[kind].append((left, right))
@@ -240,9 +289,19 @@ def plan(design: Design) -> tuple[dict[str, list[tuple[Device, Device]]], dict[s
 
 
 def _mirrored(p: Placed, right: Device, width: int) -> Placed:
+    if p.member:  # a matched group's other member: the same cell, B's bars
+        return Placed(right, p.kind, p.mos, p.trans, (width - p.slot[1], width - p.slot[0]),
+                      {t: width - x for t, x in p.columns.items()}, member="b")
     trans = db.Trans(db.Trans.M90, db.Vector(width - p.trans.disp.x, p.trans.disp.y))
     return Placed(right, p.kind, p.mos, trans, (width - p.slot[1], width - p.slot[0]),
                   {t: width - x for t, x in p.columns.items()})
+
+
+def matched_entries(design: Design) -> dict[str, str]:
+    """Each row's matched pair entry ("A|B"), by row kind."""
+    by_name = {dev.name for dev in design.devices}
+    key = design.name + ("+p" if "M1p" in by_name else "")
+    return {kind: entries[-1] for kind, entries in ROWS.get(key, {}).items() if entries and "|" in entries[-1]}
 
 
 def _sides(rows: dict[str, list[tuple[Device, Device]]]) -> tuple[set[str], set[str]]:
@@ -276,8 +335,10 @@ def _tracks(rows: dict[str, list[tuple[Device, Device]]], mirror: dict[str, str]
             local: dict[str, str]) -> list[tuple[str, ...]]:
     """Channel rows bottom to top: ("vss",) a shield; ("pair", a, b, 1 or 2) two mirrored nets between
     shields, a on the left half and b on the right (one row when neither crosses the axis, two rows with a
-    crossover at the axis when they do); ("self", n) a net that is its own image. a is the net met first on
-    a left-half device. A row's own nets (local) take no track."""
+    crossover at the axis when they do); ("self", n) a net that is its own image. a is the drain of a
+    left-half device (outn, fn, gn), else the net met first on a left-half device (inn). A row's own nets (local) take no track. The last pair and the first net that is its
+    own image (a clock) share no shield (layout v2, for the area): that net runs the whole width over both
+    halves of the pair's row, so it meets a and b alike, as common mode."""
     order: list[str] = []
     for kind in ("n", "p"):
         for left, _ in rows[kind]:
@@ -286,16 +347,21 @@ def _tracks(rows: dict[str, list[tuple[Device, Device]]], mirror: dict[str, str]
                 if net not in SUPPLY.values() and net not in local and net not in order:
                     order.append(net)
     left, right = _sides(rows)
+    left_drains = {l.d for kind in rows for l, _ in rows[kind]}
     entries: list[tuple[str, ...]] = [("vss",)]
     done: set[str] = set()
     for net in order:
         image = mirror[net]
         if image != net and net not in done:
             crosses = net in left and net in right
+            if image in left_drains and net not in left_drains:  # a left device's drain is the left net (outn, fn)
+                net, image = image, net
             entries += [("pair", net, image, "2" if crosses else "1"), ("vss",)]
             done |= {net, image}
-    entries += [("self", net) for net in order if mirror[net] == net]
-    return entries
+    selves = [("self", net) for net in order if mirror[net] == net]
+    if selves and entries[-1] == ("vss",) and len(entries) > 1:
+        entries.pop()
+    return entries + selves
 
 
 @dataclass(frozen=True)
@@ -311,7 +377,9 @@ class _Fit:
 
 def _fits(mos: devices.Mos, kinds: dict[str, str]) -> list[_Fit]:
     """Every column order of a device: the slot is as wide as the columns need, or as the device if wider
-    (the middle column then halfway, the outer ones at the ends)."""
+    (the middle column then halfway, the outer ones at the ends). A matched group's fits are its own."""
+    if isinstance(mos, _GroupHalf):
+        return mos.fits
     bw = round(mos.bbox.width() * 1000)
     fits = []
     for order in itertools.permutations(TERMINALS):
@@ -321,6 +389,50 @@ def _fits(mos: devices.Mos, kinds: dict[str, str]) -> list[_Fit]:
         c0, c2 = COL_MARGIN, width - COL_MARGIN
         c1 = min(max(_snap((c0 + c2) / 2), c0 + p01), c2 - p12)
         fits.append(_Fit(order, k, width, (c0, c1, c2), _snap((width - bw) / 2)))
+    return fits
+
+
+def _group_fits(gh: _GroupHalf, pair: tuple[Device, Device], kind: str, local: dict[str, str],
+                crossing: set[str]) -> list[_Fit]:
+    """A matched group's column orders: for each order, every column as far from the axis as it can stand with
+    A's via on A's bar and, at the mirrored x, B's on B's; at the pitch its neighbours need; clear of the group's
+    own met2 (jumpers); and, like any column, clear of the crossovers at the axis."""
+    g = gh.group
+    left = pair[0]
+    c0 = round(g.centre * 1000)
+    half = round(g.half_width * 1000)
+    edge = c0 - half
+    kinds = {t: _col_kind(kind, getattr(left, t), local) for t in TERMINALS}
+    keep = [_box_nm(b) for b in g.row.keepout_m2]
+    space = _nm("met2.space")
+
+    def ok(t: str, x: int) -> bool:
+        xa = edge + x
+        for member, xx in (("a", xa), ("b", 2 * c0 - xa)):
+            bar = _box_nm(g.pin(member, t))
+            if not bar.left + COL_MARGIN <= xx <= bar.right - COL_MARGIN:
+                return False
+            half_w = (COL_W if kinds[t] == "m2" else STACK_W) // 2
+            if any(xx + half_w + space > k.left and xx - half_w - space < k.right for k in keep):
+                return False
+        if getattr(left, t) in crossing and c0 - xa < BRIDGE_X:
+            return False
+        return not (kinds[t] == "stack" and crossing and c0 - xa < BRIDGE_CLEAR)
+
+    fits = []
+    for order in itertools.permutations(TERMINALS):
+        xs: list[int] = []
+        for t in order:
+            x = COL_MARGIN if not xs else xs[-1] + PITCH[kinds[order[len(xs) - 1]], kinds[t]]
+            while x <= half and not ok(t, x):
+                x += round(kit.GRID_UM * 1000)
+            if x > half:
+                break
+            xs.append(x)
+        if len(xs) == 3 and 2 * (half - xs[-1]) >= PITCH[kinds[order[-1]], kinds[order[-1]]]:
+            fits.append(_Fit(order, tuple(kinds[t] for t in order), half, tuple(xs), 0))
+    if not fits:
+        raise SitlatchError(f"{left.name}|{pair[1].name}: no place for the matched group's columns")
     return fits
 
 
@@ -378,7 +490,10 @@ def _axis(pairs: list[tuple[Device, Device]], slots: list[tuple[int, _Fit]], mos
     """The least axis x for a row's left half so placed: the innermost slot clear of its image, and the columns
     clear of the crossovers."""
     (x_last, last), dev, bw = slots[-1], pairs[-1][0], round(mos[-1].bbox.width() * 1000)
-    least = max(x_last + last.width + SLOT_GAP // 2, x_last + last.dev_x + bw + _implant_gap(dev, dev) // 2)
+    if isinstance(mos[-1], _GroupHalf):  # the group is its own image: the axis is its centre
+        least = x_last + last.width
+    else:
+        least = max(x_last + last.width + SLOT_GAP // 2, x_last + last.dev_x + bw + _implant_gap(dev, dev) // 2)
     for (x, fit), (left, _) in zip(slots, pairs):
         for t, c in zip(fit.order, fit.columns):
             net = getattr(left, t)
@@ -390,9 +505,15 @@ def _axis(pairs: list[tuple[Device, Device]], slots: list[tuple[int, _Fit]], mos
 
 
 def _lines(pairs: list[tuple[Device, Device]], slots: list[tuple[int, _Fit]], kind: str, local: dict[str, str],
-           mirror: dict[str, str], width: int) -> dict[str, int]:
+           mirror: dict[str, str], width: int, blocked: tuple[tuple[int, int], ...] = (),
+           dips: dict[str, tuple[int, int]] | None = None) -> dict[str, int]:
     """Each local net of the row -> its met1 line (0 next to the row). A pair's two nets share a line, so the
-    lines stay mirror images; a net goes on the first line where met1 space is kept to every other."""
+    lines stay mirror images; a net goes on the first line where met1 space is kept to every other. blocked:
+    x spans of line 0 that a matched group's far bar (A's drain) takes; line 1 is kept free over them too, so
+    that no line runs next to A's bar that does not run as near B's (a line there loaded gn against gp by
+    2 fF in the first try). A line that would cross such a span on line 0, and has no column over it, dips
+    to line 2 over it (met1 steps at both ends) and stays on line 0 elsewhere; dips (filled if given): net ->
+    x span of its dip, steps included."""
     xs: dict[str, list[int]] = {}
     for (left, right), (x, fit) in zip(pairs, slots):
         for t, c in zip(fit.order, fit.columns):
@@ -401,13 +522,38 @@ def _lines(pairs: list[tuple[Device, Device]], slots: list[tuple[int, _Fit]], ki
                     xs.setdefault(getattr(dev, t), []).append(cx)
     span = {net: (min(v) - COL_MARGIN, max(v) + COL_MARGIN) for net, v in xs.items()}
     units = sorted({tuple(sorted({net, mirror[net]})) for net in span}, key=lambda u: (min(span[n][0] for n in u), u))
-    lines: list[list[tuple[int, int]]] = []
+    lines: list[list[tuple[int, int]]] = [list(blocked), list(blocked), []] if blocked else []
     line_of: dict[str, int] = {}
     space = _nm("met1.space")
+
+    def free(segs: list[tuple[int, int]], used: list[tuple[int, int]]) -> bool:
+        return all(a2 + space <= b1 or b2 + space <= a1 for a1, a2 in segs for b1, b2 in used)
+
     for unit in units:
         segs = [span[n] for n in unit]
-        k = next(k for k, used in enumerate(lines + [[]])
-                 if all(a2 + space <= b1 or b2 + space <= a1 for a1, a2 in segs for b1, b2 in used))
+        if blocked and not free(segs, lines[0]):  # try line 0 with a dip to line 2 over the blocked spans
+            on0, on1, dip = [], [], {}
+            for n in unit:
+                a1, a2 = span[n]
+                cross = [(b1, b2) for b1, b2 in blocked if not (a2 + space <= b1 or b2 + space <= a1)]
+                if not cross:
+                    on0.append((a1, a2))
+                    continue
+                d1, d2 = min(b for b, _ in cross) - space - LINE_H, max(b for _, b in cross) + space + LINE_H
+                if d1 < a1 or a2 < d2 or any(d1 < x < d2 for x in xs[n]):
+                    break
+                on0 += [(a1, d1 + LINE_H), (d2 - LINE_H, a2)]
+                on1.append((d1, d2))
+                dip[n] = (d1, d2)
+            else:
+                if free(on0, lines[0]) and free(on1, lines[2]):
+                    lines[0] += on0
+                    lines[2] += on1
+                    line_of.update({n: 0 for n in unit})
+                    if dips is not None:
+                        dips.update(dip)
+                    continue
+        k = next(k for k, used in enumerate(lines + [[]]) if free(segs, used))
         if k == len(lines):
             lines.append([])
         lines[k] += segs
@@ -417,11 +563,11 @@ def _lines(pairs: list[tuple[Device, Device]], slots: list[tuple[int, _Fit]], ki
 
 def _fewer_lines(pairs: list[tuple[Device, Device]], slots: list[tuple[int, _Fit]], mos: list[devices.Mos],
                  kind: str, local: dict[str, str], mirror: dict[str, str], crossing: set[str],
-                 centre: int) -> list[tuple[int, _Fit]]:
+                 centre: int, blocked: tuple[tuple[int, int], ...] = ()) -> list[tuple[int, _Fit]]:
     """The row's slots with column orders changed where the columns stay where they are (same kinds, same
     places) and the row's own nets then need fewer met1 lines, or lower ones; the axis stays put."""
     def cost(s: list[tuple[int, _Fit]]) -> tuple[int, int]:
-        lines = _lines(pairs, s, kind, local, mirror, 2 * centre)
+        lines = _lines(pairs, s, kind, local, mirror, 2 * centre, blocked)
         return len(set(lines.values())), sum(lines.values())
 
     kinds = [{t: _col_kind(kind, getattr(left, t), local) for t in TERMINALS} for left, _ in pairs]
@@ -441,6 +587,32 @@ def _fewer_lines(pairs: list[tuple[Device, Device]], slots: list[tuple[int, _Fit
     return slots
 
 
+def row_cells(layout: db.Layout, design: Design, rows: dict[str, list[tuple[Device, Device]]], kind: str,
+              local: dict[str, str], crossing: set[str]) -> list[devices.Mos | _GroupHalf]:
+    """The cell of each entry of a row (the left device's; a matched group's left half, with its column fits)."""
+    entry = matched_entries(design).get(kind)
+    out: list[devices.Mos | _GroupHalf] = []
+    for i, (left, right) in enumerate(rows[kind]):
+        if entry and i == len(rows[kind]) - 1:
+            # the group as drawn; for short runs, drain bars along the whole row; then room at its ends
+            name = f"{design.name}_{left.name}_{right.name}"
+            tries = [(False, 0.0)] + [(True, k * PITCH["m2", "m2"] / 1000) for k in range(6)]
+            for full_drain, pad in tries:
+                gh = _GroupHalf(matched.abba(layout, left, right, kind, name=name, full_drain=full_drain, pad=pad))
+                try:
+                    gh.fits = _group_fits(gh, (left, right), kind, local, crossing)
+                    break
+                except SitlatchError:
+                    if (full_drain, pad) == tries[-1]:
+                        raise
+                    layout.delete_cell(gh.cell.cell_index())
+            out.append(gh)
+        else:
+            out.append(devices.mos(layout, left.flavour, left.w, left.l, left.nf, name=f"{design.name}_{left.name}",
+                                   gate_side="top" if kind == "p" else "bottom"))
+    return out
+
+
 def area_um2(design: Design, outdir: Path) -> float:
     """The drawn block's area (its bounding box), from a drawing into outdir."""
     path = draw(design, outdir, quiet=True)
@@ -450,7 +622,27 @@ def area_um2(design: Design, outdir: Path) -> float:
 
 
 def draw(design: Design, outdir: Path, quiet: bool = False) -> Path:
-    """Draw design into outdir/NAME.gds and return the path. Fails loudly on a design it cannot draw."""
+    """Draw design into outdir/NAME.gds and return the path. Fails loudly on a design it cannot draw.
+    Each row's slots stand next to its matched group (less wiring), unless that makes the block larger
+    (a column of one row then meets a column of the other and the PMOS row rises): drawn both ways, the
+    smaller kept."""
+    blocks = [_draw(design, shift) for shift in (True, False)]
+    block = min(blocks, key=lambda b: b.top.dbbox().area() - (1e-9 if b is blocks[0] else 0))
+    outdir.mkdir(parents=True, exist_ok=True)
+    path = outdir / f"{design.name}.gds"
+    tmp = path.with_suffix(".gds.tmp")
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    block.layout.write(str(tmp), options)
+    tmp.replace(path)
+    bb = block.top.dbbox()
+    if not quiet:
+        print(f"{design.name}: {len(design.devices)} devices, {bb.width():.2f} x {bb.height():.2f} um = {bb.area():.0f} um2")
+    return path
+
+
+def _draw(design: Design, shift_rows: bool) -> _Block:
+    """The block drawn in memory (draw's body)."""
     rows, mirror = plan(design)
     block = _Block(design)
     for port in design.ports:
@@ -462,25 +654,34 @@ def draw(design: Design, outdir: Path, quiet: bool = False) -> Path:
     crossing_nets = {net for pair in crossing for net in pair}
 
     # x: each row's slots edge to axis; the axis where both rows allow it
-    cells: dict[str, list[devices.Mos]] = {}
+    cells = {kind: row_cells(block.layout, design, rows, kind, local, crossing_nets) for kind in ("n", "p")}
     slots: dict[str, list[tuple[int, _Fit]]] = {}
     centre = 0
     for kind in ("n", "p"):
-        cells[kind] = [devices.mos(block.layout, left.flavour, left.w, left.l, left.nf,
-                                   name=f"{design.name}_{left.name}", gate_side="top" if kind == "p" else "bottom")
-                       for left, _ in rows[kind]]
         slots[kind], least = _arrange(rows[kind], cells[kind], kind, local, crossing_nets)
         centre = max(centre, least)
     width = 2 * centre
+    blocked: dict[str, tuple[tuple[int, int], ...]] = {}  # line 0's spans left to a matched group's far bar
     for kind in ("n", "p"):
-        slots[kind] = _fewer_lines(rows[kind], slots[kind], cells[kind], kind, local, mirror, crossing_nets, centre)
+        gh = cells[kind][-1] if rows[kind] else None
+        if isinstance(gh, _GroupHalf):  # the group stands centred on the axis; the row's other slots move with
+            # it (their spacings as arranged), so that the row's nets do not cross the room the wider row leaves
+            shift = centre - slots[kind][-1][1].width - slots[kind][-1][0]
+            slots[kind] = [(x + shift if shift_rows or i == len(slots[kind]) - 1 else x, fit)
+                           for i, (x, fit) in enumerate(slots[kind])]
+            c0 = round(gh.group.centre * 1000)
+            blocked[kind] = tuple((centre + round(b.left * 1000) - c0, centre + round(b.right * 1000) - c0)
+                                  for b in gh.far_bars())
+        slots[kind] = _fewer_lines(rows[kind], slots[kind], cells[kind], kind, local, mirror, crossing_nets, centre,
+                                   blocked.get(kind, ()))
 
     def place(kind: str, base_y: int) -> list[Placed]:
-        """Both halves of a row, every device's bbox bottom on base_y."""
+        """Both halves of a row, every device's bbox bottom (a matched group's core bottom) on base_y."""
         out = []
         for (left, right), mos, (x, fit) in zip(rows[kind], cells[kind], slots[kind]):
             trans = db.Trans(db.Vector(x + fit.dev_x - round(mos.bbox.left * 1000), base_y - round(mos.bbox.bottom * 1000)))
-            p = Placed(left, kind, mos, trans, (x, x + fit.width), {t: x + c for t, c in zip(fit.order, fit.columns)})
+            p = Placed(left, kind, mos, trans, (x, x + fit.width), {t: x + c for t, c in zip(fit.order, fit.columns)},
+                       member="a" if isinstance(mos, _GroupHalf) else "")
             out += [p, _mirrored(p, right, width)]
         return out
 
@@ -503,7 +704,8 @@ def draw(design: Design, outdir: Path, quiet: bool = False) -> Path:
     n_base = STRIP_H + STRIP_GAP
     n_row = place("n", n_base)
     n_top = n_base + rel("n", "top")
-    n_lines = _lines(rows["n"], slots["n"], "n", local, mirror, width)
+    dips: dict[str, tuple[int, int]] = {}
+    n_lines = _lines(rows["n"], slots["n"], "n", local, mirror, width, blocked.get("n", ()), dips)
     line_y = {net: n_top + _nm("met1.space") + LINE_H // 2 + k * LINE_PITCH for net, k in n_lines.items()}
 
     # where each net's track runs: (net, side) -> y, side "l" or "r" of the axis
@@ -533,7 +735,7 @@ def draw(design: Design, outdir: Path, quiet: bool = False) -> Path:
 
     # the PMOS row's base: its stacks' met3 clear of the top track; the met2 columns down to its lines clear
     # of the ends of the met2 columns that rise from below (NMOS columns to their tracks, the shields' columns)
-    p_lines = _lines(rows["p"], slots["p"], "p", local, mirror, width)
+    p_lines = _lines(rows["p"], slots["p"], "p", local, mirror, width, blocked.get("p", ()), dips)
     line_off = _nm("met1.space") + LINE_H // 2 - rel("p", "m1_low")  # PMOS row's base to its first line
     p_base = top_track + TRACK_H // 2 + _nm("met3.space") - rel("p", "stack_low")
     if p_lines:
@@ -542,6 +744,12 @@ def draw(design: Design, outdir: Path, quiet: bool = False) -> Path:
                    if getattr(p.device, t) != "vss" and getattr(p.device, t) not in local]
         falling = [(x, k) for q in place("p", 0) for t, x in q.columns.items()
                    if (k := p_lines.get(getattr(q.device, t))) is not None]
+        for q in place("p", 0):  # a matched group's met2 below its core reaches as low as a column to line 0
+            if q.member:
+                falling += [(q.columns["d"], 0)]
+            if q.member == "a":
+                c0 = round(q.mos.group.centre * 1000)
+                falling += [(centre + round(k.center().x * 1000) - c0, 0) for k in q.mos.group.row.keepout_m2]
         for x, k in falling:
             for xr, yr in rising:
                 if abs(x - xr) < PITCH["m2", "m2"]:
@@ -554,7 +762,11 @@ def draw(design: Design, outdir: Path, quiet: bool = False) -> Path:
     line_y |= {net: p_base - line_off - k * LINE_PITCH for net, k in p_lines.items()}
 
     for p in n_row + p_row:
+        if p.member == "b":
+            continue
         block.insert(p.mos.cell, p.trans)
+        if p.member:  # a matched group draws its own bars
+            continue
         for t in TERMINALS:  # buses across the slot
             bus = p.bus(t)
             block.shape("met1.drawing", db.Box(p.slot[0], bus.bottom, p.slot[1], bus.top))
@@ -562,8 +774,8 @@ def draw(design: Design, outdir: Path, quiet: bool = False) -> Path:
     # each row's source-drain implant joined across the gaps between neighbours that are closer than the
     # implant space, over the height both have (so never nearer a PMOS poly contact than the device's own, licon.9)
     for row, layer in ((n_row, "nsdm.drawing"), (p_row, "psdm.drawing")):
-        boxes = sorted((p.trans * p.mos.cell.bbox(block.layout.layer(*kit.layer(layer))) for p in row),
-                       key=lambda b: b.left)
+        boxes = sorted((p.trans * p.mos.cell.bbox(block.layout.layer(*kit.layer(layer))) for p in row
+                        if p.member != "b"), key=lambda b: b.left)
         for a, b in zip(boxes, boxes[1:]):
             if 0 < b.left - a.right < _nm("implant.space"):
                 if min(a.top, b.top) <= max(a.bottom, b.bottom):
@@ -585,6 +797,14 @@ def draw(design: Design, outdir: Path, quiet: bool = False) -> Path:
     block.port("vdd", "met1", vdd_box.center(), vdd_box)
     vss_y = strip_n_y + STRIP_H // 2
     vdd_y = strip_p_y + STRIP_H // 2
+
+    # each matched group's tap ring, closed by its row's strip (p+ around NMOS, n+ around PMOS)
+    for row, edge in ((n_row, strip_n_y + STRIP_H), (p_row, strip_p_y)):
+        for p in row:
+            if p.member == "a":
+                ring = matched.ring(block.layout, p.mos.group, (edge - p.trans.disp.y) / 1000,
+                                    name=f"{design.name}_{p.device.name}_ring")
+                block.insert(ring.cell, p.trans)
 
     def column(x: int, y1: int, y2: int) -> None:
         block.shape("met2.drawing", db.Box(x - COL_W // 2, min(y1, y2) - VIA_END, x + COL_W // 2, max(y1, y2) + VIA_END))
@@ -621,17 +841,33 @@ def draw(design: Design, outdir: Path, quiet: bool = False) -> Path:
                 block.cut("via.drawing", x, line_y[net], via1)
                 column(x, yb, line_y[net])
             else:
-                block.insert(stack.cell, db.Trans(db.Vector(x - STACK_W // 2, yb - STACK_H // 2)))
+                ys = yb  # a matched group's far drain bar: the stack stands on the near bar's level, met2 down to it
+                if p.member and t == "d":
+                    ys = (p.trans * _box_nm(p.mos.near)).center().y
+                    if ys != yb:
+                        block.shape("met2.drawing", db.Box(x - COL_W // 2, min(ys, yb) - VIA_END, x + COL_W // 2,
+                                                           max(ys, yb)))
+                block.insert(stack.cell, db.Trans(db.Vector(x - STACK_W // 2, ys - STACK_H // 2)))
                 ty = track_y(net, x)
                 block.cut("via3.drawing", x, ty, via3)
-                block.shape("met4.drawing", db.Box(x - M4_W // 2, ty - VIA_END, x + M4_W // 2, yb))
+                block.shape("met4.drawing", db.Box(x - M4_W // 2, ty - VIA_END, x + M4_W // 2, ys))
             span.setdefault((net, "l" if x < centre else "r"), []).append(x)
 
     # the rows' own nets on their met1 lines: a pair's net on its half, a net that is its own image across both
     h = LINE_H // 2
     for net, y in line_y.items():
         xs = span.get((net, "l"), []) + span.get((net, "r"), [])
-        block.shape("met1.drawing", db.Box(min(xs) - COL_MARGIN, y - h, max(xs) + COL_MARGIN, y + h))
+        x1, x2 = min(xs) - COL_MARGIN, max(xs) + COL_MARGIN
+        if net not in dips:
+            block.shape("met1.drawing", db.Box(x1, y - h, x2, y + h))
+            continue
+        d1, d2 = dips[net]  # line 0 to both sides, line 2 over the group's far bar, steps at its ends
+        y1 = y + 2 * LINE_PITCH if local[net] == "n" else y - 2 * LINE_PITCH
+        block.shape("met1.drawing", db.Box(x1, y - h, d1 + LINE_H, y + h))
+        block.shape("met1.drawing", db.Box(d2 - LINE_H, y - h, x2, y + h))
+        block.shape("met1.drawing", db.Box(d1, y1 - h, d2, y1 + h))
+        for sx in (d1, d2 - LINE_H):
+            block.shape("met1.drawing", db.Box(sx, min(y, y1) - h, sx + LINE_H, max(y, y1) + h))
 
     # Track segments. A net that is its own image runs one track across its columns (edge to edge when it
     # is a port). A pair's nets run on their own halves; where they cross the axis, a's segments meet in
@@ -683,14 +919,4 @@ def draw(design: Design, outdir: Path, quiet: bool = False) -> Path:
         block.cut("via.drawing", x, vss_y, via1)
         block.shape("met2.drawing", db.Box(x - COL_W // 2, vss_y - VIA_END, x + COL_W // 2, max(shields) + VIA_END))
 
-    outdir.mkdir(parents=True, exist_ok=True)
-    path = outdir / f"{design.name}.gds"
-    tmp = path.with_suffix(".gds.tmp")
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    block.layout.write(str(tmp), options)
-    tmp.replace(path)
-    bb = block.top.dbbox()
-    if not quiet:
-        print(f"{design.name}: {len(design.devices)} devices, {bb.width():.2f} x {bb.height():.2f} um = {bb.area():.0f} um2")
-    return path
+    return block

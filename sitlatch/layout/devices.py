@@ -400,3 +400,389 @@ def via_stack(
             raise SitlatchError(f"via stack {w} x {h} um: no room for a {layer.split('.')[0]} cut")
         pen.cuts(layer, xs, ys, size)
     return Prim(pen.cell, terminals, pen.cell.dbbox())
+
+
+# ---- matched rows (layout v2): several devices' fingers on shared diffusions, and open tap rings
+
+LEVEL_GAP = BUS_NM + 140  # pitch of the bars on one side, nm (met1 0.26 wide, 0.14 apart)
+
+
+@dataclass(frozen=True)
+class Row(Prim):
+    """Fingers of several devices in one row (sitlatch.layout.devices.mos_row). terminals: net -> its met1 bars
+    (the source's bus, each drain's bar, each gate's bar). gates: (gate net, gate box) left to right, dummies
+    under the source's name; diffs: one box a diffusion; keepout_m2: the row's own met2 (jumpers over a bar)."""
+
+    flavour: str = ""
+    w: float = 0.0  # finger width, um
+    l: float = 0.0
+    gate_side: str = "bottom"
+    gates: tuple[tuple[str, db.DBox], ...] = ()
+    diffs: tuple[db.DBox, ...] = ()
+    keepout_m2: tuple[db.DBox, ...] = ()
+    levels: dict[str, int] = field(default_factory=dict)
+    d_level_y: dict[int, float] = field(default_factory=dict)  # y of each drain bar level's centre
+
+
+def strip_nets(gates: list[str], first: str, source: str, drain_of: dict[str, str]) -> list[str]:
+    """The source/drain strips of one diffusion from its first strip and its gates (a gate's net names its device;
+    a gate on the source net is a dummy, source on both sides). Fails where a strip would join two devices'
+    drains."""
+    strips = [first]
+    for gate in gates:
+        left = strips[-1]
+        if gate == source:
+            if left != source:
+                raise SitlatchError(f"dummy gate after strip '{left}': a dummy stands between two source strips")
+            strips.append(source)
+        elif left == source:
+            strips.append(drain_of[gate])
+        elif left == drain_of[gate]:
+            strips.append(source)
+        else:
+            raise SitlatchError(f"gate '{gate}' after strip '{left}': its drain or the source must be on its left")
+    return strips
+
+
+def mos_row(
+    layout: db.Layout,
+    flavour: str,
+    w: float,
+    l: float,
+    segments: list[tuple[list[str], list[str]]],
+    source: str,
+    levels: dict[str, int],
+    gate_side: str = "bottom",
+    name: str | None = None,
+    full: frozenset[str] = frozenset(),
+    reach: float = 0.0,
+    cross: tuple[str, str] | None = None,
+    cross_at: float | None = None,
+) -> Row:
+    """Fingers of w x l um on one diffusion a segment, segments diff.space apart. Each segment is (strips, gates):
+    the net of each source/drain strip (one more than gates) and of each gate. The source's strips drop to its bus
+    on the gate side; every other strip net rises to its bar on the far side, level 1 next to the diffusion, 2
+    beyond (levels[net]); a level-2 strip under a level-1 bar rises over it on a met2 jumper. Every gate net has a
+    bar on the gate side beyond the source's bus, level 1 or 2 (levels[net]): its fingers run under the nearer
+    bar, uncontacted, to their own. A net in full has its bar along the whole row, not only over its own
+    strips or fingers, and reach um past it at both ends (as has the source's bus). cross = (X, Y), two drain
+    nets on levels 2 and 1: right of x = cross_at (default: the row's centre) they change levels (X 1, Y 2), X by a met1 jog at cross_at
+    and Y by a met2 bridge over it, so that each has the far bar over one half of the row and the near bar
+    over the other; refused where a drain strip stands too near cross_at for it. A gate on the source net is a dummy: contacted under the source's bus and
+    tied to it, so it is shorted (gate, drain and source one net). Body not tied.
+
+        D2 bar   met1 =====================      (gate_side "bottom"; "top" mirrors about the diffusion)
+        D1 bar   met1      ==========
+        diff     | s D s A d A s B d B s ...
+        S bus    met1 =====================      dummies' poly contacted here
+        G1 bar   met1      ==========
+        G2 bar   met1 =====================
+    """
+    fl = kit.flavour(flavour)
+    if gate_side not in GATE_SIDES:
+        raise SitlatchError(f"{flavour}: gate_side '{gate_side}'; one of {', '.join(GATE_SIDES)}")
+    wf, l_nm = _on_grid(w, f"{flavour} finger w"), _on_grid(l, f"{flavour} l")
+    if wf < round(fl.min_w * 1000) or l_nm < round(fl.min_l * 1000):
+        raise SitlatchError(f"{flavour}: finger {w} x {l} um under the minimum {fl.min_w} x {fl.min_l} um")
+    if not segments:
+        raise SitlatchError(f"{flavour} row: no segment")
+    gate_nets, drain_nets = set(), set()
+    for strips, gates in segments:
+        if not gates or len(strips) != len(gates) + 1:
+            raise SitlatchError(f"{flavour} row: a segment of {len(gates)} gates needs {len(gates) + 1} strips, has {len(strips)}")
+        gate_nets |= set(gates) - {source}
+        drain_nets |= set(strips) - {source}
+    if gate_nets & drain_nets:
+        raise SitlatchError(f"{flavour} row: nets both gate and drain: {sorted(gate_nets & drain_nets)}")
+    for net in gate_nets | drain_nets:
+        if levels.get(net) not in (1, 2):
+            raise SitlatchError(f"{flavour} row: net '{net}' needs level 1 or 2, has {levels.get(net)!r}")
+
+    pen = _Pen(layout, _name(f"{flavour}_row_w{_fmt(w)}_l{_fmt(l)}", name))
+    con, con_space = _nm("licon.size"), _nm("licon.space")
+    mcon, mcon_space = _nm("mcon.size"), _nm("mcon.space")
+    to_gate = _nm("licon.poly_space")
+    li_enc = _nm("li.licon_enc_one")
+    m1_enc, m1_enc_one = _nm("met1.mcon_enc"), _nm("met1.mcon_enc_one")
+    m1_space = _nm("met1.space")
+    poly_enc, poly_enc_one = _nm("licon.poly_enc"), _nm("licon.poly_enc_one")
+    sd_out = max(to_gate + con + _nm("licon.diff_enc_one"), _nm("diff.ext_poly"))
+    sd_in = max(2 * to_gate + con, _nm("poly.space"))
+    pitch = l_nm + sd_in
+
+    # Strips (licon, li, mcon columns over the diffusion), as in mos().
+    licon_ys = _fit(_nm("licon.diff_enc"), wf - _nm("licon.diff_enc"), con, con_space)
+    if not licon_ys:
+        raise SitlatchError(f"{flavour}: finger width {wf / 1000} um holds no contact")
+    li_y1, li_y2 = licon_ys[0] - li_enc, licon_ys[-1] + con + li_enc
+    short = _grid_up(kit.rule("li.area") * 1e6 / con) - (li_y2 - li_y1)
+    if short > 0:
+        li_y1, li_y2 = li_y1 - _grid_up(short / 2), li_y2 + _grid_up(short / 2)
+    mcon_ys = _fit(li_y1, li_y2, mcon, mcon_space)
+    m1_y1, m1_y2 = mcon_ys[0] - m1_enc_one, mcon_ys[-1] + mcon + m1_enc_one
+
+    # x of every diffusion, gate and strip
+    diffs, gate_x, gate_net, strip_x, strip_net = [], [], [], [], []
+    x0 = 0
+    for strips, gates in segments:
+        n = len(gates)
+        dw = 2 * sd_out + n * l_nm + (n - 1) * sd_in
+        diffs.append(pen.box("diff.drawing", x0, 0, x0 + dw, wf))
+        for i, net in enumerate(gates):
+            gate_x.append(x0 + sd_out + i * pitch)
+            gate_net.append(net)
+        for j, net in enumerate(strips):
+            strip_x.append(x0 + sd_out - to_gate - con + j * pitch)  # licon's left edge
+            strip_net.append(net)
+        x0 += dw + _nm("diff.space")
+    for x in strip_x:
+        pen.cuts("licon1.drawing", [x], licon_ys, con)
+        pen.box("li1.drawing", x, li_y1, x + con, li_y2)
+        pen.cuts("mcon.drawing", [x + (con - mcon) // 2], mcon_ys, mcon)
+    m1_x = [(x + (con - mcon) // 2 - m1_enc, x + (con - mcon) // 2 + mcon + m1_enc) for x in strip_x]
+
+    # Bars: the source's bus, then the gate levels beyond it; the drain levels on the far side.
+    r = _on_grid(reach, "bar reach")
+    row_x1, row_x2 = m1_x[0][0] - r, m1_x[-1][1] + r
+    s_bus = db.Box(row_x1, m1_y1 - m1_space - BUS_NM, row_x2, m1_y1 - m1_space)
+    g_bar_y = {1: s_bus.bottom - m1_space - BUS_NM // 2}
+    g_bar_y[2] = g_bar_y[1] - LEVEL_GAP
+    d_bar_y = {1: m1_y2 + m1_space + BUS_NM // 2}
+    d_bar_y[2] = d_bar_y[1] + LEVEL_GAP
+    terminals: dict[str, list[db.Box]] = {source: [pen.box("met1.drawing", s_bus.left, s_bus.bottom, s_bus.right, s_bus.top)]}
+
+    def span(xs: list[tuple[int, int]]) -> tuple[int, int]:
+        return min(a for a, _ in xs), max(b for _, b in xs)
+
+    via, v_enc, v_enc_one = _nm("via.size"), _nm("met1.via_enc"), _nm("met1.via_enc_one")
+    land_w, land_h = via + 2 * v_enc, via + 2 * v_enc_one  # via1 landing: 0.26 x 0.32
+    pieces: list[tuple[str, int, db.Box]] = []  # drain bars: (net, level, box)
+    keepout = []
+
+    def bar_box(level: int, x1: int, x2: int) -> db.Box:
+        y = d_bar_y[level]
+        return db.Box(x1, y - BUS_NM // 2, x2, y + BUS_NM // 2)
+
+    grow = via // 2 + _nm("met1.via_enc_one") - (m1_x[0][1] - m1_x[0][0]) // 2  # a bar past its end strip's via
+    cx = 0
+    if cross:
+        cx = _on_grid(cross_at, "cross x") if cross_at is not None else (diffs[0].left + diffs[-1].right) // 2
+    if cross:
+        X, Y = cross
+        if (levels.get(X), levels.get(Y)) != (2, 1):
+            raise SitlatchError(f"{flavour} row: a crossing needs {X} on level 2 and {Y} on level 1")
+        jog, y_end = land_w // 2, land_w // 2 + m1_space  # X's jog half width; Y's bars end this far from cx
+        via_x = y_end + _nm("met1.via_enc_one") + via // 2  # Y's vias this far either side
+        bridge = via_x + land_w // 2
+        for j, net in enumerate(strip_net):
+            xc = (m1_x[j][0] + m1_x[j][1]) // 2
+            if net == X and xc <= cx and cx - xc < bridge + m1_space + land_w // 2:
+                raise SitlatchError(f"{flavour} row: a strip of {X} at {xc} nm stands where {Y} crosses at {cx} nm")
+            if net == Y and abs(xc - cx) < jog + m1_space + (m1_x[j][1] - m1_x[j][0]) // 2:
+                raise SitlatchError(f"{flavour} row: a strip of {Y} at {xc} nm stands where {X} crosses at {cx} nm")
+        own = {n: [m1_x[j] for j, s in enumerate(strip_net) if s == n] for n in (X, Y)}
+        left = {n: [m for m in own[n] if m[1] <= cx] for n in (X, Y)}
+        right = {n: [m for m in own[n] if m[0] >= cx] for n in (X, Y)}
+        def lo(n: str) -> int:
+            return row_x1 if n in full or not left[n] else min(m[0] for m in left[n]) - grow
+        def hi(n: str) -> int:
+            return row_x2 if n in full or not right[n] else max(m[1] for m in right[n]) + grow
+        pieces += [(X, 2, bar_box(2, min(lo(X), cx - bridge), cx + jog)),
+                   (X, 1, bar_box(1, cx - jog, max(hi(X), cx + bridge))),
+                   (Y, 1, bar_box(1, min(lo(Y), cx - bridge), cx - y_end)),
+                   (Y, 2, bar_box(2, cx + y_end, max(hi(Y), cx + bridge)))]
+        pen.box("met1.drawing", cx - jog, d_bar_y[1] - BUS_NM // 2, cx + jog, d_bar_y[2] + BUS_NM // 2)
+        for vx, vy in ((cx - via_x, d_bar_y[1]), (cx + via_x, d_bar_y[2])):
+            pen.box("via.drawing", vx - via // 2, vy - via // 2, vx + via // 2, vy + via // 2)
+        keepout.append(pen.box("met2.drawing", cx - bridge, d_bar_y[1] - land_h // 2, cx + bridge, d_bar_y[2] + land_h // 2))
+    for net in sorted(drain_nets - set(cross or ()), key=lambda n: (levels[n], n)):
+        x1, x2 = (row_x1, row_x2) if net in full else span([m1_x[j] for j, s in enumerate(strip_net) if s == net])
+        pieces.append((net, levels[net], bar_box(levels[net], min(x1, x1 - grow), x2 + grow)))
+    for i, (net, level, bar) in enumerate(pieces):
+        for other, olevel, ob in pieces[:i]:
+            if other != net and olevel == level and ob.enlarged(m1_space, 0).overlaps(bar):
+                raise SitlatchError(f"{flavour} row: drain bars of {other} and {net} overlap on level {level}")
+        pen.box("met1.drawing", bar.left, bar.bottom, bar.right, bar.top)
+        terminals.setdefault(net, []).append(bar)
+    for j, net in enumerate(strip_net):
+        x1, x2 = m1_x[j]
+        if net == source:
+            pen.box("met1.drawing", x1, s_bus.bottom, x2, m1_y2)
+            continue
+        xc = (x1 + x2) // 2
+        level = levels[net] if not (cross and net in cross and xc > cx) else 3 - levels[net]
+        bar = next(b for n, lv, b in pieces if n == net and lv == level and b.left <= xc <= b.right)
+        under = [b for n, lv, b in pieces if n != net and lv < level and b.left - m1_space < x2 and x1 < b.right + m1_space]
+        if not under:
+            pen.box("met1.drawing", x1, m1_y1, x2, bar.top)
+            continue
+        # a jumper: met1 landing at the strip's top, via1, met2 over the lower bar, via1 on its own bar
+        xc = (x1 + x2) // 2
+        pen.box("met1.drawing", x1, m1_y1, x2, m1_y2)
+        pen.box("met1.drawing", xc - land_w // 2, m1_y2 - land_h, xc + land_w // 2, m1_y2)
+        vy1, vy2 = m1_y2 - land_h // 2, bar.center().y
+        jumper = db.Box(xc - land_w // 2, vy1 - land_h // 2, xc + land_w // 2, vy2 + land_h // 2)
+        # a jumper of Y within met2 space of Y's bridge joins it and reaches Y's far bar through the bridge's via
+        on_bridge = bool(cross and net == cross[1] and keepout and jumper.enlarged(_nm("met2.space"), 0).touches(keepout[0]))
+        if on_bridge:
+            b = keepout[0]
+            jumper = db.Box(min(jumper.left, b.right), jumper.bottom, max(jumper.right, b.left), jumper.top) \
+                if not jumper.overlaps(b) else jumper
+        for vy in (vy1,) if on_bridge else (vy1, vy2):
+            pen.box("via.drawing", xc - via // 2, vy - via // 2, xc + via // 2, vy + via // 2)
+        keepout.append(pen.box("met2.drawing", jumper.left, jumper.bottom, jumper.right, jumper.top))
+
+    # Gates: each finger runs from past the far side of the diffusion to its own bar's poly; runs of neighbouring
+    # fingers of one net share a poly bar, contacted (licon under npc) to li, mcon up to the met1 bar.
+    ext = _nm("poly.ext_diff")
+    half_pc = con // 2 + poly_enc  # poly bar half height
+    contacts: list[db.Box] = []
+    gates_out: list[tuple[str, db.Box]] = []
+    dummy_pc_top = -_nm("licon.poly_diff_space")
+    if fl.is_p:  # licon.9: clear of the psdm over the diffusion
+        dummy_pc_top = min(dummy_pc_top, -(_nm("implant.diff_enc") + _nm("licon.psdm_space")))
+    for i, (x, net) in enumerate(zip(gate_x, gate_net)):
+        gates_out.append((net, db.Box(x, 0, x + l_nm, wf)))
+        if net == source:  # dummy: a poly pad under the source bus, licon (npc), li, mcon into the bus
+            cy_l = min(s_bus.center().y, dummy_pc_top - con // 2)
+            cy_m = s_bus.center().y
+            xc = x + l_nm // 2
+            pad = max(l_nm, con + 2 * poly_enc_one)
+            pen.box("poly.drawing", xc - pad // 2, cy_l - half_pc, xc + pad // 2, cy_l + half_pc)
+            pen.box("poly.drawing", x, cy_l, x + l_nm, wf + ext)
+            contacts.append(pen.box("licon1.drawing", xc - con // 2, cy_l - con // 2, xc + con // 2, cy_l + con // 2))
+            li = db.Box(xc - con // 2 - li_enc, min(cy_l, cy_m) - con // 2, xc + con // 2 + li_enc, max(cy_l, cy_m) + con // 2)
+            if li_y1 - li.top < _nm("li.space"):
+                raise SitlatchError(f"{flavour} row: a dummy's gate contact comes within li space of the strips")
+            pen.box("li1.drawing", li.left, li.bottom, li.right, li.top)
+            pen.box("mcon.drawing", xc - mcon // 2, cy_m - mcon // 2, xc + mcon // 2, cy_m + mcon // 2)
+            continue
+        y = g_bar_y[levels[net]]
+        pen.box("poly.drawing", x, y, x + l_nm, wf + ext)
+    for level in (1, 2):
+        nets = sorted(n for n in gate_nets if levels[n] == level)
+        for net in nets:
+            idx = [i for i, n in enumerate(gate_net) if n == net]
+            # runs: neighbouring fingers of this net with no other device's finger between, so that no poly bar
+            # of one level lies over (or under) another's: the levels are closer than two poly bars and a space
+            runs, run = [], [idx[0]]
+            for a, b in zip(idx, idx[1:]):
+                between = [gate_net[k] for k in range(a + 1, b)]
+                if any(n != source for n in between):
+                    runs.append(run)
+                    run = [b]
+                else:
+                    run.append(b)
+            runs.append(run)
+            y = g_bar_y[level]
+            cut_x = []
+            for run in runs:
+                bx1, bx2 = gate_x[run[0]], gate_x[run[-1]] + l_nm
+                pad = max(0, _grid_up((con + 2 * poly_enc_one - (bx2 - bx1)) / 2))
+                if pad and sd_in - pad < _nm("poly.space") and len(gate_x) > 1:
+                    raise SitlatchError(f"{flavour} row: l = {l} um needs a poly pad that comes within poly space "
+                                        f"of the next finger; a row of separately contacted gates needs l >= "
+                                        f"{(con + 2 * poly_enc_one) / 1000} um")
+                bx1, bx2 = bx1 - pad, bx2 + pad
+                pen.box("poly.drawing", bx1, y - half_pc, bx2, y + half_pc)
+                for cx in _fit(bx1 + poly_enc_one, bx2 - poly_enc_one, con, con_space):
+                    contacts.append(pen.box("licon1.drawing", cx, y - con // 2, cx + con, y + con // 2))
+                    cut_x.append(cx)
+            x1 = min(gate_x[r[0]] for r in runs)
+            x2 = max(gate_x[r[-1]] + l_nm for r in runs)
+            li_x1, li_x2 = min(cut_x) - li_enc, max(cut_x) + con + li_enc
+            pen.box("li1.drawing", li_x1, y - con // 2, li_x2, y + con // 2)
+            pen.cuts("mcon.drawing", _fit(li_x1 + m1_enc_one, li_x2 - m1_enc_one, mcon, mcon_space), [y - mcon // 2], mcon)
+            if net in full:
+                x1, x2 = min(x1, row_x1), max(x2, row_x2)
+            bar = pen.box("met1.drawing", min(li_x1, x1), y - BUS_NM // 2, max(li_x2, x2), y + BUS_NM // 2)
+            for other_net, boxes in terminals.items():
+                if other_net in gate_nets and levels[other_net] == level and boxes[0].enlarged(m1_space, 0).overlaps(bar):
+                    raise SitlatchError(f"{flavour} row: gate bars of {other_net} and {net} overlap on level {level}")
+            terminals[net] = [bar]
+    if contacts:  # one npc over every poly contact (the levels are closer than npc's space)
+        box = db.Box()
+        for c in contacts:
+            box += c
+        npc = _grow(box, _nm("licon.npc_enc"))
+        pen.box("npc.drawing", npc.left, npc.bottom, npc.right, npc.top)
+
+    # Implants, threshold adjust, well: one box over all the row's diffusions.
+    every = db.Box()
+    for d in diffs:
+        every += d
+    imp = _grow(every, _nm("implant.diff_enc"))
+    pen.box("psdm.drawing" if fl.is_p else "nsdm.drawing", imp.left, imp.bottom, imp.right, imp.top)
+    if fl.implant:
+        vt = _grow(every, _nm(f"{fl.implant}.gate_enc"))
+        pen.box(f"{fl.implant}.drawing", vt.left, vt.bottom, vt.right, vt.top)
+    if fl.is_p:
+        well = _grow(every, _nm("nwell.pdiff_enc")) + pen.cell.bbox()
+        pen.box("nwell.drawing", well.left, well.bottom, well.right, well.top)
+
+    flip = db.Trans(db.Trans.M0, db.Vector(0, wf)) if gate_side == "top" else db.Trans()
+    if gate_side == "top":
+        pen.cell.transform(flip)
+    return Row(
+        cell=pen.cell,
+        terminals={k: [_um(flip * b) for b in v] for k, v in terminals.items()},
+        bbox=pen.cell.dbbox(),
+        flavour=flavour,
+        w=wf / 1000,
+        l=l_nm / 1000,
+        gate_side=gate_side,
+        gates=tuple((net, _um(flip * b)) for net, b in gates_out),
+        diffs=tuple(_um(flip * d) for d in diffs),
+        keepout_m2=tuple(_um(flip * k) for k in keepout),
+        levels=dict(levels),
+        d_level_y={k: (flip * db.Point(0, y)).y / 1000 for k, y in d_bar_y.items()},
+    )
+
+
+def tap_ring(
+    layout: db.Layout, kind: str, inner_box: db.DBox, width: float = 0.29, open_side: str | None = None,
+    reach: float = 0.0, name: str | None = None,
+) -> Prim:
+    """A ring of tap (licon and li all round, no met1, so that met1 bars and lines may cross over it) around
+    inner_box (um, parent coordinates). With open_side ("bottom" or "top") that side is left out and the two
+    sides next to it run reach um past the inner box, into a tap strip that closes the ring there (the strip's
+    tap and li merge with the ring's). An 'n' ring draws nwell over itself and its inside. Terminal 'b': the
+    sides' li."""
+    implant, in_well = _tap_layers(kind)
+    if open_side not in (None, "bottom", "top"):
+        raise SitlatchError(f"tap ring open side '{open_side}': 'bottom', 'top' or none")
+    x1, y1 = _on_grid(inner_box.left, "ring inner x"), _on_grid(inner_box.bottom, "ring inner y")
+    x2, y2 = _on_grid(inner_box.right, "ring inner x"), _on_grid(inner_box.top, "ring inner y")
+    t, r = _on_grid(width, "ring width"), _on_grid(reach, "ring reach")
+    con, con_space = _nm("licon.size"), _nm("licon.space")
+    enc, enc_one = _nm("licon.diff_enc_one"), _nm("licon.tap_enc_one")
+    if t < con + 2 * enc:
+        raise SitlatchError(f"{kind} tap ring width {width} um: at least {(con + 2 * enc) / 1000} um")
+    ox1, oy1, ox2, oy2 = x1 - t, y1 - t, x2 + t, y2 + t
+    lo = y1 - r if open_side == "bottom" else oy1
+    hi = y2 + r if open_side == "top" else oy2
+    sides = {"left": db.Box(ox1, lo, x1, hi), "right": db.Box(x2, lo, ox2, hi)}
+    if open_side != "bottom":
+        sides["bottom"] = db.Box(x1, oy1, x2, y1)
+    if open_side != "top":
+        sides["top"] = db.Box(x1, y2, x2, oy2)
+    pen = _Pen(layout, _name(f"{kind}tapring", name))
+    lx = _fit(enc, t - enc, con, con_space)
+    li = []
+    for side, box in sides.items():
+        pen.box("tap.drawing", box.left, box.bottom, box.right, box.top)
+        li.append(pen.box("li1.drawing", box.left, box.bottom, box.right, box.top))
+        imp = _grow(box, _nm("implant.diff_enc"))
+        pen.box(implant, imp.left, imp.bottom, imp.right, imp.top)
+        if side in ("left", "right"):  # cuts only along the inner box's height, clear of the strip and the corners
+            xs = [box.left + v for v in lx]
+            ys = _fit(y1 + con_space - enc, y2 - con_space + enc, con, con_space)
+        else:
+            xs = _fit(x1 + con_space - enc, x2 - con_space + enc, con, con_space)
+            ys = [box.bottom + v for v in lx]
+        if not (xs and ys):
+            raise SitlatchError(f"{kind} tap ring around {inner_box}: its {side} side holds no contact")
+        pen.cuts("licon1.drawing", xs, ys, con)
+    if in_well:
+        _well(pen, _grow(db.Box(ox1, lo, ox2, hi), _nm("nwell.tap_enc")))
+    return Prim(pen.cell, {"b": [_um(b) for b in li]}, pen.cell.dbbox())
