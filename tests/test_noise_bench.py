@@ -1,0 +1,277 @@
+"""The noise bench (sitlatch/benches/noise.py): its probit, its source's amplitude, its inputs, and the
+whole bench on a made-up comparator whose answers are known by hand.
+
+| test | what it shows |
+|---|---|
+| probit on exact counts | sigma recovered within 0.5%; counts made with sigma 2% larger read outside that band |
+| probit on seeded binomial counts (the bench's 12 x 25 + 6 x 10) | sigma within 3 standard errors; the error near its Fisher value (about 9%) |
+| all ones, all zeros, a clean step | each fails with a message saying why |
+| source amplitude | NA = sqrt(S / (2 TS)) against a hand figure; a factor of 2 or sqrt(2) misses |
+| source in ngspice | the PWL source the bench writes, and ngspice's own trnoise, both read 2 NA^2 TS (one-sided, 20 MHz to 0.05/TS) within 6% |
+| band rms | a sine in the band reads A/sqrt(2); one outside reads nothing |
+| inputs | a missing variable, file, subcircuit or port, a garbled number or header: each fails naming it; main() exits 1 |
+| made-up comparator (end to end) | static case: S_in = 8kT/(R gm^2) by hand; static_ratio within 8% of 1 (and 1.41 when the source is sized twice); vn_uV = NA of the source within 3 standard errors (the made-up comparator reads its input at a source point) |
+
+The ngspice tests load the kit's models (the clock's inverters) and take about a minute in all. They fail,
+never skip, when ngspice or the kit is missing.
+"""
+
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import stats
+
+from sitlatch import SitlatchError, kit, ngspice
+from sitlatch.benches import noise as nz
+
+K_B = 1.380649e-23
+
+
+# ---------------------------------------------------------------- probit
+
+def counts(levels: np.ndarray, mu: float, sigma: float, n: int) -> np.ndarray:
+    return np.round(n * stats.norm.cdf((levels - mu) / sigma))
+
+
+def test_probit_recovers_sigma_from_exact_counts_and_tells_a_close_one_apart() -> None:
+    lv = np.linspace(-2.2, 2.2, 12) * 400e-6 + 50e-6
+    n = np.full(12, 100000)
+    fit = nz.probit_fit(lv, counts(lv, 50e-6, 400e-6, 100000), n)
+    assert abs(fit.sigma / 400e-6 - 1) < 0.005
+    assert abs(fit.mu - 50e-6) < 2e-6
+    other = nz.probit_fit(lv, counts(lv, 50e-6, 408e-6, 100000), n)  # 2% larger
+    assert abs(other.sigma / 400e-6 - 1) > 0.015
+
+
+def test_probit_on_the_bench_counts_is_within_its_standard_error() -> None:
+    rng = np.random.default_rng(5)
+    sigma, mu = 500e-6, -120e-6
+    lv1 = mu + 40e-6 + 450e-6 * np.linspace(-3, 3, nz.PASS1_LEVELS)  # pass 1 off centre, sigma0 a guess
+    lv2 = mu + 520e-6 * np.linspace(-nz.PASS2_SPAN, nz.PASS2_SPAN, nz.PASS2_LEVELS)
+    lv = np.concatenate([lv1, lv2])
+    n = np.concatenate([np.full(len(lv1), nz.PASS1_EACH), np.full(len(lv2), nz.PASS2_EACH)])
+    fits = [nz.probit_fit(lv, rng.binomial(n, stats.norm.cdf((lv - mu) / sigma)), n) for _ in range(40)]
+    z = [(f.sigma - sigma) / f.sigma_se for f in fits]
+    assert all(abs(x) < 3 for x in z)
+    se = np.median([f.sigma_se / f.sigma for f in fits])
+    assert 0.06 < se < 0.13, se
+    spread = np.std([f.sigma for f in fits]) / sigma
+    assert 0.5 < spread / se < 1.6, (spread, se)
+
+
+@pytest.mark.parametrize("value,word", [(0, "all 360 decisions are 0"), (1, "all 360 decisions are 1")])
+def test_probit_all_one_way_fails_saying_so(value: int, word: str) -> None:
+    lv = np.linspace(-1e-3, 1e-3, 12)
+    n = np.full(12, 30)
+    with pytest.raises(SitlatchError, match=word):
+        nz.probit_fit(lv, n * value, n)
+
+
+def test_probit_clean_step_fails_saying_sigma_is_below_the_spacing() -> None:
+    lv = np.linspace(-1e-3, 1e-3, 6)
+    with pytest.raises(SitlatchError, match="below the level spacing"):
+        nz.probit_fit(lv, np.array([0, 0, 0, 10, 10, 10]), np.full(6, 10))
+
+
+def test_probit_refuses_garbled_counts() -> None:
+    with pytest.raises(SitlatchError, match="0 <= ones <= n"):
+        nz.probit_fit(np.array([0.0, 1e-3]), np.array([3, 12]), np.array([10, 10]))
+    with pytest.raises(SitlatchError, match="two levels or more"):
+        nz.probit_fit(np.array([0.0]), np.array([3]), np.array([10]))
+
+
+# ---------------------------------------------------------------- the source
+
+def test_source_amplitude_against_a_hand_figure() -> None:
+    # hand: S = 1e-16 V^2/Hz, TS = 50 ps: NA^2 = S / (2 TS) = 1e-16 / 1e-10 = 1e-6, NA = 1 mV
+    na = nz.trnoise_amplitude(1e-16, 50e-12)
+    assert na == pytest.approx(1.0e-3, rel=1e-12)
+    assert nz.source_density(na, 50e-12) == pytest.approx(1e-16, rel=1e-12)
+    for wrong in (math.sqrt(2) * 1e-3, 2e-3, 1e-3 / math.sqrt(2), 0.5e-3):
+        assert abs(na / wrong - 1) > 0.25
+    with pytest.raises(SitlatchError, match="not a positive number"):
+        nz.trnoise_amplitude(-1e-16, 50e-12)
+    with pytest.raises(SitlatchError, match="not a positive time"):
+        nz.trnoise_amplitude(1e-16, 0.0)
+
+
+def one_sided_psd(t: np.ndarray, v: np.ndarray, dt: float) -> tuple[np.ndarray, np.ndarray]:
+    tu = np.arange(t[0], t[-1], dt)
+    vu = np.interp(tu, t, v)
+    vu = vu - vu.mean()
+    seg = 4096
+    k = len(vu) // seg
+    p = np.mean([np.abs(np.fft.rfft(vu[i * seg:(i + 1) * seg])) ** 2 for i in range(k)], axis=0)
+    return np.fft.rfftfreq(seg, dt), 2 * p * dt / seg
+
+
+@pytest.mark.parametrize("kind", ["bench pwl", "ngspice trnoise"])
+def test_source_in_ngspice_has_density_2_na2_ts(tmp_path: Path, kind: str) -> None:
+    """Both the bench's PWL source and ngspice's trnoise of NA and TS: one-sided density 2 NA^2 TS
+    below 0.05/TS (sinc^4 there: 0.984), within 6%: the PWL over 2 us (40k points, a fixed seed; ngspice
+    reads a long PWL slowly), trnoise over 4 us (it does not repeat; the estimate's own spread is about
+    1.6% there, from some 3,900 periodogram values)."""
+    na, ts = 1e-3, nz.TS
+    stop = 2e-6 if kind == "bench pwl" else 4e-6
+    if kind == "bench pwl":
+        src = nz.pwl(nz.noise_points(np.random.default_rng(3), na, [(1e-9, stop - 1e-9)]))
+    else:
+        src = f"trnoise({na:g} {ts:g} 0 0)"
+    deck = f"* source density\nVn a 0 {src}\nR1 a 0 1k\n.control\nsave v(a)\ntran {ts:g} {stop:g} 0 {ts:g}\n.endc\n.end\n"
+    raw = ngspice.run(deck, tmp_path, "src").raw()
+    f, p = one_sided_psd(raw["time"], raw["v(a)"], ts / 2)
+    band = (f > 20e6) & (f < 0.05 / ts)
+    assert np.mean(p[band]) == pytest.approx(2 * na * na * ts, rel=0.06)
+
+
+def test_band_rms_reads_a_sine_in_the_band_and_nothing_outside() -> None:
+    t = np.arange(0, 300e-9, nz.TS / 4)
+    inside = 1e-3 * np.sin(2 * np.pi * 200e6 * t)
+    outside = 1e-3 * np.sin(2 * np.pi * 5e9 * t)
+    assert nz.band_rms(t, inside, 0.0, nz.F_LO, nz.F_HI) == pytest.approx(1e-3 / math.sqrt(2), rel=0.02)
+    assert nz.band_rms(t, outside, 0.0, nz.F_LO, nz.F_HI) < 2e-5
+
+
+# ---------------------------------------------------------------- inputs
+
+def header_file(tmp: Path, vdd: float = 1.8) -> Path:
+    h = tmp / "header.spice"
+    h.write_text(f"* tt\n{kit.lib_line('tt')}\n.option seed=4\n.temp 27\n.param vdd={vdd:g}\n")
+    return h
+
+
+# A made-up dtdc: fn and fp fed by a linear transconductor (gm from each input) and a resistor R from
+# vdd each (their noise, 4kT/R each, the only noise); outp, outn read the input's sign while clk is high
+# (a sampler, not an integrator: it reads v(inp) - v(inn) at the moment of the read), both low while
+# clk is low. Written by the test, never on disk in the project.
+GM, R_F, THR = 1e-3, 10e3, 0.37e-3
+
+
+def fake_dtdc(tmp: Path, ports: str = "clk inp inn outp outn vdd vss", name: str = "dtdc") -> Path:
+    high = "v(clk) > 0.9"
+    rule = f"v(inp)-v(inn) > {THR!r}"
+    p = tmp / "fake_dtdc.spice"
+    p.write_text("\n".join([
+        "* a made-up comparator for the noise bench's tests",
+        f".subckt {name} {ports}",
+        f"Gn fn vss inn vss {GM:g}",
+        f"Gp fp vss inp vss {GM:g}",
+        f"Rfn fn vdd {R_F:g}",
+        f"Rfp fp vdd {R_F:g}",
+        "Rgn gn vss 1k noisy=0",
+        "Rgp gp vss 1k noisy=0",
+        f"Boutp outp vss V = ({high} && {rule}) ? v(vdd) : 0",
+        f"Boutn outn vss V = ({high} && !({rule})) ? v(vdd) : 0",
+        ".ends",
+        ""]))
+    return p
+
+
+def env_for(tmp: Path, netlist: Path, **kw: str) -> dict[str, str]:
+    env = {"SIGNOFF_HEADER": str(header_file(tmp)), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp / "run"),
+           "SIGNOFF_VDD": "1.8", "SIGNOFF_VCM": "0.9", "SIGNOFF_CORNER": "tt", "SIGNOFF_SEED": ""}
+    env.update(kw)
+    return {k: v for k, v in env.items() if v is not None}
+
+
+def test_setup_reads_signoffs_variables_and_the_headers_seed(tmp_path: Path) -> None:
+    s = nz.read_setup(env_for(tmp_path, fake_dtdc(tmp_path)))
+    assert (s.vdd, s.vcm, s.seed) == (1.8, 0.9, 4)
+    assert nz.read_setup(env_for(tmp_path, fake_dtdc(tmp_path), SIGNOFF_SEED="7")).seed == 7
+    assert nz.read_setup(env_for(tmp_path, fake_dtdc(tmp_path)), seed=11).seed == 11
+
+
+@pytest.mark.parametrize("change,word", [
+    ({"SIGNOFF_NETLIST": ""}, "SIGNOFF_NETLIST is not set"),
+    ({"SIGNOFF_NETLIST": "/nonexistent/dtdc.spice"}, "no such file"),
+    ({"SIGNOFF_VCM": "0.9V"}, "SIGNOFF_VCM = '0.9V': not a number"),
+    ({"SIGNOFF_VCM": ""}, "SIGNOFF_VCM is not set"),
+    ({"SIGNOFF_VCM": "2.5"}, "not between the rails"),
+    ({"SIGNOFF_VDD": "nan"}, "not a finite number"),
+    ({"SIGNOFF_VDD": "1.2"}, "against SIGNOFF_VDD"),
+    ({"SIGNOFF_SEED": "x"}, "SIGNOFF_SEED = 'x'"),
+])
+def test_a_missing_or_garbled_variable_fails_naming_it(tmp_path: Path, change: dict[str, str], word: str) -> None:
+    with pytest.raises(SitlatchError, match=word.replace("(", r"\(")):
+        nz.read_setup(env_for(tmp_path, fake_dtdc(tmp_path), **change))
+
+
+def test_a_wrong_netlist_or_header_fails_naming_it(tmp_path: Path) -> None:
+    with pytest.raises(SitlatchError, match="no '.subckt dtdc'"):
+        nz.read_setup(env_for(tmp_path, fake_dtdc(tmp_path, name="strongarm")))
+    with pytest.raises(SitlatchError, match="dtdc's ports are"):
+        nz.read_setup(env_for(tmp_path, fake_dtdc(tmp_path, ports="clk inp inn outp vdd vss")))
+    cut = tmp_path / "cut.spice"
+    cut.write_text(fake_dtdc(tmp_path).read_text().replace(".ends", ""))
+    with pytest.raises(SitlatchError, match="has no .ends"):
+        nz.read_setup(env_for(tmp_path, cut))
+    env = env_for(tmp_path, fake_dtdc(tmp_path))
+    Path(env["SIGNOFF_HEADER"]).write_text("* garbled\n.temp 27\n")
+    with pytest.raises(SitlatchError, match="not a model header"):
+        nz.read_setup(env)
+
+
+def test_main_exits_1_on_a_garbled_netlist_that_ngspice_refuses(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
+                                                                 capsys: pytest.CaptureFixture[str]) -> None:
+    bad = tmp_path / "bad.spice"
+    bad.write_text(fake_dtdc(tmp_path).read_text().replace(f"Gn fn vss inn vss {GM:g}", "Gn fn vss inn"))
+    for k, v in env_for(tmp_path, bad).items():
+        monkeypatch.setenv(k, v)
+    assert nz.main([]) == 1
+    out = capsys.readouterr()
+    assert "vn_uV" not in out.out and "static_ratio" not in out.out
+    assert "noise: " in out.err and "static_noise.sp" in out.err
+
+
+def test_main_exits_1_without_its_variables(monkeypatch: pytest.MonkeyPatch, capsys: pytest.CaptureFixture[str]) -> None:
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(k, raising=False)
+    assert nz.main([]) == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- the bench on the made-up comparator
+
+def hand_density() -> float:
+    """8kT/(R gm^2): each resistor's 4kT/R into its held node, over the differential gain gm."""
+    return 8 * K_B * (27 + 273.15) / (R_F * GM**2)
+
+
+@pytest.fixture(scope="module")
+def made_up(tmp_path_factory: pytest.TempPathFactory) -> tuple[nz.Setup, dict[str, float]]:
+    """The whole bench, once, on the made-up comparator (about 40 s)."""
+    tmp = tmp_path_factory.mktemp("made_up")
+    s = nz.read_setup(env_for(tmp, fake_dtdc(tmp)))
+    with open(tmp / "log.txt", "w") as log:
+        return s, nz.measure(s, log=log)
+
+
+def test_static_case_density_and_ratio_on_the_made_up_comparator(made_up: tuple[nz.Setup, dict[str, float]]) -> None:
+    s, fig = made_up
+    assert (fig["sn_nV_rtHz"] * 1e-9) ** 2 == pytest.approx(hand_density(), rel=0.01)
+    assert fig["static_ratio"] == pytest.approx(1.0, abs=0.08)
+    # a source sized with the density twice over (two full sources across the pair, review R4) reads
+    # sqrt(2) more: the same seed, so the same points scaled
+    density = hand_density()
+    onoise = math.sqrt(density * (nz.F_HI - nz.F_LO)) * 1e3 * GM  # the output rms .noise gives, by hand
+    ratio2 = nz.static_ratio(nz.Run(s), 2 * density, onoise)
+    assert ratio2 == pytest.approx(math.sqrt(2) * fig["static_ratio"], rel=0.02)
+    assert ratio2 > 1.15
+
+
+def test_the_bench_reads_the_sources_sigma_on_the_made_up_comparator(made_up: tuple[nz.Setup, dict[str, float]]) -> None:
+    """The made-up comparator reads v(inp) - v(inn) at 2.45 ns after the clock rises, which falls on one
+    of the source's points (2.55 ns = 51 TS after the window opens), so its noise sigma is the source's
+    NA = sqrt(S_in / (2 TS)); its threshold, THR, is the noise-free bisection's answer."""
+    _, fig = made_up
+    na = nz.trnoise_amplitude(hand_density(), nz.TS)
+    assert abs(fig["vos_mV"] - THR * 1e3) < nz.BISECT_UV * 1e-3
+    assert fig["decisions"] == nz.DECISIONS <= nz.MAX_DECISIONS
+    assert fig["undecided"] == 0
+    assert abs(fig["vn_uV"] - na * 1e6) < 3 * fig["vn_se_uV"], (fig, na)
+    assert fig["vn_se_uV"] / fig["vn_uV"] < 0.13
+    assert abs(fig["mu_mV"] - THR * 1e3) < 3 * fig["vn_se_uV"] * 1e-3
