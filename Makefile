@@ -8,7 +8,7 @@ VENV ?= .venv
 PY := $(VENV)/bin/python
 BLOCKS := dtdc
 
-.PHONY: all setup views schematics size netlists layouts prims tables models test pytest signoff pending budget clean
+.PHONY: all setup views schematics size netlists layouts check-layout prims tables models test pytest signoff postrun pending budget clean
 all: setup views netlists layouts prims tables models
 
 setup: $(VENV)/.done
@@ -44,6 +44,10 @@ tables: setup
 models: setup
 	$(PY) -m sitlatch.cli pelgrom
 
+# the project's own structure check of each block's layout (ABBA pairs, dummies, tap rings, latch symmetry)
+check-layout: layouts
+	for b in $(BLOCKS); do $(PY) -m sitlatch.cli check-layout $$b; done
+
 prims: setup
 	$(PY) -m sitlatch.layout.prims build/prims
 
@@ -66,6 +70,11 @@ signoff: all
 	    *) echo "signoff $$cfg: '$${last:-no verdict}'" >&2; bad=1;; esac; \
 	done; exit $$bad
 
+# post-run tests: the committed Monte Carlo reference against the fresh run's (postrun/), after signoff
+postrun:
+	rc=0; $(PY) -m pytest -q -p no:cacheprovider postrun || rc=$$?; \
+	if [ $$rc -eq 5 ]; then echo "pytest collected no post-run tests: failing" >&2; exit 1; fi; exit $$rc
+
 pending:
 	@echo "---- signoff/pending: items not met yet ----"
 	@cat signoff/pending
@@ -75,7 +84,7 @@ budget: all
 	signoff run signoff/dtdc.toml --only pex
 	$(PY) -m sitlatch.budget dtdc
 
-test: all pytest signoff pending
+test: all pytest check-layout signoff postrun pending
 
 clean:
 	rm -rf build

@@ -39,7 +39,13 @@ For this design (an estimate, not a run): fn and fp hold about 22 fF each in the
 of the first cut, so the reset noise is sqrt(2kT/C) = 0.61 mV between them at 27 C, about 0.09 mV
 at the input for the hand calculation's preamp gain of 6.7 (``designs/dtdc/README.md``).
 
-Not built yet: the noise bench is issue 9. Its rule, in the bench's description in
-``designs/dtdc/README.md`` and in the ``dtdc:spec:noise`` row of ``signoff/pending``: a trnoise
-current source across each preamp, latch and reset device, sized from ``.noise`` at that device's
-bias and scaled as the bias changes through the cycle, and the reset noise checked against kT/C.
+Still open, and listed. The noise bench is built (issue 9, ``sitlatch/benches/noise.py``), but with
+the single input-referred source of the plan, sized from a static case (the preamp's NMOS path at its
+integrating bias): it leaves out latch noise, the reset noise on fn and fp and the PMOS input path of
+the complementary design, as this case says. The rule stays in the ``dtdc:spec:noise`` row of
+``signoff/pending`` and in the bench's description in ``designs/dtdc/README.md``: a source across each
+preamp, latch and reset device sized from ``.noise`` at that device's bias and following it through
+the cycle, and the reset noise checked against kT/C. It is not built: ngspice's B source cannot read
+a device's gm (tried), so following the bias needs replica devices, and the finer sources would take
+a run past its 300 s budget (an estimate). ``static_ratio`` reads 1.00 to 1.04, which, as this case
+says, shows only that the source is sized and split right.

@@ -7,6 +7,7 @@
     sitlatch draw dtdc        draw build/dtdc/dtdc.gds from design.toml on the project's primitives
     sitlatch gmid [FLAVOUR]   build the missing or stale gm/ID tables into build/tables/ (sitlatch.gmid)
     sitlatch size dtdc        size the block from the locked specification into designs/dtdc/design.toml (sitlatch.size)
+    sitlatch check-layout dtdc  the project's own structure check of build/dtdc/dtdc.gds (sitlatch.layoutcheck)
     sitlatch pelgrom [FLAVOUR]  fit the Pelgrom coefficients from a fixed-seed mismatch run into build/pelgrom/
 """
 
@@ -71,6 +72,10 @@ def main(argv: list[str] | None = None) -> int:
         from sitlatch import size
 
         return size.main(args_in[1:])
+    if args_in[:1] == ["check-layout"]:
+        from sitlatch import layoutcheck
+
+        return layoutcheck.main(args_in[1:])
     if args_in[:1] == ["pelgrom"]:
         from sitlatch import pelgrom
 

@@ -96,3 +96,20 @@ estimate, not a measured run. Each evaluation costs about 0.3 s of one core (equ
 10 ms each once the tables are loaded, and one drawing of the layout, about 30 ms); each worker
 loads the tables once (about 3 s). A helper's offset-bench simulations shared the machine during
 the run.
+
+## Offset sample
+
+Budget (architecture section 7): under 30 s a run. One extracted sample of the offset bench (62
+decisions: a 12-step bisection and two 25-decision ramps), CPU time of the whole `signoff sim`
+divided by its runs, a helper's runs on 2026-12-25 on a machine loaded to 9 to 12 on 8 cores (so they
+read somewhat high):
+
+| design | command | runs | core-s a run |
+|---|---|---|---|
+| first cut (753 R, 339 C) | `signoff sim build/offset/ofs_first.toml offset --corner tt -j 3` | 80 | 6.9 |
+| first sizing, commit cfb0a53 (1508 R, 487 C) | `signoff sim build/offset/ofs_sized.toml offset --corner tt --samples 3 -j 1` | 3 | 12.6 |
+| resized design, commit 3245d3b, dense placement | `signoff sim build/offset/ofs_wip.toml offset --corner tt -j 4` | 80 | 16.5 |
+| the same | `signoff sim signoff/dtdc.toml offset --corner tt --samples 3 -j 4` | 3 | 18.6 |
+
+Within the budget. Before the cuts (`.option trtol=1 klu`, at most 50 ps a step) a first-cut sample took
+30.4 s and a cfb0a53 sample 74 s; design review R9 had estimated about 45 s.

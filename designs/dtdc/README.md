@@ -94,7 +94,8 @@ serve both sides (MT1, MT2, MIP, MIN) are split into two parallel halves. Each p
 nets (fn/fp, outn/outp) runs on two neighbouring tracks between vss shields, swapping tracks at the
 axis (a met3 jog and a met4 bridge), so both nets see the same neighbours and crossings. Ports:
 inn and outn on met3 at the left edge, inp and outp at the right, clk at the left; vdd and vss on
-the strips' met1. No ABBA, dummies or guard rings yet (layout v2, issue 10).
+the strips' met1. The first cut and the first sizings had no ABBA, dummies or guard rings; layout
+v2 (below) adds them to the input pairs.
 
 Dense placement (issue 7, so that the complementary design's 27 devices fit the 800 um2 row): within
 a device's slot the gate, source and drain columns stand in whichever order packs the row best,
@@ -113,6 +114,32 @@ and `sitlatch.layout.blocks.area_um2`, 2026-12-24, the working tree over commit 
 
 Both designs are clean in the kit's DRC and match in LVS (the sign-off runs below; the first cut by a
 `signoff run ... --only drc,lvs` of the dense drawing during the same work).
+
+Layout v2 (issue 10; `sitlatch/layout/place.py` and `sitlatch/layout/devices.py`'s `mos_row` and
+`tap_ring`): each input pair is one common-centroid group on shared diffusion, centred on the axis,
+with a shorted dummy at each end and its own tap ring (p+ around the NMOS pair, n+ around the PMOS
+pair, closed on one side by the row's tap strip); the rest stays mirrored as before. The sized
+design's NMOS pair, 8 fingers each, stands D A4 B8 A4 D (centroids coincide); the PMOS pair, 9
+fingers each, D A4 B4 A B B4 A4 D (the odd finger of each next to the centre; centroids 0.109 um
+apart, one gate pitch over 9). The two drains swap bar levels at the axis (without it gn : gp read
+14.24 : 11.67 fF). To stay under 800 um2 one vss shield track, between the inputs' tracks and clk,
+went, so clk couples to inn and inp about 2.2 fF each (0.4 fF before), alike on both sides. The
+project's own structure check, `sitlatch check-layout dtdc` (`sitlatch/layoutcheck.py`, KLayout on
+the GDS, run by `make test`), holds the ABBA order and centroids, the dummies, the rings and the latch's
+mirror image, one line a miss; the planted faults dummy_removed and guard_ring_cut are caught by it.
+Drawn: 45.86 x 17.02 um = 780.31 um2 for the sized design (750.30 um2 in the dense placement before).
+Wiring of the two layouts of the same design point (`python -m sitlatch.netcap` on each extraction,
+a helper's runs during issue 10, 2026-12-25 00:5x UTC, `signoff run ... --only drc,lvs,pex,faults`):
+
+| net | dense placement | v2 |
+|---|---|---|
+| fn : fp, fF | 24.53 : 24.55 | 23.65 : 23.67 |
+| outn : outp | 23.32 : 23.35 | 23.11 : 23.09 |
+| xn : xp | 7.53 : 7.53 | 11.31 : 11.37 |
+| gn : gp | 11.08 : 11.08 | 13.25 : 13.29 |
+| inn : inp | 21.26 : 21.26 | 29.34 : 29.85 |
+| clk, clkb | 28.69, 25.63 | 27.31, 25.48 |
+| all wiring | 213.0 | 229.1 |
 
 A first try without the mirror (one track a net, in the order met; not kept) was clean in DRC and
 LVS, but its extracted netlist decided outp high in every cycle of the delay bench, even at 16 mV
@@ -142,11 +169,40 @@ output with 20 fF, and counts cycles, not seconds (200 MS/s, 5 ns a cycle).
 | standby | `idd_nA` | four copies of the block on their own supplies: two decisions at +1 mV or -1 mV, clk stopped low or high, 2,000 cycles (10 us) of settling, the current averaged over the last cycle; the largest of the four (design review R2) |
 | kickback | `kick_mV` | inputs held at vcm +- 0.5 mV behind 10 kohm each; the largest deviation of either pin from its source over two cycles after warm-up |
 | lowvdd | `errors` | at the row's 1.2 V supply and vcm 0.6 V: two warm-up decisions, then 16 at 10 mV of alternating sign; a decision wrong or undecided at the end of its evaluation phase is an error |
+| offset | `vos_mV` (`bisect_mV`, `up_mV`, `down_mV`, `flips_up`, `flips_down`) | one mismatch sample, noise-free: a bisection over the whole differential range the bench can apply (2 min(vcm, vdd - vcm) either way) down to under 1 mV, 12 one-cycle decisions from the reset state by `alterparam` and `reset`; then an up ramp and a down ramp at 0.25 mV a decision over +-3 mV around the bisection's result, one transient each; each ramp's crossing is its transition level (the middle of an alternating stretch); offset = mean of the two, positive when inp must exceed inn; a ramp that does not start on its own side and end on the other voids the run (no `vos_mV`). 40 samples at each vcm in the signoff run (design reviews R5, R6, R9) |
 
-Not built yet: offset (issue 8; architecture section 2) and noise (issue 9; architecture
-section 2, and the second review of the plan, case 2: a trnoise current source across each
-preamp, latch and reset device, sized from `.noise` at that device's bias and scaled as the bias
-changes through the cycle; the reset noise on fn and fp checked against kT/C; latch noise included).
+`tests/test_offset_bench.py` holds the offset bench's control script to hand values on made-up
+comparators (a crossing just inside and just outside each ramp, unequal up and down crossings in
+both orders, a comparator that never flips, a missing output), and to a second simulation: +3 mV in
+series with M1's gate of the first cut's schematic read +2.89 mV, with M2's -3.02 mV, on a baseline of
++0.06 mV (a helper's runs, 2026-12-25). A bench transient steps at most 50 ps with `.option trtol=1
+klu`; on the first cut's extraction that read every crossing within 0.04 mV of 2 ps steps.
+
+Noise (`sitlatch/benches/noise.py`, a signoff command bench printing `vn_uV` and `static_ratio`):
+the static case is the dtdc with clk held high, inputs at vcm, fn and fp held at vdd - 0.3 V and gn,
+gp at ground by ideal sources (both cross-coupled pairs broken; the NMOS path of the preamp at its
+integrating bias); its `.noise` gives the differential input-referred density over 50 MHz to 1 GHz.
+One source of that density (Gaussian points 50 ps apart drawn by numpy from the run's seed, since
+ngspice's trnoise does not repeat) is split +0.5/-0.5 into the two inputs (design review R4);
+`static_ratio` is the static case's output rms in a 300 ns transient driven by it over `.noise`'s
+output rms in the same band. Then a noise-free bisection finds the sample's offset, 360 clocked
+decisions at fixed steps around it (two passes) give P(outp) against input, and a probit fit gives
+`vn_uV` (design review R10). Its tests (`tests/test_noise_bench.py`) hold the probit fit, the source's
+amplitude formula and the band rms to hand values and run the whole bench on a made-up comparator.
+
+Not met: the second review of the plan, case 2. The bench's one input source is sized from the
+static case, which leaves out latch noise, the reset noise on fn and fp and the PMOS path; the rule
+(a source across each preamp, latch and reset device sized from `.noise` at its bias and following
+that bias through the cycle, the reset noise checked against kT/C) is not built: ngspice's B source
+cannot read a device's gm, so following the bias needs replica devices, and the finer sources would
+take the run past its 300 s budget (an estimate, not a run). At vcm 1.2 V the figure moves about 2x
+with the level at which the static case holds fn and fp (vdd - 0.1 to 0.45 V), a choice of the bench.
+Three runs at tt on the extraction of the design of 2026-12-25 00:20 UTC (a helper's, `build/nz`):
+vn_uV 274 to 314 at vcm 0.6 V and 1699 to 2022 at vcm 1.2 V (spread 7% and 10% at 1 sigma),
+static_ratio 0.997 to 1.044, 219 to 233 CPU-s a run. On layout v2's extraction (`signoff sim
+signoff/dtdc.toml noise -j 6`, 2026-12-25 01:47 UTC) the static case's 300 ns transient alone passed
+12.5 CPU minutes a run and was stopped at 02:00 UTC; so signoff/dtdc.toml does not run the noise bench
+yet, and both noise rows stay pending as not measured.
 
 ## Results of the first cut
 
@@ -412,3 +468,29 @@ What it says:
    (layout v2, issue 10).
 3. Energy rose with the second preamp, the larger pairs and the wider reset pair; the sizer traded it
    for delay with both rows open.
+
+### Run C: layout v2
+
+`signoff run signoff/dtdc.toml` on the working tree over commit 19cc343 with layout v2, the offset
+bench and its faults uncommitted (the resized design of commit 3245d3b), 2026-12-25 01:01 to 01:53
+UTC. DRC, LVS, extraction, the rebuilt views and the faults latch_short, dummy_removed and
+guard_ring_cut passed; area 780.31 um2 (limit 800); the fault sqrt_wl was caught in a
+`signoff run signoff/dtdc.toml --only faults` right after (01:55 UTC), which emptied run C's folder,
+so run C's per-corner delays are not kept (its summary is):
+
+| row | run C |
+|---|---|
+| offset_sigma (limit 5 mV, 40 samples at tt) | 2.17 mV at vcm 0.6, 4.47 mV at vcm 1.2: met (`offset_mc.csv`) |
+| offset_3sigma (limit +-15 mV) | -6.48 to +6.57 mV at vcm 0.6, -12.11 to +14.71 mV at vcm 1.2: met |
+| delay (limit 800 ps) | 4 of 15 runs made no decision (tt vcm 1.2 among them); not met |
+| energy (limit 250 fJ) | 995 to 1820 fJ, worst ff_hot vcm 0.6 |
+| standby_current (limit 100 nA) | met |
+| area (limit 800 um2) | 780.31 um2, met |
+| kickback (stretch) | 212 to 370 mV |
+| function_1v2 (stretch) | 0 to 11 errors of 16 |
+
+The dense placement's Monte Carlo of the same design (a helper's `signoff sim` on a frozen copy of
+commit 3245d3b, 2026-12-25 00:38 to 01:05 UTC) read sigma 2.63 and 4.68 mV and mean +-3 sigma up to
++15.37 mV at vcm 1.2: the ABBA input pairs of layout v2 brought the 3-sigma row under its limit.
+The equations' offset prediction is 3.99 mV at vcm 0.6 (+83% against the Monte Carlo, a listed miss)
+and 3.79 mV at vcm 1.2 (-15%).
