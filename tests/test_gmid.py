@@ -10,7 +10,6 @@ from __future__ import annotations
 
 import json
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -273,7 +272,6 @@ def test_unreadable_sweep_output_is_an_error(tmp_path: Path) -> None:
 TINY = gmid.Grid(w=(1.0,), l=(0.15, 0.5), vds=(0.9,), vsb=(0.0,), vgs_step=0.1)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="covered by CI, which has ngspice")
 def test_pfet_build_stores_magnitudes_and_ensure_rebuilds_a_stale_table(tmp_path: Path) -> None:
     path = gmid.build("pfet_01v8", "tt", 27, TINY, where=tmp_path, work=tmp_path / "work")
     t = gmid.load(path, expect=gmid.header("pfet_01v8", "tt", 27, TINY))

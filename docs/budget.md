@@ -52,7 +52,7 @@ Budget (architecture section 7): the tables from an empty cache in under 3 min o
 | `sitlatch gmid nfet_01v8 --jobs 1`, commit bbe8b43, 2026-12-24 | the same after the grid grew to VSB 0, 0.3 and 0.6 V and the tables to 12 quantities (junction capacitances and leakage) | 118 s | 95 s |
 
 Within the budget: 95 CPU-s a flavour on one core against 180 s (the last row's wall time is longer
-than its CPU time because a CI trial ran beside it). A helper's Pelgrom runs shared the machine during
+than its CPU time because a CI trial ran beside it). The Pelgrom runs of issue 5 shared the machine during
 the first row, so it may read a little high. Four flavours are built now (pfet_01v8_lvt added for the
 input-stage study); `make tables` runs them eight at a time.
 
@@ -94,14 +94,14 @@ helpers' simulations and a signoff run were loading at the time (load average ab
 its CPU time, 195 s over 8 workers, would take about 30 s of wall time on an idle machine, an
 estimate, not a measured run. Each evaluation costs about 0.3 s of one core (equations at 15 conditions, about
 10 ms each once the tables are loaded, and one drawing of the layout, about 30 ms); each worker
-loads the tables once (about 3 s). A helper's offset-bench simulations shared the machine during
+loads the tables once (about 3 s). The offset bench's simulations (issue 8) shared the machine during
 the run.
 
 ## Offset sample
 
 Budget (architecture section 7): under 30 s a run. One extracted sample of the offset bench (62
 decisions: a 12-step bisection and two 25-decision ramps), CPU time of the whole `signoff sim`
-divided by its runs, a helper's runs on 2026-12-25 on a machine loaded to 9 to 12 on 8 cores (so they
+divided by its runs, runs of issue 8 on 2026-12-25 on a machine loaded to 9 to 12 on 8 cores (so they
 read somewhat high):
 
 | design | command | runs | core-s a run |
