@@ -1,7 +1,3 @@
-# sitlatch: size, draw and sign off comparators on SKY130.
-#   make        set up (venv, Python packages) and build every view, netlist and layout from source
-#   make test   pytest, then signoff on the primitives (drc, lvs) and on every block; prints signoff/pending
-#   make schematics   rewrite the committed xschem views of every block from its design.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 VENV ?= .venv
@@ -22,10 +18,13 @@ $(VENV)/.done: pyproject.toml
 views: setup
 	for b in $(BLOCKS); do $(PY) -m sitlatch.cli schematic $$b --out build/$$b/views; done
 
-# Size the dtdc from the locked limits into designs/dtdc/design.toml (not part of `make`: design.toml is
-# the committed source); energy is left open with its reason (designs/dtdc/README.md, Sizing)
+# size the dtdc from the locked limits into designs/dtdc/design.toml, which is the committed source and so
+# not part of `make`. The wiring per net is the committed table, and energy and delay are left open with
+# their reasons (the dtdc manual, Sizing).
 size: tables models
-	$(PY) -m sitlatch.cli size dtdc --open "energy=out of reach of the input-stage study's candidates: 333 to 553 fJ predicted on the schematic against 250 (designs/dtdc/README.md)"
+	$(PY) -m sitlatch.cli size dtdc --wiring designs/dtdc/wiring.csv \
+	  --open "energy=out of reach of the input-stage study's candidates: 333 to 553 fJ predicted on the schematic against 250 (designs/dtdc/README.md)" \
+	  --open "delay=out of the sizer's reach with the wiring of the last extraction: 911 ps predicted at best against 640 (designs/dtdc/README.md)"
 
 schematics: setup
 	for b in $(BLOCKS); do $(PY) -m sitlatch.cli schematic $$b; done
@@ -56,13 +55,20 @@ pytest: setup
 	rc=0; $(PY) -m pytest -q -p no:cacheprovider || rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "pytest collected no tests: failing" >&2; exit 1; fi; exit $$rc
 
+# signoff gives each planted fault an even share of -j, and only w_halved simulates (80 offset samples):
+# -j is the cores times the faults, so that it runs on every core instead of one
+CORES ?= $(shell nproc)
+
 # signoff's last line is SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR; this target fails on FAIL and ERROR
 # (and on a run that prints no verdict), whatever the exit status
 signoff: all
 	mkdir -p build
 	for cfg in prims $(BLOCKS); do \
 	  only=""; [ $$cfg = prims ] && only="--only drc,lvs"; \
-	  signoff run signoff/$$cfg.toml $$only 2>&1 | tee build/signoff-$$cfg.txt || true; \
+	  faults=$$(grep -c '^\[\[fault\]\]' signoff/$$cfg.toml || true); \
+	  TIMEFORMAT="signoff $$cfg: %R s wall, %U s user, %S s system"; \
+	  time { signoff run signoff/$$cfg.toml $$only -j $$(( $(CORES) * ($${faults:-0} > 0 ? $$faults : 1) )) 2>&1 \
+	    | tee build/signoff-$$cfg.txt || true; }; \
 	done
 	@bad=0; for cfg in prims $(BLOCKS); do \
 	  last=$$(grep -E '^SIGNOFF ' build/signoff-$$cfg.txt | tail -1); \
@@ -79,7 +85,7 @@ pending:
 	@echo "---- signoff/pending: items not met yet ----"
 	@cat signoff/pending
 
-# core-seconds of one 1 us transient (200 decisions), extracted against schematic netlist (docs/budget.md)
+# core-seconds of one 1 us transient (200 decisions), extracted against schematic netlist (doc/budget.md)
 budget: all
 	signoff run signoff/dtdc.toml --only pex
 	$(PY) -m sitlatch.budget dtdc

@@ -279,14 +279,17 @@ def _clock(stop: str | None = None, cycles: int = 0) -> str:
 
 
 # Counts of each bench (cycles, not seconds)
+DELAY_TSTEP = "5p"  # also the largest step: 1 ps steps read the same delay within 0.1 ps on the extraction
 ENERGY_DECISIONS = 8
 STANDBY_DECISIONS = 2  # evaluation phases before a stop
-STANDBY_SETTLE = 2000  # cycles after the stop (10 us); the current is averaged over the last
+STANDBY_STATES = ((1, "low", False), (2, "high", False), (3, "low", True), (4, "high", True))  # copy, stop, -1 mV
+STANDBY_TSTEP = "20p"
 KICKBACK_CYCLES = 2
 LOWVDD_DECISIONS = 16
 # offset (architecture section 2; design review R6, R9): a bisection over the whole differential
 # range down to OFFSET_BISECT_MV, one transient of OFFSET_BISECT_CYCLES a step, then an up and a down
-# ramp of OFFSET_STEP_MV a decision over +-OFFSET_RAMP_MV around the bisection's result
+# ramp of OFFSET_STEP_MV a decision over +-OFFSET_RAMP_MV around the bisection's result, each slid by
+# its length (n - 1 steps) up to OFFSET_SLIDES times while it reads all one way
 OFFSET_BISECT_MV = 1.0
 # one cycle from the DC reset state: a decision without memory, so the bisection ends where that
 # decision changes (with a warm-up cycle at the same input, a comparator that alternates reads
@@ -295,6 +298,7 @@ OFFSET_BISECT_CYCLES = 1
 OFFSET_RAMP_MV = 3.0
 OFFSET_STEP_MV = 0.25
 OFFSET_RAMP_DECISIONS = round(2 * OFFSET_RAMP_MV / OFFSET_STEP_MV) + 1  # -3 to +3 mV: 25
+OFFSET_SLIDES = 4  # a ramp's reach: +-27 mV around the bisection's result
 # time step: at most 50 ps, with ngspice's error control tightened (trtol 1 for its default 7, in the
 # template). Hand runs of issue 8 (2026-12-24, the first cut of commit b191dc1, extracted by signoff's
 # pex, tt, seeds 3 and 11 at vcm 0.6 and 1.2): a bisection to 2 uV read the crossing within 0.04 mV of
@@ -331,10 +335,11 @@ def bench_elements(design: Design, bench: str) -> list[_Element]:
         b.source("Vaux", "vdd", "vaux")
         b.source("Vinp", "'vcm+0.0005'", "inp")
         b.source("Vinn", "'vcm-0.0005'", "inn")
-        states = [("low", False), ("high", False), ("low", True), ("high", True)]
-        for k, (stop, negative) in enumerate(states, 1):
+        for k, stop, negative in STANDBY_STATES:
             b.source(f"Vdd{k}", "vdd", f"vdd{k}")
-            b.source(f"Vck{k}", _clock(stop, STANDBY_DECISIONS), f"ck0_{k}")
+            clock = _clock(stop, STANDBY_DECISIONS)
+            # the .op that reads a clk-high state holds the clock high through its dc value
+            b.source(f"Vck{k}", f"dc 'ckop*vdd' {clock}" if stop == "high" else clock, f"ck0_{k}")
             b.driver(f"_{k}_", f"ck0_{k}", f"clk{k}", supply="vaux", first="vaux")
             nets = {"clk": f"clk{k}", "vdd": f"vdd{k}", "outp": f"outp{k}", "outn": f"outn{k}",
                     "inp": "inn" if negative else "inp", "inn": "inp" if negative else "inn"}
@@ -370,12 +375,30 @@ def bench_elements(design: Design, bench: str) -> list[_Element]:
     return b.els
 
 
-def measures(bench: str) -> str:
-    """The bench's control code: its measures, from sitlatch/templates/BENCH.spice.j2."""
-    counts = {"energy": {"n": ENERGY_DECISIONS}, "kickback": {"n": KICKBACK_CYCLES}, "lowvdd": {"n": LOWVDD_DECISIONS},
-              "standby": {"settle": STANDBY_SETTLE, "stop_ns": (STANDBY_DECISIONS + 1) * PERIOD_NS},
+def measures(bench: str, design: Design | None = None, nodes: list[str] | None = None) -> str:
+    """The bench's control code: its measures, from sitlatch/templates/BENCH.spice.j2. The standby bench
+    holds every node of its copies by .nodeset: those of `design`, or the `nodes` given."""
+    counts = {"delay": {"tstep": DELAY_TSTEP}, "energy": {"n": ENERGY_DECISIONS}, "kickback": {"n": KICKBACK_CYCLES}, "lowvdd": {"n": LOWVDD_DECISIONS},
               "offset": _offset_counts()}
+    if bench == "standby":
+        if nodes is None:
+            if design is None:
+                raise SitlatchError("standby bench: its measures need the design's nets or a list of nodes")
+            nodes = standby_nodes(design)
+        counts["standby"] = {"nodes": nodes, "decisions": STANDBY_DECISIONS, "tstep": STANDBY_TSTEP,
+                             "stop_ns": (STANDBY_DECISIONS + 1) * PERIOD_NS,
+                             "copies": [dict(k=k, stop=stop) for k, stop, _ in STANDBY_STATES]}
     return _env().get_template(f"{bench}.spice.j2").render(period_ns=PERIOD_NS, half_ns=HALF_NS, **counts.get(bench, {}))
+
+
+def standby_nodes(design: Design) -> list[str]:
+    """Every node of the standby bench's copies that a source does not drive: the block's inner nets, its
+    outputs and clock, and the clock driver's middle node."""
+    inner = [n for n in design.nets() if n not in design.ports]
+    nodes = []
+    for k, _, _ in STANDBY_STATES:
+        nodes += [f"xdut{k}.{n}" for n in inner] + [f"clk{k}", f"ck1_{k}_", f"outp{k}", f"outn{k}"]
+    return nodes
 
 
 def _offset_counts() -> dict[str, object]:
@@ -383,7 +406,7 @@ def _offset_counts() -> dict[str, object]:
     read = HALF_NS - 0.05
     n = OFFSET_RAMP_DECISIONS
     return {"n": n, "step_mV": OFFSET_STEP_MV, "ramp_mV": OFFSET_RAMP_MV, "bisect_mV": OFFSET_BISECT_MV,
-            "bisect_cycles": OFFSET_BISECT_CYCLES, "read_ns": round(read, 6),
+            "bisect_cycles": OFFSET_BISECT_CYCLES, "slides": OFFSET_SLIDES, "read_ns": round(read, 6),
             "bisect_read_ns": round((OFFSET_BISECT_CYCLES - 1) * PERIOD_NS + read, 6),
             "bisect_stop_ns": round((OFFSET_BISECT_CYCLES - 1) * PERIOD_NS + HALF_NS, 6),
             "ramp_stop_ns": round(n * PERIOD_NS + HALF_NS, 6), "tstep": OFFSET_TSTEP, "tmax": OFFSET_TMAX}
@@ -391,10 +414,17 @@ def _offset_counts() -> dict[str, object]:
 
 def bench_text(design: Design, bench: str) -> str:
     elements = bench_elements(design, bench)
-    code = measures(bench)
+    code = measures(bench, design)
     return _env().get_template("bench.sch.j2").render(
         title=f"{design.name}: {bench} bench", block=design.name, bench=bench,
-        elements=elements, code=code.replace('"', '\\"'), code_y=400)
+        elements=elements, code=_xschem_quoted(code), code_y=400)
+
+
+def _xschem_quoted(text: str) -> str:
+    """Text for an xschem attribute value in double quotes, braces and quotes escaped."""
+    for char in ("\\", '"', "{", "}"):
+        text = text.replace(char, "\\" + char)
+    return text
 
 
 def write_bench(design: Design, bench: str, outdir: Path) -> Path:

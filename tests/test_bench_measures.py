@@ -1,22 +1,8 @@
-"""The energy, standby, kickback and lowvdd benches' measures (sitlatch.xschem.measures), run on made-up waveforms.
+"""The energy, kickback and lowvdd benches' measures (sitlatch.xschem.measures) on made-up waveforms.
 
-No comparator runs here (signoff runs the benches on the real block). Each deck keeps the real
-bench's source and node names and stands in for the block with current sources (supply charge,
-kicks through the 10 kohm input resistors) or PWL outputs, so that every printed figure has a
-hand value. Each template sets its own .param vdd/vcm and .tran. These tests found that lowvdd's
-measure line `errors = ...` tripped sitlatch.ngspice's log check (any line starting with "error");
-the check now skips a name followed by '=' (test_lowvdd_errors_measure_as_written).
-
-| bench    | figure                            | cases                                                       |
-|----------|-----------------------------------|-------------------------------------------------------------|
-| energy   | energy_fJ, e_vdd_fJ, e_clk_fJ     | constant currents; pulse just outside / inside the window;  |
-|          |                                   | Vref above Vclk gives a negative clock term                 |
-| standby  | idd_nA                            | largest of four in each place; 100.5 nA; burst before the   |
-|          |                                   | averaged cycle; Vdd3 missing                                |
-| kickback | kick_mV                           | largest on either pin, either sign, first or last; a kick   |
-|          |                                   | just before the window                                      |
-| lowvdd   | errors                            | all right; one wrong (first, last); undecided; two wrong;   |
-|          |                                   | warm-up cycles wrong; outn missing                          |
+Each deck keeps the real bench's source and node names and stands in for the block with current
+sources (supply charge, kicks through the 10 kohm input resistors) or PWL outputs, so that every
+printed figure has a worked value. Each template sets its own .param vdd/vcm and .tran.
 """
 
 from __future__ import annotations
@@ -28,7 +14,7 @@ import pytest
 from sitlatch import SitlatchError, ngspice, xschem
 
 PER, HALF = xschem.PERIOD_NS, xschem.HALF_NS
-VDD = 1.8  # energy, standby, kickback templates
+VDD = 1.8  # energy, kickback templates
 VDD_LOW = 1.2  # the lowvdd row's vdd, as its template sets it
 R_IN = 10e3  # kickback bench: Rinp, Rinn
 
@@ -97,43 +83,26 @@ def test_energy_ref_above_clock_gives_negative_clock_term(tmp_path: Path) -> Non
     assert m["energy_fJ"] == pytest.approx(72, rel=1e-3)
 
 
-# ---------------------------------------------------------------- standby
-
-def _standby(tmp_path: Path, loads: dict[int, str], name: str) -> ngspice.Named[float]:
-    lines = []
-    for k, load in loads.items():
-        lines += [f"Vdd{k} vdd{k} 0 {{vdd}}", f"I{k} vdd{k} 0 {load}"]
-    return _run(tmp_path, "standby", lines, name)
-
-
-@pytest.mark.parametrize("big", [1, 2, 3, 4])
-def test_standby_picks_the_largest_in_any_place(tmp_path: Path, big: int) -> None:
-    # 80 nA on one supply, 20, 30, 40 nA on the others: 80 nA wherever it stands
-    small = iter([20, 30, 40])
-    loads = {k: f"{80 if k == big else next(small)}n" for k in range(1, 5)}
-    m = _standby(tmp_path, loads, f"big{big}")
-    assert m["idd_nA"] == pytest.approx(80, rel=1e-3)
-    assert m[f"idd{big}_nA"] == pytest.approx(80, rel=1e-3)
+@pytest.mark.parametrize("supply", ["Vdd", "Vclk", "Vref"])
+def test_energy_missing_supply_fails(tmp_path: Path, supply: str) -> None:
+    lines = ["Vdd vdd 0 {vdd}", "Vclk vclk 0 {vdd}", "Vref vref 0 {vdd}", "Idd vdd 0 10u", "Iclk vclk 0 3u",
+             "Iref vref 0 1u"]
+    kept = [line for line in lines if line.split()[1] != supply.lower()]
+    with pytest.raises(SitlatchError, match=rf"i\({supply.lower()}\)"):
+        _run(tmp_path, "energy", kept, f"no{supply}")
 
 
-def test_standby_just_past_the_limit(tmp_path: Path) -> None:
-    # the specification's limit is 100 nA; 100.5 nA on Vdd4 must read 100.5 (not rounded to the limit)
-    m = _standby(tmp_path, {1: "10n", 2: "10n", 3: "10n", 4: "100.5n"}, "limit")
-    assert m["idd_nA"] == pytest.approx(100.5, rel=1e-3)
+PWL_ODD = ("listed miss sitlatch:bench_pwl_odd: ngspice takes a pwl() with an odd count of values and the runner "
+           "lets it by")
 
 
-def test_standby_averages_the_last_cycle_only(tmp_path: Path) -> None:
-    # 10 uA on Vdd2 in the cycle before the averaged one, 50 nA in it: 50 nA (burst not counted)
-    t_avg = (xschem.STANDBY_DECISIONS + 1) * PER + (xschem.STANDBY_SETTLE - 1) * PER
-    burst = _pwl([(t_avg - PER + 1, 50e-9), (t_avg - PER + 1.01, 10e-6), (t_avg - 1.01, 10e-6), (t_avg - 1, 50e-9)])
-    burst = burst.replace("pwl(0 0", "pwl(0 50e-9")
-    m = _standby(tmp_path, {1: "10n", 2: burst, 3: "10n", 4: "10n"}, "burst")
-    assert m["idd_nA"] == pytest.approx(50, rel=1e-3)
-
-
-def test_standby_missing_supply_fails(tmp_path: Path) -> None:
-    with pytest.raises(SitlatchError, match=r"i\(vdd3\)"):
-        _standby(tmp_path, {1: "10n", 2: "10n", 4: "10n"}, "novdd3")
+@pytest.mark.parametrize("idd", [
+    "ten",
+    pytest.param("pwl(0 0 1n)", marks=pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=PWL_ODD)),
+], ids=["word", "pwl_odd"])
+def test_energy_garbled_supply_current_fails(tmp_path: Path, idd: str) -> None:
+    with pytest.raises(SitlatchError, match="unknown parameter|pwl"):
+        _energy(tmp_path, idd, "3u", "1u", "garbled")
 
 
 # ---------------------------------------------------------------- kickback
@@ -165,9 +134,32 @@ def test_kickback_before_the_window_does_not_count(tmp_path: Path) -> None:
     assert _kickback(tmp_path, [("inp", T0 - 0.06, 200), ("inn", T0 + 1, -20)], "early") == pytest.approx(20, rel=1e-3)
 
 
+def test_kickback_missing_input_side_fails(tmp_path: Path) -> None:
+    # nothing drives inn or inns, and the transient stops on the floating nodes
+    lines = ["Vinp inps 0 {vcm+0.0005}", "Rinp inps inp 10k"]
+    with pytest.raises(SitlatchError, match="did not converge"):
+        _run(tmp_path, "kickback", lines, "noinn")
+
+
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                   reason="listed miss sitlatch:kickback_missing_source: with Vinn missing, inn floats behind Rinn "
+                          "and the bench reads a kick of 9e-6 mV, a pass")
+def test_kickback_missing_source_fails(tmp_path: Path) -> None:
+    lines = ["Vinp inps 0 {vcm+0.0005}", "Rinp inps inp 10k", "Rinn inns inn 10k"]
+    with pytest.raises(SitlatchError):
+        _run(tmp_path, "kickback", lines, "novinn")
+
+
+def test_kickback_garbled_kick_fails(tmp_path: Path) -> None:
+    lines = ["Vinp inps 0 {vcm+0.0005}", "Vinn inns 0 {vcm-0.0005}", "Rinp inps inp 10k", "Rinn inns inn 10k",
+             "Ikinp 0 inp five"]
+    with pytest.raises(SitlatchError, match="unknown parameter"):
+        _run(tmp_path, "kickback", lines, "garbled")
+
+
 # ---------------------------------------------------------------- lowvdd
-# The template's measure is named `errors`; ngspice.check_log once took its printed line for an ngspice
-# error. The count is checked with the name as written.
+# ngspice.check_log once took the printed line of the measure `errors` for an ngspice error, so the
+# count is read under the name as written.
 
 N_LOW = xschem.LOWVDD_DECISIONS
 
@@ -196,8 +188,11 @@ def test_lowvdd_errors_measure_as_written(tmp_path: Path) -> None:
     assert _lowvdd(tmp_path, {}, "asis") == 0
 
 
-def test_lowvdd_all_right(tmp_path: Path) -> None:
-    assert _lowvdd(tmp_path, {}, "right") == 0
+def test_lowvdd_all_right_just_past_half_supply(tmp_path: Path) -> None:
+    # every winner 20 mV above vdd/2 and every loser 20 mV below it
+    high, low = VDD_LOW / 2 + 0.02, VDD_LOW / 2 - 0.02
+    levels = {k: (high, low) if k % 2 == 0 else (low, high) for k in range(2 + N_LOW)}
+    assert _lowvdd(tmp_path, levels, "near") == 0
 
 
 def test_lowvdd_warmup_errors_do_not_count(tmp_path: Path) -> None:

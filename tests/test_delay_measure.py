@@ -48,7 +48,7 @@ def _outputs(cycles: dict[int, tuple[str, float, float, float]]) -> tuple[str, s
 
 
 def _run(tmp_path: Path, cycles: dict, name: str = "d") -> float:
-    measures = xschem._env().get_template("delay.spice.j2").render(period_ns=PER, half_ns=HALF)
+    measures = xschem.measures("delay")
     outp, outn = _outputs(cycles)
     deck = "\n".join([
         "* delay measurement on made-up waveforms",
@@ -96,7 +96,7 @@ def test_wrong_decision_voids_the_run(tmp_path: Path) -> None:
 
 def test_missing_measure_input_fails(tmp_path: Path) -> None:
     # no clk edge at all: the clock measure cannot trigger
-    measures = xschem._env().get_template("delay.spice.j2").render(period_ns=PER, half_ns=HALF)
+    measures = xschem.measures("delay")
     deck = "* no clock\nVclk clk 0 0\nVoutp outp 0 0\nVoutn outn 0 0\n" + measures + "\n.end\n"
     with pytest.raises(SitlatchError):
         ngspice.run(deck, tmp_path / "noclk")

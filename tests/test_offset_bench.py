@@ -9,18 +9,20 @@ Each case places the thresholds relative to c, the bisection's result, which `bi
 by the same rule; so every printed figure has a hand value. The sources Vinp and Vinn are the bench's
 own (`xschem._ramp_pwl`), and the clock is the bench's ideal pulse without the driver.
 
-| case                                   | thresholds, mV from c (up, down) | expected                       |
-|----------------------------------------|----------------------------------|--------------------------------|
-| crossing just inside a ramp's range    | +2.9 or -2.9 on one ramp         | that ramp at +-2.875 mV         |
-| crossing just outside a ramp's range   | +3.1 or -3.1 on one ramp         | void: no vos_mV                 |
-| up and down unequal, in both orders    | (+1.1, -0.9) and (-0.9, +1.1)    | 1.125 and -0.875; the same mean |
-| sign                                   | threshold +-7.3 mV (all three)   | vos_mV +-7.3 to a quarter step  |
-| whole range (design review R6)         | +-1.15 V at vcm 0.6 and 1.2      | found; +-1.25 V is void         |
-| alternating within 1 mV (memory)       | +-1 mV, cycle by cycle           | the middle of the stretch       |
-| alternating within 4 mV                | +-4 mV: past both ends           | void                            |
-| never flips: stuck high, stuck low,    |                                  | void                            |
-| inverted, outputs both at vdd/2        |                                  |                                 |
-| garbled or missing input               | outn missing; vcm not a number   | the run fails                   |
+| case                                   | thresholds, mV from c (up, down) | expected                          |
+|----------------------------------------|----------------------------------|-----------------------------------|
+| crossing just inside a ramp's range    | +2.9 or -2.9 on one ramp         | that ramp at +-2.875 mV, no slide  |
+| crossing just outside a ramp's range   | +3.1 or -3.1 on one ramp         | that ramp at +-3.125 mV, one slide |
+| crossing at the reach of the slides    | +-26.9 or +-27.1 on one ramp     | +-26.875 mV after 4 slides; void   |
+| up and down unequal, in both orders    | (+1.1, -0.9) and (-0.9, +1.1)    | 1.125 and -0.875; the same mean    |
+| sign                                   | threshold +-7.3 mV (all three)   | vos_mV +-7.3 to a quarter step     |
+| whole range (design review R6)         | +-1.15 V at vcm 0.6 and 1.2      | found; +-1.25 V is void            |
+| alternating within 1 mV (memory)       | +-1 mV, cycle by cycle           | the middle of the stretch          |
+| alternating within 1 mV, 8.6 to 9.4 mV | one slide ends inside the stretch | re-centred: read within a step   |
+| alternating within 4 mV                | +-4 mV: past both ends           | void, no slide                     |
+| never flips: stuck high, stuck low,    |                                  | void after 4 slides a ramp         |
+| inverted, outputs both at vdd/2        |                                  |                                    |
+| garbled or missing input               | outn missing; vcm not a number   | the run fails                      |
 
 A void run prints no vos_mV (it echoes why), so sitlatch.ngspice raises on the missing measure, as
 signoff counts the run as one that gave no value.
@@ -48,6 +50,9 @@ PER, HALF = xschem.PERIOD_NS, xschem.HALF_NS
 VDD = 1.8
 N = xschem.OFFSET_RAMP_DECISIONS
 STEP_MV, RAMP_MV = xschem.OFFSET_STEP_MV, xschem.OFFSET_RAMP_MV
+SLIDES = xschem.OFFSET_SLIDES
+REACH_MV = RAMP_MV + SLIDES * (N - 1) * STEP_MV  # 27 mV
+N_BISECT = 12  # 2.4 V (or 3.6 V at vcm 0.9) halved to under 1 mV
 TOL = 1e-3  # mV: ngspice prints six digits
 
 
@@ -67,7 +72,8 @@ def bisect(vcm: float, thr_v: float) -> float:
 
 def cell_mV(rel_mV: float) -> float:
     """Where a ramp over c +- RAMP_MV in STEP_MV steps reads a threshold rel_mV from c: the middle of
-    the step that holds it."""
+    the step that holds it. A slide moves the ramp by a whole number of steps, so the same grid holds
+    past the ramp's ends."""
     k = int((rel_mV + RAMP_MV) // STEP_MV)
     return -RAMP_MV + (k + 0.5) * STEP_MV
 
@@ -145,8 +151,7 @@ def test_bisection_ends_within_1_mV_where_the_hand_rule_does(tmp_path: Path, vcm
     res, c = run(tmp_path, f"b{vcm}", vcm=vcm, thr_mV=-12.34)
     assert res.measures["bisect_mV"] == pytest.approx(c, abs=TOL)
     assert abs(c + 12.34) < xschem.OFFSET_BISECT_MV / 2
-    n_bisect = res.measures["decisions"] - 2 * N
-    assert n_bisect == 12  # 2.4 V (or 3.6 V at vcm 0.9) halved to under 1 mV
+    assert res.measures["decisions"] - 2 * N == N_BISECT
     assert res.measures["vos_mV"] == pytest.approx(cell_mV(0.1) + c, abs=TOL)
 
 
@@ -156,7 +161,8 @@ def test_bisection_ends_within_1_mV_where_the_hand_rule_does(tmp_path: Path, vcm
 ], ids=["0.6+1.15", "0.6-1.15", "1.2+1.15", "1.2-1.15", "0.6+1.25", "1.2-1.25"])
 def test_the_whole_differential_range_is_searched(tmp_path: Path, vcm: float, thr_mV: float, found: bool) -> None:
     """Design review R6: an offset of hundreds of mV (w_halved at vcm 1.2 needs 328 mV) is found, up
-    to the rails (vd_max = 1.2 V at vcm 0.6 and 1.2); beyond them the run is void."""
+    to the rails (vd_max = 1.2 V at vcm 0.6 and 1.2). The slides reach REACH_MV past the bisection's
+    end, and beyond that the run is void."""
     res, _ = run(tmp_path, "r", vcm=vcm, thr_mV=thr_mV, up_mV=None, down_mV=None)
     if found:
         assert res.measures["vos_mV"] == pytest.approx(thr_mV, abs=STEP_MV / 2 + TOL)
@@ -183,16 +189,53 @@ def test_crossing_just_inside_a_ramp(tmp_path: Path, ramp: str, rel_mV: float) -
     assert abs(cell_mV(rel_mV)) == pytest.approx(RAMP_MV - STEP_MV / 2)
     want = (cell_mV(kw["up_mV"]) + cell_mV(kw["down_mV"])) / 2 + c
     assert res.measures["vos_mV"] == pytest.approx(want, abs=TOL)
+    assert res.measures["slides_up"] == 0 and res.measures["slides_down"] == 0
+    assert res.measures["decisions"] == N_BISECT + 2 * N
+
+
+def one_ramp(ramp: str, rel_mV: float) -> dict[str, float]:
+    """Thresholds for run(): rel_mV on the named ramp, 0.1 mV on the other."""
+    return {"up_mV": rel_mV, "down_mV": 0.1} if ramp == "up" else {"up_mV": 0.1, "down_mV": rel_mV}
 
 
 @pytest.mark.parametrize("ramp", ["up", "down"])
 @pytest.mark.parametrize("rel_mV", [3.1, -3.1])
-def test_crossing_just_outside_a_ramp_voids_the_run(tmp_path: Path, ramp: str, rel_mV: float) -> None:
-    kw = {"up_mV": rel_mV, "down_mV": 0.1} if ramp == "up" else {"up_mV": 0.1, "down_mV": rel_mV}
-    res, _ = run(tmp_path, "out", **kw)
-    assert void(res)
-    with pytest.raises(SitlatchError, match="vos_mv"):
-        res.measures["vos_mV"]
+def test_crossing_just_outside_a_ramp_is_found_after_one_slide(tmp_path: Path, ramp: str, rel_mV: float) -> None:
+    """Every decision of that ramp reads one way, so it is run once more a ramp's length further on
+    and crosses there, in the middle of the step that holds the threshold."""
+    kw = one_ramp(ramp, rel_mV)
+    res, c = run(tmp_path, "out", **kw)
+    assert res.measures[f"{ramp}_mV"] - c == pytest.approx(cell_mV(rel_mV), abs=TOL)
+    assert abs(cell_mV(rel_mV)) == pytest.approx(RAMP_MV + STEP_MV / 2)
+    want = (cell_mV(kw["up_mV"]) + cell_mV(kw["down_mV"])) / 2 + c
+    assert res.measures["vos_mV"] == pytest.approx(want, abs=TOL)
+    other = "down" if ramp == "up" else "up"
+    assert res.measures[f"slides_{ramp}"] == 1 and res.measures[f"slides_{other}"] == 0
+    assert res.measures["decisions"] == N_BISECT + 3 * N
+
+
+@pytest.mark.parametrize("ramp", ["up", "down"])
+@pytest.mark.parametrize("rel_mV", [REACH_MV - 0.1, -(REACH_MV - 0.1), REACH_MV + 0.1, -(REACH_MV + 0.1)],
+                         ids=["+inside", "-inside", "+outside", "-outside"])
+def test_crossing_at_the_reach_of_the_last_slide(tmp_path: Path, ramp: str, rel_mV: float) -> None:
+    """0.1 mV inside the last slide's end the crossing is found after SLIDES slides. 0.1 mV past it
+    the last run still reads all one way, and the run is void."""
+    kw = one_ramp(ramp, rel_mV)
+    res, c = run(tmp_path, "reach", **kw)
+    other = "down" if ramp == "up" else "up"
+    assert res.measures[f"slides_{ramp}"] == SLIDES and res.measures[f"slides_{other}"] == 0
+    assert res.measures["decisions"] == N_BISECT + (2 + SLIDES) * N
+    if abs(rel_mV) < REACH_MV:
+        assert res.measures[f"{ramp}_mV"] - c == pytest.approx(cell_mV(rel_mV), abs=TOL)
+        assert abs(cell_mV(rel_mV)) == pytest.approx(REACH_MV - STEP_MV / 2)
+        assert res.measures[f"flips_{ramp}"] == 1
+        want = (cell_mV(kw["up_mV"]) + cell_mV(kw["down_mV"])) / 2 + c
+        assert res.measures["vos_mV"] == pytest.approx(want, abs=TOL)
+    else:
+        assert res.measures[f"flips_{ramp}"] == 0
+        assert void(res)
+        with pytest.raises(SitlatchError, match="vos_mv"):
+            res.measures["vos_mV"]
 
 
 @pytest.mark.parametrize("up_mV, down_mV", [(1.1, -0.9), (-0.9, 1.1)], ids=["up_above", "up_below"])
@@ -228,19 +271,43 @@ def test_alternating_stretch_inside_the_ramps_reads_its_middle(tmp_path: Path) -
     assert res.measures["down_mV"] == pytest.approx(want_down, abs=TOL)
     assert res.measures["vos_mV"] == pytest.approx((want_up + want_down) / 2, abs=TOL)
     assert abs(res.measures["vos_mV"] - thr_mV) <= STEP_MV
+    assert res.measures["slides_up"] == 0 and res.measures["slides_down"] == 0
+
+
+@pytest.mark.parametrize("rel_mV", [8.6, 9.0, 9.4])
+def test_an_alternating_stretch_across_a_slid_ramps_end_is_recentred(tmp_path: Path, rel_mV: float) -> None:
+    """A comparator alternating within 1 mV of a threshold 8.6 to 9.4 mV from c (the same on both ramps):
+    each ramp slides once, ends inside the stretch with mixed decisions, and is run again centred on its
+    first change of decision, which holds the stretch whole. Read within a step of the threshold."""
+    res, c = run(tmp_path, "recentre", thr_mV=0.37, up_mV=rel_mV, down_mV=rel_mV, out="alternating", alt_mV=1.0)
+    assert res.measures["slides_up"] == 2 and res.measures["slides_down"] == 2
+    assert res.measures["vos_mV"] == pytest.approx(c + rel_mV, abs=STEP_MV)
 
 
 def test_alternating_stretch_wider_than_the_ramps_voids_the_run(tmp_path: Path) -> None:
     """Alternating within 4 mV of the threshold: the ramps (+-3 mV) start and end inside the stretch, so
-    neither runs from its own side to the other. The crossing is not inside the ramps: void."""
+    neither runs from its own side to the other. Both ramps read 0 at their first and last decisions,
+    and alternate between. The bench slides only a ramp whose decisions all read one way, so neither
+    slides and the run is void. Had the up ramp been slid on its last decision (on its starting side)
+    and the down ramp on its first (on its far side), both would have moved 6 mV up onto the upper
+    edge of the stretch and read it, about 3.4 mV above the middle (3.8 mV against 0.37 mV)."""
     res, c = run(tmp_path, "alt4", thr_mV=0.37, up_mV=None, down_mV=None, out="alternating", alt_mV=4.0)
+    up = alternating_decisions(c, 0.37, +1, 4.0)
+    down = alternating_decisions(c, 0.37, -1, 4.0)
+    assert up[0] == up[-1] == down[0] == down[-1] == 0 and 0 < sum(up) < N and 0 < sum(down) < N
     assert res.measures["flips_up"] == N - 1 and res.measures["flips_down"] == N - 1
+    assert res.measures["slides_up"] == 0 and res.measures["slides_down"] == 0
     assert void(res)
 
 
 @pytest.mark.parametrize("out", ["high", "low", "inverted", "undecided"])
 def test_a_comparator_that_never_flips_voids_the_run(tmp_path: Path, out: str) -> None:
+    """Each ramp reads all one way (inverted: the bisection ends at a rail, past the threshold), so it
+    takes every slide and still does not cross."""
     res, _ = run(tmp_path, out, thr_mV=0.37, up_mV=None, down_mV=None, out=out)
+    assert res.measures["slides_up"] == SLIDES and res.measures["slides_down"] == SLIDES
+    assert res.measures["flips_up"] == 0 and res.measures["flips_down"] == 0
+    assert res.measures["decisions"] == N_BISECT + 2 * (1 + SLIDES) * N
     assert void(res)
 
 

@@ -1,11 +1,12 @@
-** delay bench (architecture section 2; second review of the plan, case 1).
+** delay bench.
 ** Two warm-up decisions at +1 mV and -1 mV, then +1 mV (cycle 3) and -1 mV (cycle 4),
 ** the inputs changed while clk is low. Delay: clk crossing vdd/2 to the moment after which the
 ** deciding output stays above vdd/2 and the other below it (the last such crossing in the
 ** evaluation phase). A run with no such moment voids (the measure fails); a decision that is
 ** lost again before clk falls prints 1e6 ps, which fails the row.
 .param vdd=1.8 vcm=0.9
-.tran 2p {{ 4 * period_ns }}n
+.option klu
+.tran {{ tstep }} {{ 4 * period_ns }}n
 Bokp okp 0 V = min(v(outp)-vdd/2, vdd/2-v(outn))
 Bokn okn 0 V = min(v(outn)-vdd/2, vdd/2-v(outp))
 .meas tran tclk3 when v(clk)='vdd/2' rise=3

@@ -1,4 +1,4 @@
-** energy bench (architecture section 2; design review R3).
+** energy bench.
 ** Two warm-up decisions, then {{ n }} decisions at 1 mV overdrive of alternating sign, inputs
 ** changed while clk is low. Energy a comparison = (charge from the block's vdd pin + charge from
 ** the loaded clock driver's supply - charge from the identical unloaded driver's supply) * vdd / {{ n }}.
@@ -7,6 +7,7 @@
 ** twin (Vref) removes the driver's own crowbar and drain charge. Currents out of a supply read
 ** negative in ngspice, hence the minus signs.
 .param vdd=1.8 vcm=0.9
+.option klu
 .tran 2p {{ (2 + n) * period_ns }}n 0 20p
 .meas tran q_vdd integ i(Vdd) from={{ 2 * period_ns }}n to={{ (2 + n) * period_ns }}n
 .meas tran q_clk integ i(Vclk) from={{ 2 * period_ns }}n to={{ (2 + n) * period_ns }}n

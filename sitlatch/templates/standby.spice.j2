@@ -1,13 +1,54 @@
-** standby bench (architecture section 2; design review R2).
-** Four copies of the block, each on its own metered supply (Vdd1 to Vdd4) and its own clock:
-** 1 decides at +1 mV and stops with clk low, 2 at +1 mV with clk high, 3 at -1 mV with clk low,
-** 4 at -1 mV with clk high (a stopped state is reached by a transient, never by a bare .op, which
-** would sit on the latch's metastable point). After the stop each settles {{ settle }} cycles; its
-** current is the average over the last one. idd_nA is the largest of the four.
+** standby bench: four copies of the block, each on its own metered supply (Vdd1 to Vdd4) and clock.
+** Copies 1 and 2 decide at +1 mV, 3 and 4 at -1 mV; 1 and 3 stop with clk low, 2 and 4 with clk high.
+** A transient of {{ decisions }} decisions and the stop reaches the four states; each is then read by .op held
+** by .nodeset at that copy's own final voltages. A bare .op of the clk-high state would sit on the
+** latch's metastable point, and settling it by transient takes thousands of cycles.
+** A run whose .op leaves a stopped state (a clk-high copy undecided or flipped, a clk-low copy not
+** reset) prints no idd_nA and is void.
 .param vdd=1.8 vcm=0.9
-.tran 100p {{ stop_ns + settle * period_ns }}n 0 {{ period_ns / 10 }}n
-{% for k in range(1, 5) -%}
-.meas tran i{{ k }} avg i(Vdd{{ k }}) from={{ stop_ns + (settle - 1) * period_ns }}n to={{ stop_ns + settle * period_ns }}n
-.meas tran idd{{ k }}_nA param='abs(i{{ k }})*1e9'
+.param ckop=0
+.csparam vhalf='vdd/2' vquarter='vdd/4'
+{% for node in nodes -%}
+.param ns{{ loop.index }}=0
+.nodeset v({{ node }})={ns{{ loop.index }}}
 {% endfor -%}
-.meas tran idd_nA param='max(max(idd1_nA, idd2_nA), max(idd3_nA, idd4_nA))'
+.option klu
+.control
+save {% for node in nodes %}v({{ node }}) {% endfor %}
+tran {{ tstep }} {{ stop_ns }}n 0 {{ tstep }}
+let last = length(time) - 1
+{% for node in nodes -%}
+let ns = v({{ node }})[last]
+alterparam ns{{ loop.index }} = $&ns
+{% endfor -%}
+{% for copy in copies -%}
+let d = v(outp{{ copy.k }})[last] - v(outn{{ copy.k }})[last]
+set tran_d{{ copy.k }} = $&d
+{% endfor -%}
+alterparam ckop = 1
+reset
+op
+let held = 1
+{% for copy in copies -%}
+let idd{{ copy.k }}_nA = abs(i(vdd{{ copy.k }}))*1e9
+{% if copy.stop == "high" -%}
+let d = v(outp{{ copy.k }}) - v(outn{{ copy.k }})
+let kept = (abs(d) gt vhalf) & (d*$tran_d{{ copy.k }} gt 0) & (v(clk{{ copy.k }}) gt vhalf)
+{% else -%}
+let kept = (v(outp{{ copy.k }}) lt vquarter) & (v(outn{{ copy.k }}) lt vquarter) & (v(clk{{ copy.k }}) lt vquarter)
+{% endif -%}
+if kept eq 0
+  echo standby: copy {{ copy.k }} left its stopped state (clk {{ copy.stop }}) in the .op
+end
+let held = held & kept
+{% endfor -%}
+print {% for copy in copies %}idd{{ copy.k }}_nA {% endfor %}
+if held
+  let each = vector({{ copies | length }})
+{% for copy in copies %}  let each[{{ loop.index0 }}] = idd{{ copy.k }}_nA
+{% endfor %}  let idd_nA = vecmax(each)
+  print idd_nA
+else
+  echo standby: a stopped state was not held, so no idd_nA: this run is void
+end
+.endc

@@ -1,44 +1,65 @@
-# Budget: cost of a simulation, extracted against schematic (design review R9)
+# Simulation budget
 
-Measured by `make budget` (`python -m sitlatch.budget dtdc`), which runs the dtdc delay bench for
-1 us, 200 decisions at 200 MS/s with +-1 mV alternating every cycle, tt, 27 C, vcm 0.9 V, one ngspice
-thread, saving only outp, outn and clk. Core-seconds are the CPU time (user + system) of the ngspice
-process as the operating system counts it, model loading included (about 3 s a run).
+Every budget of the plan is per run and in core-seconds: the CPU time (user and system) of the
+ngspice process as the operating system counts it, model loading included (about 3 s a run). A run's
+cost is cut, never the count of runs, corners, common modes or samples.
 
-Run: commit c092ee7, 2026-12-24, on this project's 2-core machine, one run each, nothing else running.
+## The dtdc sign-off run
 
-| netlist | devices | resistors | capacitors | decisions | core-s | core-s a decision |
-|---|---|---|---|---|---|---|
-| schematic (`build/dtdc/dtdc.spice`) | 20 | 0 | 0 | 200 | 14.4 | 0.07 |
-| extracted, RC (`build/signoff/dtdc/netlists/dtdc.spice`) | 34 | 753 | 339 | 200 | 131.7 | 0.64 |
+One `signoff run signoff/dtdc.toml` makes 135 bench runs on the extracted netlist (delay 15, energy
+15, standby 10, kickback 10, lowvdd 5, offset 80), then the planted faults, of which w_halved runs
+the 80 offset samples again on its copy. Each bench run below was run again alone from the deck
+and netlist that signoff wrote (two at a time on this machine's 8 cores, 2026-12-25 between 07:00
+and 07:05 UTC, design of commit b3877e3 with the work on the budget uncommitted), and timed by
+`/usr/bin/time`.
 
-The extracted netlist costs 9.1 times the schematic. A second reading of the same runs: the wall time
-of the whole command, 2 min 26 s on an idle machine with one thread a run, against the sum of the two
-CPU times, 146 s. What that means for the per-run budgets of
-architecture section 7 (estimates from the line above, not measured runs):
+| bench | runs | budget a run | core-s at tt | slowest found | before the cut |
+|---|---|---|---|---|---|
+| delay | 15 | 30 s | 9.9 (vcm 0.9) | 11.1 (ss_hot vcm 1.2) | 56 to 132 |
+| energy | 15 | 30 s | 8.5 (vcm 0.9) | 8.5 | 29 to 49 |
+| standby | 10 | 30 s | 13.6 (vcm 0.6) | 16.6 (ff_hot vcm 1.2) | 1,238 to 1,621 |
+| kickback | 10 | 30 s | 9.2 (vcm 0.6) | 10.6 (ss_cold vcm 1.2) | 88 to 102 |
+| lowvdd | 5 | 30 s | 12.1 | 12.7 (ff_cold) | 50 to 58 |
+| offset | 80 | 30 s | 26.5 (vcm 0.6, sample 1) | 30.7 (vcm 1.2, sample 1) | 17 to 19 on the dense placement |
 
-| bench run | decisions | estimate on the extracted netlist | budget | |
-|---|---|---|---|---|
-| delay (4 cycles) | 4 | about 5 s | under 30 s | within |
-| offset sample | about 70 | about 45 s | under 30 s | over: per-run cost must come down (fewer resistors, coarser step) before the offset bench lands |
-| noise | at most 600, plus centring | about 400 s | under 300 s | over, for the same reason |
+"Before the cut" is ngspice's own elapsed time a run in the signoff runs of the same design, eight
+or more runs at a time (a CI trial on a clean clone of b3877e3 for delay and standby, `signoff sim
+signoff/dtdc.toml energy kickback lowvdd -j 4` on the same tree for the rest), so it reads somewhat
+high against a run alone.
 
-Per-run cost in the whole sign-off run, as ngspice reports it (its "Total elapsed time", on the
-extracted netlist, eight runs at a time on this machine's 8 cores, so each is slower than alone):
-`signoff run signoff/dtdc.toml` at commit 9dd024b, 2026-12-24; 5 min 45 s of wall time, 36 min of CPU.
+What set the cost, and what was done:
 
-| bench | runs | seconds a run, least to most | budget a run (architecture section 7) | |
-|---|---|---|---|---|
-| delay | 15 | 12.1 to 16.0 | under 30 s | within |
-| energy | 15 | 4.0 to 5.7 | under 30 s | within |
-| standby | 10 | 144 to 209 | under 30 s | over: 2,000 cycles of settling at a step of at most 0.5 ns, four copies of the block; a coarser step (2.5 ns) read 14% low on the schematic and 5 ns read wrong, so the step stays until the settling is done another way |
-| kickback | 10 | 11.8 to 15.7 | under 30 s | within |
-| lowvdd | 5 | 7.5 to 8.7 | under 30 s | within |
+- Standby settled each stopped state by 2,000 cycles of transient at a step of at most 0.5 ns. It now
+  decides in two cycles, stops the clock, and reads each state by one `.op` held by `.nodeset` at that
+  copy's final voltages. Compared once on the extraction at ff_hot vcm 1.2 V: the 2,000-cycle bench
+  read 2.937 nA with clk low and 1.763 nA with clk high (1,269 core-s), the new one 2.883 and 1.763 nA.
+  The 1.9% of the clk-low state is what remained of the tail node's charging after 10 us, which the
+  old bench's own hand check had named.
+- Delay had no step limit of its own, so ngspice stepped at its 2 ps print step over 20 ns (10,071
+  points). It now steps at most 5 ps with the KLU solver. 1 ps steps read the same delay within
+  0.1 ps at tt vcm 0.9 V and ss_cold vcm 0.6 V; so do the 2 ps steps of before.
+- Energy, kickback and lowvdd use the KLU solver, which read the same figures to every printed digit
+  (energy 1408.79 fJ, lowvdd 8 errors at tt); kickback steps at most 5 ps (298.230 against 298.249 mV
+  with 2 ps steps at tt vcm 0.6 V).
+- The offset sample is at its budget on layout v2's extraction (2,017 resistors): 52 clocked cycles
+  of ramps at a step of at most 50 ps, which its accuracy needs (within 0.04 mV of 2 ps steps). The
+  compact layout, with fewer resistors, is the lever; the step stays.
 
-The whole CI trial on a clean clone of commit 4380077 (`.ci/run`: set-up, pytest, signoff on the
-primitives and on dtdc with all its benches at every corner) took 6 min 45 s of wall time and
-2,075 core-s (34 min 20 s user, 15 s system) on this machine's 8 cores; at commit c092ee7, with the
-delay bench alone, it took 79 s and 257 core-s.
+signoff gives each of the five planted faults an even share of its `-j`, and only w_halved
+simulates. With the default `-j` (the machine's cores) its 80 samples ran on one core, about 45 min
+in the run that first planted it (the spec check before it took 555 s of wall time on 8 cores).
+`make signoff` therefore passes `-j` as the cores times the faults, so that w_halved has every core.
+
+## A transient, extracted against schematic
+
+`make budget` (`python -m sitlatch.budget dtdc`) runs the delay bench for 1 us, 200 decisions with
++-1 mV alternating every cycle, tt, vcm 0.9 V, saving only outp, outn and clk. On the first cut
+(commit c092ee7, this project's 2-core machine, one run each, nothing else running):
+
+| netlist | devices | resistors | capacitors | core-s | core-s a decision |
+|---|---|---|---|---|---|
+| schematic | 20 | 0 | 0 | 14.4 | 0.07 |
+| extracted, RC | 34 | 753 | 339 | 131.7 | 0.64 |
 
 ## gm/ID tables
 
