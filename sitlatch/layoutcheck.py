@@ -1,38 +1,10 @@
-"""The project's own layout check (architecture section 5, "Own layout check"): KLayout Python on a block's GDS,
-not on the generator's intent.
+"""Usage: python -m sitlatch.layoutcheck build/dtdc/dtdc.gds      (or a block name: dtdc)
 
-    python -m sitlatch.layoutcheck build/dtdc/dtdc.gds      (or a block name: dtdc)
+The drawing is read from the GDS, never from the generator's intent.
 
-What it reads from the drawing:
-
-* nets: klayout.db.LayoutToNetlist over poly, source/drain diffusion (diff less poly), tap, licon, li, mcon,
-  met1 to met5 and their vias; a net is named by a port label on li or metal (met1.label, met3.label, ...)
-  and is otherwise nameless (compared by identity, printed as KLayout's $N).
-* gates: every piece of poly over diff; its gate net probed on the poly, its two source/drain nets probed on
-  the diffusion just outside its two edges (a net with several labels, a short, is named by all of them); NMOS or PMOS by nwell, lvt or hvt by lvtn or hvtp; W and L from
-  its box (L along the direction of its source and drain).
-
-What it checks, one line a miss:
-
-* input pairs: each polarity's gates on the input nets (inn, inp) form one row with one common source.
-  "not ABBA:" unless, read left to right, the runs of each device's gates read the same both ways, the two
-  ends are the same device and each device has gates on both sides of the row's centre.
-  "centroid off:" when the two devices' gate centroids (gate area weighted) lie further apart than a grid
-  step (5 nm); with an odd finger count, which cannot be split evenly about the centre, than the least gate
-  pitch over the finger count, plus the grid step.
-  "dummy missing:" unless the next gate past each end of the row, within the row's largest gate pitch (or
-  across a diffusion break of the kit's least size), is a dummy: gate and both sides on one net, W and L of
-  the pair's fingers.
-  "guard ring open:" unless one piece of tap of the right kind (p+ outside nwell around NMOS, n+ in nwell
-  around PMOS) has a hole that holds the pair, its dummies and their diffusion, and no other gate but
-  shorted ones. Any gap
-  opens a ring (a tap gap narrower than the tap's own space, 0.27 um, is a DRC error; the check allows none).
-* latch: every gate with a terminal on a latch net (outp, outn). "not mirrored:" unless the gate mirrored
-  about the cell's vertical axis (its bounding box's centre) lands exactly on a gate of the same kind, W and
-  L, whose nets are the images of its own (outp <-> outn, inp <-> inn, a nameless net always to the same one).
-
-Exit 0 with a summary when clean, 1 with the misses, 2 when the check cannot run (no or unreadable GDS, no
-single top cell, no input pair or latch found): a check that cannot run never passes.
+It prints one line a miss and exits 1, or a summary and 0 when clean. It exits 2 when the drawing cannot be
+judged (no or unreadable GDS, no single top cell, no input pair or latch found), so a check that cannot run
+never passes.
 """
 
 from __future__ import annotations
@@ -100,7 +72,13 @@ class Gate:
 
 
 class Drawing:
-    """A GDS read and extracted: its layers (merged, flat, nm), nets and gates."""
+    """A GDS read and extracted: its layers (merged, flat, nm), nets and gates.
+
+    Nets come from klayout.db.LayoutToNetlist over poly, source and drain diffusion (diff less poly), tap,
+    licon, li, mcon, met1 to met5 and their vias. A net is named by its port labels on li or metal (several
+    labels on one net mean a short) and is otherwise compared by identity. A gate is a piece of poly over
+    diff, NMOS or PMOS by nwell, lvt or hvt by lvtn or hvtp, with W and L from its box (L along the
+    direction of its source and drain)."""
 
     def __init__(self, path: Path) -> None:
         if not path.is_file():
@@ -180,9 +158,6 @@ class Drawing:
         return sorted(gates, key=lambda g: (g.box.left, g.box.bottom))
 
 
-# ---- the checks
-
-
 def _um(nm: float) -> str:
     return f"{nm / 1000:.3f}"
 
@@ -205,7 +180,18 @@ def centroid_limit_nm(counts: tuple[int, int], pitch_nm: float) -> float:
 
 
 def check_pair(d: Drawing, kind: str, inputs: tuple[str, str]) -> tuple[list[str], str]:
-    """The misses and the summary of one polarity's input pair."""
+    """The misses and the summary of one polarity's input pair.
+
+    The pair's gates must stand in one row on one common source. Read left to right, the runs of each
+    device's gates must read the same both ways, start and end with the same device, and give each device
+    gates on both sides of the row's centre ("not ABBA"). The gate centroids, weighted by gate area, must lie
+    within centroid_limit_nm of each other ("centroid off"). The next gate past each end, within the row's
+    largest gate pitch or across a diffusion break of the kit's least size, must be a dummy with its gate and
+    both sides on one net and the fingers' W and L ("dummy missing"). One piece of tap of the right kind
+    (p+ outside nwell for NMOS, n+ in nwell for PMOS) must have a hole that holds the pair, its dummies and
+    their diffusion and no other gate but shorted ones ("guard ring open"). Two pieces that meet only at a
+    corner point are not one piece. No gap is allowed in the ring, although signoff's DRC flags only a gap
+    narrower than the tap space of 0.27 um."""
     label = f"{'NMOS' if kind == 'n' else 'PMOS'} input pair {inputs[0]}/{inputs[1]}"
     pair = [g for g in d.gates if g.kind == kind and g.g.name in inputs]
     if {g.g.name for g in pair} != set(inputs):
@@ -250,7 +236,7 @@ def check_pair(d: Drawing, kind: str, inputs: tuple[str, str]) -> tuple[list[str
         misses.append(f"centroid off: {label}: centroids of {inputs[0]} and {inputs[1]} {_um(apart)} um apart "
                       f"(x {_um(ax)} : {_um(bx)} um), limit {_um(limit)} um ({counts[0]} and {counts[1]} fingers)")
 
-    # dummies: the next gate past each end, in the row, within its largest pitch or a minimum diffusion break
+    # dummies past both ends
     sd_out = kit.rule("licon.poly_space") + kit.rule("licon.size") + kit.rule("licon.diff_enc_one")
     reach = max(pitches + [pair[0].l + 1000 * (2 * sd_out + kit.rule("diff.space"))])
     row = [g for g in d.gates if g.kind == kind and g.box.top > lo and g.box.bottom < hi and g not in pair]
@@ -268,11 +254,15 @@ def check_pair(d: Drawing, kind: str, inputs: tuple[str, str]) -> tuple[list[str
         misses.append(f"dummy missing: {label}: {side} end (gate at {end.where()}): {found} within "
                       f"{_um(reach)} um past it, wants a shorted gate of W {_um(end.w)} x L {_um(end.l)} um")
 
-    # the ring: a hole of one piece of tap of the right kind holding the row, and no other gate
+    # tap ring
     members = pair + dummies
     body = db.Region([g.box for g in members])
     body = (d.region("diff").interacting(body) + body).merged()
     tap = d.region("tap") & d.region("nwell") if kind == "p" else d.region("tap") - d.region("nwell")
+
+    # KLayout's default merge joins two pieces that meet only at a corner point into one polygon with a
+    # hole. Merge with minimum coherence instead, so that only pieces sharing area or an edge form a ring.
+    tap = tap.merged(True, 0)
     others = db.Region([g.box for g in d.gates if g not in members and not g.shorted()])
     closed = False
     for piece in tap.each():
@@ -292,7 +282,9 @@ def check_pair(d: Drawing, kind: str, inputs: tuple[str, str]) -> tuple[list[str
 
 
 def check_latch(d: Drawing, latch: tuple[str, str]) -> tuple[list[str], str]:
-    """Every gate on a latch net has its mirror image about the cell's vertical axis."""
+    """Every gate on a latch net must have its mirror image about the cell's vertical axis (the centre of its
+    bounding box): a gate of the same kind, W and L whose nets are the images of its own, with outp and outn
+    swapped, inp and inn swapped and a nameless net always mapped to the same one ("not mirrored")."""
     gates = [g for g in d.gates if {p for n in (g.g, *g.sd) for p in n.name.split(",")} & set(latch)]
     if not gates:
         raise CannotRun(f"no gate on the latch nets {'/'.join(latch)}")

@@ -56,7 +56,8 @@ _MEASURE_FAILED = [
 # Lines that say the run failed, or that ngspice dropped part of the deck and ran on.
 _TROUBLE = re.compile(
     r"^\s*(error(?!\w*\s*=)|netlist line no\.|warning\s*:?\s*model issue)|simulation\(s\) aborted"
-    r"|simulation interrupted|analysis not run|fatal error|\bignored\b|too many args",
+    r"|simulation interrupted|analysis not run|fatal error|\bignored\b|too many args"
+    r"|warning from checkvalid: vector .* is not available",
     re.IGNORECASE,
 )
 _STOP = re.compile(r"simulation interrupted|fatal error", re.IGNORECASE)

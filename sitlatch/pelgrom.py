@@ -3,7 +3,7 @@
 
     sitlatch pelgrom                     build every missing or stale fit into build/pelgrom/
     sitlatch pelgrom nfet_01v8_lvt       one flavour
-    sitlatch pelgrom --markdown          also print the tables of docs/models.md
+    sitlatch pelgrom --markdown          also print the tables of doc/models.md
 
 Measurement. ngspice decks at the mismatch corner tt_mm, 27 C, with a fixed `.option seed`: every
 geometry is INSTANCES instances of the device on one shared gate and drain, and every instance draws
@@ -37,7 +37,7 @@ geometry, the held-out checks included, exceeds DEV_MAX = 35 %. Why these number
 N = 100 samples carries a sampling error of 1/sqrt(2(N-1)) = 7.1 %, so a right law leaves an rms of
 about 7 % (its own scatter about 1 %) and a largest deviation over 22 geometries of about 11 to 23 %
 (35 % is 4.9 sampling sigmas); a wrong area law (W L in place of sqrt(W L)) over areas 16x apart at
-each L misses by 2x at the ends, 50 to 100 %, and refitted to the measured spreads of docs/models.md
+each L misses by 2x at the ends, 50 to 100 %, and refitted to the measured spreads of doc/models.md
 it misses by an rms of 81 to 152 %. The beta spread follows no area law here (the kit draws no beta mismatch; what is
 measured is the VT draw seen through the mobility, correlation with dVT about -1): it is stored as
 a bound, the largest sigma_pair(dbeta/beta) * sqrt(W L) over the geometries, and no law is gated.
@@ -728,7 +728,7 @@ def ensure(flavours: Sequence[str] = FLAVOURS, plan: Plan = PLAN, where: Path = 
 # ---------------------------------------------------------------- report
 
 def markdown(fits: Mapping[str, Fit]) -> str:
-    """The tables of docs/models.md: per-geometry spreads and the law of each flavour."""
+    """The tables of doc/models.md: per-geometry spreads and the law of each flavour."""
     out = []
     for fl, f in fits.items():
         out += [f"### {fl}", "",
@@ -762,7 +762,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once (default 3)")
     parser.add_argument("--kit", default="sky130", help="process kit (sky130 only)")
     parser.add_argument("--force", action="store_true", help="rebuild even a fit that is up to date")
-    parser.add_argument("--markdown", action="store_true", help="print the tables of docs/models.md")
+    parser.add_argument("--markdown", action="store_true", help="print the tables of doc/models.md")
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
     try:

@@ -32,8 +32,10 @@ writes nothing. `--open ROW` lets the sizer write its best design with ROW left 
 in the objective and in signoff/pending with its figure; its limit is not changed): the written
 design.toml names it with the reason given.
 
-`--wiring NETLIST` adds the wiring capacitance per net of an extraction (the last layout's) to the
-equations' node capacitances: a first-order view of the layout, since the wiring changes as the sizes do.
+`--wiring FILE` adds the wiring capacitance per net of the last layout to the equations' node
+capacitances: a first-order view of the layout, since the wiring changes as the sizes do. FILE is a
+wiring table written by `python -m sitlatch.netcap --table` (a .csv such as designs/dtdc/wiring.csv,
+every net of it one of the design's) or an extracted netlist.
 
 Output: designs/dtdc/design.toml (sizes, predicted figures, the margin, the tables and the Pelgrom fit
 used), which `make` turns into the xschem views, the netlists and the layout. An override of a size
@@ -101,6 +103,7 @@ TOPOLOGY: tuple[tuple[str, str, str, str, str, str], ...] = (
     ("MIP", "pfet_01v8", "clkb", "clk", "vdd", "clock inverter PMOS"),
     ("MIN", "nfet_01v8", "clkb", "clk", "vss", "clock inverter NMOS"),
 )
+NETS = tuple(sorted({n for _, _, d, g, s, _ in TOPOLOGY for n in (d, g, s)} - {"vdd", "vss"}))
 FIXED: dict[str, tuple[float, float]] = {  # (w, l) before the variables apply: the first cut's sizes
     "MS1": (4.0, 0.15), "MS2": (4.0, 0.15), "MP1": (1.0, 0.25), "MP2": (1.0, 0.25), "MC1": (1.0, 0.25),
     "MC2": (1.0, 0.25), "MR1p": (0.5, 0.15), "MR2p": (0.5, 0.15), "MT2": (4.0, 0.25), "MLP1": (2.0, 0.25),
@@ -192,10 +195,12 @@ def read_spec(path: Path = LIMITS) -> tuple[list[tuple[str, str, float]], dict[s
     except (OSError, tomllib.TOMLDecodeError) as exc:
         raise SitlatchError(f"{path}: not a readable limits file ({exc})") from None
     try:
-        corners = [(c["name"], c["process"], float(c["temp"])) for c in data["corner"]]
+        corners = [(c["name"], c["process"], _figure(c["temp"])) for c in data["corner"]]
         specs = {s["name"]: s for s in data["spec"]}
-    except (KeyError, TypeError) as exc:
+    except KeyError as exc:
         raise SitlatchError(f"{path}: missing {exc} in [[corner]] or [[spec]]") from None
+    except (TypeError, ValueError) as exc:
+        raise SitlatchError(f"{path}: [[corner]] or [[spec]] garbled ({exc})") from None
     for _, process, temp in corners:
         if process not in gmid.PROCESSES or temp not in gmid.TEMPS:
             raise SitlatchError(f"{path}: corner {process} {temp:g} C has no gm/ID table")
@@ -208,13 +213,23 @@ def read_spec(path: Path = LIMITS) -> tuple[list[tuple[str, str, float]], dict[s
         s = specs[name]
         if "max" not in s:
             raise SitlatchError(f"{path}: row '{name}' has no max")
-        vcm = s.get("at", {}).get("vcm", [0.9])
-        vcms = tuple(float(v) for v in (vcm if isinstance(vcm, list) else [vcm]))
-        rows[kind] = Row(name, float(s["max"]), vcms, typical_only="samples" in s)
+        try:
+            vcm = s.get("at", {}).get("vcm", [0.9])
+            vcms = tuple(_figure(v) for v in (vcm if isinstance(vcm, list) else [vcm]))
+            rows[kind] = Row(name, _figure(s["max"]), vcms, typical_only="samples" in s)
+        except (AttributeError, TypeError, ValueError) as exc:
+            raise SitlatchError(f"{path}: row '{name}' garbled ({exc})") from None
     from sitlatch import xschem
 
     rows["reset"] = Row("reset (the sizer's own)", xschem.HALF_NS * 1e3 * RESET_FRACTION, (0.6, 1.2))
     return corners, rows
+
+
+def _figure(value: object) -> float:
+    """A number of the limits file: a finite int or float, never a bool or text."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{value!r} is not a finite number")
+    return float(value)
 
 
 _TABLES: dict = {}
@@ -234,17 +249,24 @@ def mismatch(flavour: str, w: float, l: float) -> tuple[float, float]:
 
 
 def read_wiring(path: Path) -> dict[str, float]:
-    """Capacitance per net (F) of an extracted netlist's parasitic capacitors (sitlatch.netcap): the
-    wiring of the last layout, which the equations then add to each node's device capacitance."""
+    """Capacitance per net (F) of the last layout's wiring, which the equations then add to each node's
+    device capacitance: a wiring table of sitlatch.netcap (.csv), or an extracted netlist's parasitic
+    capacitors."""
     from sitlatch import netcap
+
+    if path.suffix.lower() == ".csv":
+        table = netcap.read_table(path)
+        strangers = sorted(set(table) - set(NETS))
+        if strangers:
+            raise SitlatchError(f"{path}: {', '.join(strangers)} not a net of the dtdc (nets: {', '.join(NETS)})")
+        return {n: c * 1e-15 for n, c in sorted(table.items())}
 
     if not path.is_file():
         raise SitlatchError(f"{path}: no extracted netlist")
-    cc = netcap.read(path)
-    nets = {n for pair in cc for n in pair} - {"vss", "vdd", "0"}
-    if not nets:
+    wiring = netcap.wiring_fF(netcap.read(path))
+    if not wiring:
         raise SitlatchError(f"{path}: no parasitic capacitor found")
-    return {n: netcap.total(cc, n) * 1e-15 for n in sorted(nets)}
+    return {n: c * 1e-15 for n, c in wiring.items()}
 
 
 def predict(design: Design, corners: list[tuple[str, str, float]], rows: dict[str, Row],
@@ -458,7 +480,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--open", action="append", default=[], metavar="ROW=REASON",
                         help="write the best design with ROW unmet, for REASON (the row stays pending)")
     parser.add_argument("--wiring", type=Path, default=None,
-                        help="an extracted netlist whose wiring capacitance per net the equations add")
+                        help="a wiring table of sitlatch.netcap (.csv) or an extracted netlist, whose wiring "
+                             "capacitance per net the equations add")
     parser.add_argument("--maxiter", type=int, default=6)
     parser.add_argument("--popsize", type=int, default=5)
     parser.add_argument("--polish", type=int, default=40, help="evaluations of the local polish")

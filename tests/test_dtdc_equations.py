@@ -1,13 +1,11 @@
 """The dtdc equations (sitlatch.topologies.dtdc), each compared once with ngspice on the first cut's
-schematic at tt, 27 C, vcm 0.9 V, tightly enough to catch a factor of 2 or a swapped edge. The first
-cut's design point and xschem netlist are kept in tests/cases/dtdc_first_cut/ (the sizer's design has
-replaced it in designs/dtdc/); the benches are the committed bench decks (build/dtdc/benches, made by
-`make`) with that netlist in place of the block's. Needs the gm/ID tables in build/tables (`make tables`); without them
-the tests fail, they do not skip. About 40 s of ngspice in all.
+schematic at tt, 27 C, vcm 0.9 V. The first cut's design point and xschem netlist are kept in
+tests/cases/dtdc_first_cut/, and the benches are the committed bench decks (build/dtdc/benches) with
+that netlist in place of the block's. Without the gm/ID tables in build/tables the tests fail, they
+do not skip.
 
-Bands: each comparison's ratio (prediction over simulation) must lie in a band that its figure at
-twice or half the prediction would leave. Where the equations sit off the simulation, the band is
-placed around what they read, and the docstring says by how much they disagree.
+A prediction twice or half as large must leave each band. Where the equations sit off the
+simulation the test's docstring says by how much.
 """
 
 from __future__ import annotations
@@ -142,20 +140,28 @@ def test_standby_against_an_op_of_each_stopped_state(dv: eq.Devices, tmp_path: P
 
 # ---------------------------------------------------------------- offset
 
+SWITCH_REFERRAL_MISS = ("listed miss sitlatch:equation_switch_referral: the equations refer the 20 mV shift on MS1 "
+                        "to 4.07 mV at the input against the staircase's 2.5 mV (1.63, cause not found)")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=SWITCH_REFERRAL_MISS)
 def test_offset_referral_of_the_switch_pair(dv: eq.Devices, tmp_path: Path) -> None:
-    """A 20 mV threshold shift on MS1 (its gate driven 20 mV below fp) moves the input crossing by the
-    equations' MS1/MS2 referral, 20 mV x (1 - MC share) / integration gain, within [0.5, 2]; the
-    crossing moves towards negative inputs (MS1 weaker: fn falls slower, outp wins sooner)."""
+    """A 20 mV threshold shift on MS1 (its gate driven 20 mV below fp) against the equations' MS1/MS2 term
+    for a 20 mV VT difference of the pair. MS1 is weaker, so fn falls slower and outp wins at a lower
+    input. Each crossing is read to 0.25 mV, which leaves the 2.5 mV move good to about 20%. The band,
+    1/1.5 to 1.5 times the simulated move, fails a factor of 2 either way."""
+    def switch_only(flavour: str, w: float, l: float) -> tuple[float, float]:
+        return (0.02 if flavour == dv.dev("MS1").flavour else 0.0), 0.0
+
+    pred = eq.offset(dv, switch_only).terms_mV["MS1/MS2 VT"]
+
     base = staircase_crossing_mV(tmp_path / "base", "base", None)
     shifted = staircase_crossing_mV(tmp_path / "ms1", "ms1",
                                     ("XMS1 fn fp xn", "Vms1 fp_ms1 fp -0.02\nXMS1 fn fp_ms1 xn"))
     moved = base - shifted
-    pre = eq.preamp(dv)
-    vt_mc = COND.vdd - pre.v_s
-    share_mc = dv.op("MC1", vgs=vt_mc + 0.1, vds=COND.vdd - pre.v_s)["gm"] / pre.gm_regen
-    pred = 20 * (1 - share_mc) / pre.gain
-    assert moved > 0, (base, shifted)
-    assert 0.5 < pred / moved < 2, (pred, moved)
+    if moved <= 0:
+        pytest.fail(f"the crossing moved the wrong way: {base} mV to {shifted} mV")
+    assert 1 / 1.5 < pred / moved < 1.5, (pred, moved)
 
 
 def test_offset_sums_its_terms_in_quadrature(dv: eq.Devices) -> None:

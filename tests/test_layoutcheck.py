@@ -1,11 +1,3 @@
-"""The project's own layout check (sitlatch.layoutcheck) on made-up drawings at the edges of its limits, on the
-block as sitlatch.layout.blocks draws it, and on the planted faults of tests/faults applied to copies.
-
-The made-up drawings (built here, written to tmp_path; no GDS is committed) are rows of gates whose nets are
-given by li labels: an NMOS input pair on inn/inp with a common source, dummies and a p+ tap ring, and two
-cross-coupled latch gates on outp/outn at the far left and right (they set the cell's axis at x = 0).
-"""
-
 from __future__ import annotations
 
 import shutil
@@ -30,7 +22,7 @@ SOURCE = "tail"
 
 
 class Made:
-    """A made-up drawing in nm: fingers on diffusions, nets by li labels."""
+    """A made-up drawing in nm, built here and written to tmp_path: fingers on diffusions, nets by li labels."""
 
     def __init__(self) -> None:
         self.layout = db.Layout()
@@ -71,10 +63,15 @@ def strips_for(roles: list[str], first: str) -> tuple[list[str], list[str]]:
 
 
 def made(segments: list[tuple[list[str], str]], shift: dict[int, int] | None = None, ring_gap: int | None = None,
-         latch_w: tuple[int, int] = (W, W), ring: bool = True) -> Made:
+         latch_w: tuple[int, int] = (W, W), ring: bool = True, kind: str = "n",
+         corner: tuple[str, int] | None = None) -> Made:
     """A pair row from (roles, first strip) segments laid out centred on x = 0, one segment optionally shifted
-    (index -> nm), a p+ ring 1 um around it (its left side cut in two pieces ring_gap nm apart, if given), and
-    the latch gates at x = -20 and +20 um."""
+    (index -> nm), a tap ring 1 um around it, and the latch gates at x = -20 and +20 um.
+
+    The ring's left side is cut in two pieces ring_gap nm apart when ring_gap is given. A corner of
+    ("bottom_left" or "bottom_right", overlap) takes that corner square out of the bottom side and runs the
+    two sides overlap nm into it, so that they overlap in an overlap x overlap square (at 0 they meet at a
+    point). A kind "p" row is a PMOS pair, drawn with nwell over the row and its ring."""
     m = Made()
     spans = []
     x = 0
@@ -86,17 +83,25 @@ def made(segments: list[tuple[list[str], str]], shift: dict[int, int] | None = N
     for i, ((roles, first), start) in enumerate(zip(segments, spans)):
         gates, strips = strips_for(roles, first)
         m.segment(x0 + start + (shift or {}).get(i, 0), gates, strips)
+    x1, x2, y1, y2, t = x0 - 2000, x0 + total + 2000, -1500, W + 1000, 290
     if ring:
-        x1, x2, y1, y2, t = x0 - 2000, x0 + total + 2000, -1500, W + 1000, 290
-        m.box("tap", x1 - t, y1 - t, x2 + t, y1)
+        where, overlap = corner or ("", 0)
+        left = x1 - overlap if where == "bottom_left" else x1 - t
+        right = x2 + overlap if where == "bottom_right" else x2 + t
+        m.box("tap", left, y1 - t, right, y1)
         m.box("tap", x1 - t, y2, x2 + t, y2 + t)
-        m.box("tap", x2, y1, x2 + t, y2)
+        m.box("tap", x2, y1 - overlap if where == "bottom_right" else y1, x2 + t, y2)
+        left_bottom = y1 - overlap if where == "bottom_left" else y1
         if ring_gap is None:
-            m.box("tap", x1 - t, y1, x1, y2)
-        else:  # the left side in two pieces, ring_gap apart
+            m.box("tap", x1 - t, left_bottom, x1, y2)
+        else:
             mid = (y1 + y2) // 2
-            m.box("tap", x1 - t, y1, x1, mid)
+            m.box("tap", x1 - t, left_bottom, x1, mid)
             m.box("tap", x1 - t, mid + ring_gap, x1, y2)
+    if kind == "p":
+        enclosure = round(kit.rule("nwell.tap_enc") * 1000)
+        m.box("nwell", x1 - t - enclosure, y1 - t - enclosure, x2 + t + enclosure, y2 + t + enclosure)
+
     # latch: MLN1 at the left (g outp, sides outn | vss), MLN2 its image at the right
     m.segment(-20000, ["outp"], ["outn", "vss"], w=latch_w[0], y0=4000)
     m.segment(20000 - L, ["outn"], ["vss", "outp"], w=latch_w[1], y0=4000)
@@ -168,6 +173,54 @@ def test_no_ring_is_an_open_ring(tmp_path: Path) -> None:
     assert rc == 1 and "guard ring open:" in out
 
 
+PAIRS = {"n": ("NMOS", "p+"), "p": ("PMOS", "n+")}
+
+
+@pytest.mark.parametrize("segments", [EVEN, ODD], ids=["even", "odd"])
+def test_a_made_up_pmos_row_in_its_n_ring_is_clean(segments, tmp_path: Path) -> None:
+    rc, out = run(made(segments, kind="p").write(tmp_path / "clean.gds"))
+    assert rc == 0, out
+    assert "PMOS input pair inn/inp (pfet_01v8" in out and "n+ tap ring closed" in out
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+@pytest.mark.parametrize("where", ["bottom_left", "bottom_right"])
+@pytest.mark.parametrize("overlap, closed", [(0, False), (GRID, True)], ids=["corner_point", "overlap_one_grid_step"])
+def test_ring_sides_meeting_at_a_corner_point_leave_it_open(kind: str, where: str, overlap: int, closed: bool,
+                                                            tmp_path: Path) -> None:
+    """Two sides that touch only at a corner point are two pieces, as signoff's DRC sees them (difftap.3).
+    The two corners give the two diagonal orientations of the touching point."""
+    pair, ring = PAIRS[kind]
+    rc, out = run(made(EVEN, kind=kind, corner=(where, overlap)).write(tmp_path / "corner.gds"))
+    if closed:
+        assert rc == 0 and f"{ring} tap ring closed" in out, out
+    else:
+        assert rc == 1 and f"guard ring open: {pair} input pair inn/inp: no closed {ring} tap ring" in out, out
+        assert out.count("guard ring open:") == 1
+
+
+@pytest.mark.parametrize("gap, closed", [(0, True), (GRID, False)], ids=["touching", "gap_one_grid_step"])
+def test_pmos_ring_with_a_gap_just_inside_and_just_past_the_tolerance(gap: int, closed: bool, tmp_path: Path) -> None:
+    rc, out = run(made(EVEN, ring_gap=gap, kind="p").write(tmp_path / "ring.gds"))
+    if closed:
+        assert rc == 0, out
+    else:
+        assert rc == 1 and "guard ring open: PMOS input pair inn/inp" in out, out
+
+
+def test_a_pmos_pair_without_a_ring_is_open(tmp_path: Path) -> None:
+    rc, out = run(made(EVEN, ring=False, kind="p").write(tmp_path / "noring.gds"))
+    assert rc == 1 and "guard ring open: PMOS input pair inn/inp: no closed n+ tap ring" in out, out
+
+
+def test_a_pmos_pair_in_a_p_ring_outside_its_nwell_is_open(tmp_path: Path) -> None:
+    """The ring is tap of the wrong kind: nwell covers the row's diffusion only, so the ring's tap is p+."""
+    m = made(EVEN)
+    m.box("nwell", -4400, -800, 4400, W + 400)
+    rc, out = run(m.write(tmp_path / "pring.gds"))
+    assert rc == 1 and "guard ring open: PMOS input pair inn/inp: no closed n+ tap ring" in out, out
+
+
 @pytest.mark.parametrize("end", ["left", "right"])
 def test_a_missing_dummy_is_named_by_its_end(end: str, tmp_path: Path) -> None:
     segments = [(roles[:], first) for roles, first in EVEN]
@@ -236,8 +289,6 @@ def test_main_takes_a_block_name(monkeypatch: pytest.MonkeyPatch, tmp_path: Path
     assert layoutcheck.main(["dtdc"]) == 0
     assert "clean" in capsys.readouterr().out
 
-
-# ---- the block as drawn, and the planted faults on copies of it
 
 @pytest.fixture(scope="module", params=["design", "first cut"])
 def drawn(request: pytest.FixtureRequest, tmp_path_factory: pytest.TempPathFactory) -> Path:

@@ -1,5 +1,4 @@
-"""sitlatch.netcap: per-net capacitance of an extracted netlist and the balance of mirrored pairs,
-on tests/cases/netcap/pair.spice, whose sums are worked by hand in the comments below."""
+"""sitlatch.netcap on made-up extracted netlists, with each sum worked out in a comment."""
 
 from __future__ import annotations
 
@@ -12,7 +11,7 @@ from sitlatch import SitlatchError, netcap
 CASE = Path(__file__).parent / "cases" / "netcap" / "pair.spice"
 
 
-def test_totals_by_hand() -> None:
+def test_totals_of_each_net() -> None:
     cc = netcap.read(CASE)
     # fn: 1 (clk, through its piece fn__a_1_2) + 2 (fp) + 1 (ground) + 0 (vss) = 4 fF
     assert netcap.total(cc, "fn") == pytest.approx(4.0)
@@ -21,15 +20,29 @@ def test_totals_by_hand() -> None:
     assert netcap.total(cc, "clk") == pytest.approx(1.5)
 
 
-def test_imbalance_listed_largest_first_in_either_order() -> None:
+def test_imbalance_of_either_pair_order() -> None:
     cc = netcap.read(CASE)
     lines = netcap.balance(cc, [("fn", "fp")])
     assert lines[0].startswith("fn:fp  total 4.000 fF : 2.511 fF")
-    assert "fn-0 1.000 fF : fp-0 0.000 fF" in lines[1]  # the larger difference (1.0) first
+    assert "fn-0 1.000 fF : fp-0 0.000 fF" in lines[1]
     assert "fn-clk 1.000 fF : fp-clk 0.500 fF" in lines[2]
     swapped = netcap.balance(cc, [("fp", "fn")])
     assert swapped[0].startswith("fp:fn  total 2.511 fF : 4.000 fF")
     assert "fp-0 0.000 fF : fn-0 1.000 fF" in swapped[1]
+
+
+@pytest.mark.parametrize("clk, outn, vss", [(0.3, 0.6, 1.2), (1.2, 0.6, 0.3)],
+                         ids=["largest_last_by_name", "largest_first_by_name"])
+def test_imbalance_listed_largest_first(tmp_path: Path, clk: float, outn: float, vss: float) -> None:
+    netlist = tmp_path / "order.spice"
+    netlist.write_text("* fn and fp equal to ground, fp coupled to nothing else\n"
+                       ".subckt order clk fn fp outn vss\n"
+                       f"C1 fn clk {clk}f\nC2 fn outn {outn}f\nC3 fn vss {vss}f\nC4 fn 0 1f\nC5 fp 0 1f\n.ends\n")
+    lines = netcap.balance(netcap.read(netlist), [("fn", "fp")])
+
+    listed = [line.split()[0] for line in lines[1:]]
+    by_size = sorted([(clk, "fn-clk"), (outn, "fn-outn"), (vss, "fn-vss")], reverse=True)
+    assert listed == [name for _, name in by_size]
 
 
 def test_difference_just_past_the_threshold_is_listed() -> None:

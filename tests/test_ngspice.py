@@ -165,3 +165,10 @@ def test_save_with_too_many_vectors_fails(tmp_path: Path) -> None:
              "save " + " ".join(f"@r{i}[i]" for i in range(n)), "op", ".endc", ".end"]
     with pytest.raises(SitlatchError, match="too many args"):
         ngspice.run("\n".join(lines) + "\n", tmp_path, name="many")
+
+
+def test_print_of_a_missing_vector_fails(tmp_path: Path) -> None:
+    # ngspice only warns "vector ... is not available" and runs on; the run must not pass
+    deck = "* missing vector\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\nprint v(b)\n.endc\n.end\n"
+    with pytest.raises(SitlatchError, match=r"vector b is not available"):
+        ngspice.run(deck, tmp_path, name="missing")

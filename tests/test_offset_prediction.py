@@ -1,29 +1,22 @@
-"""The tool's offset prediction against the 40-run Monte Carlo of the offset bench (issue 8; design
-review R8).
-
-1. The Pelgrom fit, refitted from its stored spreads with the law as the code now has it, stays under
-   its residual bound (a wrong area law, the planted fault sqrt_wl, fails here: no new simulation).
-2. The equations' fresh offset sigma of the committed design (sitlatch.topologies.dtdc.offset at tt,
-   the Pelgrom fit of build/pelgrom) lies within 30% of the reference sigma in
-   designs/dtdc/offset_mc.csv (the 40-sample Monte Carlo of a named signoff run) at each vcm.
-
-A miss of item 2 stands as a listed miss (docs and signoff/pending) where it is one; item 1 gates.
-"""
+"""The offset prediction of the equations, with the Pelgrom fit of build/pelgrom, held to the
+40-sample Monte Carlo reference of the offset bench (designs/dtdc/offset_mc.csv). A miss of the
+prediction stands as a listed miss. The refit of the Pelgrom fit from its stored spreads gates, and
+the planted fault sqrt_wl fails it with no new simulation."""
 
 from __future__ import annotations
 
 import csv
+import math
 from pathlib import Path
 
 import pytest
 
-from sitlatch import SitlatchError, pelgrom
+from sitlatch import SitlatchError, pelgrom, prediction
 from sitlatch.design import load
 from sitlatch.topologies import dtdc as eq
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = ROOT / "designs" / "dtdc" / "offset_mc.csv"
-TOLERANCE = 0.30
 
 
 def read_reference(path: Path = REFERENCE) -> dict[float, dict[str, str]]:
@@ -65,22 +58,22 @@ def predicted_sigma_mV(vcm: float) -> float:
     return eq.offset(eq.Devices(design, eq.Condition("tt", 27, vcm=vcm)), mismatch).sigma_mV
 
 
-# A listed miss (signoff/pending, sitlatch:prediction): at vcm 0.6 V, where the PMOS pair sets the
-# offset, the equations read 3.99 mV against the Monte Carlo's 2.17 mV (+83%); at 1.2 V 3.79 against
-# 4.47 mV (-15%, inside). It stays in, failing, without failing CI.
-MISSES = {0.6: "equations 3.99 mV against the Monte Carlo's 2.17 mV at vcm 0.6 (+83%); listed in signoff/pending"}
+MISSES = {0.6: "listed miss sitlatch:prediction: the equations read 3.99 mV against the Monte Carlo's 2.17 mV "
+               "at vcm 0.6 (+83%)"}
 
 
-@pytest.mark.parametrize("vcm", [pytest.param(0.6, marks=pytest.mark.xfail(reason=MISSES[0.6], strict=False)), 1.2])
+@pytest.mark.parametrize("vcm", [pytest.param(0.6, marks=pytest.mark.xfail(
+    strict=True, raises=AssertionError, reason=MISSES[0.6])), 1.2])
 def test_prediction_within_30_percent_of_the_monte_carlo(vcm: float) -> None:
     ref = read_reference()
     if vcm not in ref:
         raise SitlatchError(f"{REFERENCE}: no row at vcm {vcm}")
     sigma = float(ref[vcm]["sigma_mV"])
     pred = predicted_sigma_mV(vcm)
-    assert abs(pred / sigma - 1) <= TOLERANCE, (
+    assert prediction.within(pred, sigma), (
         f"offset prediction misses the Monte Carlo at vcm {vcm}: predicted {pred:.2f} mV against "
-        f"{sigma:.2f} mV ({ref[vcm]['run']}), outside {TOLERANCE:.0%}")
+        f"{sigma:.2f} mV ({ref[vcm]['run']}), {prediction.deviation(pred, sigma):+.0%}, "
+        f"outside {prediction.TOLERANCE:.0%}")
 
 
 def test_reference_reader_fails_on_missing_or_garbled(tmp_path: Path) -> None:
@@ -95,6 +88,16 @@ def test_reference_reader_fails_on_missing_or_garbled(tmp_path: Path) -> None:
         read_reference(bad)
 
 
-def test_the_30_percent_band_just_inside_and_just_outside() -> None:
-    assert abs(1.299 - 1) <= TOLERANCE and abs(0.701 - 1) <= TOLERANCE
-    assert abs(1.301 - 1) > TOLERANCE and abs(0.699 - 1) > TOLERANCE
+@pytest.mark.parametrize("ratio, inside", [(1.299, True), (1.301, False), (0.701, True), (0.699, False)],
+                         ids=["high_inside", "high_outside", "low_inside", "low_outside"])
+def test_the_30_percent_band_just_inside_and_just_outside(ratio: float, inside: bool) -> None:
+    assert prediction.TOLERANCE == 0.30
+    assert prediction.within(2.17 * ratio, 2.17) is inside
+    assert prediction.deviation(2.17 * ratio, 2.17) == pytest.approx(ratio - 1)
+
+
+@pytest.mark.parametrize("predicted, reference", [(math.nan, 2.17), (-1.0, 2.17), (3.99, 0.0), (3.99, -2.17),
+                                                  (3.99, math.inf)])
+def test_comparison_refuses_a_figure_that_is_not_one(predicted: float, reference: float) -> None:
+    with pytest.raises(SitlatchError, match="not a figure"):
+        prediction.within(predicted, reference)

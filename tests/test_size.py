@@ -1,20 +1,22 @@
-"""The dtdc sizer (sitlatch.size): grid snapping, the specification it reads, the rows it calls
-missed, overrides, and a made-up impossible specification that must end with its binding row.
+"""The dtdc sizer (sitlatch.size).
 
-The search itself runs once here, on the impossible case with the smallest population (about 10 s
-with the tables in build/tables and the Pelgrom fit in build/pelgrom, which `make` builds).
+The search runs once, on the impossible case with the smallest population (about 10 s with the
+tables in build/tables and the Pelgrom fit in build/pelgrom). Elsewhere predict runs on made-up
+figures put in place of the equations.
 """
 
 from __future__ import annotations
 
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from sitlatch import SitlatchError, size
 from sitlatch.design import load
+from sitlatch.topologies import dtdc as eq
 
 CASES = Path(__file__).parent / "cases" / "size"
 MID = [8.0, 0.5, 8.0, 0.5, 2.0, 2.0, 1.0, 2.0, 1.0]
@@ -105,6 +107,130 @@ def test_misses_leave_out_an_open_row_but_keep_the_others() -> None:
     assert set(prob.misses(both)) == set(prob.misses(dict(reversed(list(both.items()))))) == {"delay", "noise"}
 
 
+@pytest.mark.parametrize("old, new", [
+    ("temp = 27\n", ""),
+    ("max = 800.0", 'max = "fast"'),
+    ("at = {vcm = [0.6, 0.9, 1.2]}", 'at = {vcm = ["low"]}'),
+    ("max = 800.0", "max = nan"),
+    ("max = 800.0", "max = true"),
+    ("temp = 27\n", 'temp = "warm"\n'),
+], ids=["temp_missing", "max_text", "vcm_text", "max_nan", "max_bool", "temp_text"])
+def test_read_spec_fails_on_a_garbled_figure(tmp_path: Path, old: str, new: str) -> None:
+    text = size.LIMITS.read_text()
+    assert old in text
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(SitlatchError, match="limits.toml"):
+        size.read_spec(path)
+
+
+def test_sizer_stops_on_a_garbled_limits_file(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    limits = tmp_path / "limits.toml"
+    limits.write_text(size.LIMITS.read_text().replace("max = 800.0", "max = 800.0.0", 1))
+    out = tmp_path / "design.toml"
+    assert size.main(["dtdc", "--limits", str(limits), "--out", str(out)]) == 1
+    assert "not a readable limits file" in capsys.readouterr().err
+    assert not out.exists()
+
+
+# each limit less the 20% margin, except reset (a third of the 2.5 ns half period) and area
+LESS_MARGIN = {"delay": 640.0, "energy": 200.0, "noise": 800.0, "standby": 80.0, "offset": 4.0, "offset3": 12.0,
+               "reset": 2500 / 3, "area": 800.0}
+FIGURES = {"delay": "delay_ps", "energy": "energy_fJ", "noise": "sigma_uV", "standby": "idd_nA",
+           "reset": "reset_ps", "offset": "sigma_mV"}
+
+
+def stand_in(monkeypatch: pytest.MonkeyPatch, figures: dict[str, dict[tuple[str, float], float]],
+             area: float = 400.0) -> None:
+    """Put made-up figures in place of the equations: figures[kind][(corner, vcm)], half the limit
+    less margin wherever none is given."""
+    corners, _ = size.read_spec()
+    corner_of = {(process, temp): name for name, process, temp in corners}
+
+    def equation(kind: str) -> object:
+        def figure(cond: eq.Condition, *_: object) -> SimpleNamespace:
+            where = (corner_of[(cond.process, cond.temp)], cond.vcm)
+            return SimpleNamespace(**{FIGURES[kind]: figures.get(kind, {}).get(where, LESS_MARGIN[kind] / 2)})
+        return figure
+
+    fake = SimpleNamespace(Condition=eq.Condition, Devices=lambda design, cond, tables: cond,
+                           **{kind: equation(kind) for kind in FIGURES})
+    monkeypatch.setattr(size, "eq", fake)
+    monkeypatch.setattr(size, "drawn_area_um2", lambda design: area)
+
+
+def visited(kind: str) -> list[tuple[str, float]]:
+    """The (corner, vcm) points at which predict evaluates a row, in its order."""
+    corners, rows = size.read_spec()
+    row = rows[kind]
+    vcms = sorted({v for r in rows.values() for v in r.vcms})
+    return [(name, vcm) for name, process, _ in corners for vcm in vcms
+            if vcm in row.vcms and (kind != "offset" or process == "tt")]
+
+
+def test_limits_less_margin_of_every_row() -> None:
+    corners, rows = size.read_spec()
+    prob = size.Problem(corners, rows, 0.2, (), {})
+    assert {kind: prob.limit(kind) for kind in rows} == pytest.approx(LESS_MARGIN)
+
+
+@pytest.mark.parametrize("worst", ["first", "last"])
+def test_predict_keeps_the_worst_corner_and_common_mode(monkeypatch: pytest.MonkeyPatch, worst: str) -> None:
+    figures = {}
+    for kind in FIGURES:
+        points = visited(kind)
+        rising = [LESS_MARGIN[kind] * (0.5 + 0.01 * k) for k in range(len(points))]
+        figures[kind] = dict(zip(points, rising if worst == "last" else rising[::-1]))
+    stand_in(monkeypatch, figures)
+    corners, rows = size.read_spec()
+    figs = size.predict(size.design_from(MID), corners, rows)
+
+    for kind in FIGURES:
+        corner, vcm = visited(kind)[-1 if worst == "last" else 0]
+        assert figs[kind] == (pytest.approx(LESS_MARGIN[kind] * (0.49 + 0.01 * len(visited(kind)))),
+                              f"{corner}, vcm {vcm:g}"), kind
+    assert figs["offset3"][0] == pytest.approx(3 * figs["offset"][0])
+    assert figs["offset3"][1] == figs["offset"][1]
+    assert figs["area"] == (400.0, "drawn layout")
+
+
+def test_predict_reads_each_row_at_its_own_common_modes_and_offset_at_tt(monkeypatch: pytest.MonkeyPatch) -> None:
+    # vcm 0.9 V belongs to delay and energy only, and the offset rows are read at tt only
+    figures = {kind: {("ss_hot", 0.9): 10 * LESS_MARGIN[kind], ("ss_hot", 0.6): 0.9 * LESS_MARGIN[kind]}
+               for kind in FIGURES}
+    figures["offset"] = {("ff_hot", 1.2): 10.0, ("tt", 1.2): 3.0}
+    stand_in(monkeypatch, figures)
+    corners, rows = size.read_spec()
+    figs = size.predict(size.design_from(MID), corners, rows, with_area=False)
+
+    assert figs["delay"] == (6400.0, "ss_hot, vcm 0.9") and figs["energy"] == (2000.0, "ss_hot, vcm 0.9")
+    for kind in ("noise", "standby", "reset"):
+        assert figs[kind] == (pytest.approx(0.9 * LESS_MARGIN[kind]), "ss_hot, vcm 0.6"), kind
+    assert figs["offset"] == (3.0, "tt, vcm 1.2") and figs["offset3"] == (9.0, "tt, vcm 1.2")
+    assert "area" not in figs
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["just_past", "just_inside"])
+@pytest.mark.parametrize("kind", ["delay", "energy", "noise", "standby", "offset", "offset3", "reset", "area"])
+def test_predicted_row_just_past_its_limit_less_margin_is_missed(monkeypatch: pytest.MonkeyPatch, kind: str,
+                                                                past: bool) -> None:
+    value = LESS_MARGIN[kind] * (1.001 if past else 0.999)
+    if kind == "area":
+        stand_in(monkeypatch, {}, area=value)
+    elif kind == "offset3":
+        stand_in(monkeypatch, {"offset": {("tt", 1.2): value / 3}})
+    else:
+        stand_in(monkeypatch, {kind: {visited(kind)[-2]: value}})
+    corners, rows = size.read_spec()
+    prob = size.Problem(corners, rows, 0.2, (), {})
+    figs = size.predict(size.design_from(MID), corners, rows)
+
+    assert figs[kind][0] == pytest.approx(value)
+    # 3 x 4 mV = 12 mV: both offset rows bind at the same sigma
+    named = {"offset", "offset3"} if kind in ("offset", "offset3") else {kind}
+    assert set(prob.misses(figs)) == (named if past else set())
+
+
 def test_overrides_need_a_reason_and_a_known_device(tmp_path: Path) -> None:
     path = tmp_path / "design.toml"
     path.write_text('[override]\nMT1 = { w = 4.0 }\n')
@@ -116,19 +242,19 @@ def test_overrides_need_a_reason_and_a_known_device(tmp_path: Path) -> None:
     path.write_text('[override]\nMT1 = { nf = 4, reason = "x" }\n')
     with pytest.raises(SitlatchError, match="w and l only"):
         size.read_overrides(path)
-    path.write_text('[override]\nMT1 = { w = 4.0, reason = "tail sized by hand for the test" }\n')
+    path.write_text('[override]\nMT1 = { w = 4.0, reason = "tail widened for the test" }\n')
     assert size.read_overrides(path)["MT1"]["w"] == 4.0
 
 
 def test_design_load_applies_an_override_with_its_reason(tmp_path: Path) -> None:
     d = size.design_from(MID)
     corners, rows = size.read_spec()
-    over = {"MT1": {"w": 4.0, "reason": "tail sized by hand for the test"}}
+    over = {"MT1": {"w": 4.0, "reason": "tail widened for the test"}}
     prob = size.Problem(corners, rows, 0.2, (), over)
     path = tmp_path / "design.toml"
     path.write_text(size.toml_text(d, np.array(MID), {}, prob, {}, "test"))
     assert load(path).device("MT1").w == 4.0
-    path.write_text(path.read_text().replace('reason = "tail sized by hand for the test"', 'reason = ""'))
+    path.write_text(path.read_text().replace('reason = "tail widened for the test"', 'reason = ""'))
     with pytest.raises(SitlatchError, match="no reason"):
         load(path)
 

@@ -1,9 +1,12 @@
 * dtdc first cut: gate capacitance on the clk pin at mid-swing (clk 0.9 V), tt, 27 C, for the hand
-* check of the energy bench's clock term (C_clk * vdd^2, designs/dtdc/README.md).
+* check of the energy bench's clock term, C_clk * vdd^2.
+* Quoted in the block's manual (dtdc: low-power double-tail dynamic comparator, Hand checks of the benches).
 * Devices on clk: MT1 nfet 8/0.15 nf4 (source vss, drain tail about 0.3 V), MP1 and MP2 pfet
 * 1/0.25 (source vdd, drain fn/fp about 1.8 V), MIP pfet 2/0.25 and MIN nfet 1/0.15 (the clock
 * inverter, output clkb near 0.9 V).
-* Run: ngspice -b clk_gates_tt.sp   (PDK_ROOT from the environment)
+* Run: .venv/bin/python designs/dtdc/handcalc/run.py clk_gates_tt.sp (from the project's root).
+* The kit's ngspice settings (ngbehavior=hsa) decide which model bin a device falls in. run.py passes
+* the deck to sitlatch.ngspice, which writes them, in its own work folder under build/dtdc/handcalc/.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 Vdd vdd 0 1.8

@@ -1,6 +1,9 @@
 * dtdc first cut: off-state leakage per um of width at ff, 125 C (Vgs = 0, Vds = 1.8 V), the
-* reason every PMOS of the first cut has L >= 0.25 um (designs/dtdc/README.md).
-* Run: ngspice -b leakage_ff_125.sp   (PDK_ROOT from the environment)
+* reason every PMOS of the first cut has L >= 0.25 um.
+* Quoted in the block's manual (dtdc: low-power double-tail dynamic comparator, First-cut sizes).
+* Run: .venv/bin/python designs/dtdc/handcalc/run.py leakage_ff_125.sp (from the project's root).
+* The kit's ngspice settings (ngbehavior=hsa) decide which model bin a device falls in. run.py passes
+* the deck to sitlatch.ngspice, which writes them, in its own work folder under build/dtdc/handcalc/.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .temp 125
 Vdd vdd 0 1.8

@@ -1,10 +1,14 @@
-* dtdc first cut: supply current of the schematic with clk held low (the reset state, which is not
-* metastable, so a bare .op serves), ff, 125 C, inputs at vcm 0.6 V +- 0.5 mV; the hand check of the
-* standby bench (designs/dtdc/README.md). Prints i(Vdd) and each device's drain current.
-* Run from the project's root after `make`: ngspice -b designs/dtdc/handcalc/standby_op_ff_125.sp
+* dtdc first cut: supply current of its schematic netlist with clk held low, ff, 125 C, inputs at vcm
+* 0.6 V +- 0.5 mV, for the hand check of the standby bench. The reset state is not metastable, so a
+* bare .op serves. Prints i(Vdd) and each device's drain current.
+* Run: .venv/bin/python designs/dtdc/handcalc/run.py standby_op_ff_125.sp (from the project's root).
+* The kit's ngspice settings (ngbehavior=hsa) decide which model bin a device falls in. run.py passes
+* the deck to sitlatch.ngspice, which writes them, in its own work folder under build/dtdc/handcalc/.
+* Quoted in the block's manual (dtdc: low-power double-tail dynamic comparator, Hand checks of the benches).
+* It includes the first cut's netlist, not build/dtdc/dtdc.spice, whose sized design has other devices.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .temp 125
-.include build/dtdc/dtdc.spice
+.include tests/cases/dtdc_first_cut/dtdc.spice
 Vdd vdd 0 1.8
 Vss vss 0 0
 Vck clk 0 0

@@ -22,8 +22,8 @@ last line is `SIGNOFF FAIL` or `SIGNOFF ERROR`. CI (`.ci/run`) runs `make test` 
 pfet_01v8_lvt at tt, ss and ff and -40, 27 and 125 C) into `build/tables/`, and the Pelgrom fit
 (`sitlatch pelgrom`: nfet_01v8, nfet_01v8_lvt and pfet_01v8 at tt_mm) into `build/pelgrom/`; a table
 or fit made for another kit version, grid or plan is rebuilt. `python -m sitlatch.gmid_bench` (a benchmark, not a test) sweeps one table's grid both
-as one batched deck and as one deck per (W, L) and prints the two CPU times (`docs/budget.md`). Other targets: `make size` resizes the dtdc into `designs/dtdc/design.toml`; `make schematics` rewrites the committed xschem views from `design.toml`;
-`make budget` times one 1 us transient, extracted against schematic (`docs/budget.md`).
+as one batched deck and as one deck per (W, L) and prints the two CPU times (`doc/budget.md`). Other targets: `make size` resizes the dtdc into `designs/dtdc/design.toml`; `make schematics` rewrites the committed xschem views from `design.toml`;
+`make budget` times one 1 us transient, extracted against schematic (`doc/budget.md`).
 
 ## Sign-off
 
@@ -51,11 +51,11 @@ spicelib is used to read ngspice's raw files. The process kit is sky130A under `
 
 | path | what |
 |---|---|
-| `sitlatch/` | the tool: `kit.py` (sky130A facts), `ngspice.py` (the one runner), `design.py` (design points), `xschem.py` and `templates/` (views and benches), `layout/devices.py` (MOS, taps, guard rings, via stacks), `layout/prims.py` (primitive test cells), `layout/blocks.py` (block layouts), `gmid.py` (gm/ID tables and their lookup), `pelgrom.py` (Pelgrom coefficients from a fixed-seed mismatch run; `docs/models.md`), `topologies/dtdc.py` (the dtdc's equations), `topologies/study.py` and `topologies/candidates.py` (the input-stage study), `size.py` (the sizer, `sitlatch size dtdc`), `layout/place.py` (the input pairs' ABBA groups), `layoutcheck.py` (`sitlatch check-layout dtdc`, the layout's own structure check), `offset_mc.py` (the offset Monte Carlo reference), `benches/noise.py` (the noise bench, not yet in the signoff run), `budget.py` (simulation cost), `netcap.py` (capacitance per net and pair balance of an extracted netlist), `cli.py` |
+| `sitlatch/` | the tool: `kit.py` (sky130A facts), `ngspice.py` (the one runner), `design.py` (design points), `xschem.py` and `templates/` (views and benches), `layout/devices.py` (MOS, taps, guard rings, via stacks), `layout/prims.py` (primitive test cells), `layout/blocks.py` (block layouts), `gmid.py` (gm/ID tables and their lookup), `pelgrom.py` (Pelgrom coefficients from a fixed-seed mismatch run; `doc/models.md`), `topologies/dtdc.py` (the dtdc's equations), `topologies/study.py` and `topologies/candidates.py` (the input-stage study), `size.py` (the sizer, `sitlatch size dtdc`), `layout/place.py` (the input pairs' ABBA groups), `layoutcheck.py` (`sitlatch check-layout dtdc`, the layout's own structure check), `offset_mc.py` (the offset Monte Carlo reference), `benches/noise.py` (the noise bench, not yet in the signoff run), `budget.py` (simulation cost), `netcap.py` (capacitance per net and pair balance of an extracted netlist), `cli.py` |
 | `designs/dtdc/` | the comparator: design point, hand calculation, generated xschem views, results |
 | `signoff/` | signoff configurations, the locked limits, `pending` |
 | `tests/` | pytest; `tests/cases/` inputs the project writes; `tests/faults/` planted faults |
 | `postrun/` | post-run tests, run by `make test` after signoff: the offset Monte Carlo reference against the fresh run |
-| `docs/review.md` | the design review's findings and what shows each fixed |
-| `doc/design_review.rst` | the second review of the plan (cases and their state) |
-| `docs/budget.md` | simulation cost, extracted against schematic |
+| `doc/design_review.rst` | the review table: every finding of the design review with its severity, state, fix and the test or run that covers it |
+| `doc/budget.md` | simulation cost, extracted against schematic |
+| `doc/models.md` | device models: the Pelgrom mismatch coefficients of each flavour and the checks of their fit |

@@ -7,7 +7,7 @@ models, and the law that the sizer reads them through (`sitlatch/pelgrom.py`,
 
 **Run.** `.venv/bin/python -m sitlatch.pelgrom --force`, then `--markdown` for the tables below
 (the same as `sitlatch pelgrom --force`; `make` runs `sitlatch pelgrom`, which rebuilds only a missing or stale fit); 2026-12-24 22:48 UTC,
-commit 5ddacd7 with uncommitted issue-5 work (rerun with the same seeds at 23:00 UTC on commit bbe8b43
+commit 5ddacd7 with the Pelgrom fit's work uncommitted (rerun with the same seeds at 23:00 UTC on commit bbe8b43
 with uncommitted work, giving the same figures; pfet_01v8_lvt, added for the input-stage study, by
 `sitlatch pelgrom pfet_01v8_lvt --force` at 22:59 UTC on the same tree, 17.8 CPU-s); kit `sky130A/sky130_fd_pr@afc63d29f811b65b9888b2133fd3348eefc92046`,
 ngspice 45, `combined/sky130.lib.spice` section `tt_mm`, 27 C. Nine decks (three a flavour, seeds
@@ -68,8 +68,8 @@ um, sigma_pair(dVT) = 3.67 mV; the nfet_01v8 tail, W 8 L 0.15 um, 6.54 mV.
 | check | result |
 |---|---|
 | the W L law in place of sqrt(W L) (the planted fault of review R8), refitted to this run's spreads | fails in every flavour: rms 81.1 % (largest 258 %) nfet_01v8, 145.4 % (468 %) nfet_01v8_lvt, 152.0 % (494 %) pfet_01v8; also a pytest case (`test_the_measured_run_passes_and_the_sqrt_wl_to_wl_fault_fails`, on `tests/cases/pelgrom/spreads_run.csv`, this run's spreads) |
-| the held-out checks (W 1 L 0.35, W 4 L 0.75 um) | within 12.3 % of the law in every flavour (tables below) |
-| the kit's own coefficient (`continuous/models_global.spice`, single device: 3.356 mV*um nfet_01v8 times its factors, 5.456 nfet_01v8_lvt, 5.856 pfet_01v8) | measured single-device spread x sqrt(W L) over the kit's expression, mean of the 22 geometries: nfet_01v8 -1.6 % (rms 7.1 %), nfet_01v8_lvt -4.7 % (rms 6.9 %), pfet_01v8 -1.3 % (rms 9.6 %); the fitted A_VT over sqrt(2) against the kit's: nfet_01v8_lvt 5.19 (-4.9 %), pfet_01v8 5.76 (-1.7 %). Computed by hand from the model text, not by the tool |
+| the held-out checks (W 1 L 0.35, W 4 L 0.75 um) | within 12.8 % of the law in every flavour, the largest being -12.8 % for pfet_01v8_lvt and +12.3 % for nfet_01v8, both at W 1 L 0.35 um (tables below) |
+| the kit's own coefficient (`continuous/models_global.spice`, single device: 3.356 mV*um nfet_01v8 times its factors, 5.456 nfet_01v8_lvt, 5.856 pfet_01v8) | measured single-device spread x sqrt(W L) over the kit's expression, mean of the 22 geometries: nfet_01v8 -1.6 % (rms 7.1 %), nfet_01v8_lvt -4.7 % (rms 6.9 %), pfet_01v8 -1.3 % (rms 9.6 %); the fitted A_VT over sqrt(2) against the kit's: nfet_01v8_lvt 5.19 (-4.9 %), pfet_01v8 5.76 (-1.7 %). Worked out from the model text, outside the tool |
 | the kit's draws themselves (a one-off check outside the tool, same day: 1,000 instances at W 1.68 L 0.5 um, `op`, `delvto` printed, seeds 1 and 2) | spread x sqrt(W L) over the kit's coefficient: nfet_01v8_lvt -0.7 %, +0.2 %; pfet_01v8 +4.3 %, +2.5 % (sampling 2.2 %) |
 
 ## Against the planning figure
