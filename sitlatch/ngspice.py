@@ -260,6 +260,23 @@ class Result:
         return read_raw(self.workdir / f"{self.name}.raw")
 
 
+_PWL = re.compile(r"\bpwl\s*\(", re.IGNORECASE)
+
+
+def check_pwl(deck: str, name: str = "deck") -> None:
+    """Refuse a pwl() with an odd count of values, which ngspice takes without a word."""
+    joined = re.sub(r"\n\+", " ", deck)
+    for match in _PWL.finditer(joined):
+        depth, end = 1, match.end()
+        while end < len(joined) and depth:
+            depth += {"(": 1, ")": -1}.get(joined[end], 0)
+            end += 1
+        body = joined[match.end():end - 1]
+        values = re.findall(r"'[^']*'|\{[^}]*\}|[^\s,]+", body)
+        if len(values) % 2:
+            raise SitlatchError(f"deck {name}: pwl({body.strip()[:60]}) has {len(values)} values, not time-value pairs")
+
+
 def run(deck: str, workdir: Path, name: str = "run", timeout_s: float = 600) -> Result:
     """Run a deck in workdir as name.sp; raise SitlatchError on any failure."""
     if not re.fullmatch(r"[A-Za-z0-9_][A-Za-z0-9_.-]*", name):
@@ -270,6 +287,7 @@ def run(deck: str, workdir: Path, name: str = "run", timeout_s: float = 600) -> 
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     text, has_analyses = complete(deck, name)
+    check_pwl(text, name)
     sp, log_path, raw_path = (workdir / f"{name}.{ext}" for ext in ("sp", "log", "raw"))
     for stale in (log_path, raw_path):
         stale.unlink(missing_ok=True)

@@ -92,14 +92,7 @@ def test_energy_missing_supply_fails(tmp_path: Path, supply: str) -> None:
         _run(tmp_path, "energy", kept, f"no{supply}")
 
 
-PWL_ODD = ("listed miss sitlatch:bench_pwl_odd: ngspice takes a pwl() with an odd count of values and the runner "
-           "lets it by")
-
-
-@pytest.mark.parametrize("idd", [
-    "ten",
-    pytest.param("pwl(0 0 1n)", marks=pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=PWL_ODD)),
-], ids=["word", "pwl_odd"])
+@pytest.mark.parametrize("idd", ["ten", "pwl(0 0 1n)"], ids=["word", "pwl_odd"])
 def test_energy_garbled_supply_current_fails(tmp_path: Path, idd: str) -> None:
     with pytest.raises(SitlatchError, match="unknown parameter|pwl"):
         _energy(tmp_path, idd, "3u", "1u", "garbled")
@@ -141,12 +134,10 @@ def test_kickback_missing_input_side_fails(tmp_path: Path) -> None:
         _run(tmp_path, "kickback", lines, "noinn")
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="listed miss sitlatch:kickback_missing_source: with Vinn missing, inn floats behind Rinn "
-                          "and the bench reads a kick of 9e-6 mV, a pass")
 def test_kickback_missing_source_fails(tmp_path: Path) -> None:
+    # with Vinn missing, inn floats behind Rinn and reads no kick: the source's own measure must fail
     lines = ["Vinp inps 0 {vcm+0.0005}", "Rinp inps inp 10k", "Rinn inns inn 10k"]
-    with pytest.raises(SitlatchError):
+    with pytest.raises(SitlatchError, match="i_inn|vinn"):
         _run(tmp_path, "kickback", lines, "novinn")
 
 

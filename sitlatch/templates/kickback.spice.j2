@@ -11,4 +11,7 @@ Bdn dn 0 V = v(inn)-v(inns)
 .meas tran dp_min min v(dp) from={{ 2 * period_ns }}n to={{ (2 + n) * period_ns }}n
 .meas tran dn_max max v(dn) from={{ 2 * period_ns }}n to={{ (2 + n) * period_ns }}n
 .meas tran dn_min min v(dn) from={{ 2 * period_ns }}n to={{ (2 + n) * period_ns }}n
+** the sources' currents, so that a missing source fails the run
+.meas tran i_inp avg i(Vinp) from={{ 2 * period_ns }}n to={{ (2 + n) * period_ns }}n
+.meas tran i_inn avg i(Vinn) from={{ 2 * period_ns }}n to={{ (2 + n) * period_ns }}n
 .meas tran kick_mV param='max(max(dp_max, -dp_min), max(dn_max, -dn_min))*1e3'
