@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of sitlatch was reviewed before any work, and again after it changed on the first
-measurements of the sized dtdc. Every finding is a row of the table below. R1 to R13 are the first
+The plan of sitlatch went through a design review before any work, and again after it changed on
+the first measurements of the sized dtdc. Every finding is a row of the table below. R1 to R13 are the first
 review's, S1 to S5 the review of the changed plan's, and cases 1 and 2 were found by reading the plan
 and the specification. The figures of a failing case are those of the review that found it, from its
 own short ngspice decks or from the CI trial it read.
