@@ -2,11 +2,11 @@
 
 A Python tool that sizes clocked and continuous-time comparators on SKY130 (sky130A), and proves
 itself on blocks that it sizes, draws and signs off. The first block is the low-power double-tail
-dynamic comparator (`designs/dtdc/`), now in its first cut: schematic, symbol and delay bench in
-xschem, a layout drawn on the project's own primitives, clean in DRC and LVS, and its delay,
-energy, standby, kickback and 1.2 V benches measured after RC extraction at the five corners of
-its specification. What is not met yet is listed in `signoff/pending`; the figures are in
-`designs/dtdc/README.md`.
+dynamic comparator (`designs/dtdc/`), with a complementary input: sized by `sitlatch size dtdc`,
+written as xschem schematic, symbol and testbenches, drawn on the project's own primitives, clean in
+DRC and LVS, and measured after RC extraction at the five corners of its specification, with its
+offset over 40 mismatch samples at each common mode. What is not met yet is listed in
+`signoff/pending`, and the figures are in `designs/dtdc/README.md`.
 
 ## Set-up and use
 
@@ -57,5 +57,5 @@ spicelib is used to read ngspice's raw files. The process kit is sky130A under `
 | `tests/` | pytest; `tests/cases/` inputs the project writes; `tests/faults/` planted faults |
 | `postrun/` | post-run tests, run by `make test` after signoff: the offset Monte Carlo reference against the fresh run |
 | `doc/design_review.rst` | the review table: every finding of the design review with its severity, state, fix and the test or run that covers it |
-| `doc/budget.md` | simulation cost, extracted against schematic |
+| `doc/budget.md` | simulation cost: each bench's core-seconds a run, the whole sign-off run and CI |
 | `doc/models.md` | device models: the Pelgrom mismatch coefficients of each flavour and the checks of their fit |
