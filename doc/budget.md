@@ -50,6 +50,23 @@ simulates. With the default `-j` (the machine's cores) its 80 samples ran on one
 in the run that first planted it (the spec check before it took 555 s of wall time on 8 cores).
 `make signoff` therefore passes `-j` as the cores times the faults, so that w_halved has every core.
 
+## CI
+
+`.ci/run` on a clean clone of commit 76647e1 (this machine's 8 cores, 2026-12-25 07:33 to 08:04 UTC,
+two other simulations of at most two cores each running beside it), timed by `/usr/bin/time`:
+
+| what | wall | CPU |
+|---|---|---|
+| the whole `.ci/run` | 31 min 16 s | 9,573 s (159.6 CPU-min) |
+| pytest (797 tests) | 6 min 48 s | |
+| `signoff run signoff/dtdc.toml` (`make signoff` prints its time) | 1,259 s | 8,271 s |
+| of which the spec check / the faults | 655 s / 603 s | |
+
+The dtdc sign-off run is within its 9,000 core-s. CI as a whole fell from 219 to 160 CPU-min, which
+is about 80 min on a machine of 2 cores, still past CI's 60 min there. The offset samples (160 runs
+with w_halved's, at 26 to 31 core-s a run) are the largest part, and their per-run cost is set by layout
+v2's resistors (see the offset row above), so the compact layout is the next cut.
+
 ## A transient, extracted against schematic
 
 `make budget` (`python -m sitlatch.budget dtdc`) runs the delay bench for 1 us, 200 decisions with
