@@ -9,6 +9,7 @@
     sitlatch size dtdc        size the block from the locked specification into designs/dtdc/design.toml (sitlatch.size)
     sitlatch check-layout dtdc  the project's own structure check of build/dtdc/dtdc.gds (sitlatch.layoutcheck)
     sitlatch pelgrom [FLAVOUR]  fit the Pelgrom coefficients from a fixed-seed mismatch run into build/pelgrom/
+    sitlatch energy dtdc      the energy bench's figure by device, on the schematic or an extracted netlist (sitlatch.energy)
 """
 
 from __future__ import annotations
@@ -76,6 +77,10 @@ def main(argv: list[str] | None = None) -> int:
         from sitlatch import layoutcheck
 
         return layoutcheck.main(args_in[1:])
+    if args_in[:1] == ["energy"]:
+        from sitlatch import energy
+
+        return energy.main(args_in[1:])
     if args_in[:1] == ["pelgrom"]:
         from sitlatch import pelgrom
 

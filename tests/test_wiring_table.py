@@ -78,7 +78,7 @@ def test_a_missing_table_fails(tmp_path: Path) -> None:
 
 
 @pytest.mark.parametrize("first, head, rows, says", [
-    ("net,wiring_fF", "", "fn,1.0\n", "does not say it was generated"),
+    ("net,wiring_fF", "", "fn,1.0\n", "as a wiring table.s does"),
     (MARK, "# no header\n", "fn,1.0\n", "no 'net,wiring_fF' header"),
     (MARK, HEAD, "fn,1.0,2.0\n", "is not a net and a value"),
     (MARK, HEAD, "fn 1.0\n", "is not a net and a value"),

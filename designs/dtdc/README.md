@@ -546,3 +546,38 @@ ss_hot and 1.76 nA at ff_hot. Energy, fJ (limit 250): 995 (ss_cold vcm 1.2) to 1
 0.6), tt 1620, 1409 and 1272 at vcm 0.6, 0.9 and 1.2. Kickback (stretch, limit 5 mV): 212 to 370 mV.
 1.2 V function (stretch, limit 0 errors): 8, 11, 8, 8 and 0 errors of 16 at tt, ss_cold, ss_hot,
 ff_cold and ff_hot.
+
+## Energy by device
+
+`sitlatch energy dtdc` meters, in a copy of the energy bench, the charge through every element
+that touches the block's vdd net, and prints it times vdd a comparison, with the clock pin's term
+(`e_clk_fJ`) as a row of its own; the rows must add up to the bench's `energy_fJ` of the same run
+within 1%. Run on the design of commit b3877e3 (layout v2, unchanged since) on 2026-12-25 before 08:05 UTC,
+fJ a comparison (`--netlist build/extracted/dtdc.spice` for the extracted columns):
+
+| row | schematic, tt vcm 0.9 V | extracted, tt vcm 0.9 V | schematic, ff_hot vcm 0.6 V | extracted, ff_hot vcm 0.6 V |
+|---|---|---|---|---|
+| MT1p (PMOS preamp tail, on clkb) | 185.1 | 237.0 | 366.5 | 431.7 |
+| MP1 + MP2 (fn, fp reset) | 287.2 | 502.4 | 363.0 | 581.0 |
+| MT2 (latch tail, on clkb) | 142.4 | 252.3 | 217.2 | 369.7 |
+| clock pin | 64.1 | 179.4 | 65.1 | 179.2 |
+| MIP (clkb) | 44.6 | 153.1 | 47.8 | 156.1 |
+| MC1 + MC2 | 29.6 | 84.9 | 36.6 | 102.1 |
+| every other device | 0.0 | 0.0 | 0.0 | 0.0 |
+| sum of the rows | 753.0 | 1409.2 | 1096.2 | 1819.9 |
+| the bench's energy_fJ | 752.6 | 1408.8 | 1095.3 | 1819.7 |
+
+The reset and tail PMOS take about 70% in every column, and extraction adds 656 fJ at tt and 724 fJ at
+ff_hot, most of it in MP1, MP2, MT2, MIP and the clock pin, which charge the wiring of fn, fp, clkb
+and clk. Capacitors to vdd carry no net charge over a cycle: their charge shows in whichever device
+drives the other plate.
+
+The measure is compared once with a hand calculation (`tests/test_energy_breakdown.py`, schematic,
+tt, vcm 0.9 V): removing the two 20 fF loads from a copy lowers the total by 72.9 fJ (752.6 to
+679.7 fJ), against 74.0 fJ for the winner's C V^2 (64.8 fJ) plus the loser's swing to its mean peak
+of 0.255 V (20 fF x 1.8 V x 0.255 V).
+
+The floor of the energy row and the leaner variants tried so far, all on the schematic with the
+layout's wiring budget (`wiring_budget.csv`), are in the study's README (`study/README.md`, Energy
+floor and leaner variants): the loads, the budget wiring and the clock gates alone come to 259 fJ at
+tt, above the 250 fJ row, and no variant met its targets.

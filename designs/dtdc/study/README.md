@@ -101,3 +101,93 @@ What the tries say:
 - p's output inverters drive the 20 fF loads and its latch regenerates on a few fF, while n's and
   c's latch drives the 20 fF itself: p is compared as built, not latch for latch.
 - The sizing tries are a few hand steps, not a search; energy was not worked on beyond the tail try.
+
+## Energy floor and leaner variants
+
+These runs hold the sized design (`design.toml`) to the wiring budget of its compact layout
+(`wiring_budget.csv`, one capacitor a net to vss, written into a copy of the netlist by
+`python -m sitlatch.wiring`). Every variant is a generated copy of the device list with the same
+budget, and a net that a variant adds carries 3 fF like the other inner nets. The committed
+schematic and `build/dtdc/dtdc.spice` are not changed. The benches are the delay, energy and follow
+decks described above. All figures below come from `python -m sitlatch.topologies.energy_study`
+(run 8ec1ab1 + working tree, ngspice 45, sky130A, one thread a run and at most two runs at once;
+run folders under `build/energy_study/`, not committed), which also writes `energy_tries.csv`.
+
+| target on the schematic with the budget | value |
+|---|---|
+| energy at tt 0.9 V and ff_hot 0.6 V | at most 225 fJ |
+| delay at tt 0.9 V and ss_cold 0.6 V | at most 640 ps |
+| reset (clk falling through vdd/2 until fn, fp are above 90% of vdd and gn, gp, outp, outn below 10%, worst cycle) | at most 833 ps |
+| decisions | every cycle of the delay, energy and follow runs right |
+
+The reset time is read from the waveforms of every delay and energy run, and from one extra delay
+run at ss_hot 1.2 V (the sizer's worst reset point).
+
+### The floor
+
+The committed design with the budget draws 882.8 fJ at tt 0.9 V (e_vdd 791.9, e_clk 90.9 fJ) and
+1241.2 fJ at ff_hot 0.6 V. Its delay is 431 ps at tt 0.9 V, 839 ps at ss_cold 0.6 V and 635 ps at
+ff_hot 0.6 V, and its reset takes 1130 ps at ss_hot 1.2 V (900 ps at tt), so it misses the delay and
+reset targets before any change. The swings were read per cycle (highest less lowest, mean of the 8
+measured cycles of the energy run). The least device charge takes the device capacitance of fn, fp
+(10.3 fF each) and gn, gp (5.6 fF each) from the models at the reset state (tt, clk low), with fn and
+fp falling by the |VT| of MRP1 (1.10 V) and gn and gp rising to the VT of MH1 (0.74 V), and leaves out
+xn, xp, tail and tailp. It is an estimate.
+
+| term, fJ a comparison | tt 0.9 V | ff_hot 0.6 V |
+|---|---|---|
+| winner's 20 fF load | 64.8 | 64.8 |
+| loser's 20 fF load (loser swings 0.25 V and 0.32 V) | 8.9 | 11.4 |
+| budget wiring of clk | 27.1 | 26.9 |
+| budget wiring of the other nets | 94.5 | 99.4 |
+| clock gates (e_clk less the clk wiring) | 63.8 | 64.5 |
+| least device charge of the complementary input | 55.6 | 55.6 |
+| sum | 314.7 | 322.6 |
+
+The wiring of inp and inn is charged by the input sources, which the bench does not meter, so it
+is left out. The loads, the wiring and the clock gates alone come to 259 fJ at tt, above the 250 fJ
+row. The largest wiring terms are gn and gp (full swing of 1.95 V, 21 fJ together), clkb (17 fJ) and
+fn, fp, outn, outp (16 fJ each pair). The floor therefore cannot reach 225 fJ while gn and gp swing
+rail to rail and the clocked gates keep their present size.
+
+### Attempts
+
+| attempt | change | energy tt 0.9 V, fJ | energy ff_hot 0.6 V, fJ | delay tt 0.9 V, ps | delay ss_cold 0.6 V, ps | reset, ps | decisions | verdict |
+|---|---|---|---|---|---|---|---|---|
+| design | none | 882.8 | 1241.2 | 431 | 839 | 1130 | all right | missed |
+| cut_g | MS1p (d gn, g gp) and MS2p (d gp, g gn), pfet_01v8 2/0.25, between the PMOS pair and gn, gp | 808.5 | 1084.8 | 431 | 1896 | 980 | all right | missed |
+| own_reset | MR1p/MR2p gates on clkr from MIRP 1/0.25 and MIRN 0.42/0.15 | 875.5 | 1232.5 | 432 | 836 | 1055 | all right | missed |
+| lean_0.7 | clocked gates at 0.7 of their width | 810.9 | 1137.7 | 455 | 991 | 1450 | all right | missed |
+| lean_0.5 | clocked gates at 0.5 | 732.0 | 1034.1 | 492 | 1274 | 1815 | all right | missed |
+| lean_0.35 | clocked gates at 0.35 | 696.6 | 953.3 | 973 | 1390 | 2300 | wrong at tt 0.9 V (energy) and ss_hot 1.2 V (follow) | missed |
+| cut_g+own_reset | both | 803.3 | 1078.0 | 432 | 1895 | 935 | all right | missed |
+| cut_g+own_reset+lean_0.7 | both, clocked gates at 0.7 | 747.6 | 1009.8 | 455 | 2122 | 1200 | all right | missed |
+| cut_g+own_reset+lean_0.5 | both, clocked gates at 0.5 | 685.0 | 946.0 | 494 | no decision | 1530 | wrong at ss_cold 0.6 V | missed |
+| cut_g+own_reset+lean_0.35 | both, clocked gates at 0.35 | 645.3 | 891.9 | 544 | no decision | 1960 | wrong at ss_cold 0.6 V and ss_hot 1.2 V | missed |
+
+The clocked gates are MT1, MP1/MP2, MT1p, MR1p/MR2p and the clock inverter MIP/MIN (with MIRP/MIRN
+where they exist). Each is scaled in width, held on the grid and at its flavour's least finger, with
+fewer fingers where needed. The delay at ff_hot 0.6 V is in `energy_tries.csv`.
+
+Every attempt missed. The switch pair of cut_g saves 74 fJ at tt and 156 fJ at ff_hot, but it
+more than doubles the delay at ss_cold 0.6 V. A pfet_01v8 switch cuts once its gate rises within
+about 1 V of its source, which happens at ss -40 C before gn and gp reach the VT of MH1 and MH2, so the
+PMOS preamp stalls as the pfet_01v8 switches of p_ms_std did above. The own reset clock saves only
+7 to 9 fJ and shortens the reset by 75 ps. Its saving bounds the crowbar through MS1 and MH1 at the
+start of reset, which was not metered on its own. Smaller clocked gates save up to 186 fJ at tt, but every one of them
+lengthens the reset well past 833 ps and the delay at ss_cold past 640 ps, and at 0.35 the tt energy
+run decides a cycle the wrong way.
+
+### What was not done
+
+- No attempt met any target, and no sizing search was made beyond the one common scale of the
+  clocked gates. A pfet_01v8_lvt switch pair for cut_g and a per-gate search of the clocked sizes were
+  not tried.
+- The reset of the committed design already exceeds 833 ps by this measure (to 90% of each swing,
+  from clk at vdd/2), while the sizer predicts 754.8 ps at ss_hot 1.2 V. The two definitions differ in
+  the clock's fall and in the last 10% of the swing, and the difference was not resolved.
+- Only tt 0.9 V, ss_cold 0.6 V, ff_hot 0.6 V and ss_hot 1.2 V were run. No standby, kickback,
+  offset, noise or lowvdd bench was run on any variant. cut_g leaves the loser's gn or gp floating
+  between its switch and its reset device while the clock is stopped high, so its standby state is
+  unknown.
+- No layout or extraction of any variant was made. The budget is a target, not a measured wiring.
