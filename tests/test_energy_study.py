@@ -106,6 +106,103 @@ def test_every_attempt_writes_a_budget_copy_with_its_new_nets_wired() -> None:
         copy = E.budget_copy(E.subckt(devices), budget, devices, attempt.tag)
         caps = {line.split()[1]: line.split()[3] for line in copy.splitlines() if line.startswith("Cw_")}
         new = E.nets(devices) - E.nets(DESIGN.devices)
-        assert caps == {**{n: f"{v:g}f" for n, v in budget.items()}, **{n: "3f" for n in new}}, attempt.tag
+        kept = {n: f"{v:g}f" for n, v in budget.items() if n in E.nets(devices) | set(C.PORTS)}
+        assert caps == {**kept, **{n: "3f" for n in new}}, attempt.tag
         devices_only = "\n".join(line for line in copy.splitlines() if not line.startswith("Cw_"))
         assert C.parse_subckt(devices_only) == C.parse_subckt(E.subckt(devices))
+
+
+def test_cut_losing_g_with_lvt_switches_takes_the_flavour_least_length() -> None:
+    devices = E.cut_losing_g(DESIGN.devices, "pfet_01v8_lvt")
+    changed, added, dropped = difference(devices)
+    assert changed == {"M1p": {"d": ("gn", "yn")}, "M2p": {"d": ("gp", "yp")}}
+    assert added == {"MS1p", "MS2p"} and not dropped
+    new = by_name(devices)
+    assert new["MS1p"].nets() == ("gn", "gp", "yn", "vdd")
+    assert new["MS2p"].nets() == ("gp", "gn", "yp", "vdd")
+    assert {(new[n].flavour, new[n].w, new[n].l) for n in added} == {("pfet_01v8_lvt", 2.0, 0.35)}
+
+
+@pytest.mark.parametrize("make, want", [
+    (E.control_small, {"MC1": {"w": (1.0, 0.42)}, "MC2": {"w": (1.0, 0.42)}}),
+    (E.control_lvt, {"MC1": {"flavour": ("pfet_01v8", "pfet_01v8_lvt"), "l": (0.25, 0.35)},
+                     "MC2": {"flavour": ("pfet_01v8", "pfet_01v8_lvt"), "l": (0.25, 0.35)}}),
+    (E.small_pair, {"M1p": {"w": (16.38, 8.19), "l": (0.7, 0.35)}, "M2p": {"w": (16.38, 8.19), "l": (0.7, 0.35)}}),
+    (E.latch_soft, {"MRP1": {"w": (3.12, 2.0), "nf": (2, 1)}, "MRP2": {"w": (3.12, 2.0), "nf": (2, 1)},
+                    "MRN1": {"w": (1.0, 0.42)}, "MRN2": {"w": (1.0, 0.42)}}),
+])
+def test_a_resized_variant_changes_only_its_pair(make, want) -> None:
+    changed, added, dropped = difference(make(DESIGN.devices))
+    assert changed == want and not added and not dropped
+
+
+def test_the_recorded_latch_pairs_change_one_pair_each() -> None:
+    tries = {attempt.tag: attempt.make for attempt in E.attempts()}
+    assert difference(tries["mrp_small"](DESIGN.devices))[0] == {
+        "MRP1": {"w": (3.12, 2.0), "nf": (2, 1)}, "MRP2": {"w": (3.12, 2.0), "nf": (2, 1)}}
+    assert difference(tries["mrn_wide"](DESIGN.devices))[0] == {"MRN1": {"w": (1.0, 2.0)}, "MRN2": {"w": (1.0, 2.0)}}
+
+
+def test_no_tail_drops_mt2_and_feeds_each_side_through_its_mrp() -> None:
+    devices = E.latch_no_tail(DESIGN.devices)
+    changed, added, dropped = difference(devices)
+    assert dropped == {"MT2"} and not added
+    assert changed == {"MRP1": {"d": ("outn", "ln"), "s": ("ltail", "vdd")},
+                       "MRP2": {"d": ("outp", "lp"), "s": ("ltail", "vdd")},
+                       "MLP1": {"s": ("ltail", "ln")}, "MLP2": {"s": ("ltail", "lp")}}
+    new = by_name(devices)
+    assert not any(dev.g in ("clkb", "clk") and dev.name.startswith("ML") for dev in devices)
+    assert {dev.name for dev in devices if dev.g == "clkb"} == {"MT1p", "MR1p", "MR2p"}
+    assert "ltail" not in E.nets(devices) and new["MRP1"].g == "fn" and new["MRP2"].g == "fp"
+
+
+def test_no_tail_of_a_device_list_without_mt2_fails() -> None:
+    devices = tuple(dev for dev in DESIGN.devices if dev.name != "MT2")
+    with pytest.raises(SitlatchError, match="no device MT2"):
+        E.latch_no_tail(devices)
+
+
+def test_the_budget_of_a_variant_drops_the_nets_it_removes() -> None:
+    budget = wiring.read_budget(ROOT / "designs" / "dtdc" / "wiring_budget.csv")
+    full = E.variant_budget(budget, E.latch_no_tail(DESIGN.devices))
+    assert "ltail" not in full and full["ln"] == full["lp"] == 3.0
+    assert {n: v for n, v in full.items() if n not in ("ln", "lp")} == {n: v for n, v in budget.items() if n != "ltail"}
+
+
+def test_the_combinations_are_their_parts_in_turn() -> None:
+    tries = {attempt.tag: attempt.make for attempt in E.attempts()}
+    both = tries["small_pair+no_tail"](DESIGN.devices)
+    assert both == E.latch_no_tail(E.small_pair(DESIGN.devices))
+    three = tries["small_pair+cut_g_lvt+no_tail"](DESIGN.devices)
+    assert by_name(three)["M1p"].nets() == ("yn", "inp", "tailp", "vdd") and by_name(three)["M1p"].w == 8.19
+    assert by_name(three)["MS1p"].flavour == "pfet_01v8_lvt" and "MT2" not in by_name(three)
+
+
+def test_the_offset_deck_wraps_the_bench_around_the_variant(tmp_path: Path) -> None:
+    bench = ROOT / "build" / "dtdc" / "benches" / "offset.spice"
+    if not bench.is_file():
+        pytest.fail(f"{bench} is missing: run `make benches` first")
+    deck = E.offset_deck(".subckt dtdc clk inp inn outp outn vdd vss\nXMZ a b c d m\n.ends", 1.2, 7)
+    lines = deck.splitlines()
+    assert "tt_mm" in lines[1] and lines[3] == ".option seed=7"
+    assert ".param vdd=1.8 vcm=1.2" in lines and "XMZ a b c d m" in lines
+    assert sum(line.lower().startswith(".subckt dtdc") for line in lines) == 1
+    assert not any(line.startswith("XMT1 ") for line in lines)
+
+
+def test_an_offset_bench_without_its_subcircuit_fails(tmp_path: Path) -> None:
+    garbled = tmp_path / "offset.spice"
+    garbled.write_text("* title\n.param vdd=1.8 vcm=0.9\n.end\n")
+    with pytest.raises(SitlatchError, match="not the offset bench"):
+        E.offset_deck(".subckt dtdc a\n.ends", 0.6, 1, garbled)
+    with pytest.raises(SitlatchError, match="unreadable"):
+        E.offset_deck(".subckt dtdc a\n.ends", 0.6, 1, tmp_path / "none.spice")
+
+
+def test_merged_rows_keep_the_attempt_order_and_refuse_a_stray_row() -> None:
+    old = [{"attempt": "design", "x": "1"}, {"attempt": "cut_g", "x": "old"}]
+    new = [{"attempt": "small_pair", "x": "2"}, {"attempt": "cut_g", "x": "new"}]
+    assert [(r["attempt"], r["x"]) for r in E.merged(old, new)] == [
+        ("design", "1"), ("cut_g", "new"), ("small_pair", "2")]
+    with pytest.raises(SitlatchError, match="rows of no attempt: nothing"):
+        E.merged(old, [{"attempt": "nothing"}])

@@ -580,4 +580,7 @@ of 0.255 V (20 fF x 1.8 V x 0.255 V).
 The floor of the energy row and the leaner variants tried so far, all on the schematic with the
 layout's wiring budget (`wiring_budget.csv`), are in the study's README (`study/README.md`, Energy
 floor and leaner variants): the loads, the budget wiring and the clock gates alone come to 259 fJ at
-tt, above the 250 fJ row, and no variant met its targets.
+tt, above the 250 fJ row. Nineteen variants were run (a switch pair on gn and gp, an own reset clock
+for them, smaller clocked gates, the control pair, the latch's fight, a smaller PMOS pair, a latch
+without its clocked tail, and combinations); none met its targets, and the lowest, a smaller PMOS pair
+with the latch fed through MRP1 and MRP2, draws 695 fJ at tt on the schematic with the budget.

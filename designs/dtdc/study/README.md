@@ -107,7 +107,8 @@ What the tries say:
 These runs hold the sized design (`design.toml`) to the wiring budget of its compact layout
 (`wiring_budget.csv`, one capacitor a net to vss, written into a copy of the netlist by
 `python -m sitlatch.wiring`). Every variant is a generated copy of the device list with the same
-budget, and a net that a variant adds carries 3 fF like the other inner nets. The committed
+budget, and a net that a variant adds carries 3 fF like the other inner nets. A net that a variant
+removes (ltail in no_tail) loses its budget. The committed
 schematic and `build/dtdc/dtdc.spice` are not changed. The benches are the delay, energy and follow
 decks described above. All figures below come from `python -m sitlatch.topologies.energy_study`
 (run 8ec1ab1 + working tree, ngspice 45, sky130A, one thread a run and at most two runs at once;
@@ -164,6 +165,16 @@ rail to rail and the clocked gates keep their present size.
 | cut_g+own_reset+lean_0.7 | both, clocked gates at 0.7 | 747.6 | 1009.8 | 455 | 2122 | 1200 | all right | missed |
 | cut_g+own_reset+lean_0.5 | both, clocked gates at 0.5 | 685.0 | 946.0 | 494 | no decision | 1530 | wrong at ss_cold 0.6 V | missed |
 | cut_g+own_reset+lean_0.35 | both, clocked gates at 0.35 | 645.3 | 891.9 | 544 | no decision | 1960 | wrong at ss_cold 0.6 V and ss_hot 1.2 V | missed |
+| cut_g_lvt | as cut_g with pfet_01v8_lvt 2/0.35 switches | 843.7 | 1123.6 | 431 | 1248 | 1035 | all right | missed |
+| control_small | MC1/MC2 0.42/0.25 | 877.6 | 1234.8 | 433 | 836 | 1120 | all right | missed |
+| control_lvt | MC1/MC2 pfet_01v8_lvt 1/0.35 | 890.5 | 1266.2 | 406 | 835 | 1135 | all right | missed |
+| small_pair | M1p/M2p 8.19/0.35 nf9 | 784.4 | 907.0 | 432 | 684 | 1125 | all right | missed |
+| mrp_small | MRP1/MRP2 2/0.25 nf1 | 869.4 | 1224.7 | 440 | 855 | 1100 | all right | missed |
+| mrn_wide | MRN1/MRN2 2/0.15 | 898.0 | 1273.2 | 442 | 858 | 995 | all right | missed |
+| latch_soft | MRP1/MRP2 2/0.25 nf1, MRN1/MRN2 0.42/0.15 | 861.0 | 1192.1 | 441 | 843 | 1550 | all right | missed |
+| no_tail | MT2 removed, MRP1 (s vdd, d ln) feeds MLP1 (s ln), MRP2 (d lp) feeds MLP2 (s lp) | 792.8 | 1069.1 | 614 | 1025 | 1020 | all right | missed |
+| small_pair+no_tail | both | 695.1 | 767.9 | 615 | 872 | 1020 | all right | missed |
+| small_pair+cut_g_lvt+no_tail | all three | 690.7 | 749.6 | 615 | 1259 | 965 | all right | missed |
 
 The clocked gates are MT1, MP1/MP2, MT1p, MR1p/MR2p and the clock inverter MIP/MIN (with MIRP/MIRN
 where they exist). Each is scaled in width, held on the grid and at its flavour's least finger, with
@@ -178,16 +189,106 @@ start of reset, which was not metered on its own. Smaller clocked gates save up 
 lengthens the reset well past 833 ps and the delay at ss_cold past 640 ps, and at 0.35 the tt energy
 run decides a cycle the wrong way.
 
+### Second round of attempts
+
+The attempts from cut_g_lvt on were run with `python -m sitlatch.topologies.energy_study --only TAG ...`
+(run 7e5a5fb + working tree, 2026-12-25, at most three runs at once), which replaces only the named
+rows of `energy_tries.csv`. The same run printed the losing output's mean peak and the losing f
+node's mean lowest level in the energy run at tt 0.9 V, which are given below.
+
+The pfet_01v8_lvt switches of cut_g_lvt no longer stall the PMOS preamp as hard as the pfet_01v8
+switches of cut_g did (1248 ps at ss_cold 0.6 V against 1896 ps), but the delay is still 409 ps
+above the design, and the switches save only 39 fJ at tt. Their standby leakage was not checked.
+
+The losing f node falls to 0.89 V in the design. A smaller control pair (control_small) leaves this
+unchanged and saves 5 fJ. The lvt control pair (control_lvt) turns on earlier and holds the losing
+node at 0.98 V, and the losing output then rises 0.17 V instead of 0.25 V. It still costs 8 fJ more
+at tt. Since neither size nor threshold of the control pair moves the dip by more than 0.09 V, the
+dip appears to be set by the common fall of fn and fp before the switch pair cuts. Note that an lvt MC
+on the winner's side sits with Vsd of vdd and Vsg of 0 in standby, like the lvt devices in Weak
+points above.
+
+The smaller PMOS pair (small_pair) is the largest single saving, 98 fJ at tt and 334 fJ at
+ff_hot 0.6 V, and it also shortens the delay at ss_cold 0.6 V from 839 to 684 ps. Its offset was
+run as a Monte Carlo on the schematic with the budget, with the committed design run the same way
+for comparison. The offset bench of the project (`build/dtdc/benches/offset.spice`) was run at tt
+with the kit's mismatch models and seeds 1 to 40
+(`python -m sitlatch.topologies.energy_study --offset design small_pair`, run 7e5a5fb + working tree,
+2026-12-25, 14 min for 160 runs):
+
+| design | vcm, V | valid samples | mean, mV | sigma, mV | mean + 3 sigma, mV | verdict |
+|---|---|---|---|---|---|---|
+| design | 0.6 | 40 | 0.26 | 3.06 | 9.46 | met |
+| design | 1.2 | 40 | 0.39 | 4.05 | 12.54 | met |
+| small_pair | 0.6 | 40 | 0.20 | 4.50 | 13.69 | met |
+| small_pair | 1.2 | 40 | 0.40 | 4.04 | 12.53 | met |
+
+The limits are a sigma of at most 5 mV and a mean + 3 sigma within 15 mV. The smaller pair raises
+sigma at vcm 0.6 V by 1.44 mV and leaves vcm 1.2 V unchanged. The committed design reads 2.17 and 4.47 mV after extraction (Offset reference of
+the block), so these schematic figures are not those of the layout. With 40 samples, a sigma is
+known to about 11% (one standard error), so small_pair at vcm 0.6 V (4.50 mV) is within that margin of the
+5 mV limit and would have to be confirmed after extraction.
+
+Of the latch changes, a narrower MRP pair (mrp_small) saves 13 fJ and a wider MRN pair (mrn_wide)
+lowers the losing output's rise from 0.25 to 0.15 V and the reset to 995 ps, but costs 15 fJ.
+Both together in the opposite sense (latch_soft, less fight between MRN and MRP) raise the losing
+output to 0.32 V and the reset to 1550 ps. None of the three meets a target.
+
+Without MT2 (no_tail), the latch is fed only through the MRP device of the side whose f node has
+fallen, so the losing output rises only 0.05 V and MT2's gate leaves clkb. This saves 90 fJ at tt
+and 172 fJ at ff_hot, but the delay grows by 183 ps at tt and 186 ps at ss_cold 0.6 V, since each
+rising output now sees two PMOS in series.
+
+The best combination that decides right at every point run is small_pair+no_tail: 695.1 fJ at tt
+and 767.9 fJ at ff_hot, with 872 ps at ss_cold 0.6 V and a reset of 1020 ps. Adding cut_g_lvt saves
+a further 4 fJ at tt but adds 387 ps at ss_cold 0.6 V. Every attempt of this round missed the
+energy, delay and reset targets. Every one decided right at every point run.
+
+### Where the floor stands
+
+The best figure reached is 690.7 fJ at tt 0.9 V (small_pair+cut_g_lvt+no_tail), and 695.1 fJ for
+small_pair+no_tail, three times the 225 fJ target. The meter of `sitlatch energy` was run on the
+budget copy of small_pair+no_tail at tt, vcm 0.9 V, through its library entry with the variant's
+device list, because the command itself only accepts the devices of `design.toml` (run 7e5a5fb +
+working tree, 2026-12-25):
+
+| row | fJ a comparison |
+|---|---|
+| MP1 + MP2 (fn, fp reset) | 285.0 |
+| MT1p (PMOS preamp tail) | 128.1 |
+| MRP1 + MRP2 (now the latch supply) | 114.6 |
+| clock pin (e_clk_fJ) | 90.9 |
+| MIP (clkb) | 41.2 |
+| MC1 + MC2 | 35.2 |
+| sum of the rows / the bench's energy_fJ | 694.9 / 695.1 |
+
+The same meter on the design's budget copy gives MT1p 203.0, MP1 + MP2 333.4, MT2 160.0 and MIP
+61.0 fJ. Between the two, MT1p falls by 75 fJ and MP1 + MP2 by 48 fJ, and most of MT2's 160 fJ
+reappears in MRP1 and MRP2 (114.6 fJ).
+
+Of the floor terms above (314.7 fJ at tt), the best variant changes only the loser's load (8.9 to
+about 1.8 fJ at a swing of 0.05 V) and the wiring of ltail, so its floor stays at about 308 fJ.
+No change left untried in this study can bring it under 250 fJ. That would need the floor itself
+lowered by about 58 fJ, and the only terms large enough are the gn, gp swing and the clocked gate
+sizes. cut_g and the lean attempts already attacked those, and both cost delay and reset far beyond
+their targets. Between the floor and the figure reached lie about 387 fJ, and no run separated that
+difference by term.
+
 ### What was not done
 
 - No attempt met any target, and no sizing search was made beyond the one common scale of the
-  clocked gates. A pfet_01v8_lvt switch pair for cut_g and a per-gate search of the clocked sizes were
-  not tried.
+  clocked gates and the single sizes of the second round. A per-gate search of the clocked sizes
+  was not tried, and the lean scales were not combined with the second round.
+- The offset Monte Carlo was run only for the design and small_pair, at tt, vcm 0.6 and 1.2 V, on the
+  schematic with the budget. No variant was run at ss_hot for the offset, and no extracted offset of
+  any variant exists.
 - The reset of the committed design already exceeds 833 ps by this measure (to 90% of each swing,
   from clk at vdd/2), while the sizer predicts 754.8 ps at ss_hot 1.2 V. The two definitions differ in
   the clock's fall and in the last 10% of the swing, and the difference was not resolved.
 - Only tt 0.9 V, ss_cold 0.6 V, ff_hot 0.6 V and ss_hot 1.2 V were run. No standby, kickback,
-  offset, noise or lowvdd bench was run on any variant. cut_g leaves the loser's gn or gp floating
-  between its switch and its reset device while the clock is stopped high, so its standby state is
-  unknown.
+  noise or lowvdd bench was run on any variant. cut_g and cut_g_lvt leave the loser's gn or gp
+  floating between its switch and its reset device while the clock is stopped high, so their
+  standby state is unknown, and the lvt devices of cut_g_lvt and control_lvt may leak in standby.
+- no_tail holds its outputs without a clocked device, and its behaviour with the clock stopped
+  high (the standby state) was not simulated.
 - No layout or extraction of any variant was made. The budget is a target, not a measured wiring.
