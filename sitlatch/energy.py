@@ -9,16 +9,15 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from sitlatch import SitlatchError, design, ngspice, xschem
+from sitlatch.topologies.candidates import Corner, corner
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "dtdc.limits.toml"
 WORK = ROOT / "build" / "energy"
 SUPPLY = "vdd"
 TOLERANCE = 0.01
@@ -32,16 +31,6 @@ _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
 _PARAM = re.compile(r"([A-Za-z_]\w*)\s*=\s*('[^']*'|\"[^\"]*\"|\{[^}]*\}|\S+)")
 _WINDOW = re.compile(r"^\.meas\w*\s+tran\s+q_vdd\s+integ\s+i\(\s*vdd\s*\)\s+from=(\S+)\s+to=(\S+)", re.I | re.M)
 _PROBE = re.compile(r"\b([iv])\(\s*([^)\s]+)\s*\)", re.I)
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float
-    vdd: float
-    res: str | None = None
-    cap: str | None = None
 
 
 @dataclass(frozen=True)
@@ -93,26 +82,6 @@ class Measured:
     e_vdd_fJ: float
     workdir: Path
     raw: ngspice.Named[np.ndarray]
-
-
-def corners(path: Path = LIMITS) -> dict[str, Corner]:
-    try:
-        data = tomllib.loads(path.read_text())
-        found = {str(c["name"]): Corner(str(c["name"]), str(c["process"]), float(c["temp"]), float(c["vdd"]),
-                                        c.get("res"), c.get("cap"))
-                 for c in data["corner"]}
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as exc:
-        raise SitlatchError(f"{path}: corners unreadable ({exc})") from None
-    if not found:
-        raise SitlatchError(f"{path}: no corners")
-    return found
-
-
-def corner(name: str, path: Path = LIMITS) -> Corner:
-    table = corners(path)
-    if name not in table:
-        raise SitlatchError(f"corner '{name}': not in {path} (corners: {', '.join(table)})")
-    return table[name]
 
 
 def net_of(node: str) -> str:

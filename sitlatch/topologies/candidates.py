@@ -491,24 +491,28 @@ class Corner:
     process: str
     temp: float
     vdd: float
+    res: str | None = None
+    cap: str | None = None
 
 
-def corners() -> dict[str, Corner]:
+def corners(path: Path = LIMITS) -> dict[str, Corner]:
     """The specification's corners (signoff/dtdc.limits.toml)."""
     try:
-        data = tomllib.loads(LIMITS.read_text())
-        found = {c["name"]: Corner(c["name"], c["process"], float(c["temp"]), float(c["vdd"])) for c in data["corner"]}
+        data = tomllib.loads(path.read_text())
+        found = {str(c["name"]): Corner(str(c["name"]), str(c["process"]), float(c["temp"]), float(c["vdd"]),
+                                        c.get("res"), c.get("cap"))
+                 for c in data["corner"]}
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as exc:
-        raise SitlatchError(f"{LIMITS}: corners unreadable ({exc})") from None
+        raise SitlatchError(f"{path}: corners unreadable ({exc})") from None
     if not found:
-        raise SitlatchError(f"{LIMITS}: no corners")
+        raise SitlatchError(f"{path}: no corners")
     return found
 
 
-def corner(name: str) -> Corner:
-    table = corners()
+def corner(name: str, path: Path = LIMITS) -> Corner:
+    table = corners(path)
     if name not in table:
-        raise SitlatchError(f"corner '{name}': not one of {', '.join(table)} ({LIMITS})")
+        raise SitlatchError(f"corner '{name}': not one of {', '.join(table)} ({path})")
     return table[name]
 
 
@@ -542,31 +546,41 @@ def _dut() -> list[str]:
 
 def delay_deck(candidate: str, sizes: Sizes, corner_name: str, vcm: float) -> str:
     """The delay bench (build/dtdc/benches/delay.spice) around a candidate."""
+    return delay_deck_around(subckt(candidate, sizes), f"dtdc candidate {candidate}", corner_name, vcm)
+
+
+def delay_deck_around(dut: str, title: str, corner_name: str, vcm: float) -> str:
+    """The delay bench around the block's subcircuit text dut."""
     c = corner(corner_name)
     per = xschem.PERIOD_NS
     changes = [per * k + 0.75 * per for k in range(3)]
-    lines = [f"* dtdc candidate {candidate}: delay bench, {c.name} ({c.process}, {c.temp:g} C), vcm {vcm:g} V",
+    lines = [f"* {title}: delay bench, {c.name} ({c.process}, {c.temp:g} C), vcm {vcm:g} V",
              ngspice.header(c.process, c.temp).rstrip(),
              "Vdd vdd 0 vdd", "Vss vss 0 0",
              f"Vck ck0 0 {xschem._clock()}",
              f"Vinp inp 0 {xschem._pwl_alternating(+1, 1e-3, changes, +1)}",
              f"Vinn inn 0 {xschem._pwl_alternating(+1, 1e-3, changes, -1)}",
              *_driver("ck0", "clk", "vdd", "vdd"), *_dut(),
-             _measures("delay", c.vdd, vcm), subckt(candidate, sizes), ".end"]
+             _measures("delay", c.vdd, vcm), dut, ".end"]
     return "\n".join(lines) + "\n"
 
 
 def energy_deck(candidate: str, sizes: Sizes, corner_name: str, vcm: float) -> str:
     """The energy bench (build/dtdc/benches/energy.spice) around a candidate."""
+    return energy_deck_around(subckt(candidate, sizes), f"dtdc candidate {candidate}", corner_name, vcm)
+
+
+def energy_deck_around(dut: str, title: str, corner_name: str, vcm: float) -> str:
+    """The energy bench around the block's subcircuit text dut."""
     c = corner(corner_name)
-    lines = [f"* dtdc candidate {candidate}: energy bench, {c.name} ({c.process}, {c.temp:g} C), vcm {vcm:g} V",
+    lines = [f"* {title}: energy bench, {c.name} ({c.process}, {c.temp:g} C), vcm {vcm:g} V",
              ngspice.header(c.process, c.temp).rstrip(),
              "Vdd vdd 0 vdd", "Vss vss 0 0", "Vaux vaux 0 vdd", "Vclk vclk 0 vdd", "Vref vref 0 vdd",
              f"Vck ck0 0 {xschem._clock()}",
              f"Vinp inp 0 {xschem._pulse_alternating(+1, 1e-3)}",
              f"Vinn inn 0 {xschem._pulse_alternating(-1, 1e-3)}",
              *_driver("ck0", "clk", "vclk", "vaux"), *_inverter("3", "ck1", "ckref", "vref", 4, 2), *_dut(),
-             _measures("energy", c.vdd, vcm), subckt(candidate, sizes), ".end"]
+             _measures("energy", c.vdd, vcm), dut, ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -591,8 +605,13 @@ def _pwl_pattern(signs: tuple[int, ...], step_v: float, node_sign: int) -> str:
 
 def follow_deck(candidate: str, sizes: Sizes, corner_name: str, vcm: float) -> str:
     """The delay bench's circuit with the input pattern FOLLOW_SIGNS and no measures (read from the waveform)."""
+    return follow_deck_around(subckt(candidate, sizes), f"dtdc candidate {candidate}", corner_name, vcm)
+
+
+def follow_deck_around(dut: str, title: str, corner_name: str, vcm: float) -> str:
+    """The follow check around the block's subcircuit text dut."""
     c = corner(corner_name)
-    lines = [f"* dtdc candidate {candidate}: follow check, {c.name} ({c.process}, {c.temp:g} C), vcm {vcm:g} V",
+    lines = [f"* {title}: follow check, {c.name} ({c.process}, {c.temp:g} C), vcm {vcm:g} V",
              ngspice.header(c.process, c.temp).rstrip(),
              "Vdd vdd 0 vdd", "Vss vss 0 0",
              f"Vck ck0 0 {xschem._clock()}",
@@ -601,7 +620,7 @@ def follow_deck(candidate: str, sizes: Sizes, corner_name: str, vcm: float) -> s
              *_driver("ck0", "clk", "vdd", "vdd"), *_dut(),
              f".param vdd={c.vdd:g} vcm={vcm:g}",
              f".tran 2p {len(FOLLOW_SIGNS) * xschem.PERIOD_NS:g}n",
-             subckt(candidate, sizes), ".end"]
+             dut, ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -208,47 +208,18 @@ def attempts() -> list[Attempt]:
 
 # decks
 
+TITLE = "dtdc energy study"
+
 def delay_deck(dut: str, corner_name: str, vcm: float) -> str:
-    c = C.corner(corner_name)
-    per = xschem.PERIOD_NS
-    changes = [per * k + 0.75 * per for k in range(3)]
-    lines = [f"* dtdc energy study: delay bench, {c.name} ({c.process}, {c.temp:g} C), vcm {vcm:g} V",
-             ngspice.header(c.process, c.temp).rstrip(),
-             "Vdd vdd 0 vdd", "Vss vss 0 0",
-             f"Vck ck0 0 {xschem._clock()}",
-             f"Vinp inp 0 {xschem._pwl_alternating(+1, 1e-3, changes, +1)}",
-             f"Vinn inn 0 {xschem._pwl_alternating(+1, 1e-3, changes, -1)}",
-             *C._driver("ck0", "clk", "vdd", "vdd"), *C._dut(),
-             C._measures("delay", c.vdd, vcm), dut, ".end"]
-    return "\n".join(lines) + "\n"
+    return C.delay_deck_around(dut, TITLE, corner_name, vcm)
 
 
 def energy_deck(dut: str, corner_name: str, vcm: float) -> str:
-    c = C.corner(corner_name)
-    lines = [f"* dtdc energy study: energy bench, {c.name} ({c.process}, {c.temp:g} C), vcm {vcm:g} V",
-             ngspice.header(c.process, c.temp).rstrip(),
-             "Vdd vdd 0 vdd", "Vss vss 0 0", "Vaux vaux 0 vdd", "Vclk vclk 0 vdd", "Vref vref 0 vdd",
-             f"Vck ck0 0 {xschem._clock()}",
-             f"Vinp inp 0 {xschem._pulse_alternating(+1, 1e-3)}",
-             f"Vinn inn 0 {xschem._pulse_alternating(-1, 1e-3)}",
-             *C._driver("ck0", "clk", "vclk", "vaux"), *C._inverter("3", "ck1", "ckref", "vref", 4, 2), *C._dut(),
-             C._measures("energy", c.vdd, vcm), dut, ".end"]
-    return "\n".join(lines) + "\n"
+    return C.energy_deck_around(dut, TITLE, corner_name, vcm)
 
 
 def follow_deck(dut: str, corner_name: str, vcm: float) -> str:
-    c = C.corner(corner_name)
-    lines = [f"* dtdc energy study: follow check, {c.name} ({c.process}, {c.temp:g} C), vcm {vcm:g} V",
-             ngspice.header(c.process, c.temp).rstrip(),
-             "Vdd vdd 0 vdd", "Vss vss 0 0",
-             f"Vck ck0 0 {xschem._clock()}",
-             f"Vinp inp 0 {C._pwl_pattern(C.FOLLOW_SIGNS, 1e-3, +1)}",
-             f"Vinn inn 0 {C._pwl_pattern(C.FOLLOW_SIGNS, 1e-3, -1)}",
-             *C._driver("ck0", "clk", "vdd", "vdd"), *C._dut(),
-             f".param vdd={c.vdd:g} vcm={vcm:g}",
-             f".tran 2p {len(C.FOLLOW_SIGNS) * xschem.PERIOD_NS:g}n",
-             dut, ".end"]
-    return "\n".join(lines) + "\n"
+    return C.follow_deck_around(dut, TITLE, corner_name, vcm)
 
 
 def offset_deck(dut: str, vcm: float, seed: int, bench: Path = OFFSET_BENCH) -> str:
