@@ -35,7 +35,8 @@ design.toml names it with the reason given.
 `--wiring FILE` adds the wiring capacitance per net of the last layout to the equations' node
 capacitances: a first-order view of the layout, since the wiring changes as the sizes do. FILE is a
 wiring table written by `python -m sitlatch.netcap --table` (a .csv such as designs/dtdc/wiring.csv,
-every net of it one of the design's) or an extracted netlist.
+every net of it one of the design's), the wiring budget of the compact layout (designs/dtdc/
+wiring_budget.csv) or an extracted netlist.
 
 Output: designs/dtdc/design.toml (sizes, predicted figures, the margin, the tables and the Pelgrom fit
 used), which `make` turns into the xschem views, the netlists and the layout. An override of a size
@@ -131,6 +132,7 @@ VARS: tuple[Var, ...] = (
     Var("helper_w_um", ("MH1", "MH2"), "w", 0.5, 4.0),
     Var("latch_in_w_um", ("MRP1", "MRP2"), "w", 1.0, 4.0),
     Var("reset_w_um", ("MP1", "MP2"), "w", 1.0, 6.0),
+    Var("g_reset_w_um", ("MR1p", "MR2p"), "w", 0.42, 2.0),
 )
 VAR_L_DEFAULT = {"MT1": 0.15, "MT1p": 0.25, "MH1": 0.15, "MH2": 0.15, "MRP1": 0.25, "MRP2": 0.25, "MP1": 0.25,
                  "MP2": 0.25}
@@ -251,11 +253,14 @@ def mismatch(flavour: str, w: float, l: float) -> tuple[float, float]:
 def read_wiring(path: Path) -> dict[str, float]:
     """Capacitance per net (F) of the last layout's wiring, which the equations then add to each node's
     device capacitance: a wiring table of sitlatch.netcap (.csv), or an extracted netlist's parasitic
-    capacitors."""
+    capacitors; or the wiring budget of a compact layout (sitlatch.wiring)."""
     from sitlatch import netcap
 
     if path.suffix.lower() == ".csv":
-        table = netcap.read_table(path)
+        from sitlatch import wiring as budget
+
+        first = path.read_bytes().split(b"\n", 1)[0].decode("utf-8", "replace") if path.is_file() else ""
+        table = budget.read_budget(path) if first.startswith(budget.BUDGET_MARK) else netcap.read_table(path)
         strangers = sorted(set(table) - set(NETS))
         if strangers:
             raise SitlatchError(f"{path}: {', '.join(strangers)} not a net of the dtdc (nets: {', '.join(NETS)})")
@@ -450,7 +455,7 @@ def toml_text(design: Design, x: np.ndarray, figs: dict[str, tuple[float, str]],
     ]
     for row, reason in open_reasons.items():
         lines.append(f'open_reason.{row} = "{reason}"')
-    seen = "with the wiring per net of the extraction given by --wiring" if problem.wiring else "schematic, no wiring"
+    seen = "with the wiring per net given by --wiring" if problem.wiring else "schematic, no wiring"
     lines += ["", f"# predicted worst figure of each row (the equations, {seen}) and where"]
     lines.append("[predicted]")
     for kind, (value, where) in figs.items():

@@ -14,6 +14,7 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sitlatch import SitlatchError, ngspice
@@ -114,6 +115,116 @@ def test_energy_against_the_schematic_energy_bench(dv: eq.Devices, tmp_path: Pat
     assert 0.6 < e.energy_fJ / res.measures["energy_fJ"] < 1.4, (e.terms_fJ, res.measures["energy_fJ"])
     clock = e.terms_fJ["clk"]
     assert 0.5 < clock / res.measures["e_clk_fJ"] < 1.5, (clock, res.measures["e_clk_fJ"])
+
+
+# The sized complementary design (a copy of the committed design at 80b79ab): the energy terms that
+# only the complementary input has, and the latch's fight, against its schematic's energy bench with a
+# 0 V source at MH1, MH2 (source) and MRN1, MRN2 (source).
+COMPLEMENTARY = ROOT / "tests" / "cases" / "dtdc_complementary"
+SENSED = ("MH1", "MH2", "MRN1", "MRN2")
+G_FALL_TO_V = 0.61
+
+
+def sensed_energy_run(tmp: Path) -> tuple[ngspice.Result, dict[str, float]]:
+    """The energy bench on the complementary schematic, and per comparison (fJ, times vdd): the charge
+    through MH1+MH2 while clk is low (the crowbar), through MRN1+MRN2 while clk is high (the latch's
+    fight), and the mean peak of gn and gp (V)."""
+    text = (COMPLEMENTARY / "dtdc.spice").read_text()
+    subs = SUBCKT.findall(text)
+    if len(subs) != 1:
+        raise SitlatchError(f"{COMPLEMENTARY}/dtdc.spice: not one .subckt dtdc")
+    sub = subs[0]
+    for name in SENSED:
+        line = re.compile(rf"^(X{name} \S+ \S+) vss ", re.M)
+        if len(line.findall(sub)) != 1:
+            raise SitlatchError(f"{COMPLEMENTARY}/dtdc.spice: no X{name} with its source on vss")
+        sub = line.sub(lambda m: f"{m.group(1)} s_{name.lower()} ", sub)
+        sub = sub.replace("\n.ends", f"\nV{name.lower()} s_{name.lower()} vss 0\n.ends")
+    deck = (BENCHES / "energy.spice").read_text()
+    if len(SUBCKT.findall(deck)) != 1:
+        raise SitlatchError(f"{BENCHES}/energy.spice: not one .subckt dtdc")
+    deck = SUBCKT.sub(lambda _: sub, deck)
+    title, body = deck.split("\n", 1)
+    res = ngspice.run(f"{title}\n{ngspice.header('tt', 27)}{body}", tmp, name="energy")
+    w = res.raw()
+    t, clk = w["time"], w["v(clk)"]
+    inside = (t >= 10e-9) & (t <= 50e-9)
+    low, high = inside & (clk < 0.9), inside & (clk >= 0.9)
+
+    def fj(names: tuple[str, ...], mask) -> float:
+        total = sum(np.trapezoid(np.where(mask, w[f"i(v.xdut.v{n.lower()})"], 0.0), t) for n in names)
+        return float(total) * 1.8 / 8 * 1e15
+
+    peaks = [float(w[f"v(xdut.{g})"][(t >= 5e-9 * k) & (t < 5e-9 * (k + 1))].max())
+             for k in range(2, 10) for g in ("gn", "gp")]
+    # from clk falling through vdd/2 until both g nodes are below MH's threshold (0.61 V at tt by the tables)
+    g_max = np.maximum(w["v(xdut.gn)"], w["v(xdut.gp)"])
+    falls = []
+    for k in range(2, 10):
+        start = np.nonzero((t > 5e-9 * k + 2e-9) & (clk < 0.9))[0][0]
+        below = np.nonzero(g_max[start:] < G_FALL_TO_V)[0]
+        if not len(below):
+            raise SitlatchError(f"cycle {k}: gn, gp never fall below {G_FALL_TO_V} V")
+        falls.append((t[start + below[0]] - t[start]) * 1e12)
+    return res, {"crowbar": fj(("MH1", "MH2"), low), "latch_fight": fj(("MRN1", "MRN2"), high),
+                 "g_peak": sum(peaks) / len(peaks), "g_fall_ps": sum(falls) / len(falls)}
+
+
+@pytest.fixture(scope="module")
+def sensed(tmp_path_factory: pytest.TempPathFactory) -> tuple[ngspice.Result, dict[str, float]]:
+    return sensed_energy_run(tmp_path_factory.mktemp("sensed"))
+
+
+@pytest.fixture(scope="module")
+def dv_c() -> eq.Devices:
+    return eq.Devices(load(COMPLEMENTARY / "design.toml"), COND)
+
+
+def test_reset_crowbar_against_the_sensed_energy_bench(dv_c: eq.Devices, sensed) -> None:
+    """The equations read 96.6 fJ against 76.0 fJ through MH1 and MH2 in reset (1.27; at ff_hot, vcm
+    0.6 V, 202 against 183 fJ). Band [0.7, 1.8]: twice (2.54) or half (0.64) fails."""
+    pred = eq.reset_crowbar(dv_c) * 1.8 * 1e15
+    assert 0.7 < pred / sensed[1]["crowbar"] < 1.8, (pred, sensed[1])
+
+
+def test_latch_fight_against_the_sensed_energy_bench(dv_c: eq.Devices, sensed) -> None:
+    """The equations read 29.6 fJ against 22.4 fJ through MRN1 and MRN2 in evaluation (1.32; at ff_hot,
+    vcm 0.6 V, 70.7 against 89.3 fJ). Band [0.7, 1.9]: twice (2.64) or half (0.66) fails."""
+    pred = eq.latch_fight(dv_c) * 1.8 * 1e15
+    assert 0.7 < pred / sensed[1]["latch_fight"] < 1.9, (pred, sensed[1])
+
+
+def test_g_swing_against_the_sensed_energy_bench(dv_c: eq.Devices, sensed) -> None:
+    """gn and gp reach 1.78 V; the equations read vdd. Band [0.9, 1.1]."""
+    assert 0.9 < eq.g_swing(dv_c) / sensed[1]["g_peak"] < 1.1, (eq.g_swing(dv_c), sensed[1])
+
+
+def test_g_fall_against_the_sensed_energy_bench(dv_c: eq.Devices, sensed) -> None:
+    """clkb's rise and gn's fall to MH1's threshold, which hold the winner's node low at the start of
+    reset: the equations read 225 ps against 320 ps (0.70). Band [0.55, 1.3]: twice (1.41) or half
+    (0.35) fails."""
+    assert eq.vt_cc(dv_c, "MH1", vds=0.9) == pytest.approx(G_FALL_TO_V, abs=0.01)
+    fall = eq.g_fall(dv_c)
+    pred = (fall.t_clkb + fall.t_g) * 1e12
+    assert 0.55 < pred / sensed[1]["g_fall_ps"] < 1.3, (pred, sensed[1])
+
+
+def test_complementary_energy_against_its_schematic_energy_bench(dv_c: eq.Devices, sensed) -> None:
+    """The equations read 637 fJ against the bench's 753 fJ (0.85; at ff_hot, vcm 0.6 V, 925 against
+    1095 fJ). Band [0.6, 1.4], as for the first cut."""
+    e = eq.energy(dv_c)
+    assert 0.6 < e.energy_fJ / sensed[0].measures["energy_fJ"] < 1.4, (e.terms_fJ, sensed[0].measures)
+
+
+def test_first_cut_has_no_crowbar_term(dv: eq.Devices) -> None:
+    assert eq.reset_crowbar(dv) == 0.0 and "crowbar" not in eq.energy(dv).terms_fJ
+
+
+def test_a_partial_complementary_input_fails(dv_c: eq.Devices) -> None:
+    from sitlatch.design import Design
+    part = Design(**{**dv_c.design.__dict__, "devices": tuple(d for d in dv_c.design.devices if d.name != "MR2p")})
+    with pytest.raises(SitlatchError, match="complementary input needs"):
+        eq.reset_crowbar(eq.Devices(part, COND))
 
 
 # ---------------------------------------------------------------- standby

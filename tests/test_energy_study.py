@@ -206,3 +206,20 @@ def test_merged_rows_keep_the_attempt_order_and_refuse_a_stray_row() -> None:
         ("design", "1"), ("cut_g", "new"), ("small_pair", "2")]
     with pytest.raises(SitlatchError, match="rows of no attempt: nothing"):
         E.merged(old, [{"attempt": "nothing"}])
+
+
+def test_the_resized_attempts_keep_the_devices_and_nets() -> None:
+    for path in E.RESIZED:
+        devices = E.sized(DESIGN.devices, path)
+        assert [(d.name, d.nets()) for d in devices] == [(d.name, d.nets()) for d in DESIGN.devices]
+        assert devices != DESIGN.devices
+
+
+def test_a_sizing_of_another_device_list_fails(tmp_path: Path) -> None:
+    text = E.RESIZED[1].read_text()
+    moved = tmp_path / "moved.toml"
+    moved.write_text(text.replace('g = "inp"', 'g = "inn"', 1))
+    with pytest.raises(SitlatchError, match="not the committed design's devices and nets"):
+        E.sized(DESIGN.devices, moved)
+    with pytest.raises(SitlatchError):
+        E.sized(DESIGN.devices, tmp_path / "missing.toml")

@@ -131,3 +131,17 @@ def test_the_recorded_area_is_the_drawn_one() -> None:
     drawn = size.drawn_area_um2(load(DESIGN))
     assert recorded["at"] == "drawn layout"
     assert recorded["value"] == float(f"{drawn:.4g}"), drawn
+
+
+def test_the_sizer_reads_the_wiring_budget() -> None:
+    budget = size.read_wiring(ROOT / "designs" / "dtdc" / "wiring_budget.csv")
+    assert budget["clk"] == pytest.approx(8e-15) and budget["outp"] == pytest.approx(4e-15)
+    assert set(budget) <= set(size.NETS)
+
+
+def test_a_budget_with_a_zero_net_fails(tmp_path: Path) -> None:
+    path = tmp_path / "budget.csv"
+    text = (ROOT / "designs" / "dtdc" / "wiring_budget.csv").read_text()
+    path.write_text(text.replace("clk,8", "clk,0", 1))
+    with pytest.raises(SitlatchError):
+        size.read_wiring(path)

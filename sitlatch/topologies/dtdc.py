@@ -360,9 +360,12 @@ def energy(dv: Devices) -> Energy:
       pair's gate-source (channel) charge, which grows with vcm (design review R12);
     - ltail: from vdd down to about |VT| of the latch PMOS while the outputs are held low in reset;
     - clk pin: the gate capacitance on clk at mid-swing plus its wiring, C_clk vdd^2 (design review R3);
-    - clkb: the clock inverter's output node and MT2's gate, C vdd^2.
-    Left out: the latch's crowbar current and the current drawn before the switch pair opens; the
-    first cut's hand sum found these about 16% of the supply term (designs/dtdc/README.md)."""
+    - clkb: the clock inverter's output node and MT2's gate, C vdd^2;
+    - latch_fight: the latch PMOS pushing into the outputs that the reset NMOS still hold low
+      (latch_fight below);
+    - with the complementary input, gn and gp (both charged towards vdd every cycle), tailp, and the
+      crowbar at the start of reset (reset_crowbar below).
+    Left out: the current drawn before the switch pair opens."""
     c = dv.cond
     vdd, vcm = c.vdd, c.vcm
     pre = preamp(dv)
@@ -387,24 +390,126 @@ def energy(dv: Devices) -> Energy:
              + dv.cgg("MP2", vgs=vdd / 2, vds=0.1) + dv.cgg("MIP", vgs=vdd / 2, vds=vdd / 2)
              + dv.cgg("MIN", vgs=vdd / 2, vds=vdd / 2) + c.wire("clk"))
     t["clk"] = c_clk * vdd * vdd
-    c_clkb = (dv.cgg("MT2", vgs=vdd / 2, vds=0.1) + dv.cdrain("MIP", vgs=vdd / 2, vds=vdd / 2)
-              + dv.cdrain("MIN", vgs=vdd / 2, vds=vdd / 2) + c.wire("clkb"))
-    t["clkb"] = c_clkb * vdd * vdd
+    t["clkb"] = clkb_cap(dv) * vdd * vdd
+    t["latch_fight"] = latch_fight(dv) * vdd
     if pre.p is not None:
-        # gn, gp charge from ground through the PMOS pair for the whole evaluation phase (at most to
-        # vdd less the tail's drop); tailp falls to vcm + |VT| in reset and is recharged; clkb drives
+        # gn, gp charge from ground through the PMOS pair for the whole evaluation phase, the winner's
+        # and the loser's alike; tailp falls to vcm + |VT| in reset and is recharged; clkb drives
         # MT1p and the gn/gp reset pair too
         pp = pre.p
         v_top = vdd - pp.v_tailp
-        v_g = min(v_top, pp.i_p * 0.5 / c.f_clk / pp.c_g)
-        t["gn_gp"] = 2 * pp.c_g * v_g * vdd
+        t["gn_gp"] = 2 * pp.c_g * g_swing(dv) * vdd
+        t["crowbar"] = reset_crowbar(dv) * vdd
         vth_p = vt_cc(dv, "M1p", vds=0.5)
         c_tailp = (2 * dv.csource("M1p", vgs=max(0.0, v_top - vcm), vds=vdd / 2, vsb=pp.v_tailp)
                    + dv.cdrain("MT1p", vgs=0.0, vds=vdd / 2) + c.wire("tailp"))
         t["tailp"] = c_tailp * max(0.0, vdd - (vcm + vth_p)) * vdd
-        t["clkb"] += (dv.cgg("MT1p", vgs=vdd / 2, vds=0.1) + dv.cgg("MR1p", vgs=vdd / 2, vds=0.1)
-                      + dv.cgg("MR2p", vgs=vdd / 2, vds=0.1)) * vdd * vdd
     return Energy({k: v * 1e15 for k, v in t.items()})
+
+
+def g_swing(dv: Devices) -> float:
+    """Level gn and gp reach in the evaluation phase: the PMOS pair charges both for the whole half
+    period, and once the pair leaves saturation its tail rises to vdd, so the node goes on towards vdd
+    (the schematic's energy bench reads 1.76 to 1.78 V at tt and ff_hot)."""
+    pp = preamp(dv).p
+    if pp is None:
+        return 0.0
+    return min(dv.cond.vdd, pp.i_p * 0.5 / dv.cond.f_clk / pp.c_g)
+
+
+def clkb_cap(dv: Devices) -> float:
+    """Capacitance on clkb: MT2's gate, the clock inverter's drains, and with the complementary input
+    MT1p's and the gn/gp reset pair's gates."""
+    vdd = dv.cond.vdd
+    c = (dv.cgg("MT2", vgs=vdd / 2, vds=0.1) + dv.cdrain("MIP", vgs=vdd / 2, vds=vdd / 2)
+         + dv.cdrain("MIN", vgs=vdd / 2, vds=vdd / 2) + dv.cond.wire("clkb"))
+    if has_p_path(dv.design):
+        c += (dv.cgg("MT1p", vgs=vdd / 2, vds=0.1) + dv.cgg("MR1p", vgs=vdd / 2, vds=0.1)
+              + dv.cgg("MR2p", vgs=vdd / 2, vds=0.1))
+    return c
+
+
+@dataclass(frozen=True)
+class GFall:
+    t_clkb: float  # s, clkb's rise to vdd/2 after clk falls, before MR1p/MR2p conduct
+    t_g: float  # s, then gn (the winner's g node) from its evaluation level down to MH1's threshold
+    q_crowbar: float  # C, drawn from vdd through MP, MS and MH of the winner's side meanwhile
+
+
+def g_fall(dv: Devices) -> GFall:
+    """The start of reset with the complementary input.
+
+    When clk falls, MP2 starts to recharge the winner's node fp, but MS2 (its gate the loser's fn, at vdd)
+    and MH2 (its gate gp, still near vdd) hold fp near ground until gp has fallen below MH2's threshold.
+    gp falls only once clkb has risen (C_clkb vdd/2 through MIP), and then MR2p must discharge not only
+    gp but the PMOS tail tailp and the pair's channel with it (half of it a side), since M2p stays on in
+    its linear region until tailp reaches vcm + |VT| of the pair; from there gp falls alone. The crowbar
+    current is MH2's at the gate's level, at most MP2's saturation current. Left out: the loser's side
+    (its MS is held off by the winner's low node; the schematic's energy bench at tt, vcm 0.9 V carries
+    about a fifth of the crowbar there) and the clock's own fall."""
+    c = dv.cond
+    vdd = c.vdd
+    pre = preamp(dv)
+    pp = pre.p
+    if pp is None:
+        return GFall(0.0, 0.0, 0.0)
+    i_mp = dv.op("MP1", vgs=vdd, vds=vdd - 0.1)["id"]
+    vt_h = vt_cc(dv, "MH1", vds=vdd / 2)
+    v_g = g_swing(dv)
+
+    def i_cb(g: float) -> float:
+        return min(i_mp, dv.op("MH1", vgs=max(0.0, g), vds=vdd / 2)["id"])
+
+    t_clkb = clkb_cap(dv) * (vdd / 2) / dv.op("MIP", vgs=vdd, vds=vdd / 2)["id"]
+    q = i_cb(v_g) * t_clkb
+    v_tailp = vdd - pp.v_tailp
+    v_cut = min(v_g, c.vcm + vt_cc(dv, "M1p", vds=0.5))  # tailp's level in reset
+    c_tailp = (2 * dv.csource("M1p", vgs=max(0.0, v_tailp - c.vcm), vds=vdd / 2, vsb=pp.v_tailp)
+               + dv.cdrain("MT1p", vgs=0.0, vds=vdd / 2) + c.wire("tailp"))
+    steps = 30
+    t_g = 0.0
+    for lo, hi, cap in ((v_cut, v_g, pp.c_g + c_tailp / 2), (vt_h, min(v_cut, v_g), pp.c_g)):
+        if hi <= lo:
+            continue
+        dg = (hi - lo) / steps
+        for k in range(steps):
+            g = hi - (k + 0.5) * dg
+            i_r = dv.op("MR1p", vgs=vdd, vds=max(VDS_MIN, g))["id"]
+            if i_r <= 0:
+                raise SitlatchError("MR1p: no current to reset gn")
+            t_g += cap * dg / i_r
+            q += i_cb(g) * cap * dg / i_r
+    return GFall(t_clkb, t_g, q)
+
+
+def reset_crowbar(dv: Devices) -> float:
+    """Charge (C) drawn from vdd through MP, MS and MH of the winner's side at the start of reset (g_fall)."""
+    return g_fall(dv).q_crowbar
+
+
+def latch_fight(dv: Devices) -> float:
+    """Charge (C) the latch PMOS push into the outputs while the reset NMOS still hold them low, one
+    comparison.
+
+    When clk rises, MT2 lifts ltail and MLP1/MLP2 (their gates the low outputs) push current into both
+    outputs, which MRN1/MRN2 (their gates fn and fp, still high) hold near ground. Each side carries
+    the least of the push (MLP at |VGS| = vdd less MT2's drop, at most half of MT2's current) and
+    what MRN sinks with its gate at the f node and 0.15 V on the output. Both sides fight during
+    the common fall of fn and fp to v_s (t1); the winner's until its node has fallen (t2); the loser's,
+    its node near v_s, until the winner's output has risen and turned the loser's MLP off (t2 + t3)."""
+    vdd = dv.cond.vdd
+    pre = preamp(dv)
+    lat = latch(dv)
+    push = min(dv.op("MLP1", vgs=vdd - 0.3, vds=vdd / 2)["id"], dv.op("MT2", vgs=vdd, vds=0.3)["id"] / 2)
+
+    def side(f: float) -> float:
+        return min(push, dv.op("MRN1", vgs=max(0.0, f), vds=0.15)["id"])
+
+    def ramp(a: float, b: float, t: float, steps: int = 20) -> float:
+        return sum(side(a + (b - a) * (k + 0.5) / steps) for k in range(steps)) * t / steps
+
+    return (2 * ramp(vdd, pre.v_s, pre.t1) + ramp(pre.v_s, 0.0, pre.t2)
+            + side(pre.v_s) * (pre.t2 + lat.t3))
 
 
 @dataclass(frozen=True)
@@ -560,10 +665,11 @@ class Reset:
     t_f_ps: float  # the winning preamp node (and its x node) from ground back to vdd through MP1
     t_out_ps: float  # the winning output from vdd back to ground through MRN2, once fp is up
     t_g_ps: float  # gn or gp from vdd back to ground through MR1p (complementary input only)
+    t_hold_ps: float = 0.0  # the winner's node held low by MH until gn has fallen (complementary input only)
 
     @property
     def reset_ps(self) -> float:
-        return max(self.t_f_ps + self.t_out_ps, self.t_g_ps)
+        return max(self.t_hold_ps + self.t_f_ps + self.t_out_ps, self.t_g_ps)
 
 
 def reset(dv: Devices) -> Reset:
@@ -575,7 +681,8 @@ def reset(dv: Devices) -> Reset:
     the half period leaves the last decision on the nodes, and the next decision repeats it (found in
     the sized design's extracted delay bench at ss -40 C, vcm 1.2 V: fp 1.52 V against fn 1.76 V at the
     end of reset, designs/dtdc/README.md). The clock's fall and the last 10% are left out; the sizer
-    holds the sum well under the half period."""
+    holds the sum well under the half period. With the complementary input the winner's node only
+    starts to rise once gn has fallen below MH1's threshold (g_fall), which comes first."""
     c = dv.cond
     vdd = c.vdd
     pre = preamp(dv)
@@ -604,7 +711,8 @@ def reset(dv: Devices) -> Reset:
     t_f = swing_time(pre.c_f + pre.c_x + c_tail_eq, "MP1")
     t_out = swing_time(lat.c_out, "MRN2")
     t_g = swing_time(pre.p.c_g, "MR1p") if pre.p is not None else 0.0
-    return Reset(t_f * 1e12, t_out * 1e12, t_g * 1e12)
+    fall = g_fall(dv)
+    return Reset(t_f * 1e12, t_out * 1e12, t_g * 1e12, (fall.t_clkb + fall.t_g) * 1e12)
 
 
 def summary(design: Design, cond: Condition, mismatch: Mismatch | None = None) -> dict[str, float]:

@@ -33,6 +33,7 @@ NETLIST = ROOT / "build" / "dtdc" / "dtdc.spice"
 BUDGET = ROOT / "designs" / "dtdc" / "wiring_budget.csv"
 RUNS = ROOT / "build" / "energy_study"
 OUT = ROOT / "designs" / "dtdc" / "study" / "energy_tries.csv"
+RESIZED = (ROOT / "designs" / "dtdc" / "study" / "resized_1.toml", ROOT / "designs" / "dtdc" / "study" / "resized_2.toml")
 COMMAND = "python -m sitlatch.topologies.energy_study"
 
 MAX_RUNS = 3
@@ -177,6 +178,14 @@ class Attempt:
     make: Callable[[Devices], Devices] | None  # None: the committed netlist itself
 
 
+def sized(devices: Devices, path: Path) -> Devices:
+    """The device list of another sizing of the same topology (its names and nets must match)."""
+    other = load(path).devices
+    if [(d.name, d.d, d.g, d.s, d.b) for d in other] != [(d.name, d.d, d.g, d.s, d.b) for d in devices]:
+        raise SitlatchError(f"{path}: not the committed design's devices and nets")
+    return tuple(other)
+
+
 def attempts() -> list[Attempt]:
     out = [Attempt("design", "the committed design (the floor run)", None),
            Attempt("cut_g", "MS1p/MS2p pfet_01v8 2/0.25 cut the losing gn/gp path", cut_losing_g),
@@ -202,7 +211,11 @@ def attempts() -> list[Attempt]:
             Attempt("small_pair+no_tail", "small_pair and no_tail together",
                     lambda d: latch_no_tail(small_pair(d))),
             Attempt("small_pair+cut_g_lvt+no_tail", "small_pair, cut_g_lvt and no_tail together",
-                    lambda d: latch_no_tail(cut_lvt(small_pair(d))))]
+                    lambda d: latch_no_tail(cut_lvt(small_pair(d)))),
+            Attempt("resized_1", f"the sizer's design, energy its objective, the budget its wiring ({RESIZED[0].name})",
+                    lambda d: sized(d, RESIZED[0])),
+            Attempt("resized_2", f"as resized_1 with the g-node hold in the reset equation and MR1p/MR2p a variable "
+                    f"({RESIZED[1].name})", lambda d: sized(d, RESIZED[1]))]
     return out
 
 

@@ -335,6 +335,34 @@ the issue-6 work uncommitted, 2026-12-24):
 The reset row was added with the sizer's reset constraint (Results of the sized design, item 2),
 on commit cfb0a53 with that work uncommitted, 2026-12-25.
 
+The energy study (study README, Energy floor and leaner variants) found four effects of the
+complementary input that the energy equation left out, and they are now terms of it and of the reset
+equation: gn and gp both charge towards vdd every cycle (`g_swing`); at the start of reset the
+winner's f node is held near ground by MS and MH until clkb has risen and MR1p/MR2p have pulled gn,
+gp (with tailp and the PMOS pair's channel) below MH's threshold, so MP draws a crowbar current
+meanwhile (`g_fall`, `reset_crowbar`), and the winner's node only then starts to rise (the reset's
+`t_hold_ps`); and the latch PMOS push into both outputs while MRN still holds them low
+(`latch_fight`). Each compared once with ngspice on the sized complementary design's schematic (a
+copy of the committed design at 80b79ab, `tests/cases/dtdc_complementary/`), at tt, 27 C, vcm 0.9 V,
+in the energy bench with a 0 V source at the sources of MH1, MH2, MRN1 and MRN2
+(`tests/test_dtdc_equations.py`; figures from the same run outside pytest, 80b79ab with the work of
+issue 16 uncommitted, 2026-12-25):
+
+| figure | equations | ngspice | ratio | the test's band |
+|---|---|---|---|---|
+| crowbar at the start of reset, fJ a comparison | 96.6 | 76.0 (charge through MH1 + MH2 while clk is low, times vdd) | 1.27 | 0.7 to 1.8 |
+| latch fight, fJ a comparison | 29.6 | 22.4 (charge through MRN1 + MRN2 while clk is high, times vdd) | 1.32 | 0.7 to 1.9 |
+| level of gn and gp at the end of evaluation, V | 1.80 | 1.78 (mean peak) | 1.01 | 0.9 to 1.1 |
+| clk's fall to gn, gp below MH's threshold (0.61 V), ps | 225 | 320 | 0.70 | 0.55 to 1.3 |
+| energy, fJ | 637 | 753 (energy bench) | 0.85 | 0.6 to 1.4 |
+
+At ff_hot, vcm 0.6 V (the same probe, not a test) the crowbar reads 202 against 183 fJ, the fight
+71 against 89 fJ and the energy 925 against 1095 fJ. Before these terms the equations read 504
+against 753 fJ at tt and 638 against 1095 fJ at ff_hot. On the schematic with the wiring budget at
+ss_hot, vcm 1.2 V, the reset equation now reads 884 ps for the committed design against the energy
+study's 1130 ps (the output's reset after fn's rise is the last swing there, and fn starts only after
+gn has fallen, 465 ps into reset), where it read 600 ps before the hold term.
+
 The noise factor gamma = 1.7 was read off that `.noise` run (gamma = 1 would have read 0.58 of
 it), so the noise row holds the formula's other factors, not gamma. At the other corners the delay
 equations read 0.58 to 1.75 times the schematic delay bench (first cut: tt vcm 0.6 1964 against 1121
@@ -432,6 +460,25 @@ Three sizings, in order (each recorded here; the rows they leave open stay in `s
 | 1. no wiring, energy open | `sitlatch size dtdc --open energy=...`, 2026-12-24 23:50 UTC, commit b191dc1 with the work uncommitted, 40 s | predicted delay 551 ps, energy 560 fJ, offset 3.99 mV, area 712 um2; extracted (run A below) delay 708 to 1875 ps with no decision in two runs, energy 837 to 1454 fJ |
 | 2. with run A's wiring, energy open | `... --wiring` (scratch output), 2026-12-25 00:1x UTC, commit 5ea1dea, 62 s | infeasible: delay binding, best 911 ps predicted against 640 (the limit less margin), energy 1222 fJ |
 | 3. with run A's wiring and the reset constraint, energy and delay open (the committed design) | `sitlatch size dtdc --wiring build/so/wiring_5ea1dea.spice --open energy=... --open delay=...`, 2026-12-25 00:2x UTC, commit cfb0a53 with the work uncommitted, 81 s on a loaded machine | predicted delay 1036 ps, energy 1145 fJ, noise 571 uV, offset 4.00 mV, standby 3.1 nA, reset 755 ps, area 750 um2; extracted (run B below) |
+
+Two more sizings were run for the energy study, with energy the objective and the layout's wiring
+budget (`wiring_budget.csv`) as the wiring, energy left open because its floor is out of reach (the
+study's README, Where the floor stands), delay held; each then simulated on the schematic with the
+budget by the energy study (`designs/dtdc/study/energy_tries.csv`, rows resized_1 and resized_2;
+their sizes are kept in `study/resized_1.toml` and `study/resized_2.toml`):
+
+| sizing | run | predicted, worst | simulated on the schematic with the budget |
+|---|---|---|---|
+| 4. budget wiring, energy open, the energy equation with the crowbar and the fight | `sitlatch size dtdc --wiring designs/dtdc/wiring_budget.csv --maxiter 20 --popsize 8 --polish 120 --open energy=...`, 2026-12-25 about 11:00 UTC, 80b79ab with the issue-16 work uncommitted, 364 s | energy 953 fJ, delay 624 ps, reset 833 ps, offset 4.00 mV | energy 772 fJ at tt 0.9 V and 1076 fJ at ff_hot 0.6 V; delay 432 ps at tt 0.9 V and 899 ps at ss_cold 0.6 V; reset 1440 ps |
+| 5. as 4, with the reset's hold term and MR1p/MR2p's width a variable | the same command, 2026-12-25 about 11:10 UTC, 558 s | energy 943 fJ, delay 638 ps, reset 829 ps, offset 3.98 mV | energy 825 fJ at tt 0.9 V and 1070 fJ at ff_hot 0.6 V; delay 410 ps at tt 0.9 V and 949 ps at ss_cold 0.6 V; reset 1150 ps |
+
+The committed design, run the same way, draws 883 fJ at tt and 1241 fJ at ff_hot, with 839 ps at
+ss_cold 0.6 V and a reset of 1130 ps. Both resizings save 7 to 14% of the energy and lengthen the
+delay at ss_cold 0.6 V, the delay row's worst point (1760 ps extracted), by 60 and 110 ps; sizing 4 also
+lengthens the reset by 310 ps. The energy row stays out of reach by three to four times with either,
+so the committed design is kept and neither resizing was drawn or extracted. `make size` still runs
+sizing 3's command, which with the new terms no longer gives the committed sizes (`signoff/pending`,
+sitlatch:size_rerun).
 
 The committed design (`design.toml`): NMOS pair nfet_01v8_lvt 15.52/0.4 um (8 fingers), PMOS pair
 pfet_01v8_lvt 16.38/0.7 um (9 fingers), MT1 5.04/0.15, MT1p 2.2/0.25, helpers 3.64/0.15, latch
@@ -555,17 +602,22 @@ that touches the block's vdd net, and prints it times vdd a comparison, with the
 within 1%. Run on the design of commit b3877e3 (layout v2, unchanged since) on 2026-12-25 before 08:05 UTC,
 fJ a comparison (`--netlist build/extracted/dtdc.spice` for the extracted columns):
 
-| row | schematic, tt vcm 0.9 V | extracted, tt vcm 0.9 V | schematic, ff_hot vcm 0.6 V | extracted, ff_hot vcm 0.6 V |
-|---|---|---|---|---|
-| MT1p (PMOS preamp tail, on clkb) | 185.1 | 237.0 | 366.5 | 431.7 |
-| MP1 + MP2 (fn, fp reset) | 287.2 | 502.4 | 363.0 | 581.0 |
-| MT2 (latch tail, on clkb) | 142.4 | 252.3 | 217.2 | 369.7 |
-| clock pin | 64.1 | 179.4 | 65.1 | 179.2 |
-| MIP (clkb) | 44.6 | 153.1 | 47.8 | 156.1 |
-| MC1 + MC2 | 29.6 | 84.9 | 36.6 | 102.1 |
-| every other device | 0.0 | 0.0 | 0.0 | 0.0 |
-| sum of the rows | 753.0 | 1409.2 | 1096.2 | 1819.9 |
-| the bench's energy_fJ | 752.6 | 1408.8 | 1095.3 | 1819.7 |
+| row | schematic, tt vcm 0.9 V | schematic with the budget, tt vcm 0.9 V | extracted, tt vcm 0.9 V | schematic, ff_hot vcm 0.6 V | schematic with the budget, ff_hot vcm 0.6 V | extracted, ff_hot vcm 0.6 V |
+|---|---|---|---|---|---|---|
+| MT1p (PMOS preamp tail, on clkb) | 185.1 | 203.0 | 237.0 | 366.5 | 386.1 | 431.7 |
+| MP1 + MP2 (fn, fp reset) | 287.2 | 333.4 | 502.4 | 363.0 | 409.8 | 581.0 |
+| MT2 (latch tail, on clkb) | 142.4 | 160.0 | 252.3 | 217.2 | 248.1 | 369.7 |
+| clock pin | 64.1 | 90.9 | 179.4 | 65.1 | 91.3 | 179.2 |
+| MIP (clkb) | 44.6 | 61.0 | 153.1 | 47.8 | 64.2 | 156.1 |
+| MC1 + MC2 | 29.6 | 34.0 | 84.9 | 36.6 | 41.2 | 102.1 |
+| every other device | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| sum of the rows | 753.0 | 882.3 | 1409.2 | 1096.2 | 1240.9 | 1819.9 |
+| the bench's energy_fJ | 752.6 | 882.8 | 1408.8 | 1095.3 | 1241.1 | 1819.7 |
+
+The columns with the budget are the same command with `--netlist` on the energy study's budget copy
+of the schematic (`python -m sitlatch.wiring dtdc --budget designs/dtdc/wiring_budget.csv`), run on
+80b79ab with the issue-16 work uncommitted, 2026-12-25 between 11:00 and 11:15 UTC. The design is the chosen one of
+the energy study (Sizing, sizings 4 and 5).
 
 The reset and tail PMOS take about 70% in every column, and extraction adds 656 fJ at tt and 724 fJ at
 ff_hot, most of it in MP1, MP2, MT2, MIP and the clock pin, which charge the wiring of fn, fp, clkb
@@ -583,4 +635,5 @@ floor and leaner variants): the loads, the budget wiring and the clock gates alo
 tt, above the 250 fJ row. Nineteen variants were run (a switch pair on gn and gp, an own reset clock
 for them, smaller clocked gates, the control pair, the latch's fight, a smaller PMOS pair, a latch
 without its clocked tail, and combinations); none met its targets, and the lowest, a smaller PMOS pair
-with the latch fed through MRP1 and MRP2, draws 695 fJ at tt on the schematic with the budget.
+with the latch fed through MRP1 and MRP2, draws 695 fJ at tt on the schematic with the budget. Two
+resizings with energy as the sizer's objective (Sizing, sizings 4 and 5) drew 772 and 825 fJ there.

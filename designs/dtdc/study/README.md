@@ -274,6 +274,25 @@ sizes. cut_g and the lean attempts already attacked those, and both cost delay a
 their targets. Between the floor and the figure reached lie about 387 fJ, and no run separated that
 difference by term.
 
+### Resizing with energy as the objective
+
+Two runs of the sizer with the wiring budget as its wiring and energy as its objective (the dtdc
+manual, Sizing, sizings 4 and 5), each then run as an attempt here (`--only resized_1 resized_2`,
+80b79ab with the issue-16 work uncommitted, 2026-12-25, at most three runs at once). Sizing 4 used the
+energy equation with the crowbar and latch-fight terms; sizing 5 also had the reset equation's hold
+term and the width of MR1p/MR2p as a variable.
+
+| attempt | sizes that moved (um) | energy tt 0.9 V, fJ | energy ff_hot 0.6 V, fJ | delay tt 0.9 V, ps | delay ss_cold 0.6 V, ps | reset, ps | decisions | verdict |
+|---|---|---|---|---|---|---|---|---|
+| design | none | 882.8 | 1241.2 | 431 | 839 | 1130 | all right | missed |
+| resized_1 | M1/M2 15.36/0.35, M1p/M2p 14.8/0.75, MT1 4.2, MT1p 1.75, MP1/MP2 1.56, MH 3.34, MRP 3.06 | 772.4 | 1075.8 | 432 | 899 | 1440 | all right | missed |
+| resized_2 | as the sizer's variables in `resized_2.toml` (M1p/M2p 11.55/0.95, MP1/MP2 2.37, MR1p/MR2p 1.91) | 824.9 | 1070.0 | 410 | 949 | 1150 | all right | missed |
+
+Both save energy (7 to 13% at tt, 13 to 14% at ff_hot) and both lengthen the delay at ss_cold
+0.6 V, the point where the extracted design is slowest. resized_1's smaller reset pair lengthens the
+reset by 310 ps; resized_2, whose reset equation now holds the winner's node until gn has fallen,
+keeps the reset of the design. Neither comes near 225 fJ. Their offset was not run.
+
 ### What was not done
 
 - No attempt met any target, and no sizing search was made beyond the one common scale of the
@@ -283,8 +302,9 @@ difference by term.
   schematic with the budget. No variant was run at ss_hot for the offset, and no extracted offset of
   any variant exists.
 - The reset of the committed design already exceeds 833 ps by this measure (to 90% of each swing,
-  from clk at vdd/2), while the sizer predicts 754.8 ps at ss_hot 1.2 V. The two definitions differ in
-  the clock's fall and in the last 10% of the swing, and the difference was not resolved.
+  from clk at vdd/2). The sizer predicted 754.8 ps at ss_hot 1.2 V with the wiring of run A; with the
+  budget and the hold term found here (the winner's node waits for gn to fall) the equation reads
+  884 ps against this study's 1130 ps. The rest of the difference was not resolved.
 - Only tt 0.9 V, ss_cold 0.6 V, ff_hot 0.6 V and ss_hot 1.2 V were run. No standby, kickback,
   noise or lowvdd bench was run on any variant. cut_g and cut_g_lvt leave the loser's gn or gp
   floating between its switch and its reset device while the clock is stopped high, so their
