@@ -1,15 +1,3 @@
-"""Core-seconds of one 1 us transient (200 decisions at 200 MS/s) of a block, on its schematic netlist and
-on its extracted netlist (design review R9: the budget is counted from timed runs).
-
-    python -m sitlatch.budget dtdc      (after `signoff run signoff/dtdc.toml --only pex`)
-
-The deck is the block's delay bench (build/BLOCK/benches/delay.spice) at tt, 27 C, 1.8 V, vcm 0.9 V,
-with the inputs alternating +-1 mV every cycle, its measures dropped, and only outp, outn and clk saved.
-Each netlist is run once, one ngspice thread, in its own folder under build/budget/BLOCK/; the time is
-the CPU time (user + system) of the ngspice process, read from the operating system, so it does not
-depend on what else the machine runs. Prints one CSV line a netlist and writes build/budget/BLOCK.csv.
-"""
-
 from __future__ import annotations
 
 import re
@@ -17,15 +5,13 @@ import resource
 import sys
 from pathlib import Path
 
-from sitlatch import SitlatchError, ngspice
+from sitlatch import SitlatchError, conditions, ngspice, xschem
+from sitlatch.conditions import Conditions
 
 ROOT = Path(__file__).resolve().parent.parent
-PERIOD_NS = 5.0
-DECISIONS = 200
-VCM = 0.9
 
 
-def bench_body(deck: str, block: str) -> str:
+def bench_body(deck: str, block: str, cond: Conditions) -> str:
     """The delay bench's sources and loads, with alternating inputs every cycle and no measures."""
     lines = []
     for line in deck.splitlines():
@@ -39,18 +25,20 @@ def bench_body(deck: str, block: str) -> str:
         lines.append(line)
     if not any(re.match(rf"^x\S*\s.*\b{block}\s*$", ln.strip(), re.I) for ln in lines):
         raise SitlatchError(f"delay bench of {block}: no instance of {block} found")
-    # inputs change while clk is low (0.75 of a period), sign alternating every cycle
-    lines.append(f"Vinp inp 0 pulse('vcm+0.0005' 'vcm-0.0005' {0.75 * PERIOD_NS:g}n 100p 100p {PERIOD_NS - 0.1:g}n {2 * PERIOD_NS:g}n)")
-    lines.append(f"Vinn inn 0 pulse('vcm-0.0005' 'vcm+0.0005' {0.75 * PERIOD_NS:g}n 100p 100p {PERIOD_NS - 0.1:g}n {2 * PERIOD_NS:g}n)")
+    # inputs alternating every cycle
+    step = cond.delay.overdrive_v
+    lines.append(f"Vinp inp 0 {xschem.pulse_alternating(+1, step, cond.period_ns)}")
+    lines.append(f"Vinn inn 0 {xschem.pulse_alternating(-1, step, cond.period_ns)}")
     return "\n".join(lines)
 
 
-def deck_for(netlist: Path, body: str) -> str:
-    stop_ns = DECISIONS * PERIOD_NS
+def deck_for(netlist: Path, body: str, cond: Conditions) -> str:
+    decisions = cond.budget.decisions
+    stop_ns = decisions * cond.period_ns
     return "\n".join([
-        f"* budget run: {DECISIONS} decisions, {netlist}",
+        f"* budget run: {decisions} decisions, {netlist}",
         ngspice.header("tt", 27),
-        f".param vdd=1.8 vcm={VCM}",
+        f".param vdd={cond.vdd:g} vcm={cond.vcm:g}",
         f".include {netlist.resolve()}",
         body,
         ".save v(outp) v(outn) v(clk)",
@@ -94,12 +82,13 @@ def main(argv: list[str] | None = None) -> int:
         for what, path in list(netlists.items()) + [("bench", bench)]:
             if not path.is_file():
                 raise SitlatchError(f"{path}: missing ({what}); run make, and signoff run --only pex")
-        body = bench_body(bench.read_text(), block)
+        cond = conditions.for_run(block)
+        body = bench_body(bench.read_text(), block, cond)
         rows = ["netlist,devices,resistors,capacitors,decisions,core_s"]
         for what, path in netlists.items():
-            seconds = time_run(deck_for(path, body), ROOT / "build" / "budget" / block / what)
+            seconds = time_run(deck_for(path, body, cond), ROOT / "build" / "budget" / block / what)
             n = count_elements(path)
-            rows.append(f"{what},{n['devices']},{n['resistors']},{n['capacitors']},{DECISIONS},{seconds:.1f}")
+            rows.append(f"{what},{n['devices']},{n['resistors']},{n['capacitors']},{cond.budget.decisions},{seconds:.1f}")
             print(rows[-1], flush=True)
     except SitlatchError as exc:
         print(f"budget: {exc}", file=sys.stderr)

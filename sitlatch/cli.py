@@ -1,4 +1,15 @@
-"""`sitlatch COMMAND BLOCK`: the tool's steps, one command each.
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from sitlatch import SitlatchError, design, xschem
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ("dtdc",)
+BENCHES = {"dtdc": xschem.BENCHES}
+USAGE = """`sitlatch COMMAND BLOCK`: the tool's steps, one command each.
 
     sitlatch schematic dtdc   write designs/dtdc/xschem/ (schematic, symbol, benches) from design.toml;
                               with --out DIR, write them there instead (make's fresh build, compared
@@ -11,18 +22,6 @@
     sitlatch pelgrom [FLAVOUR]  fit the Pelgrom coefficients from a fixed-seed mismatch run into build/pelgrom/
     sitlatch energy dtdc      the energy bench's figure by device, on the schematic or an extracted netlist (sitlatch.energy)
 """
-
-from __future__ import annotations
-
-import argparse
-import sys
-from pathlib import Path
-
-from sitlatch import SitlatchError, design, xschem
-
-ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ("dtdc",)
-BENCHES = {"dtdc": xschem.BENCHES}
 
 
 def _design(block: str) -> design.Design:
@@ -85,7 +84,7 @@ def main(argv: list[str] | None = None) -> int:
         from sitlatch import pelgrom
 
         return pelgrom.main(args_in[1:])
-    parser = argparse.ArgumentParser(prog="sitlatch", description=__doc__,
+    parser = argparse.ArgumentParser(prog="sitlatch", description=USAGE,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("command", choices=sorted(COMMANDS))
     parser.add_argument("block")

@@ -1,19 +1,16 @@
-"""The design point of a block: designs/BLOCK/design.toml, read and checked in one place.
-
-Schematic writer, layout generator and benches all take their devices and sizes from here.
-"""
-
 from __future__ import annotations
 
 import dataclasses
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
+from typing import TYPE_CHECKING
 
 from sitlatch import SitlatchError
 from sitlatch import kit
 
-TERMINALS = ("d", "g", "s", "b")
+if TYPE_CHECKING:
+    from sitlatch.topologies import Topology
 
 
 @dataclass(frozen=True)
@@ -57,6 +54,7 @@ class Design:
     devices: tuple[Device, ...]
     origin: str
     path: Path
+    topology: Topology | None = field(default=None, compare=False, repr=False)  # set by the sizer, else looked up
 
     def device(self, name: str) -> Device:
         for dev in self.devices:

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sitlatch import SitlatchError, design, ngspice, xschem
+from sitlatch import SitlatchError, conditions, design, ngspice
 from sitlatch.topologies.candidates import Corner, corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -279,7 +279,8 @@ def prepare(netlist: Path, corner: Corner, vcm: float, block: design.Design, ben
     title = f"* {block.name} energy by device: {netlist}, {corner.name}, vcm {vcm:g} V"
     deck = "\n".join([title, ngspice.header(corner.process, corner.temp).rstrip(), *body,
                       metering.text.rstrip(), ".save " + " ".join(sorted(probes)), ".end"]) + "\n"
-    return Prepared(deck, metering, netlist, corner, vcm, instance, start, stop, xschem.ENERGY_DECISIONS)
+    decisions = conditions.load(block.name).energy.decisions
+    return Prepared(deck, metering, netlist, corner, vcm, instance, start, stop, decisions)
 
 
 def charge(time: np.ndarray, current: np.ndarray, start: float, stop: float) -> float:
@@ -376,17 +377,18 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("block")
     parser.add_argument("--netlist", type=Path, help="the block's netlist (default build/BLOCK/BLOCK.spice)")
     parser.add_argument("--corner", default="tt", help="a corner of the specification (default tt)")
-    parser.add_argument("--vcm", type=float, default=0.9, help="input common mode, V (default 0.9)")
+    parser.add_argument("--vcm", type=float, help="input common mode, V (default: the block's conditions table)")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
         if args.block != "dtdc":
             raise SitlatchError(f"block '{args.block}': unknown (blocks: dtdc)")
         block = design.load(ROOT / "designs" / args.block / "design.toml")
+        vcm = conditions.for_run(args.block).vcm if args.vcm is None else args.vcm
         netlist = args.netlist if args.netlist is not None else ROOT / "build" / args.block / f"{args.block}.spice"
         bench = ROOT / "build" / args.block / "benches" / "energy.spice"
         chosen = corner(args.corner)
-        prepared = prepare(netlist, chosen, args.vcm, block, bench)
-        workdir = WORK / f"{label(netlist)}_{chosen.name}_vcm_{args.vcm:g}"
+        prepared = prepare(netlist, chosen, vcm, block, bench)
+        workdir = WORK / f"{label(netlist)}_{chosen.name}_vcm_{vcm:g}"
         measured = simulate(prepared, workdir)
     except SitlatchError as exc:
         print(f"sitlatch energy: {exc}", file=sys.stderr)

@@ -1,29 +1,3 @@
-"""gm/ID tables of the kit's 1.8 V MOS flavours, swept in ngspice (architecture section 5).
-
-    sitlatch gmid                        build every missing or stale table into build/tables/
-    sitlatch gmid nfet_01v8_lvt          one flavour
-
-One table a (flavour, process, temperature): every W and L of the grid is an instance of one deck
-under shared gate, drain and bulk sources (one model load a corner), swept in VGS for each VDS and
-VSB. PMOS values are stored as magnitudes (|VGS|, |VDS|, |VSB|, |id|, |vth|). Stored quantities:
-id, gm, gds, gmbs, cgg, cgs, cgd, cdd, vth, capbd, capbs, as ngspice's BSIM4 gives them at each point
-(cgs and cgd are its transcapacitances, negative where the gate charge falls as that node rises; cdd
-is the intrinsic part only, so a drain node's capacitance is capbd - cgd; capbd and capbs are the
-junctions, with the drain and source areas and perimeters of the kit's xschem symbols, W x 0.29 um;
-ibd is the drain junction's current, stored as a magnitude, reverse-biased by VDS + VSB). Noise densities
-are not stored: ngspice gives them only from a .noise analysis at one bias point, not as an
-operating-point value of a sweep.
-
-A table file (build/tables/FLAVOUR_PROCESS_TEMP.npz) holds its header (kit version, flavour,
-corner, grid) beside the arrays; a table whose header differs from what is asked is rebuilt,
-never read. Writes go to a temporary file, then rename.
-
-Lookup (`point`) takes flavour, process, temperature, L, VDS, VSB, W and a gm/ID and returns the
-current density and the rest at the VGS where the device has that gm/ID, on the strong-inversion
-side of the gm/ID peak, interpolated between grid points (log W, log L, linear VDS and VSB). A
-point outside the grid is an error, not an extrapolation.
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -37,6 +11,7 @@ import sys
 import tempfile
 import zipfile
 import zlib
+from collections.abc import Sequence
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -47,6 +22,9 @@ from sitlatch import SitlatchError, kit, ngspice
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
 FORMAT = 3
+# BSIM4's values at each point. cgs and cgd are transcapacitances, negative where the gate charge falls as that
+# node rises, and cdd is the intrinsic part only, so a drain node's capacitance is capbd - cgd. Noise densities
+# are not stored because ngspice gives them only from a .noise analysis at one bias point.
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "capbd", "capbs", "ibd")
 DIFF_UM = 0.29  # source/drain diffusion length of the kit's xschem symbols (ad = W x 0.29 um)
 PROCESSES = ("tt", "ss", "ff")
@@ -131,10 +109,7 @@ def sweep(flavour: str, process: str, temp: float, grid: Grid, workdir: Path) ->
     names = [_param(i, flavour, q) for i in range(nw * nl) for q in QUANTITIES]
     for a in range(len(grid.vsb)):
         for b in range(len(grid.vds)):
-            path = workdir / f"sweep_{a}_{b}.txt"
-            if not path.is_file():
-                raise SitlatchError(f"{path}: ngspice wrote no sweep data")
-            data = read_wrdata(path, names, nv)
+            _, data = read_wrdata(workdir / f"sweep_{a}_{b}.txt", names, nv)
             for i in range(nw * nl):
                 for q in QUANTITIES:
                     out[q][i // nl, i % nl, a, b, :] = data[_param(i, flavour, q)]
@@ -145,7 +120,10 @@ def sweep(flavour: str, process: str, temp: float, grid: Grid, workdir: Path) ->
     return out
 
 
-def read_wrdata(path: Path, names: list[str], rows: int) -> dict[str, np.ndarray]:
+def read_wrdata(path: Path, names: Sequence[str], rows: int) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """The sweep column (the first) and the named columns of an ngspice wrdata file with its header line."""
+    if not path.is_file():
+        raise SitlatchError(f"{path}: ngspice wrote no sweep data")
     text = path.read_text().splitlines()
     if not text:
         raise SitlatchError(f"{path}: empty")
@@ -159,7 +137,7 @@ def read_wrdata(path: Path, names: list[str], rows: int) -> dict[str, np.ndarray
         raise SitlatchError(f"{path}: unreadable ({exc})") from None
     if values.shape != (rows, len(head)) or not np.all(np.isfinite(values)):
         raise SitlatchError(f"{path}: {values.shape} values, {rows} x {len(head)} expected, all finite")
-    return {n: values[:, head.index(n)] for n in names}
+    return values[:, 0], {n: values[:, head.index(n)] for n in names}
 
 
 def header(flavour: str, process: str, temp: float, grid: Grid) -> dict:
@@ -271,7 +249,7 @@ def build_all(flavours: tuple[str, ...] = FLAVOURS, grid: Grid = GRID, where: Pa
     return done
 
 
-# ---------------------------------------------------------------- lookup
+# lookup
 
 def _bracket(values: tuple[float, ...], x: float, what: str, log: bool = False) -> list[tuple[int, float]]:
     """Grid indices around x with their weights; x outside the grid is an error."""

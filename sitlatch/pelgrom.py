@@ -1,64 +1,8 @@
-"""Pelgrom mismatch coefficients of the kit's 1.8 V MOS flavours, from fixed-seed mismatch runs
-(architecture section 5, "Pelgrom fit"; design review R8).
-
-    sitlatch pelgrom                     build every missing or stale fit into build/pelgrom/
-    sitlatch pelgrom nfet_01v8_lvt       one flavour
-    sitlatch pelgrom --markdown          also print the tables of doc/models.md
-
-Measurement. ngspice decks at the mismatch corner tt_mm, 27 C, with a fixed `.option seed`: every
-geometry is INSTANCES instances of the device on one shared gate and drain, and every instance draws
-its own VT mismatch (the kit's AGAUSS sits in each instance's delvto, so each subcircuit instance
-gets its own draw). One DC sweep of the shared gate, |VDS| = 0.1 V, VSB = 0, and each instance's
-drain current written by wrdata; then in Python, for each instance:
-  VT   = |VGS| where |ID| = I0_A * W/L (I0_A = 100 nA; log-linear interpolation between points),
-  beta = |ID| at |VGS| = VT + 0.5 V (the instance's own VT; linear region), taken relative to the
-         mean of its geometry: dbeta/beta = ID / mean(ID) - 1.
-A deck holds at most MAX_INSTANCES_PER_DECK instances: each instance carries its own copy of the
-kit's binned model cards (0.4 to 0.85 MB an instance measured), so one deck a flavour would need
-about 2 GB; a flavour is split into a few decks, each with its own seed (SEED + 1000 * flavour
-index + deck index, all written to the output).
-
-Single device and pair. Each instance is a single device; the spread of a PAIR difference is
-sqrt(2) times that of a single device. The conversion is made in one place, Spread.pair(), and
-every stored sigma and coefficient named `pair` is a pair figure: mV*um for VT, %*um for beta.
-
-Law. sigma_pair(dVT) = A_VT * (1 + L0/L) * (1 + W0/W) * (1 + S0/(W L)) / sqrt(W L), one law per
-flavour with an explicit length term (not L bands). A_VT is the Pelgrom area coefficient (Pelgrom,
-Duinmaijer, Welbers, "Matching properties of MOS transistors", the section on the area law); L0, W0,
-S0 >= 0 are short-, narrow- and small-device terms, zero for a device that follows the area law.
-They are there because the kit's nfet_01v8 scales its mismatch draw by such factors
-(libs.tech/combined/continuous/models_fet.spice: delvto = swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)
-*(0.001*56/(w*l)+0.999), the draw inside swx_vth); nfet_01v8_lvt and pfet_01v8 add theirs outside
-such factors. Fitted by least squares of log(sigma), every geometry weighted alike.
-
-Residual. deviation = measured sigma / law - 1 at each geometry. The fit fails (SitlatchError) when
-the rms deviation over the fitted geometries exceeds RMS_MAX = 15 %, or the deviation of any one
-geometry, the held-out checks included, exceeds DEV_MAX = 35 %. Why these numbers: a sigma from
-N = 100 samples carries a sampling error of 1/sqrt(2(N-1)) = 7.1 %, so a right law leaves an rms of
-about 7 % (its own scatter about 1 %) and a largest deviation over 22 geometries of about 11 to 23 %
-(35 % is 4.9 sampling sigmas); a wrong area law (W L in place of sqrt(W L)) over areas 16x apart at
-each L misses by 2x at the ends, 50 to 100 %, and refitted to the measured spreads of doc/models.md
-it misses by an rms of 81 to 152 %. The beta spread follows no area law here (the kit draws no beta mismatch; what is
-measured is the VT draw seen through the mobility, correlation with dVT about -1): it is stored as
-a bound, the largest sigma_pair(dbeta/beta) * sqrt(W L) over the geometries, and no law is gated.
-
-Range. A lookup outside the fitted W or L range is an error, not an extrapolation (the fitted
-geometries are every W at every L, so W*L is then inside the fitted areas too). W is a device's total
-width, all fingers, as the kit's mismatch expression takes it (sqrt(l*w*mult)); the fits are of
-one-finger devices, mult = 1.
-
-Output. build/pelgrom/FLAVOUR.json (atomic write) holds the kit version, seeds, instance count,
-geometries, per-geometry sigmas, the law, its residual and the beta bound; a file of another kit
-version, seed, count, grid or criterion is rebuilt, never read. The per-instance VT and beta
-current of a build are kept in build/pelgrom/work/FLAVOUR/samples.csv.
-"""
-
 from __future__ import annotations
 
 import argparse
 import concurrent.futures
 import datetime
-import io
 import json
 import math
 import os
@@ -74,21 +18,21 @@ import numpy as np
 import pandas as pd
 from scipy.optimize import least_squares
 
-from sitlatch import SitlatchError, kit, ngspice
+from sitlatch import SitlatchError, gmid, kit, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 FITS = ROOT / "build" / "pelgrom"
 FORMAT = 1
-# nfet_01v8_lvt: the dtdc input pair; pfet_01v8_lvt: the complementary input of the input-stage study
 FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
-# Lengths the designs use now: nfet_01v8 0.15, nfet_01v8_lvt 0.5, pfet_01v8 0.25, pfet_01v8_lvt 0.35 um;
-# each is a fitted L.
+# the lengths the designs use, each a fitted L
 DESIGN_L_UM = {"nfet_01v8": 0.15, "nfet_01v8_lvt": 0.5, "pfet_01v8": 0.25, "pfet_01v8_lvt": 0.35}
 
 PROCESS = "tt"  # at its mismatch section, tt_mm
 TEMP_C = 27.0
 SEED = 5101  # base of every deck's .option seed
-INSTANCES = 100  # instances of each geometry (at least 100)
+# Every instance draws its own VT because the kit's AGAUSS sits in each subcircuit instance's delvto.
+# Every instance also loads its own copy of the binned model cards, so a flavour is split into decks.
+INSTANCES = 100  # of each geometry
 MIN_INSTANCES = 100
 MAX_INSTANCES_PER_DECK = 800  # about 0.65 GB of ngspice memory for nfet_01v8
 
@@ -97,11 +41,10 @@ VDS_V = 0.1  # |VDS|, linear region
 BETA_OVERDRIVE_V = 0.5  # beta from |ID| at |VGS| = VT + 0.5 V
 VGS_START_V, VGS_STOP_V, VGS_STEP_V = 0.2, 1.7, 0.01  # |VGS| sweep
 
-# Fitted geometries: every W at every L. Areas 16x apart at each L (W 0.42 and 6.72, 1.68 and 26.88);
-# W 0.42 um is the kit's least width of these flavours. L covers the designs' 0.15 to 2 um.
+# fitted geometries, every W at every L, two areas 16x apart at each L and the kit's least W (0.42 um)
 FIT_W_UM = (0.42, 1.68, 6.72, 26.88)
 FIT_L_UM = (0.15, 0.25, 0.5, 1.0, 2.0)
-# Held out of the fit, between the fitted W and L: the law is checked there, not fitted there.
+# held out of the fit, between the fitted W and L, to check the law
 CHECK_WL_UM = ((1.0, 0.35), (4.0, 0.75))
 
 RMS_MAX = 0.15  # rms of measured/law - 1 over the fitted geometries
@@ -118,7 +61,7 @@ def area_term(w_um: float | np.ndarray, l_um: float | np.ndarray) -> float | np.
     return np.sqrt(np.multiply(w_um, l_um))
 
 
-# ---------------------------------------------------------------- plan and decks
+# plan and decks
 
 @dataclass(frozen=True)
 class Plan:
@@ -213,24 +156,10 @@ def deck(flavour: str, geometries: Sequence[tuple[float, float, str]], instances
 
 def read_sweep(path: Path, names: Sequence[str], vgs: np.ndarray) -> np.ndarray:
     """|ID| of each named vector, shape (len(vgs), len(names)); the sweep column must be vgs."""
-    if not path.is_file():
-        raise SitlatchError(f"{path}: ngspice wrote no sweep data")
-    text = path.read_text().splitlines()
-    if not text:
-        raise SitlatchError(f"{path}: empty")
-    head = text[0].split()
-    missing = [n for n in names if n not in head]
-    if missing:
-        raise SitlatchError(f"{path}: no column {missing[0]}")
-    try:
-        values = np.loadtxt(io.StringIO("\n".join(text[1:])), ndmin=2)
-    except ValueError as exc:
-        raise SitlatchError(f"{path}: unreadable ({exc})") from None
-    if values.shape != (len(vgs), len(head)) or not np.all(np.isfinite(values)):
-        raise SitlatchError(f"{path}: {values.shape} values, {len(vgs)} x {len(head)} expected, all finite")
-    if not np.allclose(np.abs(values[:, 0]), vgs, atol=1e-6):
+    sweep, columns = gmid.read_wrdata(path, names, len(vgs))
+    if not np.allclose(np.abs(sweep), vgs, atol=1e-6):
         raise SitlatchError(f"{path}: the sweep column is not |VGS| {vgs[0]:g} to {vgs[-1]:g} V")
-    return np.abs(values[:, [head.index(n) for n in names]])
+    return np.abs(np.column_stack([columns[n] for n in names]))
 
 
 def vt_and_beta_current(vgs: np.ndarray, ids: np.ndarray, w_um: float, l_um: float,
@@ -274,7 +203,7 @@ def measure(flavour: str, name: str, seed: int, geometries: Sequence[tuple[float
     return pd.concat(rows, ignore_index=True)
 
 
-# ---------------------------------------------------------------- spreads
+# spreads
 
 @dataclass(frozen=True)
 class Spread:
@@ -382,7 +311,7 @@ def spreads(samples: pd.DataFrame, where: str = "") -> list[Spread]:
     return out
 
 
-# ---------------------------------------------------------------- the law and its fit
+# the law and its fit
 
 @dataclass(frozen=True)
 class Law:
@@ -532,7 +461,7 @@ def fit(flavour: str, sp: Sequence[Spread], head: dict, made: dict | None = None
     return Fit(flavour, head, sp, law, res, sp[kb].a_beta_pair_pctum, sp[kb], made or {})
 
 
-# ---------------------------------------------------------------- lookup
+# lookup
 
 def _served(fits: Mapping[str, Fit], flavour: str, w_um: float, l_um: float) -> Fit:
     kit.flavour(flavour)
@@ -542,8 +471,7 @@ def _served(fits: Mapping[str, Fit], flavour: str, w_um: float, l_um: float) -> 
     at = f"{flavour} W={w_um:g} L={l_um:g} um"
     if not (math.isfinite(w_um) and math.isfinite(l_um)):
         raise SitlatchError(f"{at}: not a size")
-    # The fitted geometries are every W at every L, so W and L inside their ranges put W*L inside the
-    # fitted areas too.
+    # every W is fitted at every L, so W and L in range put W*L inside the fitted areas too
     for what, x, (lo, hi) in (("W", w_um, f.w_range_um), ("L", l_um, f.l_range_um)):
         if not lo * (1 - 1e-9) <= x <= hi * (1 + 1e-9):
             raise SitlatchError(f"{at}: {what} = {x:g} um is outside the fitted range [{lo:g}, {hi:g}] um; "
@@ -562,7 +490,7 @@ def sigma_beta_pair_pct(fits: Mapping[str, Fit], flavour: str, w_um: float, l_um
     return float(f.beta_bound_pctum / area_term(w_um, l_um))
 
 
-# ---------------------------------------------------------------- files
+# files
 
 def fit_path(flavour: str, where: Path = FITS) -> Path:
     return where / f"{flavour}.json"
@@ -654,7 +582,7 @@ def load(path: Path, expect: dict | None = None) -> Fit:
     return Fit(flavour, head, tuple(sp), law, res, bound, sp[kb], made)
 
 
-# ---------------------------------------------------------------- build
+# build
 
 def _measure_job(flavour: str, name: str, seed: int, geoms: list, instances: int, workdir: Path) -> pd.DataFrame:
     return measure(flavour, name, seed, geoms, instances, workdir / name)
@@ -725,7 +653,7 @@ def ensure(flavours: Sequence[str] = FLAVOURS, plan: Plan = PLAN, where: Path = 
     return build_all(flavours, plan, where)
 
 
-# ---------------------------------------------------------------- report
+# report
 
 def markdown(fits: Mapping[str, Fit]) -> str:
     """The tables of doc/models.md: per-geometry spreads and the law of each flavour."""

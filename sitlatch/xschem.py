@@ -1,11 +1,3 @@
-"""xschem writers and the one way to netlist an xschem schematic.
-
-The block schematic and symbol are written from the design point with jinja2 templates
-(sitlatch/templates); every device pin carries a net label, so the schematic reads as a
-device list with names in circuit terms. `netlist()` runs xschem in batch with the kit's
-xschemrc and fails loudly when xschem writes nothing.
-"""
-
 from __future__ import annotations
 
 import os
@@ -17,13 +9,14 @@ from pathlib import Path
 
 import jinja2
 
-from sitlatch import SitlatchError, kit
+from sitlatch import SitlatchError, conditions, kit
+from sitlatch.conditions import Conditions
 from sitlatch.design import Design
 
 TEMPLATES = Path(__file__).parent / "templates"
 PORT_DIRS = {"clk": "in", "inp": "in", "inn": "in", "outp": "out", "outn": "out"}
 
-# Pin points of the kit's MOS symbols relative to the instance origin.
+# pin points of the kit's MOS symbols
 _N_PINS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
 _P_PINS = {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}
 
@@ -139,10 +132,6 @@ def project_rc() -> Path:
     return rc
 
 
-# ---------------------------------------------------------------- benches
-
-PERIOD_NS = 5.0  # 200 MS/s
-HALF_NS = PERIOD_NS / 2
 _TWO_PIN = {"p": (0, -30), "m": (0, 30)}
 _DUT_PIN_X = 100  # symbol pins stand at x = -100 (inputs, supplies) and +100 (outputs)
 
@@ -171,7 +160,15 @@ def _mos(idx: int, flavour: str, name: str, x: float, y: float, w: float, l: flo
     return _Element(idx, f"sky130_fd_pr/{flavour}.sym", x, y, attrs, labels)
 
 
-def _pwl_alternating(sign0: int, step_v: float, changes_ns: list[float], node_sign: int) -> str:
+def spice_number(value: float) -> str:
+    """A value in SI units with the SPICE scale suffix that leaves 1 to 999 before it (20e-15: 20f)."""
+    for scale, suffix in ((1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f")):
+        if abs(value) >= scale * (1 - 1e-9):
+            return f"{value / scale:g}{suffix}"
+    return f"{value:g}"
+
+
+def pwl_alternating(sign0: int, step_v: float, changes_ns: list[float], node_sign: int) -> str:
     """PWL of vcm +- step/2, flipping sign at each change time (changed while clk is low)."""
     pts = []
     sign = sign0
@@ -184,13 +181,14 @@ def _pwl_alternating(sign0: int, step_v: float, changes_ns: list[float], node_si
 
 
 class _Bench:
-    """Places a testbench's elements on a grid (every pin at its own point, so that only the net labels
-    connect them) and collects them for bench.sch.j2."""
+    """A testbench's elements on a grid, every pin at its own point, so that only the net labels
+    connect them."""
 
     COLS, DX, DY = 8, 200, 200
 
-    def __init__(self, design: Design) -> None:
+    def __init__(self, design: Design, cond: Conditions) -> None:
         self.design = design
+        self.cond = cond
         self.els: list[_Element] = []
         self.slot = 0
         self.dut_row = 0
@@ -224,8 +222,8 @@ class _Bench:
         self.inverter(f"{suffix}1", ideal, f"ck1{suffix}", first, 2, 1)
         self.inverter(f"{suffix}2", f"ck1{suffix}", clk, supply, 4, 2)
 
-    def dut(self, name: str, nets: dict[str, str] | None = None, load_f: str = "20f") -> None:
-        """The block, its ports on the nets given (default: the port's own name), 20 fF on each output."""
+    def dut(self, name: str, nets: dict[str, str] | None = None) -> None:
+        """The block, its ports on the nets given (default: the port's own name), the load on each output."""
         nets = nets or {}
         d = self.design
         left = [p for p in d.ports if port_dir(p) != "out"]
@@ -237,17 +235,18 @@ class _Bench:
         labels += [_Label(p, nets.get(p, p), x0 + _DUT_PIN_X, y0 - half + 20 + 20 * i, 2, 0) for i, p in enumerate(right)]
         self.els.append(_Element(len(self.els), f"{d.name}/xschem/{d.name}.sym", x0, y0, f"name={name}", labels))
         for port in right:
-            self.cap(f"C{port[3:]}{name[4:]}", load_f, nets.get(port, port), nets.get("vss", "vss"))
+            self.cap(f"C{port[3:]}{name[4:]}", spice_number(self.cond.load_f), nets.get(port, port),
+                     nets.get("vss", "vss"))
 
 
-def _pulse_alternating(node_sign: int, step_v: float) -> str:
+def pulse_alternating(node_sign: int, step_v: float, period_ns: float) -> str:
     """vcm +- step/2, the sign flipping every cycle, changed while clk is low (0.75 of a period)."""
     hi, lo = ("+", "-") if node_sign > 0 else ("-", "+")
-    return (f"pulse('vcm{hi}{step_v / 2:g}' 'vcm{lo}{step_v / 2:g}' {0.75 * PERIOD_NS:g}n 100p 100p "
-            f"{PERIOD_NS - 0.1:g}n {2 * PERIOD_NS:g}n)")
+    return (f"pulse('vcm{hi}{step_v / 2:g}' 'vcm{lo}{step_v / 2:g}' {0.75 * period_ns:g}n 100p 100p "
+            f"{period_ns - 0.1:g}n {2 * period_ns:g}n)")
 
 
-def _ramp_pwl(node_sign: int, decisions: int) -> str:
+def ramp_pwl(node_sign: int, decisions: int, period_ns: float) -> str:
     """vcm +- vd/2 with vd = vd0 in cycles 0 (warm-up) and 1, then vd0 + k dvd in cycle k + 1: one step a
     cycle, changed while clk is low (0.75 of a period). With dvd = 0 the input is flat at vd0."""
     op = "+" if node_sign > 0 else "-"
@@ -257,117 +256,106 @@ def _ramp_pwl(node_sign: int, decisions: int) -> str:
         return f"'vcm{op}({vd})/2'"
 
     pts = [f"0 {level(0)}"]
-    for k in range(1, decisions):  # the step into cycle k + 1, in the clk-low half of cycle k
-        t = k * PERIOD_NS + 0.75 * PERIOD_NS
+    for k in range(1, decisions):
+        t = k * period_ns + 0.75 * period_ns
         pts += [f"{t:g}n {level(k - 1)}", f"{t + 0.1:g}n {level(k)}"]
     return "pwl(" + " ".join(pts) + ")"
 
 
-def _clock(stop: str | None = None, cycles: int = 0) -> str:
+def clock(period_ns: float, stop: str | None = None, cycles: int = 0) -> str:
     """The ideal clock: a pulse, or a PWL that runs `cycles` evaluation phases and then stays low, or
-    one more rising edge and stays high."""
+    takes one more rising edge and stays high."""
+    half_ns = period_ns / 2
     if stop is None:
-        return f"pulse(0 'vdd' 0 50p 50p {HALF_NS - 0.05:g}n {PERIOD_NS:g}n)"
+        return f"pulse(0 'vdd' 0 50p 50p {half_ns - 0.05:g}n {period_ns:g}n)"
     pts = ["0 0"]
     for k in range(cycles):
-        t0 = k * PERIOD_NS
-        pts += [f"{t0 + 0.05:g}n 'vdd'", f"{t0 + HALF_NS:g}n 'vdd'", f"{t0 + HALF_NS + 0.05:g}n 0"]
+        t0 = k * period_ns
+        pts += [f"{t0 + 0.05:g}n 'vdd'", f"{t0 + half_ns:g}n 'vdd'", f"{t0 + half_ns + 0.05:g}n 0"]
     if stop == "high":
-        t0 = cycles * PERIOD_NS
+        t0 = cycles * period_ns
         pts += [f"{t0:g}n 0", f"{t0 + 0.05:g}n 'vdd'"]
     return "pwl(" + " ".join(pts) + ")"
 
 
-# Counts of each bench (cycles, not seconds)
-DELAY_TSTEP = "5p"  # also the largest step: 1 ps steps read the same delay within 0.1 ps on the extraction
-ENERGY_DECISIONS = 8
-STANDBY_DECISIONS = 2  # evaluation phases before a stop
-STANDBY_STATES = ((1, "low", False), (2, "high", False), (3, "low", True), (4, "high", True))  # copy, stop, -1 mV
-STANDBY_TSTEP = "20p"
-KICKBACK_CYCLES = 2
-LOWVDD_DECISIONS = 16
-# offset (architecture section 2; design review R6, R9): a bisection over the whole differential
-# range down to OFFSET_BISECT_MV, one transient of OFFSET_BISECT_CYCLES a step, then an up and a down
-# ramp of OFFSET_STEP_MV a decision over +-OFFSET_RAMP_MV around the bisection's result, each slid by
-# its length (n - 1 steps) up to OFFSET_SLIDES times while it reads all one way
-OFFSET_BISECT_MV = 1.0
-# one cycle from the DC reset state: a decision without memory, so the bisection ends where that
-# decision changes (with a warm-up cycle at the same input, a comparator that alternates reads
-# inverted inside its alternating stretch, and the bisection ended at an edge of it)
-OFFSET_BISECT_CYCLES = 1
-OFFSET_RAMP_MV = 3.0
-OFFSET_STEP_MV = 0.25
-OFFSET_RAMP_DECISIONS = round(2 * OFFSET_RAMP_MV / OFFSET_STEP_MV) + 1  # -3 to +3 mV: 25
-OFFSET_SLIDES = 4  # a ramp's reach: +-27 mV around the bisection's result
-# time step: at most 50 ps, with ngspice's error control tightened (trtol 1 for its default 7, in the
-# template). Hand runs of issue 8 (2026-12-24, the first cut of commit b191dc1, extracted by signoff's
-# pex, tt, seeds 3 and 11 at vcm 0.6 and 1.2): a bisection to 2 uV read the crossing within 0.04 mV of
-# one with 2 ps steps; the default control read up to 0.09 mV off with 20 ps steps, 1.8 mV with 50 ps
+# copy, stop, negative input
+STANDBY_STATES = ((1, "low", False), (2, "high", False), (3, "low", True), (4, "high", True))
+# offset time step: with trtol 1, a 50 ps largest step reads the crossing within 0.04 mV of 2 ps steps
+# on the extracted block, where ngspice's default control read 1.8 mV off
 OFFSET_TSTEP, OFFSET_TMAX = "2p", "50p"
 BENCHES = ("delay", "energy", "standby", "kickback", "lowvdd", "offset")
 
 
-def bench_elements(design: Design, bench: str) -> list[_Element]:
-    b = _Bench(design)
+def bench_elements(design: Design, bench: str, cond: Conditions | None = None) -> list[_Element]:
+    cond = conditions.load(design.name) if cond is None else cond
+    period = cond.period_ns
+    b = _Bench(design, cond)
     if bench == "delay":
+        step = cond.delay.overdrive_v
         b.source("Vdd", "vdd", "vdd")
         b.source("Vss", "0", "vss")
-        b.source("Vck", _clock(), "ck0")
-        changes = [PERIOD_NS * k + 0.75 * PERIOD_NS for k in range(3)]  # mid clk-low of cycles 1-3
-        b.source("Vinp", _pwl_alternating(+1, 1e-3, changes, +1), "inp")
-        b.source("Vinn", _pwl_alternating(+1, 1e-3, changes, -1), "inn")
+        b.source("Vck", clock(period), "ck0")
+        changes = [period * k + 0.75 * period for k in range(3)]  # mid clk-low of cycles 1-3
+        b.source("Vinp", pwl_alternating(+1, step, changes, +1), "inp")
+        b.source("Vinn", pwl_alternating(+1, step, changes, -1), "inn")
         b.driver("", "ck0", "clk")
         b.dut("xdut")
     elif bench == "energy":
+        step = cond.energy.overdrive_v
         b.source("Vdd", "vdd", "vdd")  # the block's supply, metered
         b.source("Vss", "0", "vss")
         b.source("Vaux", "vdd", "vaux")  # the driver's first stage, not counted
         b.source("Vclk", "vdd", "vclk")  # the clock pin's driver, metered
         b.source("Vref", "vdd", "vref")  # its unloaded twin, metered
-        b.source("Vck", _clock(), "ck0")
-        b.source("Vinp", _pulse_alternating(+1, 1e-3), "inp")
-        b.source("Vinn", _pulse_alternating(-1, 1e-3), "inn")
+        b.source("Vck", clock(period), "ck0")
+        b.source("Vinp", pulse_alternating(+1, step, period), "inp")
+        b.source("Vinn", pulse_alternating(-1, step, period), "inn")
         b.driver("", "ck0", "clk", supply="vclk", first="vaux")
         b.inverter("3", "ck1", "ckref", "vref", 4, 2)
         b.dut("xdut")
     elif bench == "standby":
+        half = cond.standby.overdrive_v / 2
         b.source("Vss", "0", "vss")
         b.source("Vaux", "vdd", "vaux")
-        b.source("Vinp", "'vcm+0.0005'", "inp")
-        b.source("Vinn", "'vcm-0.0005'", "inn")
+        b.source("Vinp", f"'vcm+{half:g}'", "inp")
+        b.source("Vinn", f"'vcm-{half:g}'", "inn")
         for k, stop, negative in STANDBY_STATES:
             b.source(f"Vdd{k}", "vdd", f"vdd{k}")
-            clock = _clock(stop, STANDBY_DECISIONS)
+            ideal = clock(period, stop, cond.standby.decisions)
             # the .op that reads a clk-high state holds the clock high through its dc value
-            b.source(f"Vck{k}", f"dc 'ckop*vdd' {clock}" if stop == "high" else clock, f"ck0_{k}")
+            b.source(f"Vck{k}", f"dc 'ckop*vdd' {ideal}" if stop == "high" else ideal, f"ck0_{k}")
             b.driver(f"_{k}_", f"ck0_{k}", f"clk{k}", supply="vaux", first="vaux")
             nets = {"clk": f"clk{k}", "vdd": f"vdd{k}", "outp": f"outp{k}", "outn": f"outn{k}",
                     "inp": "inn" if negative else "inp", "inn": "inp" if negative else "inn"}
             b.dut(f"xdut{k}", nets)
     elif bench == "kickback":
+        half = cond.kickback.overdrive_v / 2
+        source = spice_number(cond.kickback.source_ohm)
         b.source("Vdd", "vdd", "vdd")
         b.source("Vss", "0", "vss")
-        b.source("Vck", _clock(), "ck0")
-        b.source("Vinp", "'vcm+0.0005'", "inps")
-        b.source("Vinn", "'vcm-0.0005'", "inns")
-        b.res("Rinp", "10k", "inps", "inp")
-        b.res("Rinn", "10k", "inns", "inn")
+        b.source("Vck", clock(period), "ck0")
+        b.source("Vinp", f"'vcm+{half:g}'", "inps")
+        b.source("Vinn", f"'vcm-{half:g}'", "inns")
+        b.res("Rinp", source, "inps", "inp")
+        b.res("Rinn", source, "inns", "inn")
         b.driver("", "ck0", "clk")
         b.dut("xdut")
     elif bench == "lowvdd":
+        step = cond.lowvdd.overdrive_v
         b.source("Vdd", "vdd", "vdd")
         b.source("Vss", "0", "vss")
-        b.source("Vck", _clock(), "ck0")
-        b.source("Vinp", _pulse_alternating(+1, 10e-3), "inp")
-        b.source("Vinn", _pulse_alternating(-1, 10e-3), "inn")
+        b.source("Vck", clock(period), "ck0")
+        b.source("Vinp", pulse_alternating(+1, step, period), "inp")
+        b.source("Vinn", pulse_alternating(-1, step, period), "inn")
         b.driver("", "ck0", "clk")
         b.dut("xdut")
     elif bench == "offset":
+        n = cond.offset.ramp_decisions
         b.source("Vdd", "vdd", "vdd")
         b.source("Vss", "0", "vss")
-        b.source("Vck", _clock(), "ck0")
-        b.source("Vinp", _ramp_pwl(+1, OFFSET_RAMP_DECISIONS), "inp")
-        b.source("Vinn", _ramp_pwl(-1, OFFSET_RAMP_DECISIONS), "inn")
+        b.source("Vck", clock(period), "ck0")
+        b.source("Vinp", ramp_pwl(+1, n, period), "inp")
+        b.source("Vinn", ramp_pwl(-1, n, period), "inn")
         b.driver("", "ck0", "clk")
         b.dut("xdut")
     else:
@@ -375,20 +363,43 @@ def bench_elements(design: Design, bench: str) -> list[_Element]:
     return b.els
 
 
-def measures(bench: str, design: Design | None = None, nodes: list[str] | None = None) -> str:
-    """The bench's control code: its measures, from sitlatch/templates/BENCH.spice.j2. The standby bench
-    holds every node of its copies by .nodeset: those of `design`, or the `nodes` given."""
-    counts = {"delay": {"tstep": DELAY_TSTEP}, "energy": {"n": ENERGY_DECISIONS}, "kickback": {"n": KICKBACK_CYCLES}, "lowvdd": {"n": LOWVDD_DECISIONS},
-              "offset": _offset_counts()}
-    if bench == "standby":
+# xschem's line breaker counts quotes and braces across lines, comments included, so an odd count in a
+# template's comments moves the breaks of every long line after it in the netlist
+def measures(bench: str, design: Design | None = None, nodes: list[str] | None = None, *,
+             cond: Conditions | None = None, vdd: float | None = None, vcm: float | None = None) -> str:
+    """The bench's control code from sitlatch/templates/BENCH.spice.j2, its .param line at the bench's
+    supply and common mode unless vdd or vcm is given. The standby bench holds every node of its copies
+    by .nodeset: those of `design`, or the `nodes` given."""
+    if cond is None:
+        cond = conditions.load(design.name if design is not None else "dtdc")
+    table = cond.benches().get(bench)
+    if table is None:
+        raise SitlatchError(f"bench '{bench}': not in {cond.path}")
+    period = cond.period_ns
+    counts: dict[str, object] = {}
+    if bench == "delay":
+        counts = {"tstep": spice_number(cond.delay.tstep_s), "overdrive_mV": cond.delay.overdrive_v * 1e3}
+    elif bench == "energy":
+        counts = {"n": cond.energy.decisions, "overdrive_mV": cond.energy.overdrive_v * 1e3}
+    elif bench == "kickback":
+        counts = {"n": cond.kickback.cycles, "half_mV": cond.kickback.overdrive_v * 1e3 / 2,
+                  "source": spice_number(cond.kickback.source_ohm)}
+    elif bench == "lowvdd":
+        counts = {"n": cond.lowvdd.decisions, "overdrive_mV": cond.lowvdd.overdrive_v * 1e3}
+    elif bench == "offset":
+        counts = _offset_counts(cond)
+    elif bench == "standby":
         if nodes is None:
             if design is None:
                 raise SitlatchError("standby bench: its measures need the design's nets or a list of nodes")
             nodes = standby_nodes(design)
-        counts["standby"] = {"nodes": nodes, "decisions": STANDBY_DECISIONS, "tstep": STANDBY_TSTEP,
-                             "stop_ns": (STANDBY_DECISIONS + 1) * PERIOD_NS,
-                             "copies": [dict(k=k, stop=stop) for k, stop, _ in STANDBY_STATES]}
-    return _env().get_template(f"{bench}.spice.j2").render(period_ns=PERIOD_NS, half_ns=HALF_NS, **counts.get(bench, {}))
+        decisions = cond.standby.decisions
+        counts = {"nodes": nodes, "decisions": decisions, "tstep": spice_number(cond.standby.tstep_s),
+                  "overdrive_mV": cond.standby.overdrive_v * 1e3, "stop_ns": (decisions + 1) * period,
+                  "copies": [dict(k=k, stop=stop) for k, stop, _ in STANDBY_STATES]}
+    return _env().get_template(f"{bench}.spice.j2").render(
+        vdd=table.vdd if vdd is None else vdd, vcm=table.vcm if vcm is None else vcm,
+        period_ns=period, half_ns=cond.half_ns, **counts)
 
 
 def standby_nodes(design: Design) -> list[str]:
@@ -401,20 +412,23 @@ def standby_nodes(design: Design) -> list[str]:
     return nodes
 
 
-def _offset_counts() -> dict[str, object]:
-    """The offset template's counts and times (ns): decisions are read 50 ps before clk falls."""
-    read = HALF_NS - 0.05
-    n = OFFSET_RAMP_DECISIONS
-    return {"n": n, "step_mV": OFFSET_STEP_MV, "ramp_mV": OFFSET_RAMP_MV, "bisect_mV": OFFSET_BISECT_MV,
-            "bisect_cycles": OFFSET_BISECT_CYCLES, "slides": OFFSET_SLIDES, "read_ns": round(read, 6),
-            "bisect_read_ns": round((OFFSET_BISECT_CYCLES - 1) * PERIOD_NS + read, 6),
-            "bisect_stop_ns": round((OFFSET_BISECT_CYCLES - 1) * PERIOD_NS + HALF_NS, 6),
-            "ramp_stop_ns": round(n * PERIOD_NS + HALF_NS, 6), "tstep": OFFSET_TSTEP, "tmax": OFFSET_TMAX}
+def _offset_counts(cond: Conditions) -> dict[str, object]:
+    """Counts and times (ns) of the offset bench, whose decisions are read 50 ps before clk falls."""
+    period, half = cond.period_ns, cond.half_ns
+    table = cond.offset
+    read = half - 0.05
+    n = table.ramp_decisions
+    before = (table.bisect_cycles - 1) * period
+    return {"n": n, "step_mV": table.step_v * 1e3, "ramp_mV": table.ramp_v * 1e3, "bisect_mV": table.bisect_v * 1e3,
+            "bisect_cycles": table.bisect_cycles, "slides": table.slides, "read_ns": round(read, 6),
+            "bisect_read_ns": round(before + read, 6), "bisect_stop_ns": round(before + half, 6),
+            "ramp_stop_ns": round(n * period + half, 6), "tstep": OFFSET_TSTEP, "tmax": OFFSET_TMAX}
 
 
 def bench_text(design: Design, bench: str) -> str:
-    elements = bench_elements(design, bench)
-    code = measures(bench, design)
+    cond = conditions.for_run(design.name)
+    elements = bench_elements(design, bench, cond)
+    code = measures(bench, design, cond=cond)
     return _env().get_template("bench.sch.j2").render(
         title=f"{design.name}: {bench} bench", block=design.name, bench=bench,
         elements=elements, code=_xschem_quoted(code), code_y=400)

@@ -1,9 +1,6 @@
-"""The energy, kickback and lowvdd benches' measures (sitlatch.xschem.measures) on made-up waveforms.
-
-Each deck keeps the real bench's source and node names and stands in for the block with current
-sources (supply charge, kicks through the 10 kohm input resistors) or PWL outputs, so that every
-printed figure has a worked value. Each template sets its own .param vdd/vcm and .tran.
-"""
+"""Each deck keeps the real bench's source and node names and stands in for the block with current
+sources (supply charge, kicks through the input resistors) or PWL outputs, so that every printed figure
+has a worked value."""
 
 from __future__ import annotations
 
@@ -11,9 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from sitlatch import SitlatchError, ngspice, xschem
+from sitlatch import SitlatchError, conditions, ngspice, xschem
 
-PER, HALF = xschem.PERIOD_NS, xschem.HALF_NS
+COND = conditions.load("dtdc")
+PER, HALF = COND.period_ns, COND.half_ns
 VDD = 1.8  # energy, kickback templates
 VDD_LOW = 1.2  # the lowvdd row's vdd, as its template sets it
 R_IN = 10e3  # kickback bench: Rinp, Rinn
@@ -36,9 +34,9 @@ def _trapezoid(t_ns: float, amp: float, flat_ns: float = 0.1, edge_ns: float = 0
     return [(t_ns, 0), (t_ns + edge_ns, amp), (t_ns + edge_ns + flat_ns, amp), (t_ns + 2 * edge_ns + flat_ns, 0)]
 
 
-# ---------------------------------------------------------------- energy
+# energy
 
-T0, T1 = 2 * PER, (2 + xschem.ENERGY_DECISIONS) * PER  # measured window, ns
+T0, T1 = 2 * PER, (2 + COND.energy.decisions) * PER  # measured window, ns
 
 
 def _energy(tmp_path: Path, idd: str, iclk: str, iref: str, name: str) -> ngspice.Named[float]:
@@ -71,7 +69,7 @@ def test_energy_window_edges(tmp_path: Path, supply: str, start_ns: float, count
     pulse = _pwl(_trapezoid(start_ns, 1e-3))
     idd, iclk = (pulse, "0") if supply == "vdd" else ("0", pulse)
     m = _energy(tmp_path, idd, iclk, "0", f"{supply}{start_ns:g}")
-    hand = Q_PULSE * VDD / xschem.ENERGY_DECISIONS * 1e15 if counted else 0.0
+    hand = Q_PULSE * VDD / COND.energy.decisions * 1e15 if counted else 0.0
     assert m[f"e_{supply}_fJ"] == pytest.approx(hand, rel=1e-3, abs=1e-3)
     assert m["energy_fJ"] == pytest.approx(hand, rel=1e-3, abs=1e-3)
 
@@ -98,7 +96,7 @@ def test_energy_garbled_supply_current_fails(tmp_path: Path, idd: str) -> None:
         _energy(tmp_path, idd, "3u", "1u", "garbled")
 
 
-# ---------------------------------------------------------------- kickback
+# kickback
 
 def _kickback(tmp_path: Path, kicks: list[tuple[str, float, float]], name: str) -> float:
     """kicks: (pin, time ns, deviation mV); each a 100 ps triangle of current into the pin, peak mV / 10 kohm."""
@@ -148,11 +146,11 @@ def test_kickback_garbled_kick_fails(tmp_path: Path) -> None:
         _run(tmp_path, "kickback", lines, "garbled")
 
 
-# ---------------------------------------------------------------- lowvdd
+# lowvdd
 # ngspice.check_log once took the printed line of the measure `errors` for an ngspice error, so the
 # count is read under the name as written.
 
-N_LOW = xschem.LOWVDD_DECISIONS
+N_LOW = COND.lowvdd.decisions
 
 
 def _lowvdd(tmp_path: Path, levels: dict[int, tuple[float, float]], name: str,

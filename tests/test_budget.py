@@ -7,13 +7,14 @@ from pathlib import Path
 
 import pytest
 
-from sitlatch import SitlatchError, budget
+from sitlatch import SitlatchError, budget, conditions
 
 CASE = Path(__file__).parent / "cases" / "budget" / "delay.spice"
+COND = conditions.load("dtdc")
 
 
 def test_body_keeps_sources_and_loads_and_drops_measures() -> None:
-    body = budget.bench_body(CASE.read_text(), "dtdc")
+    body = budget.bench_body(CASE.read_text(), "dtdc", COND)
     assert "xdut clk inp inn outp outn vdd 0 dtdc" in body and "Cp outp 0 20f" in body
     for gone in (".meas", ".tran", "Bokp", ".subckt dtdc", "pwl("):
         assert gone not in body
@@ -23,14 +24,15 @@ def test_body_keeps_sources_and_loads_and_drops_measures() -> None:
 
 
 def test_deck_runs_the_decisions_asked() -> None:
-    deck = budget.deck_for(Path("x.spice"), "body")
-    assert f".tran 10p {budget.DECISIONS * budget.PERIOD_NS:g}n" in deck and "1000n" in deck
+    deck = budget.deck_for(Path("x.spice"), "body", COND)
+    assert f".tran 10p {COND.budget.decisions * COND.period_ns:g}n" in deck and "1000n" in deck
+    assert ".param vdd=1.8 vcm=0.9" in deck
 
 
 def test_bench_without_the_block_fails() -> None:
     text = CASE.read_text().replace("xdut clk inp inn outp outn vdd 0 dtdc", "")
     with pytest.raises(SitlatchError, match="no instance of dtdc"):
-        budget.bench_body(text, "dtdc")
+        budget.bench_body(text, "dtdc", COND)
 
 
 def test_missing_netlist_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:

@@ -1,9 +1,5 @@
-"""The delay bench's measurement (sitlatch/templates/delay.spice.j2), run on made-up waveforms.
-
-The block is replaced by PWL sources on clk, outp and outn, so that each case sets the exact
-moment the outputs part. Second review of the plan, case 1: both outputs rising together past
-vdd/2 is not a decision; the delay runs to the moment after which they stay on opposite sides.
-"""
+"""The block is replaced by PWL sources on clk, outp and outn, so that each case sets the exact moment
+the outputs part. Both outputs rising together past vdd/2 is not a decision."""
 
 from __future__ import annotations
 
@@ -11,9 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from sitlatch import SitlatchError, ngspice, xschem
+from sitlatch import SitlatchError, conditions, ngspice, xschem
 
-PER, HALF = xschem.PERIOD_NS, xschem.HALF_NS
+COND = conditions.load("dtdc")
+PER, HALF = COND.period_ns, COND.half_ns
 VDD = 1.8
 
 

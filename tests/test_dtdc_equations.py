@@ -1,18 +1,10 @@
-"""The dtdc equations (sitlatch.topologies.dtdc), each compared once with ngspice on the first cut's
-schematic at tt, 27 C, vcm 0.9 V. The first cut's design point and xschem netlist are kept in
-tests/cases/dtdc_first_cut/, and the benches are the committed bench decks (build/dtdc/benches) with
-that netlist in place of the block's. Without the gm/ID tables in build/tables the tests fail, they
-do not skip.
-
-A prediction twice or half as large must leave each band. Where the equations sit off the
-simulation the test's docstring says by how much.
-"""
-
 from __future__ import annotations
 
+import dataclasses
 import math
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -92,7 +84,7 @@ def staircase_crossing_mV(tmp: Path, name: str, patch: tuple[str, str] | None) -
     return steps[first] - 0.25  # halfway between the last losing and the first winning step
 
 
-# ---------------------------------------------------------------- delay
+# delay
 
 def test_delay_against_the_schematic_delay_bench(dv: eq.Devices, tmp_path: Path) -> None:
     """The equations read 312 ps against the bench's 438 ps (0.71): the regeneration reads short.
@@ -106,7 +98,7 @@ def test_delay_grows_as_the_overdrive_falls(dv: eq.Devices) -> None:
     assert eq.delay(dv, 1e-4).delay_ps > eq.delay(dv, 1e-3).delay_ps > eq.delay(dv, 1e-2).delay_ps
 
 
-# ---------------------------------------------------------------- energy
+# energy
 
 def test_energy_against_the_schematic_energy_bench(dv: eq.Devices, tmp_path: Path) -> None:
     """Band [0.6, 1.4] around the bench's energy_fJ; the clock term alone against e_clk_fJ in [0.5, 1.5]."""
@@ -117,9 +109,9 @@ def test_energy_against_the_schematic_energy_bench(dv: eq.Devices, tmp_path: Pat
     assert 0.5 < clock / res.measures["e_clk_fJ"] < 1.5, (clock, res.measures["e_clk_fJ"])
 
 
-# The sized complementary design (a copy of the committed design at 80b79ab): the energy terms that
-# only the complementary input has, and the latch's fight, against its schematic's energy bench with a
-# 0 V source at MH1, MH2 (source) and MRN1, MRN2 (source).
+# the sized complementary design, kept as a case, against its schematic's energy bench with a 0 V source
+# at the sources of MH1, MH2, MRN1 and MRN2: the energy terms only the complementary input has, and the
+# latch's fight
 COMPLEMENTARY = ROOT / "tests" / "cases" / "dtdc_complementary"
 SENSED = ("MH1", "MH2", "MRN1", "MRN2")
 G_FALL_TO_V = 0.61
@@ -227,7 +219,32 @@ def test_a_partial_complementary_input_fails(dv_c: eq.Devices) -> None:
         eq.reset_crowbar(eq.Devices(part, COND))
 
 
-# ---------------------------------------------------------------- standby
+@pytest.mark.parametrize("which", ["first cut", "complementary"])
+def test_the_equations_find_devices_by_their_group(which: str, dv: eq.Devices, dv_c: eq.Devices,
+                                                   monkeypatch: pytest.MonkeyPatch) -> None:
+    """The input pair renamed in the design and in the group gives the same figures; renamed in the design
+    alone, it is missed by name."""
+    base = dv if which == "first cut" else dv_c
+    names = dict(zip(eq.TOPOLOGY.groups["n_pair"], ("MA", "MB")))
+    renamed = dataclasses.replace(base.design, devices=tuple(
+        dataclasses.replace(d, name=names.get(d.name, d.name)) for d in base.design.devices))
+
+    def figures(d: eq.Devices) -> tuple[float, ...]:
+        def mm(flavour: str, w: float, l: float) -> tuple[float, float]:
+            return 0.01, 0.01
+
+        return (eq.delay(d).delay_ps, eq.energy(d).energy_fJ, eq.noise(d).sigma_uV, eq.standby(d).idd_nA,
+                eq.reset(d).reset_ps, eq.offset(d, mm).sigma_mV)
+
+    with pytest.raises(SitlatchError, match="no device M1"):
+        figures(eq.Devices(renamed, COND))
+    expected = figures(eq.Devices(base.design, COND))
+    groups = {**eq.TOPOLOGY.groups, "n_pair": ("MA", "MB")}
+    monkeypatch.setattr(eq, "TOPOLOGY", SimpleNamespace(groups=groups))
+    assert figures(eq.Devices(renamed, COND)) == expected
+
+
+# standby
 
 def standby_op(tmp: Path, clk: float, nodeset: str) -> float:
     deck = "\n".join([
@@ -249,7 +266,7 @@ def test_standby_against_an_op_of_each_stopped_state(dv: eq.Devices, tmp_path: P
     assert 1 / 1.6 < st.clk_high_nA / high < 1.6, (st.paths["clk high"], high)
 
 
-# ---------------------------------------------------------------- offset
+# offset
 
 SWITCH_REFERRAL_MISS = ("listed miss sitlatch:equation_switch_referral: the equations refer the 20 mV shift on MS1 "
                         "to 4.07 mV at the input against the staircase's 2.5 mV (1.63, cause not found)")
@@ -284,7 +301,7 @@ def test_offset_sums_its_terms_in_quadrature(dv: eq.Devices) -> None:
     assert off.terms_mV["M1/M2 VT"] == pytest.approx(10 / math.sqrt(8 * 0.5))  # 10 mV um over sqrt(WL)
 
 
-# ---------------------------------------------------------------- noise
+# noise
 
 def test_pair_thermal_noise_against_dot_noise(dv: eq.Devices, tmp_path: Path) -> None:
     """The pair term's input-referred density 8 k T gamma / gm (two devices, one-sided) against a
@@ -319,7 +336,7 @@ def test_noise_terms(dv: eq.Devices) -> None:
     assert n.terms_uV["reset kT/C on fn, fp"] == pytest.approx(1e6 * math.sqrt(2 * kt / (pre.c_f + pre.c_x)) / pre.gain)
 
 
-# ---------------------------------------------------------------- errors
+# errors
 
 def test_missing_table_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
     monkeypatch.setattr(eq.gmid, "TABLES", tmp_path)
@@ -340,7 +357,7 @@ def test_condition_outside_the_tables_fails() -> None:
         eq.delay(bad)
 
 
-# ---------------------------------------------------------------- reset
+# reset
 
 def test_reset_of_the_winning_node_against_the_delay_bench(dv: eq.Devices, tmp_path: Path) -> None:
     """fp, the winner of cycle 3 (+1 mV), is at ground when clk falls; the time from clk's fall through

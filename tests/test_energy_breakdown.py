@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sitlatch import SitlatchError, design, energy, xschem
+from sitlatch import SitlatchError, conditions, design, energy
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "energy"
@@ -102,7 +102,7 @@ def made_up_run(tmp_path: Path) -> tuple[energy.Prepared, Path]:
     deck = (CASES / "resistive.spice").read_text()
     metering = energy.Metering("", {"venergy_meter1": "MP"}, (), (), ())
     prepared = energy.Prepared(deck, metering, CASES / "resistive.spice", TT, 0.9, "xdut", 10e-9, 50e-9,
-                               xschem.ENERGY_DECISIONS)
+                               conditions.load("dtdc").energy.decisions)
     workdir = tmp_path / "run"
     energy.simulate(prepared, workdir)
     return prepared, workdir
@@ -146,7 +146,7 @@ def test_loads_cost_their_swing(tmp_path: Path) -> None:
 
     raw = loaded.raw
     time, outp, outn = raw["time"], raw["v(outp)"], raw["v(outn)"]
-    period = xschem.PERIOD_NS * 1e-9
+    period = conditions.load("dtdc").period_ns * 1e-9
     peaks = []
     for k in range(prepared.decisions):
         cycle = (time >= prepared.start_s + k * period) & (time < prepared.start_s + (k + 1) * period)

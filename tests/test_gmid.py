@@ -1,11 +1,3 @@
-"""gm/ID tables: a table point against a plain .op, the shape of gm/ID, interpolation, and every
-failure loud (out of grid, garbled, missing, stale, wrong kit).
-
-The unit tests read the small table tests/cases/gmid/nfet_01v8_tt_27C.npz (its generator is
-make_table.py beside it). Two tests run ngspice: the .op of one device (about 5 s) and a tiny
-pfet_01v8 build (about 5 s).
-"""
-
 from __future__ import annotations
 
 import json
@@ -18,7 +10,7 @@ import pytest
 from sitlatch import SitlatchError, gmid, kit, ngspice
 
 CASES = Path(__file__).parent / "cases" / "gmid"
-SMALL = CASES / "nfet_01v8_tt_27C.npz"
+SMALL = CASES / "nfet_01v8_tt_27C.npz"  # made by make_table.py beside it
 
 
 @pytest.fixture(scope="module")
@@ -33,7 +25,7 @@ def copy_with(tmp_path: Path, head: dict | None = None, **arrays: np.ndarray) ->
     return gmid.write_table(tmp_path / SMALL.name, head or t.head, data)
 
 
-# ---------------------------------------------------------------- the committed case
+# the committed case
 
 def test_small_table_is_of_this_kit_version(table: gmid.Table) -> None:
     assert table.head["kit_version"] == kit.kit_version(), "rerun tests/cases/gmid/make_table.py"
@@ -69,7 +61,7 @@ def test_lookup_at_the_op_gm_id_returns_the_op(table: gmid.Table, op_values: dic
     assert p["ft_hz"] == pytest.approx(op_values["gm_s"] / (2 * math.pi * op_values["cgg_f"]), rel=0.02)
 
 
-# ---------------------------------------------------------------- shape of gm/ID
+# shape of gm/ID
 
 def test_gm_id_falls_as_vgs_rises_above_the_peak(table: gmid.Table) -> None:
     g = table.grid
@@ -100,7 +92,7 @@ def test_one_reversed_curve_is_refused(tmp_path: Path, table: gmid.Table) -> Non
         gmid.load(copy_with(tmp_path, id=idv))
 
 
-# ---------------------------------------------------------------- interpolation
+# interpolation
 
 def test_vds_between_neighbours_is_their_mean(table: gmid.Table) -> None:
     a = gmid.point(table, l=0.5, vds=0.45, vsb=0.0, gm_id=10.0)
@@ -129,7 +121,7 @@ def test_width_scales_current_and_capacitance(table: gmid.Table) -> None:
     assert two["vgs"] == pytest.approx(one["vgs"], abs=0.03)
 
 
-# ---------------------------------------------------------------- out of grid and out of range
+# out of grid and out of range
 
 @pytest.mark.parametrize("kw, what", [
     ({"l": 0.149}, "L = 0.149"), ({"l": 0.501}, "L = 0.501"),
@@ -158,7 +150,7 @@ def test_gm_id_below_the_strongest_inversion_is_an_error(table: gmid.Table) -> N
         gmid.point(table, l=0.15, vds=0.9, vsb=0.0, gm_id=0.5)
 
 
-# ---------------------------------------------------------------- missing, garbled, stale
+# missing, garbled, stale
 
 def test_missing_table_is_an_error(tmp_path: Path) -> None:
     with pytest.raises(SitlatchError, match="no such table; build it with `sitlatch gmid`"):
@@ -230,7 +222,7 @@ def test_failed_write_leaves_the_old_table_and_no_temporary(tmp_path: Path, monk
     assert sorted(p.name for p in tmp_path.iterdir()) == [path.name]
 
 
-# ---------------------------------------------------------------- kit, flavour, process
+# kit, flavour, process
 
 def test_cli_refuses_nokit(capsys: pytest.CaptureFixture[str]) -> None:
     assert gmid.main(["--kit", "nokit"]) == 1
@@ -267,7 +259,20 @@ def test_unreadable_sweep_output_is_an_error(tmp_path: Path) -> None:
         gmid.read_wrdata(tmp_path / "s.txt", names, 1)
 
 
-# ---------------------------------------------------------------- a tiny build (ngspice)
+def test_sweep_output_missing_is_an_error(tmp_path: Path) -> None:
+    with pytest.raises(SitlatchError, match="ngspice wrote no sweep data"):
+        gmid.read_wrdata(tmp_path / "s.txt", ["a"], 2)
+
+
+def test_sweep_output_gives_the_sweep_and_the_named_columns(tmp_path: Path) -> None:
+    (tmp_path / "s.txt").write_text(" v-sweep a b\n0.1 1 2\n0.2 3 4\n")
+    sweep, columns = gmid.read_wrdata(tmp_path / "s.txt", ["b", "a"], 2)
+    assert list(sweep) == [0.1, 0.2]
+    assert list(columns) == ["b", "a"]
+    assert list(columns["a"]) == [1, 3] and list(columns["b"]) == [2, 4]
+
+
+# a tiny build (ngspice)
 
 TINY = gmid.Grid(w=(1.0,), l=(0.15, 0.5), vds=(0.9,), vsb=(0.0,), vgs_step=0.1)
 
@@ -286,7 +291,7 @@ def test_pfet_build_stores_magnitudes_and_ensure_rebuilds_a_stale_table(tmp_path
     assert np.allclose(again.data["gm"], t.data["gm"])
 
 
-# ---------------------------------------------------------------- lookup by VGS
+# lookup by VGS
 
 def test_at_vgs_on_a_grid_point_is_the_stored_value(table: gmid.Table) -> None:
     g = table.grid

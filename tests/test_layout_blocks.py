@@ -1,13 +1,5 @@
-"""The dtdc block layout (sitlatch.layout.blocks) read back from its GDS in KLayout: mirror symmetry about
-the block's axis (outside the matched input pairs, whose ABBA rows are mirror images in their devices but not
-in their bars; sitlatch.layoutcheck and tests/test_layoutcheck.py hold those), one label per port inside its
-pin, gate area per flavour against design.toml (plus two dummy fingers a matched pair), cell area against the
-specification's limit, the net mirror map of the plan, what the plan refuses, and layout v2's primitives
-(mos_row, tap_ring) and ABBA plans.
-
-Not covered here: no DRC, no LVS, no extraction (`signoff run signoff/dtdc.toml` runs those); nothing
-checks that the wires join the right terminals, only that the drawing is what the plan promised.
-"""
+"""No DRC, LVS or extraction here (the sign-off runs those), and nothing checks that the wires join the
+right terminals, only that the drawing is what the placement plan promised."""
 
 from __future__ import annotations
 
@@ -89,6 +81,18 @@ def dummy_area_um2(d: Design, flavour: str) -> float:
     return total
 
 
+def gate_area_um2(layout: db.Layout, flavour: str) -> float:
+    """Gate = poly over diff; pfet inside nwell, nfet outside; lvt and hvt by their implant."""
+    fl = kit.flavour(flavour)
+    gate = region(layout, "poly.drawing") & region(layout, "diff.drawing")
+    well = region(layout, "nwell.drawing")
+    gate = gate & well if fl.is_p else gate - well
+    for implant in IMPLANTS:
+        vt = region(layout, f"{implant}.drawing")
+        gate = gate & vt if fl.implant == implant else gate - vt
+    return gate.area() * 1e-6
+
+
 def with_device(design: Design, name: str, **changes: object) -> Design:
     return dataclasses.replace(design, devices=tuple(
         dataclasses.replace(dev, **changes) if dev.name == name else dev for dev in design.devices))
@@ -133,17 +137,9 @@ def test_every_port_has_one_label_inside_its_pin(dtdc: Design, gds: db.Layout) -
 
 @pytest.mark.parametrize("flavour", sorted(kit.FLAVOURS))
 def test_gate_area_of_each_flavour_is_sum_of_w_times_l(flavour: str, dtdc: Design, gds: db.Layout) -> None:
-    """Gate = poly over diff; pfet inside nwell, nfet outside; lvt and hvt by their implant.
-    Devices split across the axis keep their total; absent flavours must measure zero."""
-    fl = kit.flavour(flavour)
-    gate = region(gds, "poly.drawing") & region(gds, "diff.drawing")
-    well = region(gds, "nwell.drawing")
-    gate = gate & well if fl.is_p else gate - well
-    for implant in IMPLANTS:
-        vt = region(gds, f"{implant}.drawing")
-        gate = gate & vt if fl.implant == implant else gate - vt
+    """Devices split across the axis keep their total; absent flavours must measure zero."""
     wanted_um2 = sum(dev.w * dev.l for dev in dtdc.devices if dev.flavour == flavour) + dummy_area_um2(dtdc, flavour)
-    assert abs(gate.area() * 1e-6 - wanted_um2) < 1e-6
+    assert abs(gate_area_um2(gds, flavour) - wanted_um2) < 1e-6
 
 
 def test_cell_area_is_under_the_specification(gds: db.Layout) -> None:
@@ -200,7 +196,7 @@ def test_draw_refuses_what_plan_refuses(dtdc: Design, tmp_path: Path) -> None:
         blocks.plan(with_device(dtdc, "MIN", w=1.005))
 
 
-# ---- the complementary input (sitlatch.size TOPOLOGY) and the dense placement
+# the complementary input and the dense placement
 
 # Points of the sizer's box (sitlatch.size.VARS order): n pair W, L; p pair W, L; tail W; tailp W; helper W;
 # latch input W, um. "mid" is the hand-picked point of build/c_design_mid.toml (both pairs 8/0.5 um);
@@ -296,15 +292,8 @@ def test_every_drawing_labels_each_port_once_on_its_pin(drawn: tuple[Design, db.
 @pytest.mark.parametrize("flavour", sorted(kit.FLAVOURS))
 def test_every_drawing_keeps_the_gate_area_of_each_flavour(flavour: str, drawn: tuple[Design, db.Layout]) -> None:
     d, layout = drawn
-    fl = kit.flavour(flavour)
-    gate = region(layout, "poly.drawing") & region(layout, "diff.drawing")
-    well = region(layout, "nwell.drawing")
-    gate = gate & well if fl.is_p else gate - well
-    for implant in IMPLANTS:
-        vt = region(layout, f"{implant}.drawing")
-        gate = gate & vt if fl.implant == implant else gate - vt
     wanted = sum(dev.w * dev.l for dev in d.devices if dev.flavour == flavour) + dummy_area_um2(d, flavour)
-    assert abs(gate.area() * 1e-6 - wanted) < 1e-6
+    assert abs(gate_area_um2(layout, flavour) - wanted) < 1e-6
 
 
 @pytest.mark.parametrize("metal", METALS)
@@ -404,7 +393,7 @@ def test_no_psdm_near_a_pmos_poly_contact(drawn: tuple[Design, db.Layout]) -> No
     assert poly_contacts.separation_check(psdm, space).is_empty()
 
 
-# ---- layout v2: the ABBA plans, the matched row primitive, the open tap ring
+# the ABBA plans, the matched row primitive, the open tap ring
 
 from sitlatch.layout import devices, place  # noqa: E402
 

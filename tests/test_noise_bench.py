@@ -1,20 +1,5 @@
-"""The noise bench (sitlatch/benches/noise.py): its probit, its source's amplitude, its inputs, and the
-whole bench on a made-up comparator whose answers are known by hand.
-
-| test | what it shows |
-|---|---|
-| probit on exact counts | sigma recovered within 0.5%; counts made with sigma 2% larger read outside that band |
-| probit on seeded binomial counts (the bench's 12 x 25 + 6 x 10) | sigma within 3 standard errors; the error near its Fisher value (about 9%) |
-| all ones, all zeros, a clean step | each fails with a message saying why |
-| source amplitude | NA = sqrt(S / (2 TS)) against a hand figure; a factor of 2 or sqrt(2) misses |
-| source in ngspice | the PWL source the bench writes, and ngspice's own trnoise, both read 2 NA^2 TS (one-sided, 20 MHz to 0.05/TS) within 6% |
-| band rms | a sine in the band reads A/sqrt(2); one outside reads nothing |
-| inputs | a missing variable, file, subcircuit or port, a garbled number or header: each fails naming it; main() exits 1 |
-| made-up comparator (end to end) | static case: S_in = 8kT/(R gm^2) by hand; static_ratio within 8% of 1 (and 1.41 when the source is sized twice); vn_uV = NA of the source within 3 standard errors (the made-up comparator reads its input at a source point) |
-
-The ngspice tests load the kit's models (the clock's inverters) and take about a minute in all. They fail,
-never skip, when ngspice or the kit is missing.
-"""
+"""The ngspice tests load the kit's models (the clock's inverters) and fail, never skip, when ngspice or
+the kit is missing."""
 
 from __future__ import annotations
 
@@ -25,13 +10,14 @@ import numpy as np
 import pytest
 from scipy import stats
 
-from sitlatch import SitlatchError, kit, ngspice
+from sitlatch import SitlatchError, conditions, kit, ngspice
 from sitlatch.benches import noise as nz
 
 K_B = 1.380649e-23
+NOISE = conditions.load("dtdc").noise
 
 
-# ---------------------------------------------------------------- probit
+# probit
 
 def counts(levels: np.ndarray, mu: float, sigma: float, n: int) -> np.ndarray:
     return np.round(n * stats.norm.cdf((levels - mu) / sigma))
@@ -50,10 +36,10 @@ def test_probit_recovers_sigma_from_exact_counts_and_tells_a_close_one_apart() -
 def test_probit_on_the_bench_counts_is_within_its_standard_error() -> None:
     rng = np.random.default_rng(5)
     sigma, mu = 500e-6, -120e-6
-    lv1 = mu + 40e-6 + 450e-6 * np.linspace(-3, 3, nz.PASS1_LEVELS)  # pass 1 off centre, sigma0 a guess
-    lv2 = mu + 520e-6 * np.linspace(-nz.PASS2_SPAN, nz.PASS2_SPAN, nz.PASS2_LEVELS)
+    lv1 = mu + 40e-6 + 450e-6 * np.linspace(-3, 3, NOISE.pass1_levels)  # pass 1 off centre, sigma0 a guess
+    lv2 = mu + 520e-6 * np.linspace(-nz.PASS2_SPAN, nz.PASS2_SPAN, NOISE.pass2_levels)
     lv = np.concatenate([lv1, lv2])
-    n = np.concatenate([np.full(len(lv1), nz.PASS1_EACH), np.full(len(lv2), nz.PASS2_EACH)])
+    n = np.concatenate([np.full(len(lv1), NOISE.pass1_each), np.full(len(lv2), NOISE.pass2_each)])
     fits = [nz.probit_fit(lv, rng.binomial(n, stats.norm.cdf((lv - mu) / sigma)), n) for _ in range(40)]
     z = [(f.sigma - sigma) / f.sigma_se for f in fits]
     assert all(abs(x) < 3 for x in z)
@@ -84,7 +70,7 @@ def test_probit_refuses_garbled_counts() -> None:
         nz.probit_fit(np.array([0.0]), np.array([3]), np.array([10]))
 
 
-# ---------------------------------------------------------------- the source
+# source
 
 def test_source_amplitude_against_a_hand_figure() -> None:
     # hand: S = 1e-16 V^2/Hz, TS = 50 ps: NA^2 = S / (2 TS) = 1e-16 / 1e-10 = 1e-6, NA = 1 mV
@@ -136,7 +122,7 @@ def test_band_rms_reads_a_sine_in_the_band_and_nothing_outside() -> None:
     assert nz.band_rms(t, outside, 0.0, nz.F_LO, nz.F_HI) < 2e-5
 
 
-# ---------------------------------------------------------------- inputs
+# inputs
 
 def header_file(tmp: Path, vdd: float = 1.8) -> Path:
     h = tmp / "header.spice"
@@ -215,6 +201,20 @@ def test_a_wrong_netlist_or_header_fails_naming_it(tmp_path: Path) -> None:
         nz.read_setup(env)
 
 
+@pytest.mark.parametrize("each,decisions", [(45, 600), (46, 612)])
+def test_a_table_just_past_the_decisions_a_run_may_take_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
+                                                                each: int, decisions: int) -> None:
+    table = tmp_path / "conditions.toml"
+    table.write_text(conditions.table_path("dtdc").read_text().replace("pass2_each = 25", f"pass2_each = {each}"))
+    monkeypatch.setattr(conditions, "table_path", lambda block: table)
+    env = env_for(tmp_path, fake_dtdc(tmp_path))
+    if decisions <= nz.MAX_DECISIONS:
+        assert nz.read_setup(env).cond.noise.decisions == decisions
+    else:
+        with pytest.raises(SitlatchError, match=f"noise: {decisions} decisions, more than {nz.MAX_DECISIONS}"):
+            nz.read_setup(env)
+
+
 def test_main_exits_1_on_a_garbled_netlist_that_ngspice_refuses(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
                                                                  capsys: pytest.CaptureFixture[str]) -> None:
     bad = tmp_path / "bad.spice"
@@ -234,7 +234,7 @@ def test_main_exits_1_without_its_variables(monkeypatch: pytest.MonkeyPatch, cap
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
 
 
-# ---------------------------------------------------------------- the bench on the made-up comparator
+# the made-up comparator
 
 def hand_density() -> float:
     """8kT/(R gm^2): each resistor's 4kT/R into its held node, over the differential gain gm."""
@@ -254,7 +254,7 @@ def test_static_case_density_and_ratio_on_the_made_up_comparator(made_up: tuple[
     s, fig = made_up
     assert (fig["sn_nV_rtHz"] * 1e-9) ** 2 == pytest.approx(hand_density(), rel=0.01)
     assert fig["static_ratio"] == pytest.approx(1.0, abs=0.08)
-    # a source sized with the density twice over (two full sources across the pair, review R4) reads
+    # a source sized with the density twice over (two full sources across the pair) reads
     # sqrt(2) more: the same seed, so the same points scaled
     density = hand_density()
     onoise = math.sqrt(density * (nz.F_HI - nz.F_LO)) * 1e3 * GM  # the output rms .noise gives, by hand
@@ -270,7 +270,7 @@ def test_the_bench_reads_the_sources_sigma_on_the_made_up_comparator(made_up: tu
     _, fig = made_up
     na = nz.trnoise_amplitude(hand_density(), nz.TS)
     assert abs(fig["vos_mV"] - THR * 1e3) < nz.BISECT_UV * 1e-3
-    assert fig["decisions"] == nz.DECISIONS <= nz.MAX_DECISIONS
+    assert fig["decisions"] == NOISE.decisions <= nz.MAX_DECISIONS
     assert fig["undecided"] == 0
     assert abs(fig["vn_uV"] - na * 1e6) < 3 * fig["vn_se_uV"], (fig, na)
     assert fig["vn_se_uV"] / fig["vn_uV"] < 0.13

@@ -1,37 +1,9 @@
-"""The offset bench (sitlatch/templates/offset.spice.j2, sources from sitlatch.xschem): its control script,
-run in ngspice on made-up comparators, then once on the first cut's schematic with a known VT shift.
-
-The made-up comparator is two B-sources: while clk is high, outp is at vdd and outn at 0 when
-v(inp) - v(inn) exceeds a threshold, the other way round otherwise; while clk is low both are at 0
-(reset). Its threshold may differ between the bisection (dvd = 0), the up ramp (dvd > 0) and the down
-ramp (dvd < 0), which stands in for a comparator whose crossing depends on the direction of approach.
-Each case places the thresholds relative to c, the bisection's result, which `bisect()` below computes
-by the same rule; so every printed figure has a hand value. The sources Vinp and Vinn are the bench's
-own (`xschem._ramp_pwl`), and the clock is the bench's ideal pulse without the driver.
-
-| case                                   | thresholds, mV from c (up, down) | expected                          |
-|----------------------------------------|----------------------------------|-----------------------------------|
-| crossing just inside a ramp's range    | +2.9 or -2.9 on one ramp         | that ramp at +-2.875 mV, no slide  |
-| crossing just outside a ramp's range   | +3.1 or -3.1 on one ramp         | that ramp at +-3.125 mV, one slide |
-| crossing at the reach of the slides    | +-26.9 or +-27.1 on one ramp     | +-26.875 mV after 4 slides; void   |
-| up and down unequal, in both orders    | (+1.1, -0.9) and (-0.9, +1.1)    | 1.125 and -0.875; the same mean    |
-| sign                                   | threshold +-7.3 mV (all three)   | vos_mV +-7.3 to a quarter step     |
-| whole range (design review R6)         | +-1.15 V at vcm 0.6 and 1.2      | found; +-1.25 V is void            |
-| alternating within 1 mV (memory)       | +-1 mV, cycle by cycle           | the middle of the stretch          |
-| alternating within 1 mV, 8.6 to 9.4 mV | one slide ends inside the stretch | re-centred: read within a step   |
-| alternating within 4 mV                | +-4 mV: past both ends           | void, no slide                     |
-| never flips: stuck high, stuck low,    |                                  | void after 4 slides a ramp         |
-| inverted, outputs both at vdd/2        |                                  |                                    |
-| garbled or missing input               | outn missing; vcm not a number   | the run fails                      |
-
-A void run prints no vos_mV (it echoes why), so sitlatch.ngspice raises on the missing measure, as
-signoff counts the run as one that gave no value.
-
-The last two tests run the committed bench (build/dtdc/benches/offset.spice, `make netlists`) on the
-first cut's schematic (tests/cases/dtdc_first_cut/dtdc.spice, one NMOS input pair), at tt: the mismatch
-sample holds across alterparam and reset, and a known VT shift reads with its sign. Without the deck
-they fail, they do not skip. About 30 s of ngspice in all.
-"""
+"""The made-up comparator is two B-sources: while clk is high, outp is at vdd and outn at 0 when
+v(inp) - v(inn) exceeds a threshold, the other way round otherwise, and while clk is low both are at 0.
+Its threshold may differ between the bisection (dvd = 0), the up ramp (dvd > 0) and the down ramp
+(dvd < 0), which stands in for a comparator whose crossing depends on the direction of approach. Each
+case places the thresholds relative to c, the bisection's result, which `bisect()` below computes by
+the same rule. A void run prints no vos_mV, so sitlatch.ngspice raises on the missing measure."""
 
 from __future__ import annotations
 
@@ -41,16 +13,18 @@ from typing import Any
 
 import pytest
 
-from sitlatch import SitlatchError, ngspice, xschem
+from sitlatch import SitlatchError, conditions, ngspice, xschem
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "build" / "dtdc" / "benches" / "offset.spice"
 FIRST_CUT = ROOT / "tests" / "cases" / "dtdc_first_cut" / "dtdc.spice"  # the NMOS-input first cut
-PER, HALF = xschem.PERIOD_NS, xschem.HALF_NS
+COND = conditions.load("dtdc")
+PER, HALF = COND.period_ns, COND.half_ns
 VDD = 1.8
-N = xschem.OFFSET_RAMP_DECISIONS
-STEP_MV, RAMP_MV = xschem.OFFSET_STEP_MV, xschem.OFFSET_RAMP_MV
-SLIDES = xschem.OFFSET_SLIDES
+N = COND.offset.ramp_decisions
+STEP_MV, RAMP_MV = COND.offset.step_v * 1e3, COND.offset.ramp_v * 1e3
+BISECT_MV = COND.offset.bisect_v * 1e3
+SLIDES = COND.offset.slides
 REACH_MV = RAMP_MV + SLIDES * (N - 1) * STEP_MV  # 27 mV
 N_BISECT = 12  # 2.4 V (or 3.6 V at vcm 0.9) halved to under 1 mV
 TOL = 1e-3  # mV: ngspice prints six digits
@@ -64,7 +38,7 @@ def vd_max(vcm: float) -> float:
 def bisect(vcm: float, thr_v: float) -> float:
     """c of the bench's bisection against a comparator that decides outp when vd > thr_v (V)."""
     lo, hi = -vd_max(vcm), vd_max(vcm)
-    while hi - lo >= xschem.OFFSET_BISECT_MV * 1e-3:
+    while hi - lo >= BISECT_MV * 1e-3:
         mid = (lo + hi) / 2
         lo, hi = (lo, mid) if mid > thr_v else (mid, hi)
     return (lo + hi) / 2
@@ -94,8 +68,8 @@ def standin(thr_b: float, thr_up: float, thr_dn: float, vcm: float = 0.9, out: s
     lines = [
         "* offset measures on a made-up comparator",
         f"Vck clk 0 pulse(0 {VDD} 0 50p 50p {HALF - 0.05:g}n {PER:g}n)",
-        f"Vinp inp 0 {xschem._ramp_pwl(+1, N)}",
-        f"Vinn inn 0 {xschem._ramp_pwl(-1, N)}",
+        f"Vinp inp 0 {xschem.ramp_pwl(+1, N, PER)}",
+        f"Vinn inn 0 {xschem.ramp_pwl(-1, N, PER)}",
         f".param thr_b={thr_b!r} thr_up={thr_up!r} thr_dn={thr_dn!r}",
         ".param thr='dvd > 0 ? thr_up : (dvd < 0 ? thr_dn : thr_b)' alt_on='abs(dvd) > 0 ? 1 : 0'",
         *outs,
@@ -124,12 +98,12 @@ def void(res: ngspice.Result) -> bool:
     return "this run is void" in res.log
 
 
-# ---------------------------------------------------------------- the sources
+# sources
 
 def test_inputs_change_only_while_clk_is_low_one_step_a_cycle() -> None:
     """Vinp's corners: flat through every evaluation phase (clk high from k PER to k PER + HALF), one
     step into each cycle from 2 on, the decision of cycle k + 1 at vd0 + k dvd."""
-    pwl = xschem._ramp_pwl(+1, N)
+    pwl = xschem.ramp_pwl(+1, N, PER)
     assert pwl.startswith("pwl(") and pwl.endswith(")")
     pts = re.findall(r"(\S+) '([^']*)'", pwl[4:-1])
     times = [float(t.removesuffix("n")) for t, _ in pts]
@@ -141,16 +115,16 @@ def test_inputs_change_only_while_clk_is_low_one_step_a_cycle() -> None:
     assert levels[0] == "vcm+(vd0)/2"
     assert levels[-1] == f"vcm+(vd0+{N - 1}*dvd)/2"
     assert len(times) == 1 + 2 * (N - 1)
-    assert xschem._ramp_pwl(-1, N).count("vcm-(") == len(levels)
+    assert xschem.ramp_pwl(-1, N, PER).count("vcm-(") == len(levels)
 
 
-# ---------------------------------------------------------------- the bisection
+# bisection
 
 @pytest.mark.parametrize("vcm", [0.6, 0.9, 1.2])
 def test_bisection_ends_within_1_mV_where_the_hand_rule_does(tmp_path: Path, vcm: float) -> None:
     res, c = run(tmp_path, f"b{vcm}", vcm=vcm, thr_mV=-12.34)
     assert res.measures["bisect_mV"] == pytest.approx(c, abs=TOL)
-    assert abs(c + 12.34) < xschem.OFFSET_BISECT_MV / 2
+    assert abs(c + 12.34) < BISECT_MV / 2
     assert res.measures["decisions"] - 2 * N == N_BISECT
     assert res.measures["vos_mV"] == pytest.approx(cell_mV(0.1) + c, abs=TOL)
 
@@ -160,7 +134,7 @@ def test_bisection_ends_within_1_mV_where_the_hand_rule_does(tmp_path: Path, vcm
     (0.6, 1250.0, False), (1.2, -1250.0, False),
 ], ids=["0.6+1.15", "0.6-1.15", "1.2+1.15", "1.2-1.15", "0.6+1.25", "1.2-1.25"])
 def test_the_whole_differential_range_is_searched(tmp_path: Path, vcm: float, thr_mV: float, found: bool) -> None:
-    """Design review R6: an offset of hundreds of mV (w_halved at vcm 1.2 needs 328 mV) is found, up
+    """An offset of hundreds of mV (w_halved at vcm 1.2 needs 328 mV) is found, up
     to the rails (vd_max = 1.2 V at vcm 0.6 and 1.2). The slides reach REACH_MV past the bisection's
     end, and beyond that the run is void."""
     res, _ = run(tmp_path, "r", vcm=vcm, thr_mV=thr_mV, up_mV=None, down_mV=None)
@@ -177,7 +151,7 @@ def test_sign_positive_when_inp_must_exceed_inn(tmp_path: Path, thr_mV: float) -
     assert res.measures["flips_up"] == 1 and res.measures["flips_down"] == 1
 
 
-# ---------------------------------------------------------------- the ramps
+# ramps
 
 @pytest.mark.parametrize("ramp", ["up", "down"])
 @pytest.mark.parametrize("rel_mV", [2.9, -2.9])
@@ -326,7 +300,7 @@ def test_garbled_common_mode_fails(tmp_path: Path) -> None:
         ngspice.run(deck, tmp_path / "garbled")
 
 
-# ---------------------------------------------------------------- on the schematic
+# on the schematic
 
 def bench_deck(header: str, patch: tuple[str, str] | None = None, vcm: float = 0.9) -> str:
     """The committed bench's deck with the first cut's subcircuit for its own copy of the block's,

@@ -1,12 +1,3 @@
-"""Pelgrom fit: the pair coefficient against a hand calculation, the residual bounds (a case just
-inside and just past each), the planted sqrt(WL) -> WL fault, the lookup's range, the stored file
-(stale, garbled, tampered) and every failure loud.
-
-Inputs: tests/cases/pelgrom/samples_hand.csv (made-up VT values, hand calculation in its header) and
-spreads_run.csv (the per-geometry spreads of a full run, named in its header; make_spreads.py beside
-it). One test runs ngspice: a small deck of nfet_01v8_lvt, three times at once (about 6 s).
-"""
-
 from __future__ import annotations
 
 import concurrent.futures
@@ -23,8 +14,8 @@ from sitlatch import SitlatchError, kit, pelgrom
 from sitlatch.pelgrom import Law, Spread
 
 CASES = Path(__file__).parent / "cases" / "pelgrom"
-HAND = CASES / "samples_hand.csv"
-RUN = CASES / "spreads_run.csv"
+HAND = CASES / "samples_hand.csv"  # made-up VT values, the hand calculation in its header
+RUN = CASES / "spreads_run.csv"  # a full run's spreads, made by make_spreads.py beside it
 HEAD = {"format": pelgrom.FORMAT, "generator": "sitlatch.pelgrom", "kit": "sky130A", "kit_version": "test",
         "flavour": "nfet_01v8", "model": "sky130_fd_pr__nfet_01v8", "plan": pelgrom.PLAN.header()}
 PURE = Law(7.0, 0.0, 0.0, 0.0)
@@ -50,7 +41,7 @@ def run_spreads(flavour: str) -> list[Spread]:
                    r.corr_vt_beta) for r in df.itertuples()]
 
 
-# ---------------------------------------------------------------- hand calculation
+# hand calculation
 
 def test_pair_coefficient_against_the_hand_calculation() -> None:
     sp = {(s.w_um, s.l_um): s for s in pelgrom.spreads(pelgrom.read_samples(HAND))}
@@ -72,7 +63,7 @@ def test_identical_instances_are_refused() -> None:
         Spread.from_samples(1.0, 0.5, "fit", np.full(5, 0.45), np.full(5, 1e-5))
 
 
-# ---------------------------------------------------------------- samples file: missing and garbled
+# samples file: missing and garbled
 
 def test_missing_samples_file(tmp_path: Path) -> None:
     with pytest.raises(SitlatchError, match="no such samples file"):
@@ -96,7 +87,7 @@ def test_garbled_samples_are_refused(tmp_path: Path, edit, match: str) -> None:
         pelgrom.read_samples(path)
 
 
-# ---------------------------------------------------------------- the fit and its residual
+# the fit and its residual
 
 def test_fit_recovers_a_law_with_length_and_width_terms() -> None:
     f = pelgrom.fit("nfet_01v8", made_up(NFET_LIKE), HEAD)
@@ -197,7 +188,7 @@ def test_beta_bound_is_the_largest_in_either_order(big_first: bool) -> None:
     assert pelgrom.sigma_beta_pair_pct({"nfet_01v8": f}, "nfet_01v8", 2.0, 0.5) == pytest.approx(want)
 
 
-# ---------------------------------------------------------------- lookup and its range
+# lookup and its range
 
 @pytest.fixture(scope="module")
 def fits() -> dict[str, pelgrom.Fit]:
@@ -226,7 +217,7 @@ def test_lookup_of_a_flavour_not_fitted_or_unknown(fits: dict[str, pelgrom.Fit])
         pelgrom.sigma_vt_pair_mV(fits, "nfet_99v9", 1.0, 0.5)
 
 
-# ---------------------------------------------------------------- the stored file
+# the stored file
 
 @pytest.fixture
 def stored(tmp_path: Path) -> Path:
@@ -301,7 +292,7 @@ def test_failed_write_leaves_the_old_fit_and_no_temporary(stored: Path, monkeypa
     assert sorted(p.name for p in stored.parent.iterdir()) == [stored.name]
 
 
-# ---------------------------------------------------------------- build: stale rebuilt, never read
+# build: stale rebuilt, never read
 
 SMALL = pelgrom.Plan(fit_w_um=(0.5, 2.0, 8.0), fit_l_um=(0.5,), check_wl_um=(), instances=100)
 
@@ -350,7 +341,7 @@ def test_a_failed_fit_writes_no_file(tmp_path: Path, monkeypatch: pytest.MonkeyP
     assert not pelgrom.fit_path("nfet_01v8", tmp_path).exists()
 
 
-# ---------------------------------------------------------------- decks and their output
+# decks and their output
 
 def test_decks_hold_at_most_the_limit_and_each_its_own_seed() -> None:
     for fl in pelgrom.FLAVOURS:
@@ -426,7 +417,7 @@ def test_sweep_file_missing_short_or_garbled(tmp_path: Path) -> None:
         pelgrom.read_sweep(tmp_path / "g0.txt", ["b"], vgs)
 
 
-# ---------------------------------------------------------------- kit and flavour
+# kit and flavour
 
 def test_cli_refuses_nokit(capsys: pytest.CaptureFixture[str]) -> None:
     assert pelgrom.main(["--kit", "nokit"]) == 1
@@ -438,7 +429,7 @@ def test_cli_refuses_an_unknown_flavour(capsys: pytest.CaptureFixture[str]) -> N
     assert "device flavour 'nfet_99v9'" in capsys.readouterr().err
 
 
-# ---------------------------------------------------------------- a small deck in ngspice
+# a small deck in ngspice
 
 def test_each_instance_draws_its_own_mismatch_in_ngspice(tmp_path: Path) -> None:
     """nfet_01v8_lvt at tt_mm: 12 instances of two geometries 16x apart in area, run twice with one seed

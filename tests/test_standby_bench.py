@@ -1,22 +1,7 @@
-"""The standby bench's measures (sitlatch/templates/standby.spice.j2): on made-up copies, then on the sized
-design's schematic against a bare .op of the same state.
-
-A made-up copy k is a supply Vdd{k} with a current source for its block, its clock clk{k} and its outputs
-outp{k}, outn{k} as sources. The clock of a clk-high copy carries the bench's own dc 'ckop*vdd', so the .op
-holds it high; the outputs are sources whose .op value (dc) may differ from their transient, which stands in
-for a copy that leaves its stopped state in the .op.
-
-| case                                        | expected                                   |
-|---------------------------------------------|--------------------------------------------|
-| 80 nA on one copy, 20 to 40 nA on the others | 80 nA, in each of the four places         |
-| 100.5 nA on one copy                        | 100.5 nA (not rounded to the limit)        |
-| 10 uA through the transient, 50 nA in .op   | 50 nA: the stopped state's current only    |
-| a clk-high copy flipped or undecided in .op | void: no idd_nA                            |
-| a made-up latch decided by the transient    | held by .nodeset; without it the .op sits  |
-|                                             | on the metastable point, and the run voids |
-| a clk-low copy not reset, or clock not held | void                                       |
-| Vdd3 missing                                | the run fails                              |
-"""
+"""A made-up copy k is a supply Vdd{k} with a current source for its block, its clock clk{k} and its
+outputs outp{k}, outn{k} as sources. The clock of a clk-high copy carries the bench's own dc 'ckop*vdd',
+so the .op holds it high. An output whose .op value (dc) differs from its transient stands in for a copy
+that leaves its stopped state in the .op."""
 
 from __future__ import annotations
 
@@ -25,13 +10,14 @@ from pathlib import Path
 
 import pytest
 
-from sitlatch import SitlatchError, ngspice, xschem
+from sitlatch import SitlatchError, conditions, ngspice, xschem
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "build" / "dtdc" / "benches" / "standby.spice"
 SCHEMATIC = ROOT / "build" / "dtdc" / "dtdc.spice"
 VDD = 1.8
-STOP_NS = (xschem.STANDBY_DECISIONS + 1) * xschem.PERIOD_NS
+COND = conditions.load("dtdc")
+STOP_NS = (COND.standby.decisions + 1) * COND.period_ns
 HIGH = {k for k, stop, _ in xschem.STANDBY_STATES if stop == "high"}
 NEGATIVE = {k for k, _, negative in xschem.STANDBY_STATES if negative}
 

@@ -1,113 +1,4 @@
-"""The dtdc noise bench: a signoff command bench (`cell = "dtdc"`) that prints `vn_uV` and `static_ratio`.
-
-Architecture section 2 (the noise bench) and design review R4, R10. Run by signoff once a corner and
-row point, from the project's root, as `.venv/bin/python -m sitlatch.benches.noise`; it reads
-$SIGNOFF_HEADER (models, temperature, vdd, seed line), $SIGNOFF_NETLIST (the dtdc subcircuit,
-extracted or schematic), $SIGNOFF_DIR (its run folder), SIGNOFF_VDD and SIGNOFF_VCM, and writes its
-own decks around them there. Every simulation goes through sitlatch.ngspice.run (one thread, KLU);
-any failure ends the run with exit 1 and one line naming the cause. Nothing is printed as a figure
-unless it was measured.
-
-**Method as built** (the single input-referred source of architecture section 2; case 2 of the second
-review of the plan, device sources, is NOT met by this bench: see "Not met" below).
-
-1. Static case, `.noise`. The preamp while it integrates, with its regeneration broken: clk held at
-   vdd (both preamp tails on, the reset devices off, the latch tail on), the inputs at vcm, and the
-   bench holding fn and fp at V_F = vdd - 0.3 V and gn and gp at 0 V with ideal sources on the
-   subcircuit's nets (xdut.fn, ...). fn and fp fall from vdd towards vdd - |VT(MC)| while the
-   comparator integrates (designs/dtdc/README.md, Equations, t1); at vdd - 0.3 V the control pair
-   MC1/MC2 is still off at every corner (|VT| > 0.3 V), so holding fn and fp takes nothing away
-   that conducts, and it breaks the two cross-coupled pairs (MC, MS), which is what makes the
-   clocked comparator's balanced point unstable. The output is the differential current that the
-   input pair, through the switch pair, draws from fn and fp: v(out) = 1 kohm x (i(Vfp) - i(Vfn)), a
-   noiseless B source. This is the NMOS path of the preamp at its integrating bias. It stands for
-   the comparator because, in the double-tail comparator, the decision is the integrated difference
-   of these two currents on fn and fp before regeneration (Analysis and design of regenerative
-   comparators for low offset and noise, its analysis of the dynamic preamplifier; the
-   input-referred density is that of the transconductor, and the integration only sets the band).
-   What it leaves out: the PMOS path (M1p/M2p charge gn/gp, which turn on the helpers MH1/MH2): its
-   gain is a double integration in time that no static point has, so gn and gp are held at ground
-   (the helpers off, the first moment of integration). At vcm 0.6 V, where the PMOS path carries
-   much of the gain, the density so found reads high (the NMOS pair's gain alone refers it). Also
-   left out: latch noise and the reset noise on fn/fp (kT/C), the substance of case 2.
-   The density: S_in = inoise_total^2 / (F_HI - F_LO), the one-sided differential input-referred
-   density averaged over the band F_LO to F_HI.
-   Weak point, measured: at vcm 1.2 V the input pair sits in triode once fn has fallen a little (xn
-   follows fp less a threshold of the switch pair, and the tail sits high), so the density there
-   depends on V_F, which the bench fixes by choice. sqrt(S_in) in nV/rtHz, tt, by this module's
-   static deck on the design of 2026-12-25 00:20 UTC (design.toml of that time; the extracted netlist
-   from `signoff sim build/nz/dtdc_nz.toml noise --corner tt`), hand runs during the work on issue 9:
-
-   | V_F          | schematic, vcm 0.6 | schematic, vcm 1.2 | extracted, vcm 0.6 | extracted, vcm 1.2 |
-   |--------------|--------------------|--------------------|--------------------|--------------------|
-   | vdd - 0.1 V  | 9.49               | 6.50               | 9.85               | 14.19              |
-   | vdd - 0.2 V  | 9.57               | 9.76               | 9.93               | 21.15              |
-   | vdd - 0.3 V  | 9.65 (used)        | 15.02 (used)       | 10.01 (used)       | 31.02 (used)       |
-   | vdd - 0.45 V | 9.78               | 28.64              | 10.14              | 54.44              |
-
-   vn_uV scales with sqrt(S_in), so at vcm 1.2 V the printed figure moves by about 2x over a
-   choice of V_F that the single-source method cannot settle; case 2's device sources, which follow
-   the bias through the cycle, would.
-2. ONE noise source of density S_in, split +0.5/-0.5 into the two inputs (ideal E sources from one
-   node d: inp = vcm + v(d)/2, inn = vcm - v(d)/2; review R4: two sources of full size would put
-   sqrt(2) too much across the pair). The source is a PWL voltage source whose points, TS apart, are
-   independent Gaussian values of rms NA = sqrt(S_in / (2 TS)) drawn by numpy from the run's seed,
-   joined by straight lines: the same waveform as ngspice's trnoise(NA TS), whose one-sided density
-   is 2 NA^2 TS at low frequency (falling as sinc^4(f TS): 0.984 at 0.05/TS). trnoise itself is not
-   used because in this ngspice it does not repeat: two runs with the same `.option seed`, or
-   `set rndseed`, or `setseed`, gave different trnoise values (hand runs during the work;
-   signoff help spec says so too: "trrandom repeats; trnoise does not"), and a bench needs fixed
-   seeds. (trrandom repeats but holds each value, and its steps cost 3.5 times the time points.)
-   static_ratio = the rms of v(out) of the static case driven by that source in a transient of
-   STATIC_T, band-limited to F_LO to F_HI by FFT, over `.noise`'s onoise_total in the same band. A
-   factor of 2 in the density reads 1.41, a sqrt(2) reads 1.19; its own spread is about 2% (1 sigma;
-   seeds 1 to 6 on the schematic at tt, vcm 0.6, read 0.990 to 1.043, mean 1.014, hand runs during
-   the work). It holds the source's size and split against `.noise`, nothing more: as the static
-   case is the one that sized the source, it stays near 1 whatever that case leaves out (second
-   review of the plan, case 2).
-3. The sample's own offset, noise-free: a bisection (ngspice control loop, alterparam and reset) over
-   vd = v(inp) - v(inn) from -vd_max to +vd_max, vd_max = 2 min(vcm, vdd - vcm), each step one
-   evaluation phase from the reset state, until the interval is under BISECT_UV.
-4. Clocked decisions with the source on: the benches' clock (an ideal pulse through two kit-device
-   inverters, 200 MS/s), 20 fF on each output, the level changed while clk is low, one warm-up
-   cycle not counted; the source is on from 0.1 ns before each clock rise to the end of the
-   evaluation phase (input noise while clk is low reaches nothing: both preamp tails are off), and
-   zero elsewhere, which keeps the time points of the quiet half cycle. A decision is the sign of
-   v(outp) - v(outn) at 2.45 ns after the clock rises (1: outp wins, inp above inn); a decision
-   whose outputs are less than vdd/2 apart then is counted as `undecided` (and read by its sign).
-   Pass 1: PASS1_LEVELS levels of PASS1_EACH decisions at the offset + sigma0 x (-2.5 .. 2.5), sigma0
-   = sqrt(S_in / (2 T0)) (the source's rms over a guessed integration time T0; it only places pass 1).
-   Pass 2: PASS2_LEVELS levels of PASS2_EACH decisions at mu1 + sigma1 x (-2.2 .. 2.2), from pass 1's
-   probit fit, sigma1 held within half pass 1's spacing and 5 sigma0 (pass 1's few decisions a level
-   often part cleanly between two levels, which reads sigma near zero; a first version held sigma1 at
-   sigma0/5 and then placed pass 2 inside the transition only). DECISIONS in all (at most 600, R10).
-5. Probit: P(outp wins) = Phi((vd - mu) / sigma) fitted to all counts by maximum likelihood;
-   vn_uV = 1e6 sigma, the input-referred noise sigma of one decision. Counts all one way, or a fit
-   whose sigma the levels cannot resolve, end the run with a message.
-
-Printed: vn_uV, static_ratio; and, from the same run, vos_mV (the noise-free bisection), mu_mV
-(the probit's centre), vn_se_uV (the fit's standard error), sn_nV_rtHz (sqrt S_in), decisions,
-undecided, cpu_s (CPU seconds of the run's ngspice processes).
-
-**Not met: case 2 of the second review of the plan.** The rule (a noise source across each preamp,
-latch and reset device, sized from `.noise` at that device's bias and following its bias through the
-cycle; the reset noise on fn/fp checked against kT/C) is not built here: vn_uV carries no latch
-noise and no reset noise, and the static case leaves out the PMOS path and fixes the pair's bias
-(above). What stood in the way, from hand runs during the work (ngspice 45, tt):
-- a B source cannot read a device's operating point (`@m.xm1.msky130_fd_pr__nfet_01v8[gm]` in its
-  expression is refused), so a source that follows gm (or gm + gds, which also gives the reset
-  devices' 4kT g_d0 at vds = 0) needs replica devices on copies of each device's terminal voltages,
-  two a device, on top of the 72 devices of the extraction;
-- the sources must be fine (20 ps or less) across the end of reset and the evaluation (a fraction
-  of the reset's time constant on fn, MP1's channel against fn's capacitance, of the order of
-  100 ps: an estimate), and each source point is a breakpoint: one 50 ps source on for 1.5 ns of
-  each cycle raised the time points of an extracted cycle by 68% (2,776 to 4,663 over 20 cycles, the
-  extraction of build/signoff/dtdc_c), and ngspice's trrandom at 50 ps, on all the time, by 250%;
-- one run of this bench on the extracted netlist at tt takes 219 to 233 CPU s for 360 decisions
-  against a budget of 300 s (architecture section 7). Device sources would leave room for some 100
-  decisions (an estimate, not run), too few for the probit (its error about 12% at 180).
-The row stays pending with that reason.
-"""
+"""The dtdc noise bench: a signoff command bench (`cell = "dtdc"`) that prints `vn_uV` and `static_ratio`."""
 
 from __future__ import annotations
 
@@ -124,36 +15,32 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, stats
 
-from sitlatch import SitlatchError, ngspice
+from sitlatch import SitlatchError, conditions, ngspice, xschem
+from sitlatch.conditions import Conditions
+from sitlatch.topologies.candidates import GEOMETRY
 
-# --- the bench's counts and settings (cycles and points, not seconds) ---
-PERIOD_S = 5e-9  # 200 MS/s, the specification's clock (sitlatch.xschem.PERIOD_NS)
-HIGH_S = 2.5e-9  # clk high: evaluation
-READ_S = 2.45e-9  # a decision is read this long after the clock pulse starts
-LEVEL_AT_S = 0.75 * PERIOD_S  # the input changes here, while clk is low
-NOISE_FROM_S = -0.1e-9  # the source is on from this long before each clock rise ...
-NOISE_TO_S = HIGH_S  # ... to the end of the evaluation phase
-C_LOAD = "20f"  # on each output (the specification's condition)
+# the source is on from 0.1 ns before each clock rise to the end of the evaluation phase, because
+# input noise while clk is low reaches nothing and the quiet half cycle keeps its time points
+NOISE_FROM_S = -0.1e-9
+READ_BEFORE_S = 50e-12  # a decision is read this long before clk falls
 TS = 50e-12  # the noise source's point spacing
 F_LO, F_HI = 50e6, 1e9  # the band of the density and of static_ratio (F_HI = 0.05 / TS)
-STATIC_T = 300e-9  # the static transient
-V_F_DROP = 0.3  # fn and fp held at vdd - V_F_DROP in the static case
-BISECT_UV = 20.0  # the bisection stops under this interval
+STATIC_T = 300e-9
+# fn and fp are held at vdd - V_F_DROP in the static case, where the control pair MC1/MC2 is still off
+# at every corner, so the hold breaks the regeneration without taking away a conducting path
+V_F_DROP = 0.3
+BISECT_UV = 20.0
 T0 = 0.5e-9  # guessed integration time, only to place pass 1
-PASS1_LEVELS, PASS1_EACH = 6, 10
-PASS1_SPAN = 2.5  # sigma0 each side: levels sigma0 apart
-PASS2_LEVELS, PASS2_EACH = 12, 25
+PASS1_SPAN = 2.5  # sigma0 each side
 PASS2_SPAN = 2.2  # sigma1 each side
-DECISIONS = PASS1_LEVELS * PASS1_EACH + PASS2_LEVELS * PASS2_EACH
-MAX_DECISIONS = 600  # architecture section 2, review R10
+MAX_DECISIONS = 600
 TRAN = "2p {stop} 0 50p"  # time step at most 50 ps with trtol 1, as the offset bench
-OPTIONS = ".option noinit trtol=1"  # and klu in transients (ngspice runs .noise only with its sparse solver)
+# klu is added in transients only, because ngspice runs .noise only with its sparse solver
+OPTIONS = ".option noinit trtol=1"
 PORTS = ("clk", "inp", "inn", "outp", "outn", "vdd", "vss")
 
-assert DECISIONS <= MAX_DECISIONS
 
-
-# --- the source ---
+# source
 
 def trnoise_amplitude(density_v2_hz: float, ts_s: float) -> float:
     """NA (V rms a point) of a trnoise-like source (independent points ts_s apart, joined linearly)
@@ -172,7 +59,8 @@ def source_density(na_v: float, ts_s: float) -> float:
 
 def noise_points(rng: np.random.Generator, na_v: float, windows: list[tuple[float, float]]) -> list[tuple[float, float]]:
     """PWL points: independent N(0, na_v) values TS apart inside each window, zero at its ends and
-    outside (windows in time order, not overlapping)."""
+    outside (windows in time order, not overlapping). They stand in for ngspice's trnoise, which does
+    not repeat from run to run under a fixed seed."""
     pts: list[tuple[float, float]] = [(0.0, 0.0)]
     for t_on, t_off in windows:
         n = int(round((t_off - t_on) / TS))
@@ -192,7 +80,7 @@ def pwl(points: list[tuple[float, float]], per_line: int = 8) -> str:
     return "\n".join(lines) + ")"
 
 
-# --- the probit ---
+# probit
 
 @dataclass(frozen=True)
 class Probit:
@@ -261,7 +149,7 @@ def probit_fit(vd: np.ndarray, ones: np.ndarray, n: np.ndarray) -> Probit:
     return Probit(vd[0] + m * scale, s * scale, se * scale, len(vd))
 
 
-# --- inputs ---
+# inputs
 
 @dataclass(frozen=True)
 class Setup:
@@ -273,6 +161,15 @@ class Setup:
     seed: int
     ports: tuple[str, ...]
     corner: str
+    cond: Conditions
+
+    @property
+    def high_s(self) -> float:
+        return self.cond.period_s / 2
+
+    @property
+    def read_s(self) -> float:
+        return self.high_s - READ_BEFORE_S
 
 
 def _number(name: str, text: str | None) -> float:
@@ -325,11 +222,14 @@ def read_setup(env: dict[str, str], seed: int | None = None) -> Setup:
         else:
             hs = re.search(r"(?im)^\s*\.option[^\n]*\bseed\s*=\s*(\d+)", header)
             seed = int(hs[1]) if hs else 1
+    cond = conditions.for_run("dtdc")
+    if cond.noise.decisions > MAX_DECISIONS:
+        raise SitlatchError(f"{cond.path}: noise: {cond.noise.decisions} decisions, more than {MAX_DECISIONS}")
     return Setup(paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], paths["SIGNOFF_DIR"], vdd, vcm, seed, ports,
-                 env.get("SIGNOFF_CORNER", "?"))
+                 env.get("SIGNOFF_CORNER", "?"), cond)
 
 
-# --- decks ---
+# decks
 
 def _common(s: Setup, title: str, klu: bool = True) -> list[str]:
     return [f"* noise bench: {title} (sitlatch.benches.noise)",
@@ -340,7 +240,7 @@ def _common(s: Setup, title: str, klu: bool = True) -> list[str]:
             "Vdd vdd 0 'vdd'",
             "Vss vss 0 0",
             "Vcm cm 0 'vcm'",
-            "* one differential source, split +0.5/-0.5 into the inputs (design review R4)",
+            "* one differential source, split +0.5/-0.5 into the inputs",
             "Einp inp cm d 0 0.5",
             "Einn inn cm d 0 -0.5"]
 
@@ -349,24 +249,27 @@ def _dut(s: Setup) -> str:
     return "xdut " + " ".join(s.ports) + " dtdc"
 
 
-_DEV = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' "
-        "ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
-CLOCK = [
-    "* the benches' clock: an ideal pulse through two kit-device inverters",
-    f"Vck ck0 0 pulse(0 'vdd' 0 50p 50p {HIGH_S - 50e-12:.4g} {PERIOD_S:.4g})",
-    f"XMPD1 ck1 ck0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 {_DEV}",
-    f"XMND1 ck1 ck0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 {_DEV}",
-    f"XMPD2 clk ck1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 {_DEV}",
-    f"XMND2 clk ck1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 {_DEV}",
-]
+def _clock(s: Setup) -> list[str]:
+    return [
+        "* the benches' clock: an ideal pulse through two kit-device inverters",
+        f"Vck ck0 0 pulse(0 'vdd' 0 50p 50p {s.high_s - 50e-12:.4g} {s.cond.period_s:.4g})",
+        f"XMPD1 ck1 ck0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 {GEOMETRY}",
+        f"XMND1 ck1 ck0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 {GEOMETRY}",
+        f"XMPD2 clk ck1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 {GEOMETRY}",
+        f"XMND2 clk ck1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 {GEOMETRY}",
+    ]
+
+
+def _loads(s: Setup) -> list[str]:
+    load = xschem.spice_number(s.cond.load_f)
+    return [f"Cp outp vss {load}", f"Cn outn vss {load}"]
 
 
 def static_deck(s: Setup, source: str | None) -> str:
     """The static case: `.op` and `.noise` (source None), or a transient driven by the noise source."""
     lines = _common(s, "static case", klu=source is not None) + [
         _dut(s),
-        f"Cp outp vss {C_LOAD}",
-        f"Cn outn vss {C_LOAD}",
+        *_loads(s),
         "Vclk clk 0 'vdd'",
         "* the regeneration broken: fn, fp held where they integrate; gn, gp at ground (helpers off)",
         f"Vfn xdut.fn 0 'vdd-{V_F_DROP:g}'",
@@ -399,9 +302,8 @@ def bisect_deck(s: Setup) -> str:
     """Noise-free bisection of the sample's own offset: one evaluation phase a step from the reset state."""
     lines = _common(s, "bisection, noise-free") + [
         _dut(s),
-        f"Cp outp vss {C_LOAD}",
-        f"Cn outn vss {C_LOAD}",
-        *CLOCK,
+        *_loads(s),
+        *_clock(s),
         ".param vd0=0",
         "Vd d 0 'vd0'",
         "Bdec dec 0 V = v(outp)-v(outn)",
@@ -415,8 +317,8 @@ def bisect_deck(s: Setup) -> str:
         "  let mid = (lo + hi)/2",
         "  alterparam vd0 = $&mid",
         "  reset",
-        f"  tran {TRAN.format(stop=f'{HIGH_S:.4g}')}",
-        f"  meas tran d find v(dec) at={READ_S:.4g}",
+        f"  tran {TRAN.format(stop=f'{s.high_s:.4g}')}",
+        f"  meas tran d find v(dec) at={s.read_s:.4g}",
         "  if d gt 0",
         "    setplot const",
         "    let hi = mid",
@@ -437,18 +339,18 @@ def bisect_deck(s: Setup) -> str:
 def decisions_deck(s: Setup, levels: list[float], each: int, source: str) -> tuple[str, float]:
     """One transient: a warm-up cycle at the first level, then `each` decisions at each level in turn."""
     n = len(levels) * each
-    stop = (n + 1) * PERIOD_S
+    period = s.cond.period_s
+    stop = (n + 1) * period
     pts = [(0.0, levels[0])]
     for k in range(1, n):  # into cycle k + 1 (decision k + 1), while clk is low in cycle k
         a, b = levels[(k - 1) // each], levels[k // each]
         if a != b:
-            t = k * PERIOD_S + LEVEL_AT_S
+            t = k * period + 0.75 * period
             pts += [(t, a), (t + 0.1e-9, b)]
     lines = _common(s, f"{n} clocked decisions") + [
         _dut(s),
-        f"Cp outp vss {C_LOAD}",
-        f"Cn outn vss {C_LOAD}",
-        *CLOCK,
+        *_loads(s),
+        *_clock(s),
         "* the level of each decision (vd), and the noise source on top of it",
         f"Vlev lev 0 {pwl(pts)}",
         f"Vn d lev {source}",
@@ -460,7 +362,7 @@ def decisions_deck(s: Setup, levels: list[float], each: int, source: str) -> tup
     return "\n".join(lines) + "\n.end\n", stop
 
 
-# --- steps ---
+# steps
 
 @dataclass
 class Run:
@@ -514,22 +416,23 @@ def bisect(r: Run) -> float:
     return res.measures["bisect_mV"] * 1e-3
 
 
-def windows(cycles: int) -> list[tuple[float, float]]:
-    return [(k * PERIOD_S + NOISE_FROM_S, k * PERIOD_S + NOISE_TO_S) for k in range(1, cycles + 1)]
+def windows(s: Setup, cycles: int) -> list[tuple[float, float]]:
+    period = s.cond.period_s
+    return [(k * period + NOISE_FROM_S, k * period + s.high_s) for k in range(1, cycles + 1)]
 
 
 def decide(r: Run, levels: list[float], each: int, na: float, stream: int, name: str) -> tuple[np.ndarray, np.ndarray, int]:
     """Counts of outp wins at each level, and the count of undecided reads."""
     n = len(levels) * each
     rng = np.random.default_rng([r.setup.seed, stream])
-    src = pwl(noise_points(rng, na, windows(n)))
+    src = pwl(noise_points(rng, na, windows(r.setup, n)))
     deck, stop = decisions_deck(r.setup, levels, each, src)
     res = r.sim(deck, name)
     raw = res.raw()
     t, vp, vn = raw["time"], raw["v(outp)"], raw["v(outn)"]
     if t[-1] < stop * (1 - 1e-6):
         raise SitlatchError(f"{res.deck}: the transient ends at {t[-1]:g} s, not {stop:g} s")
-    reads = np.array([k * PERIOD_S + READ_S for k in range(1, n + 1)])
+    reads = np.array([k * r.setup.cond.period_s + r.setup.read_s for k in range(1, n + 1)])
     diff = np.interp(reads, t, vp) - np.interp(reads, t, vn)
     ones = (diff > 0).astype(int).reshape(len(levels), each).sum(axis=1)
     undecided = int(np.sum(np.abs(diff) < r.setup.vdd / 2))
@@ -557,9 +460,10 @@ def measure(setup: Setup, log=sys.stderr) -> dict[str, float]:
     vos = bisect(r)
     say(f"bisection (noise-free): {vos * 1e3:.4f} mV")
 
-    lv1 = [vos + sigma0 * x for x in np.linspace(-PASS1_SPAN, PASS1_SPAN, PASS1_LEVELS)]
+    table = setup.cond.noise
+    lv1 = [vos + sigma0 * x for x in np.linspace(-PASS1_SPAN, PASS1_SPAN, table.pass1_levels)]
     spacing1 = lv1[1] - lv1[0]
-    k1, n1, u1 = decide(r, lv1, PASS1_EACH, na, 2, "pass1")
+    k1, n1, u1 = decide(r, lv1, table.pass1_each, na, 2, "pass1")
     say("pass 1: " + ", ".join(f"{v * 1e3:+.4f} mV {k}/{m}" for v, k, m in zip(lv1, k1, n1)))
     try:
         p1 = probit_fit(np.array(lv1), k1, n1)
@@ -572,8 +476,8 @@ def measure(setup: Setup, log=sys.stderr) -> dict[str, float]:
             say(f"pass 1: {exc}; pass 2 placed at {mu1 * 1e3:.4f} mV, sigma1 {sigma1 * 1e6:.0f} uV")
         else:
             raise
-    lv2 = [mu1 + sigma1 * x for x in np.linspace(-PASS2_SPAN, PASS2_SPAN, PASS2_LEVELS)]
-    k2, n2, u2 = decide(r, lv2, PASS2_EACH, na, 3, "pass2")
+    lv2 = [mu1 + sigma1 * x for x in np.linspace(-PASS2_SPAN, PASS2_SPAN, table.pass2_levels)]
+    k2, n2, u2 = decide(r, lv2, table.pass2_each, na, 3, "pass2")
     say("pass 2: " + ", ".join(f"{v * 1e3:+.4f} mV {k}/{m}" for v, k, m in zip(lv2, k2, n2)))
     fit = probit_fit(np.array(lv1 + lv2), np.concatenate([k1, k2]), np.concatenate([n1, n2]))
     cpu = cpu_children() - r.cpu0

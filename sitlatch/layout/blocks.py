@@ -1,52 +1,3 @@
-"""Block layouts composed from the project's primitives (sitlatch.layout.devices).
-
-    sitlatch draw dtdc      ->  build/dtdc/dtdc.gds
-
-Placement, mirror-symmetric about the block's vertical axis, with each input pair at the axis as one
-common-centroid ABBA row in a tap ring (layout v2, sitlatch.layout.place):
-
-    n-tap strip  met1 = vdd  ================================================
-    PMOS row     one nwell; vdd terminals rise on met2 to the strip, the others
-                 fall on met4 (a met2-met4 stack on the terminal's bus) to their track
-    lines        met1 lines of the PMOS row's own nets (ltail, tailp), met2 down to them
-    channel      met3 tracks: vss shield | pair | shield | pair ... | shield | clk, clkb
-    lines        met1 lines of the NMOS row's own nets (tail, xn/xp), under the first tracks
-    NMOS row     vss terminals fall on met2 to the strip, the others rise on met2 to their track or line
-    p-tap strip  met1 = vss  ================================================
-
-Each row is drawn from the edge to the axis and mirrored: a pair (M1:M2) puts its first device on
-the left and the second, mirrored, on the right; a device that serves both sides (the tails, the
-clock inverter) is split in two halves in parallel, one each side. So every wire of a net has its
-mirror image on the mirrored net (fn <-> fp, outn <-> outp, xn <-> xp, inn <-> inp), and a
-net that serves both sides (clk, tail) is its own image. The two tracks of a pair lie next to each
-other between vss shields, so each sees the same neighbours and the same column crossings; the one
-asymmetry left is the pair's own crossing and one track pitch of column length. Ports: the left
-net of a pair on the left edge, the right one on the right edge, other signals on the left edge,
-all on met3; vdd and vss on the strips' met1.
-
-A net that is no port and meets the terminals of one row only (tail, xn/xp, ltail, tailp) takes no
-track: it runs on a met1 line beside its row, which met2 columns cross without touching. A net's
-line holds other nets where their spans leave met1 space between them. The channel starts just over
-the NMOS row (no track runs over a device); the PMOS row sits as low as its stacks' met3 and the
-columns down to its lines (clear of the NMOS columns that rise under them) allow.
-
-The input pairs (ROWS entries "A|B", each row's last): one row of fingers across the axis, A at both ends,
-B in the middle, a dummy finger at each end shorted to the pair's source, B's bars next to the diffusion and
-A's beyond; the group is connected like a mirror pair, A's columns on the left half landing on A's bars and
-B's at the mirrored x on B's, so everything outside the group stays a mirror image with A and B exchanged.
-Its tap ring (p+ around NMOS, n+ around PMOS: tap and li, no met1, so bars and lines cross it) is closed by
-the row's tap strip. A's far bar lies where the row's first met1 line would, and the second is kept free
-over it: a line that must cross it dips to the third line over it. The last pair's tracks and the clock tracks share no shield (for the area).
-
-Every terminal has its own vertical column, so no two columns of one layer meet, and met2 (NMOS)
-and met4 (PMOS) columns cross the met3 tracks joined only where a via is drawn. Within a device's
-slot the three columns may stand in any order (their buses span the slot); each row takes the
-orders that pack it tightest, with the columns at the pitch their layers need (met2 to met2 440 nm,
-met2 to a stack 490 nm, stack to stack 700 nm) and the slots 140 nm apart (met1 of the buses).
-Neighbouring devices' nsdm (psdm) are joined across the gap between them, which is narrower than the
-implant space.
-"""
-
 from __future__ import annotations
 
 import dataclasses
@@ -56,26 +7,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from sitlatch import SitlatchError, kit
+from sitlatch import SitlatchError, kit, topologies
 from sitlatch.design import Design, Device
 from sitlatch.layout import devices, place as matched
 
-# Each row from the block's left edge to its axis: "A:B" a mirror pair (A left), "X/2" a device split in
-# two halves, one each side of the axis, "A|B" (a row's last entry only) an input pair drawn as one
-# common-centroid ABBA row across the axis, a dummy at each end, in a tap ring (sitlatch.layout.place).
-ROWS = {
-    "dtdc": {
-        "n": ("MIN/2", "MRN1:MRN2", "MLN1:MLN2", "MS1:MS2", "MT1/2", "M1|M2"),
-        "p": ("MIP/2", "MT2/2", "MRP1:MRP2", "MLP1:MLP2", "MC1:MC2", "MP1:MP2"),
-    },
-    # the complementary input (sitlatch.size): the first cut plus the PMOS-input preamp and the helpers; the
-    # devices on fn/fp (MRN, MS; MRP, MP, MC) stand next to each other toward the axis, which shortens the
-    # fn/fp tracks (1.2 fF less on each than with MRN and MRP second from the edge, build/l2 extractions)
-    "dtdc+p": {
-        "n": ("MIN/2", "MLN1:MLN2", "MR1p:MR2p", "MH1:MH2", "MRN1:MRN2", "MS1:MS2", "MT1/2", "M1|M2"),
-        "p": ("MIP/2", "MT2/2", "MLP1:MLP2", "MRP1:MRP2", "MP1:MP2", "MC1:MC2", "MT1p/2", "M1p|M2p"),
-    },
-}
 SUPPLY = {"n": "vss", "p": "vdd"}
 TERMINALS = ("g", "s", "d")  # the terminals that get a column
 
@@ -84,9 +19,9 @@ def _nm(rule: str) -> int:
     return round(kit.rule(rule) * 1000)
 
 
-# Dimensions, nm
-# block edge to the row's first slot: the shields' vss columns (met2, at SHIELD_X) stand in the NMOS row's
-# margin; they stop below the PMOS row, whose met4 crosses only the tracks' met3 near the edge
+# dimensions, nm
+# EDGE is a row's first slot from the block's edge. The NMOS margin is the wider because it holds the shields'
+# vss columns (met2, at SHIELD_X), which stop below the PMOS row.
 EDGE = {"n": 900, "p": 500}
 COL_W = 300  # met2 column width: via1 (150) and via2 (200) enclosed
 M4_W = 400  # met4 column width: via3 (200) enclosed by 65 and more
@@ -200,6 +135,9 @@ class _Block:
     def insert(self, cell: db.Cell, trans: db.Trans) -> None:
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
 
+    def column(self, x: int, y1: int, y2: int) -> None:
+        self.shape("met2.drawing", db.Box(x - COL_W // 2, min(y1, y2) - VIA_END, x + COL_W // 2, max(y1, y2) + VIA_END))
+
     def port(self, name: str, layer: str, at: db.Point, box: db.Box) -> None:
         self.shape(f"{layer}.pin", box)
         self.top.shapes(self.layout.layer(*kit.layer(f"{layer}.label"))).insert(db.Text(name, at.x, at.y))
@@ -225,10 +163,7 @@ def plan(design: Design) -> tuple[dict[str, list[tuple[Device, Device]]], dict[s
     Fails unless the plan names every device once, in its own row, with pairs of equal size and
     a mirror map that is consistent (a net's image's image is the net; supplies are their own)."""
     by_name = {dev.name: dev for dev in design.devices}
-    key = design.name + ("+p" if "M1p" in by_name else "")
-    rows_plan = ROWS.get(key)
-    if rows_plan is None:
-        raise SitlatchError(f"{design.name}: no placement in sitlatch.layout.blocks.ROWS")
+    rows_plan = topologies.of(design).rows
     seen: list[str] = []
     rows: dict[str, list[tuple[Device, Device]]] = {}
     mirror: dict[str, str] = {}
@@ -299,9 +234,8 @@ def _mirrored(p: Placed, right: Device, width: int) -> Placed:
 
 def matched_entries(design: Design) -> dict[str, str]:
     """Each row's matched pair entry ("A|B"), by row kind."""
-    by_name = {dev.name for dev in design.devices}
-    key = design.name + ("+p" if "M1p" in by_name else "")
-    return {kind: entries[-1] for kind, entries in ROWS.get(key, {}).items() if entries and "|" in entries[-1]}
+    rows = topologies.of(design).rows
+    return {kind: entries[-1] for kind, entries in rows.items() if entries and "|" in entries[-1]}
 
 
 def _sides(rows: dict[str, list[tuple[Device, Device]]]) -> tuple[set[str], set[str]]:
@@ -336,9 +270,10 @@ def _tracks(rows: dict[str, list[tuple[Device, Device]]], mirror: dict[str, str]
     """Channel rows bottom to top: ("vss",) a shield; ("pair", a, b, 1 or 2) two mirrored nets between
     shields, a on the left half and b on the right (one row when neither crosses the axis, two rows with a
     crossover at the axis when they do); ("self", n) a net that is its own image. a is the drain of a
-    left-half device (outn, fn, gn), else the net met first on a left-half device (inn). A row's own nets (local) take no track. The last pair and the first net that is its
-    own image (a clock) share no shield (layout v2, for the area): that net runs the whole width over both
-    halves of the pair's row, so it meets a and b alike, as common mode."""
+    left-half device (outn, fn, gn), else the net met first on a left-half device (inn). A row's own nets
+    (local) take no track. The last pair and the first net that is its own image (a clock) share no shield, to
+    save area: that net runs the whole width over both halves of the pair's row, so it meets a and b alike, as
+    common mode."""
     order: list[str] = []
     for kind in ("n", "p"):
         for left, _ in rows[kind]:
@@ -641,79 +576,113 @@ def draw(design: Design, outdir: Path, quiet: bool = False) -> Path:
     return path
 
 
-def _draw(design: Design, shift_rows: bool) -> _Block:
-    """The block drawn in memory (draw's body)."""
-    rows, mirror = plan(design)
-    block = _Block(design)
-    for port in design.ports:
-        if port not in mirror and port not in SUPPLY.values():
-            raise SitlatchError(f"{design.name}: port '{port}' reaches no device terminal")
-    local = _local_nets(design, rows, mirror)
-    entries = _tracks(rows, mirror, local)
-    crossing = [(e[1], e[2]) for e in entries if e[0] == "pair" and e[3] == "2"]
-    crossing_nets = {net for pair in crossing for net in pair}
+Rows = dict[str, list[tuple[Device, Device]]]
 
-    # x: each row's slots edge to axis; the axis where both rows allow it
-    cells = {kind: row_cells(block.layout, design, rows, kind, local, crossing_nets) for kind in ("n", "p")}
+
+@dataclass
+class _Across:
+    """Each row's cells and slots from the edge to the axis, the axis, and the spans of line 0 left to a matched
+    group's far bar, nm."""
+
+    cells: dict[str, list[devices.Mos | _GroupHalf]]
+    slots: dict[str, list[tuple[int, _Fit]]]
+    centre: int
+    blocked: dict[str, tuple[tuple[int, int], ...]]
+
+    @property
+    def width(self) -> int:
+        return 2 * self.centre
+
+
+@dataclass
+class _Channel:
+    """The met3 tracks: each net's y on each half ("l" or "r"), the shields, the half where a pair's net has its
+    port, and the pairs that cross the axis (a, b, low y, high y)."""
+
+    track_at: dict[tuple[str, str], int]
+    shields: list[int]
+    home: dict[str, str]
+    crossings: list[tuple[str, str, int, int]]
+    top: int  # the highest track
+    centre: int
+
+    def y(self, net: str, x: int) -> int:
+        return self.track_at[(net, "l" if x < self.centre else "r")]
+
+
+@dataclass
+class _Stack:
+    """The rows placed bottom to top, with the y of their lines and tap strips, nm."""
+
+    n_row: list[Placed]
+    p_row: list[Placed]
+    channel: _Channel
+    line_y: dict[str, int]
+    dips: dict[str, tuple[int, int]]
+    strip_n_y: int
+    strip_p_y: int
+    p_base: int
+
+
+def _arrange_rows(block: _Block, design: Design, rows: Rows, mirror: dict[str, str], local: dict[str, str],
+                  crossing: set[str], shift_rows: bool) -> _Across:
+    """Each row's slots edge to axis, and the axis where both rows allow it."""
+    cells = {kind: row_cells(block.layout, design, rows, kind, local, crossing) for kind in ("n", "p")}
     slots: dict[str, list[tuple[int, _Fit]]] = {}
     centre = 0
     for kind in ("n", "p"):
-        slots[kind], least = _arrange(rows[kind], cells[kind], kind, local, crossing_nets)
+        slots[kind], least = _arrange(rows[kind], cells[kind], kind, local, crossing)
         centre = max(centre, least)
-    width = 2 * centre
-    blocked: dict[str, tuple[tuple[int, int], ...]] = {}  # line 0's spans left to a matched group's far bar
+    blocked: dict[str, tuple[tuple[int, int], ...]] = {}
     for kind in ("n", "p"):
         gh = cells[kind][-1] if rows[kind] else None
-        if isinstance(gh, _GroupHalf):  # the group stands centred on the axis; the row's other slots move with
-            # it (their spacings as arranged), so that the row's nets do not cross the room the wider row leaves
+        if isinstance(gh, _GroupHalf):
+            # the group stands centred on the axis, and the row's other slots move with it (their spacings as
+            # arranged), so that the row's nets do not cross the room the wider row leaves
             shift = centre - slots[kind][-1][1].width - slots[kind][-1][0]
             slots[kind] = [(x + shift if shift_rows or i == len(slots[kind]) - 1 else x, fit)
                            for i, (x, fit) in enumerate(slots[kind])]
             c0 = round(gh.group.centre * 1000)
             blocked[kind] = tuple((centre + round(b.left * 1000) - c0, centre + round(b.right * 1000) - c0)
                                   for b in gh.far_bars())
-        slots[kind] = _fewer_lines(rows[kind], slots[kind], cells[kind], kind, local, mirror, crossing_nets, centre,
+        slots[kind] = _fewer_lines(rows[kind], slots[kind], cells[kind], kind, local, mirror, crossing, centre,
                                    blocked.get(kind, ()))
+    return _Across(cells, slots, centre, blocked)
 
-    def place(kind: str, base_y: int) -> list[Placed]:
-        """Both halves of a row, every device's bbox bottom (a matched group's core bottom) on base_y."""
-        out = []
-        for (left, right), mos, (x, fit) in zip(rows[kind], cells[kind], slots[kind]):
-            trans = db.Trans(db.Vector(x + fit.dev_x - round(mos.bbox.left * 1000), base_y - round(mos.bbox.bottom * 1000)))
-            p = Placed(left, kind, mos, trans, (x, x + fit.width), {t: x + c for t, c in zip(fit.order, fit.columns)},
-                       member="a" if isinstance(mos, _GroupHalf) else "")
-            out += [p, _mirrored(p, right, width)]
-        return out
 
-    def rel(kind: str, what: str) -> int:
-        """Over the row's devices, bottom-aligned at 0: the highest top ("top"), the lowest met1 ("m1_low"),
-        the lowest stack bottom ("stack_low")."""
-        vals = []
-        for mos in cells[kind]:
-            b0 = mos.bbox.bottom
-            if what == "top":
-                vals.append(round((mos.bbox.top - b0) * 1000))
-            else:
-                vals += [round((mos.pin(t).bottom - b0) * 1000) if what == "m1_low"
-                         else round((mos.pin(t).center().y - b0) * 1000) - STACK_H // 2 for t in TERMINALS]
-        return max(vals) if what == "top" else min(vals)
+def _place_row(rows: Rows, across: _Across, kind: str, base_y: int) -> list[Placed]:
+    """Both halves of a row, every device's bbox bottom (a matched group's core bottom) on base_y."""
+    out = []
+    for (left, right), mos, (x, fit) in zip(rows[kind], across.cells[kind], across.slots[kind]):
+        trans = db.Trans(db.Vector(x + fit.dev_x - round(mos.bbox.left * 1000), base_y - round(mos.bbox.bottom * 1000)))
+        p = Placed(left, kind, mos, trans, (x, x + fit.width), {t: x + c for t, c in zip(fit.order, fit.columns)},
+                   member="a" if isinstance(mos, _GroupHalf) else "")
+        out += [p, _mirrored(p, right, across.width)]
+    return out
 
-    # y, bottom to top: the NMOS row, its lines just over it, the channel from just over the row (its
-    # lines lie under the tracks), the PMOS row as low as its stacks and its lines' columns allow
-    strip_n_y = 0
-    n_base = STRIP_H + STRIP_GAP
-    n_row = place("n", n_base)
-    n_top = n_base + rel("n", "top")
-    dips: dict[str, tuple[int, int]] = {}
-    n_lines = _lines(rows["n"], slots["n"], "n", local, mirror, width, blocked.get("n", ()), dips)
-    line_y = {net: n_top + _nm("met1.space") + LINE_H // 2 + k * LINE_PITCH for net, k in n_lines.items()}
 
-    # where each net's track runs: (net, side) -> y, side "l" or "r" of the axis
+def _row_height(cells: list[devices.Mos | _GroupHalf]) -> int:
+    return max(round((mos.bbox.top - mos.bbox.bottom) * 1000) for mos in cells)
+
+
+def _lowest_bus(cells: list[devices.Mos | _GroupHalf]) -> int:
+    """The lowest met1 bus over a row's bottom."""
+    return min(round((mos.pin(t).bottom - mos.bbox.bottom) * 1000) for mos in cells for t in TERMINALS)
+
+
+def _lowest_stack(cells: list[devices.Mos | _GroupHalf]) -> int:
+    """The lowest stack bottom over a row's bottom."""
+    return min(round((mos.pin(t).center().y - mos.bbox.bottom) * 1000) - STACK_H // 2
+               for mos in cells for t in TERMINALS)
+
+
+def _channel(entries: list[tuple[str, ...]], bottom: int, centre: int) -> _Channel:
+    """The tracks from bottom up: a shield, a net that is its own image, or a pair's one or two rows."""
     track_at: dict[tuple[str, str], int] = {}
     shields: list[int] = []
-    home: dict[str, str] = {}  # the half where a pair's net has its port
+    home: dict[str, str] = {}
     crossings: list[tuple[str, str, int, int]] = []
-    y = n_top + TRACK_H // 2
+    y = bottom + TRACK_H // 2
     for e in entries:
         if e[0] == "vss":
             shields.append(y)
@@ -728,140 +697,166 @@ def _draw(design: Design, shift_rows: bool) -> _Block:
             if n == 2:
                 crossings.append((a, b, low, high))
         y += (int(e[3]) if e[0] == "pair" else 1) * TRACK_PITCH
-    top_track = y - TRACK_PITCH
+    return _Channel(track_at, shields, home, crossings, y - TRACK_PITCH, centre)
 
-    def track_y(net: str, x: int) -> int:
-        return track_at[(net, "l" if x < centre else "r")]
 
-    # the PMOS row's base: its stacks' met3 clear of the top track; the met2 columns down to its lines clear
-    # of the ends of the met2 columns that rise from below (NMOS columns to their tracks, the shields' columns)
-    p_lines = _lines(rows["p"], slots["p"], "p", local, mirror, width, blocked.get("p", ()), dips)
-    line_off = _nm("met1.space") + LINE_H // 2 - rel("p", "m1_low")  # PMOS row's base to its first line
-    p_base = top_track + TRACK_H // 2 + _nm("met3.space") - rel("p", "stack_low")
-    if p_lines:
-        rising = [(x, max(shields)) for x in (SHIELD_X, width - SHIELD_X)]
-        rising += [(p.columns[t], track_y(getattr(p.device, t), p.columns[t])) for p in n_row for t in TERMINALS
-                   if getattr(p.device, t) != "vss" and getattr(p.device, t) not in local]
-        falling = [(x, k) for q in place("p", 0) for t, x in q.columns.items()
-                   if (k := p_lines.get(getattr(q.device, t))) is not None]
-        for q in place("p", 0):  # a matched group's met2 below its core reaches as low as a column to line 0
-            if q.member:
-                falling += [(q.columns["d"], 0)]
-            if q.member == "a":
-                c0 = round(q.mos.group.centre * 1000)
-                falling += [(centre + round(k.center().x * 1000) - c0, 0) for k in q.mos.group.row.keepout_m2]
-        for x, k in falling:
-            for xr, yr in rising:
-                if abs(x - xr) < PITCH["m2", "m2"]:
-                    p_base = max(p_base, yr + 2 * VIA_END + _nm("met2.space") + line_off + k * LINE_PITCH)
-        if n_lines:  # the lowest PMOS line over the highest NMOS line
-            p_base = max(p_base, max(line_y.values()) + LINE_PITCH + line_off + max(p_lines.values()) * LINE_PITCH)
-    p_row = place("p", p_base)
-    p_top = p_base + rel("p", "top")
-    strip_p_y = p_top + STRIP_GAP
+def _pmos_base(rows: Rows, across: _Across, n_row: list[Placed], channel: _Channel, local: dict[str, str],
+               n_line_y: dict[str, int], p_lines: dict[str, int], line_off: int) -> int:
+    """The PMOS row's base: its stacks' met3 clear of the top track, and the met2 columns down to its lines clear
+    of the ends of the met2 columns that rise from below (NMOS columns to their tracks, the shields' columns)."""
+    p_base = channel.top + TRACK_H // 2 + _nm("met3.space") - _lowest_stack(across.cells["p"])
+    if not p_lines:
+        return p_base
+    rising = [(x, max(channel.shields)) for x in (SHIELD_X, across.width - SHIELD_X)]
+    rising += [(p.columns[t], channel.y(getattr(p.device, t), p.columns[t])) for p in n_row for t in TERMINALS
+               if getattr(p.device, t) != "vss" and getattr(p.device, t) not in local]
+    unplaced = _place_row(rows, across, "p", 0)
+    falling = [(x, k) for q in unplaced for t, x in q.columns.items()
+               if (k := p_lines.get(getattr(q.device, t))) is not None]
+
+    # a matched group's met2 below its core reaches as low as a column to line 0
+    for q in unplaced:
+        if q.member:
+            falling += [(q.columns["d"], 0)]
+        if q.member == "a":
+            c0 = round(q.mos.group.centre * 1000)
+            falling += [(across.centre + round(k.center().x * 1000) - c0, 0) for k in q.mos.group.row.keepout_m2]
+    for x, k in falling:
+        for xr, yr in rising:
+            if abs(x - xr) < PITCH["m2", "m2"]:
+                p_base = max(p_base, yr + 2 * VIA_END + _nm("met2.space") + line_off + k * LINE_PITCH)
+    if n_line_y:  # the lowest PMOS line over the highest NMOS line
+        p_base = max(p_base, max(n_line_y.values()) + LINE_PITCH + line_off + max(p_lines.values()) * LINE_PITCH)
+    return p_base
+
+
+def _stack_rows(rows: Rows, mirror: dict[str, str], local: dict[str, str], entries: list[tuple[str, ...]],
+                across: _Across) -> _Stack:
+    """Bottom to top: the NMOS row, its lines just over it, the channel from just over the row (its lines lie
+    under the tracks), the PMOS row as low as its stacks and its lines' columns allow."""
+    width = across.width
+    n_base = STRIP_H + STRIP_GAP
+    n_row = _place_row(rows, across, "n", n_base)
+    n_top = n_base + _row_height(across.cells["n"])
+    dips: dict[str, tuple[int, int]] = {}
+    n_lines = _lines(rows["n"], across.slots["n"], "n", local, mirror, width, across.blocked.get("n", ()), dips)
+    line_y = {net: n_top + _nm("met1.space") + LINE_H // 2 + k * LINE_PITCH for net, k in n_lines.items()}
+    channel = _channel(entries, n_top, across.centre)
+
+    p_lines = _lines(rows["p"], across.slots["p"], "p", local, mirror, width, across.blocked.get("p", ()), dips)
+    line_off = _nm("met1.space") + LINE_H // 2 - _lowest_bus(across.cells["p"])  # PMOS row's base to its first line
+    p_base = _pmos_base(rows, across, n_row, channel, local, line_y, p_lines, line_off)
+    p_row = _place_row(rows, across, "p", p_base)
+    strip_p_y = p_base + _row_height(across.cells["p"]) + STRIP_GAP
     line_y |= {net: p_base - line_off - k * LINE_PITCH for net, k in p_lines.items()}
+    return _Stack(n_row, p_row, channel, line_y, dips, 0, strip_p_y, p_base)
 
-    for p in n_row + p_row:
+
+def _draw_devices(block: _Block, placed: list[Placed]) -> None:
+    for p in placed:
         if p.member == "b":
             continue
         block.insert(p.mos.cell, p.trans)
         if p.member:  # a matched group draws its own bars
             continue
-        for t in TERMINALS:  # buses across the slot
+        for t in TERMINALS:
             bus = p.bus(t)
             block.shape("met1.drawing", db.Box(p.slot[0], bus.bottom, p.slot[1], bus.top))
 
-    # each row's source-drain implant joined across the gaps between neighbours that are closer than the
-    # implant space, over the height both have (so never nearer a PMOS poly contact than the device's own, licon.9)
-    for row, layer in ((n_row, "nsdm.drawing"), (p_row, "psdm.drawing")):
+
+def _join_implants(block: _Block, stack: _Stack) -> None:
+    """Each row's source/drain implant joined across the gaps between neighbours that are closer than the implant
+    space, over the height both have (so never nearer a PMOS poly contact than the device's own, licon.9)."""
+    for row, layer in ((stack.n_row, "nsdm.drawing"), (stack.p_row, "psdm.drawing")):
         boxes = sorted((p.trans * p.mos.cell.bbox(block.layout.layer(*kit.layer(layer))) for p in row
                         if p.member != "b"), key=lambda b: b.left)
         for a, b in zip(boxes, boxes[1:]):
             if 0 < b.left - a.right < _nm("implant.space"):
                 if min(a.top, b.top) <= max(a.bottom, b.bottom):
-                    raise SitlatchError(f"{design.name}: {layer.split('.')[0]} of neighbours at x {a.right} nm do not face")
+                    raise SitlatchError(f"{block.design.name}: {layer.split('.')[0]} of neighbours at x {a.right} nm "
+                                        f"do not face")
                 block.shape(layer, db.Box(a.right, max(a.bottom, b.bottom), b.left, min(a.top, b.top)))
 
-    # tap strips and the nwell over the PMOS row
+
+def _draw_supplies(block: _Block, stack: _Stack, width: int) -> dict[str, int]:
+    """Draws the tap strips with their ports and the nwell over the PMOS row, and returns each strip's centre
+    by its supply."""
+    name = block.design.name
     strip_w = (width - 2 * STRIP_X) / 1000
-    ptap = devices.tap(block.layout, "p", strip_w, STRIP_H / 1000, name=f"{design.name}_ptap")
-    ntap = devices.tap(block.layout, "n", strip_w, STRIP_H / 1000, name=f"{design.name}_ntap")
-    block.insert(ptap.cell, db.Trans(db.Vector(STRIP_X, strip_n_y)))
-    block.insert(ntap.cell, db.Trans(db.Vector(STRIP_X, strip_p_y)))
+    ptap = devices.tap(block.layout, "p", strip_w, STRIP_H / 1000, name=f"{name}_ptap")
+    ntap = devices.tap(block.layout, "n", strip_w, STRIP_H / 1000, name=f"{name}_ntap")
+    block.insert(ptap.cell, db.Trans(db.Vector(STRIP_X, stack.strip_n_y)))
+    block.insert(ntap.cell, db.Trans(db.Vector(STRIP_X, stack.strip_p_y)))
     well_enc = round(kit.rule("nwell.tap_enc") * 1000)
-    block.shape("nwell.drawing", db.Box(STRIP_X - well_enc, p_base, width - STRIP_X + well_enc,
-                                        strip_p_y + STRIP_H + well_enc))
-    vss_box = db.Box(STRIP_X, strip_n_y, width - STRIP_X, strip_n_y + STRIP_H)
-    vdd_box = db.Box(STRIP_X, strip_p_y, width - STRIP_X, strip_p_y + STRIP_H)
+    block.shape("nwell.drawing", db.Box(STRIP_X - well_enc, stack.p_base, width - STRIP_X + well_enc,
+                                        stack.strip_p_y + STRIP_H + well_enc))
+    vss_box = db.Box(STRIP_X, stack.strip_n_y, width - STRIP_X, stack.strip_n_y + STRIP_H)
+    vdd_box = db.Box(STRIP_X, stack.strip_p_y, width - STRIP_X, stack.strip_p_y + STRIP_H)
     block.port("vss", "met1", vss_box.center(), vss_box)
     block.port("vdd", "met1", vdd_box.center(), vdd_box)
-    vss_y = strip_n_y + STRIP_H // 2
-    vdd_y = strip_p_y + STRIP_H // 2
+    return {"vss": stack.strip_n_y + STRIP_H // 2, "vdd": stack.strip_p_y + STRIP_H // 2}
 
-    # each matched group's tap ring, closed by its row's strip (p+ around NMOS, n+ around PMOS)
-    for row, edge in ((n_row, strip_n_y + STRIP_H), (p_row, strip_p_y)):
+
+def _draw_rings(block: _Block, stack: _Stack) -> None:
+    """Each matched group's tap ring, closed by its row's strip (p+ around NMOS, n+ around PMOS)."""
+    for row, edge in ((stack.n_row, stack.strip_n_y + STRIP_H), (stack.p_row, stack.strip_p_y)):
         for p in row:
             if p.member == "a":
                 ring = matched.ring(block.layout, p.mos.group, (edge - p.trans.disp.y) / 1000,
-                                    name=f"{design.name}_{p.device.name}_ring")
+                                    name=f"{block.design.name}_{p.device.name}_ring")
                 block.insert(ring.cell, p.trans)
 
-    def column(x: int, y1: int, y2: int) -> None:
-        block.shape("met2.drawing", db.Box(x - COL_W // 2, min(y1, y2) - VIA_END, x + COL_W // 2, max(y1, y2) + VIA_END))
 
-    via1, via2, via3 = (round(kit.rule(f"{v}.size") * 1000) for v in ("via", "via2", "via3"))
-    span: dict[tuple[str, str], list[int]] = {}  # (net, side) -> its columns' x, tracks and lines alike
-
-    for p in n_row:
+def _draw_columns(block: _Block, stack: _Stack, local: dict[str, str],
+                  supply_y: dict[str, int]) -> dict[tuple[str, str], list[int]]:
+    """Every terminal's column: to its strip, to its row's line, or to its track (NMOS on met2, PMOS on a stack
+    and met4). Each net's columns' x by half, tracks and lines alike."""
+    via1, via2, via3 = (_nm(f"{v}.size") for v in ("via", "via2", "via3"))
+    stack_cell = devices.via_stack(block.layout, "met2", "met4", STACK_W / 1000, STACK_H / 1000,
+                                   name=f"{block.design.name}_stack")
+    span: dict[tuple[str, str], list[int]] = {}
+    for p in stack.n_row + stack.p_row:
         for t in TERMINALS:
             net, x = getattr(p.device, t), p.columns[t]
             yb = p.bus(t).center().y
             block.cut("via.drawing", x, yb, via1)
-            if net == "vss":
-                block.cut("via.drawing", x, vss_y, via1)
-                column(x, vss_y, yb)
+            if net == SUPPLY[p.kind]:
+                block.cut("via.drawing", x, supply_y[net], via1)
+                block.column(x, yb, supply_y[net])
             elif net in local:
-                block.cut("via.drawing", x, line_y[net], via1)
-                column(x, yb, line_y[net])
+                block.cut("via.drawing", x, stack.line_y[net], via1)
+                block.column(x, yb, stack.line_y[net])
+            elif p.kind == "n":
+                block.cut("via2.drawing", x, stack.channel.y(net, x), via2)
+                block.column(x, yb, stack.channel.y(net, x))
             else:
-                block.cut("via2.drawing", x, track_y(net, x), via2)
-                column(x, yb, track_y(net, x))
-            span.setdefault((net, "l" if x < centre else "r"), []).append(x)
-
-    stack = devices.via_stack(block.layout, "met2", "met4", STACK_W / 1000, STACK_H / 1000, name=f"{design.name}_stack")
-    for p in p_row:
-        for t in TERMINALS:
-            net, x = getattr(p.device, t), p.columns[t]
-            yb = p.bus(t).center().y
-            block.cut("via.drawing", x, yb, via1)
-            if net == "vdd":
-                block.cut("via.drawing", x, vdd_y, via1)
-                column(x, yb, vdd_y)
-            elif net in local:
-                block.cut("via.drawing", x, line_y[net], via1)
-                column(x, yb, line_y[net])
-            else:
-                ys = yb  # a matched group's far drain bar: the stack stands on the near bar's level, met2 down to it
+                # a matched group's far drain bar: the stack stands on the near bar's level, met2 down to it
+                ys = yb
                 if p.member and t == "d":
                     ys = (p.trans * _box_nm(p.mos.near)).center().y
                     if ys != yb:
                         block.shape("met2.drawing", db.Box(x - COL_W // 2, min(ys, yb) - VIA_END, x + COL_W // 2,
                                                            max(ys, yb)))
-                block.insert(stack.cell, db.Trans(db.Vector(x - STACK_W // 2, ys - STACK_H // 2)))
-                ty = track_y(net, x)
+                block.insert(stack_cell.cell, db.Trans(db.Vector(x - STACK_W // 2, ys - STACK_H // 2)))
+                ty = stack.channel.y(net, x)
                 block.cut("via3.drawing", x, ty, via3)
                 block.shape("met4.drawing", db.Box(x - M4_W // 2, ty - VIA_END, x + M4_W // 2, ys))
-            span.setdefault((net, "l" if x < centre else "r"), []).append(x)
+            span.setdefault((net, "l" if x < stack.channel.centre else "r"), []).append(x)
+    return span
 
-    # the rows' own nets on their met1 lines: a pair's net on its half, a net that is its own image across both
+
+def _draw_lines(block: _Block, stack: _Stack, local: dict[str, str], span: dict[tuple[str, str], list[int]]) -> None:
+    """The rows' own nets on their met1 lines: a pair's net on its half, a net that is its own image across both."""
     h = LINE_H // 2
-    for net, y in line_y.items():
+    for net, y in stack.line_y.items():
         xs = span.get((net, "l"), []) + span.get((net, "r"), [])
         x1, x2 = min(xs) - COL_MARGIN, max(xs) + COL_MARGIN
-        if net not in dips:
+        if net not in stack.dips:
             block.shape("met1.drawing", db.Box(x1, y - h, x2, y + h))
             continue
-        d1, d2 = dips[net]  # line 0 to both sides, line 2 over the group's far bar, steps at its ends
+
+        # line 0 to both sides, line 2 over the group's far bar, steps at its ends
+        d1, d2 = stack.dips[net]
         y1 = y + 2 * LINE_PITCH if local[net] == "n" else y - 2 * LINE_PITCH
         block.shape("met1.drawing", db.Box(x1, y - h, d1 + LINE_H, y + h))
         block.shape("met1.drawing", db.Box(d2 - LINE_H, y - h, x2, y + h))
@@ -869,30 +864,33 @@ def _draw(design: Design, shift_rows: bool) -> _Block:
         for sx in (d1, d2 - LINE_H):
             block.shape("met1.drawing", db.Box(sx, min(y, y1) - h, sx + LINE_H, max(y, y1) + h))
 
-    # Track segments. A net that is its own image runs one track across its columns (edge to edge when it
-    # is a port). A pair's nets run on their own halves; where they cross the axis, a's segments meet in
-    # a met3 jog at the axis and b's in a met4 bridge over it.
-    h = TRACK_H // 2
-    for net in sorted({n for n, _ in track_at}):
+
+def _draw_tracks(block: _Block, channel: _Channel, mirror: dict[str, str], span: dict[tuple[str, str], list[int]],
+                 width: int) -> None:
+    """A net that is its own image runs one track across its columns, edge to edge when it is a port. A pair's
+    nets run on their own halves. Where they cross the axis, a's segments meet in a met3 jog at the axis and b's
+    in a met4 bridge over it."""
+    design, centre, h = block.design, channel.centre, TRACK_H // 2
+    for net in sorted({n for n, _ in channel.track_at}):
         own = mirror[net] == net
         for side in ("l", "r"):
             if own and side == "r":
                 break
             xs = span.get((net, side), []) + (span.get((net, "r"), []) if own else [])
-            crosses = any(net in (a, b) for a, b, _, _ in crossings)
+            crosses = any(net in (a, b) for a, b, _, _ in channel.crossings)
             if not xs and not crosses:
                 continue
-            y = track_at[(net, side)]
+            y = channel.track_at[(net, side)]
             x1 = min(xs, default=centre) - VIA_END
             x2 = max(xs, default=centre) + VIA_END
             if crosses:
-                is_a = any(net == a for a, _, _, _ in crossings)
+                is_a = any(net == a for a, _, _, _ in channel.crossings)
                 reach = JOG_W // 2 if is_a else BRIDGE_X - VIA_END
                 if side == "l":
                     x2 = centre + reach if is_a else centre - reach
                 else:
                     x1 = centre - reach if is_a else centre + reach
-            is_port = net in design.ports and (own or side == home[net])
+            is_port = net in design.ports and (own or side == channel.home[net])
             if is_port and own:
                 x1, x2 = 0, width
             elif is_port:
@@ -901,7 +899,9 @@ def _draw(design: Design, shift_rows: bool) -> _Block:
             if is_port:
                 pin = db.Box(x1, y - h, x1 + PORT_W, y + h) if side == "l" else db.Box(x2 - PORT_W, y - h, x2, y + h)
                 block.port(net, "met3", pin.center(), pin)
-    for a, b, low, high in crossings:
+
+    via3 = _nm("via3.size")
+    for a, b, low, high in channel.crossings:
         block.shape("met3.drawing", db.Box(centre - JOG_W // 2, low - h, centre + JOG_W // 2, high + h))
         mid = (low + high) // 2
         for x, y in ((centre - BRIDGE_X, high), (centre + BRIDGE_X, low)):
@@ -910,13 +910,38 @@ def _draw(design: Design, shift_rows: bool) -> _Block:
                         db.Point(centre + BRIDGE_X, mid), db.Point(centre + BRIDGE_X, low)], M4_W, VIA_END, VIA_END)
         block.top.shapes(block.layout.layer(*kit.layer("met4.drawing"))).insert(path)
 
-    # vss shields, tied at both edges by a met2 column down to the p-tap strip
+
+def _draw_shields(block: _Block, shields: list[int], width: int, vss_y: int) -> None:
+    """The vss shields, tied at both edges by a met2 column down to the p-tap strip."""
+    via1, via2, h = _nm("via.size"), _nm("via2.size"), TRACK_H // 2
     for y in shields:
         block.shape("met3.drawing", db.Box(SHIELD_X - VIA_END, y - h, width - SHIELD_X + VIA_END, y + h))
         for x in (SHIELD_X, width - SHIELD_X):
             block.cut("via2.drawing", x, y, via2)
     for x in (SHIELD_X, width - SHIELD_X):
         block.cut("via.drawing", x, vss_y, via1)
-        block.shape("met2.drawing", db.Box(x - COL_W // 2, vss_y - VIA_END, x + COL_W // 2, max(shields) + VIA_END))
+        block.column(x, vss_y, max(shields))
 
+
+def _draw(design: Design, shift_rows: bool) -> _Block:
+    """The block drawn in memory (draw's body)."""
+    rows, mirror = plan(design)
+    block = _Block(design)
+    for port in design.ports:
+        if port not in mirror and port not in SUPPLY.values():
+            raise SitlatchError(f"{design.name}: port '{port}' reaches no device terminal")
+    local = _local_nets(design, rows, mirror)
+    entries = _tracks(rows, mirror, local)
+    crossing = {net for e in entries if e[0] == "pair" and e[3] == "2" for net in e[1:3]}
+
+    across = _arrange_rows(block, design, rows, mirror, local, crossing, shift_rows)
+    stack = _stack_rows(rows, mirror, local, entries, across)
+    _draw_devices(block, stack.n_row + stack.p_row)
+    _join_implants(block, stack)
+    supply_y = _draw_supplies(block, stack, across.width)
+    _draw_rings(block, stack)
+    span = _draw_columns(block, stack, local, supply_y)
+    _draw_lines(block, stack, local, span)
+    _draw_tracks(block, stack.channel, mirror, span, across.width)
+    _draw_shields(block, stack.channel.shields, across.width, supply_y["vss"])
     return block

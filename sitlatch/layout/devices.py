@@ -1,19 +1,3 @@
-"""Layout primitives of sky130A drawn with klayout.db: MOS devices, taps, guard rings, via stacks.
-
-Every shape comes from the kit's layer numbers and the rules in sitlatch.kit.RULES; nothing is taken
-from a kit PCell or cell. Geometry is worked in integer nanometres on the 5 nm grid; the returned
-terminal boxes are in um, in the primitive's own cell coordinates.
-
-A MOS device (gate contact on the bottom side; gate_side="top" mirrors it about the diffusion):
-
-    D bus    met1 ===========================   drain strips rise into it
-    diff     | s | g | d | g | s |              every strip: licon, li, mcon, met1
-    S bus    met1 ===========================   source strips drop into it
-    G bar    met1 ===========================   mcon on li over the poly bar (licon under npc)
-
-The body is not tied inside the device: a tap or guard ring is placed beside it.
-"""
-
 from __future__ import annotations
 
 import itertools
@@ -136,6 +120,76 @@ def _fmt(value_um: float) -> str:
     return f"{value_um:g}".replace(".", "p").replace("-", "m")
 
 
+@dataclass(frozen=True)
+class _Strips:
+    """Heights of the source/drain strips over a finger, nm."""
+
+    licon_ys: list[int]
+    li_y1: int
+    li_y2: int
+    mcon_ys: list[int]
+    m1_y1: int
+    m1_y2: int
+
+
+def _gate_spacing() -> tuple[int, int]:
+    """Diffusion end to the first gate, and gate to gate (the inner strips), nm."""
+    to_gate, con = _nm("licon.poly_space"), _nm("licon.size")
+    sd_out = max(to_gate + con + _nm("licon.diff_enc_one"), _nm("diff.ext_poly"))
+    sd_in = max(2 * to_gate + con, _nm("poly.space"))
+    return sd_out, sd_in
+
+
+def _strips(flavour: str, wf: int) -> _Strips:
+    con, con_space, li_enc = _nm("licon.size"), _nm("licon.space"), _nm("li.licon_enc_one")
+    mcon, m1_enc_one = _nm("mcon.size"), _nm("met1.mcon_enc_one")
+    licon_ys = _fit(_nm("licon.diff_enc"), wf - _nm("licon.diff_enc"), con, con_space)
+    if not licon_ys:
+        raise SitlatchError(f"{flavour}: finger width {wf / 1000} um holds no contact")
+    li_y1, li_y2 = licon_ys[0] - li_enc, licon_ys[-1] + con + li_enc
+    short = _grid_up(kit.rule("li.area") * 1e6 / con) - (li_y2 - li_y1)
+    if short > 0:  # li.6: lengthen the strip both ways
+        li_y1, li_y2 = li_y1 - _grid_up(short / 2), li_y2 + _grid_up(short / 2)
+    mcon_ys = _fit(li_y1, li_y2, mcon, _nm("mcon.space"))
+    return _Strips(licon_ys, li_y1, li_y2, mcon_ys, mcon_ys[0] - m1_enc_one, mcon_ys[-1] + mcon + m1_enc_one)
+
+
+def _draw_strip(pen: _Pen, x: int, strips: _Strips) -> tuple[int, int]:
+    """Draws a licon column with its left edge at x, li over it and an mcon column, and returns the x span of
+    the strip's met1."""
+    con, mcon, m1_enc = _nm("licon.size"), _nm("mcon.size"), _nm("met1.mcon_enc")
+    pen.cuts("licon1.drawing", [x], strips.licon_ys, con)
+    pen.box("li1.drawing", x, strips.li_y1, x + con, strips.li_y2)
+    mx = x + (con - mcon) // 2
+    pen.cuts("mcon.drawing", [mx], strips.mcon_ys, mcon)
+    return mx - m1_enc, mx + mcon + m1_enc
+
+
+def _implants(pen: _Pen, flavour: str, diffusion: db.Box) -> db.Box | None:
+    """Source/drain implant and threshold adjust over the diffusion, and a PMOS device's nwell, which it returns."""
+    fl = kit.flavour(flavour)
+    imp = _grow(diffusion, _nm("implant.diff_enc"))
+    pen.box("psdm.drawing" if fl.is_p else "nsdm.drawing", imp.left, imp.bottom, imp.right, imp.top)
+    if fl.implant:
+        vt = _grow(diffusion, _nm(f"{fl.implant}.gate_enc"))
+        pen.box(f"{fl.implant}.drawing", vt.left, vt.bottom, vt.right, vt.top)
+    if not fl.is_p:
+        return None
+    well = _grow(diffusion, _nm("nwell.pdiff_enc")) + pen.cell.bbox()
+    pen.box("nwell.drawing", well.left, well.bottom, well.right, well.top)
+    return well
+
+
+def _flip(pen: _Pen, gate_side: str, wf: int) -> db.Trans:
+    """Mirrors the cell about its diffusion when the gate is on top, and returns the mirror for the boxes kept
+    so far."""
+    if gate_side != "top":
+        return db.Trans()
+    flip = db.Trans(db.Trans.M0, db.Vector(0, wf))
+    pen.cell.transform(flip)
+    return flip
+
+
 def mos(
     layout: db.Layout,
     flavour: str,
@@ -145,7 +199,14 @@ def mos(
     name: str | None = None,
     gate_side: str = "bottom",
 ) -> Mos:
-    """A MOS device of total width w um (w/nf a finger), gate length l um, nf fingers; body not tied."""
+    """A MOS device of total width w um (w/nf a finger), gate length l um and nf fingers, its body not tied.
+
+        D bus    met1 ===========================   drain strips rise into it
+        diff     | s | g | d | g | s |              every strip: licon, li, mcon, met1
+        S bus    met1 ===========================   source strips drop into it
+        G bar    met1 ===========================   mcon on li over the poly bar (licon under npc)
+
+    gate_side "top" mirrors the device about its diffusion."""
     fl = kit.flavour(flavour)
     if not isinstance(nf, int) or nf < 1:
         raise SitlatchError(f"{flavour}: nf = {nf!r}; a whole number of fingers, at least 1")
@@ -163,51 +224,32 @@ def mos(
     pen = _Pen(layout, _name(f"{flavour}_w{_fmt(w)}_l{_fmt(l)}_nf{nf}", name))
     con, con_space = _nm("licon.size"), _nm("licon.space")
     mcon, mcon_space = _nm("mcon.size"), _nm("mcon.space")
-    to_gate = _nm("licon.poly_space")
-    li_enc = _nm("li.licon_enc_one")
-    m1_enc, m1_enc_one = _nm("met1.mcon_enc"), _nm("met1.mcon_enc_one")
     m1_space = _nm("met1.space")
 
-    # Along x: outer source/drain strips, gates, inner strips.
-    sd_out = max(to_gate + con + _nm("licon.diff_enc_one"), _nm("diff.ext_poly"))
-    sd_in = max(2 * to_gate + con, _nm("poly.space"))
+    # diffusion and strips
+    sd_out, sd_in = _gate_spacing()
     pitch = l_nm + sd_in
     gate_x = [sd_out + i * pitch for i in range(nf)]
-    diff_w = 2 * sd_out + nf * l_nm + (nf - 1) * sd_in
-    diff = pen.box("diff.drawing", 0, 0, diff_w, wf)
+    diff = pen.box("diff.drawing", 0, 0, 2 * sd_out + nf * l_nm + (nf - 1) * sd_in, wf)
+    strips = _strips(flavour, wf)
+    first = sd_out - _nm("licon.poly_space") - con
+    m1_x = [_draw_strip(pen, first + j * pitch, strips) for j in range(nf + 1)]
 
-    # Source/drain strips: licon column, li over it, mcon column, met1 over that.
-    licon_ys = _fit(_nm("licon.diff_enc"), wf - _nm("licon.diff_enc"), con, con_space)
-    if not licon_ys:
-        raise SitlatchError(f"{flavour}: finger width {wf / 1000} um holds no contact")
-    li_y1, li_y2 = licon_ys[0] - li_enc, licon_ys[-1] + con + li_enc
-    short = _grid_up(kit.rule("li.area") * 1e6 / con) - (li_y2 - li_y1)
-    if short > 0:  # li.6: lengthen the strip both ways
-        li_y1, li_y2 = li_y1 - _grid_up(short / 2), li_y2 + _grid_up(short / 2)
-    mcon_ys = _fit(li_y1, li_y2, mcon, mcon_space)
-    m1_y1, m1_y2 = mcon_ys[0] - m1_enc_one, mcon_ys[-1] + mcon + m1_enc_one
-    strips = []
-    for j in range(nf + 1):
-        x = sd_out - to_gate - con + j * pitch
-        pen.cuts("licon1.drawing", [x], licon_ys, con)
-        pen.box("li1.drawing", x, li_y1, x + con, li_y2)
-        mx = x + (con - mcon) // 2
-        pen.cuts("mcon.drawing", [mx], mcon_ys, mcon)
-        strips.append((mx - m1_enc, mx + mcon + m1_enc))
-    left, right = strips[0][0], strips[-1][1]
-    d_bus = db.Box(left, m1_y2 + m1_space, right, m1_y2 + m1_space + BUS_NM)
-    s_bus = db.Box(left, m1_y1 - m1_space - BUS_NM, right, m1_y1 - m1_space)
+    # source and drain buses
+    left, right = m1_x[0][0], m1_x[-1][1]
+    d_bus = db.Box(left, strips.m1_y2 + m1_space, right, strips.m1_y2 + m1_space + BUS_NM)
+    s_bus = db.Box(left, strips.m1_y1 - m1_space - BUS_NM, right, strips.m1_y1 - m1_space)
     terminals: dict[str, list[db.Box]] = {"d": [d_bus], "s": [s_bus], "g": []}
-    for j, (x1, x2) in enumerate(strips):
+    for j, (x1, x2) in enumerate(m1_x):
         if j % 2:
-            terminals["d"].append(pen.box("met1.drawing", x1, m1_y1, x2, d_bus.top))
+            terminals["d"].append(pen.box("met1.drawing", x1, strips.m1_y1, x2, d_bus.top))
         else:
-            terminals["s"].append(pen.box("met1.drawing", x1, s_bus.bottom, x2, m1_y2))
+            terminals["s"].append(pen.box("met1.drawing", x1, s_bus.bottom, x2, strips.m1_y2))
     pen.box("met1.drawing", d_bus.left, d_bus.bottom, d_bus.right, d_bus.top)
     pen.box("met1.drawing", s_bus.left, s_bus.bottom, s_bus.right, s_bus.top)
 
-    # Gate: fingers down to a poly bar, contacted (licon under npc) to an li bar, mcon up to the G bar.
-    pc_top = min(-_nm("licon.poly_diff_space"), li_y1 - _nm("li.space"))
+    # gate fingers, poly bar, G bar
+    pc_top = min(-_nm("licon.poly_diff_space"), strips.li_y1 - _nm("li.space"))
     if fl.is_p:  # licon.9: poly contact clear of the psdm over the diffusion
         pc_top = min(pc_top, -(_nm("implant.diff_enc") + _nm("licon.psdm_space")))
     pc_y = [pc_top - con]
@@ -229,20 +271,8 @@ def mos(
     pen.box("li1.drawing", bar_x1, gm_y, bar_x2, pc_top)
     terminals["g"].append(pen.box("met1.drawing", g_bar.left, g_bar.bottom, g_bar.right, g_bar.top))
 
-    # Implants, threshold adjust, well.
-    imp = _grow(diff, _nm("implant.diff_enc"))
-    pen.box("psdm.drawing" if fl.is_p else "nsdm.drawing", imp.left, imp.bottom, imp.right, imp.top)
-    if fl.implant:
-        vt = _grow(diff, _nm(f"{fl.implant}.gate_enc"))
-        pen.box(f"{fl.implant}.drawing", vt.left, vt.bottom, vt.right, vt.top)
-    well = None
-    if fl.is_p:
-        well = _grow(diff, _nm("nwell.pdiff_enc")) + pen.cell.bbox()
-        pen.box("nwell.drawing", well.left, well.bottom, well.right, well.top)
-
-    flip = db.Trans(db.Trans.M0, db.Vector(0, wf)) if gate_side == "top" else db.Trans()
-    if gate_side == "top":
-        pen.cell.transform(flip)
+    well = _implants(pen, flavour, diff)
+    flip = _flip(pen, gate_side, wf)
     return Mos(
         cell=pen.cell,
         terminals={k: [_um(flip * b) for b in v] for k, v in terminals.items()},
@@ -325,7 +355,7 @@ def guard_ring(
     ]
     pen = _Pen(layout, _name(f"{kind}ring", name))
     lx, mx = _fit(enc, t - enc, con, con_space), _fit(m_enc, t - m_enc, mcon, mcon_space)
-    # Cuts of the long sides stop clear of the corners; the short sides' start a cut's space past them.
+    # the long sides' cuts stop clear of the corners, and the short sides' start a cut's space past them
     c_in, m_in = con_space - enc, mcon_space - m_enc
     cut_rows = [
         (_fit(ox1 + enc_one, ox2 - enc_one, con, con_space), [oy1 + v for v in lx],
@@ -354,8 +384,8 @@ def guard_ring(
     return Prim(pen.cell, {"b": [_um(b) for b in m1]}, pen.cell.dbbox())
 
 
-# Cut between a metal and the next one up: (cut layer, size, space, enclosure below, enclosure above), nm.
 def _cut_rules(lower: str) -> tuple[str, int, int, int, int]:
+    """The cut from a metal to the next one up: layer, size, space, enclosure below and above, nm."""
     if lower == "li":
         return "mcon.drawing", _nm("mcon.size"), _nm("mcon.space"), 0, _nm("met1.mcon_enc_one")
     if lower == "met1":
@@ -402,8 +432,6 @@ def via_stack(
     return Prim(pen.cell, terminals, pen.cell.dbbox())
 
 
-# ---- matched rows (layout v2): several devices' fingers on shared diffusions, and open tap rings
-
 LEVEL_GAP = BUS_NM + 140  # pitch of the bars on one side, nm (met1 0.26 wide, 0.14 apart)
 
 
@@ -444,6 +472,318 @@ def strip_nets(gates: list[str], first: str, source: str, drain_of: dict[str, st
     return strips
 
 
+@dataclass(frozen=True)
+class _RowSpec:
+    """A mos_row's arguments after the checks, lengths in nm."""
+
+    flavour: str
+    wf: int
+    l_nm: int
+    source: str
+    levels: dict[str, int]
+    full: frozenset[str]
+    cross: tuple[str, str] | None
+    gate_nets: set[str]
+    drain_nets: set[str]
+
+
+@dataclass(frozen=True)
+class _Fingers:
+    """A row's diffusions, gates and strips left to right, nm."""
+
+    diffs: list[db.Box]
+    gate_x: list[int]
+    gate_net: list[str]
+    strip_net: list[str]
+    m1_x: list[tuple[int, int]]  # each strip's met1
+
+
+@dataclass(frozen=True)
+class _Bars:
+    """Where a row's bars run, nm: the source's bus, the gate levels beyond it and the drain levels."""
+
+    x1: int  # ends of the bus and of a bar along the whole row
+    x2: int
+    s_bus: db.Box
+    gate_y: dict[int, int]
+    drain_y: dict[int, int]
+
+    def drain(self, level: int, x1: int, x2: int) -> db.Box:
+        y = self.drain_y[level]
+        return db.Box(x1, y - BUS_NM // 2, x2, y + BUS_NM // 2)
+
+
+_Piece = tuple[str, int, db.Box]  # a drain bar: net, level, box
+
+
+def _span(xs: list[tuple[int, int]]) -> tuple[int, int]:
+    return min(a for a, _ in xs), max(b for _, b in xs)
+
+
+def _landing() -> tuple[int, int]:
+    """A via1 landing on met1, width and height, nm: 0.26 x 0.32."""
+    via = _nm("via.size")
+    return via + 2 * _nm("met1.via_enc"), via + 2 * _nm("met1.via_enc_one")
+
+
+def _check_row(flavour: str, w: float, l: float, segments: list[tuple[list[str], list[str]]], source: str,
+               levels: dict[str, int], gate_side: str, full: frozenset[str],
+               cross: tuple[str, str] | None) -> _RowSpec:
+    fl = kit.flavour(flavour)
+    if gate_side not in GATE_SIDES:
+        raise SitlatchError(f"{flavour}: gate_side '{gate_side}'; one of {', '.join(GATE_SIDES)}")
+    wf, l_nm = _on_grid(w, f"{flavour} finger w"), _on_grid(l, f"{flavour} l")
+    if wf < round(fl.min_w * 1000) or l_nm < round(fl.min_l * 1000):
+        raise SitlatchError(f"{flavour}: finger {w} x {l} um under the minimum {fl.min_w} x {fl.min_l} um")
+    if not segments:
+        raise SitlatchError(f"{flavour} row: no segment")
+    gate_nets, drain_nets = set(), set()
+    for strips, gates in segments:
+        if not gates or len(strips) != len(gates) + 1:
+            raise SitlatchError(f"{flavour} row: a segment of {len(gates)} gates needs {len(gates) + 1} strips, "
+                                f"has {len(strips)}")
+        gate_nets |= set(gates) - {source}
+        drain_nets |= set(strips) - {source}
+    if gate_nets & drain_nets:
+        raise SitlatchError(f"{flavour} row: nets both gate and drain: {sorted(gate_nets & drain_nets)}")
+    for net in gate_nets | drain_nets:
+        if levels.get(net) not in (1, 2):
+            raise SitlatchError(f"{flavour} row: net '{net}' needs level 1 or 2, has {levels.get(net)!r}")
+    return _RowSpec(flavour, wf, l_nm, source, levels, full, cross, gate_nets, drain_nets)
+
+
+def _lay_fingers(pen: _Pen, spec: _RowSpec, segments: list[tuple[list[str], list[str]]], strips: _Strips) -> _Fingers:
+    """Each segment's diffusion, segments diff.space apart, and its strips."""
+    con, to_gate = _nm("licon.size"), _nm("licon.poly_space")
+    sd_out, sd_in = _gate_spacing()
+    pitch = spec.l_nm + sd_in
+    diffs, gate_x, gate_net, strip_x, strip_net = [], [], [], [], []
+    x0 = 0
+    for nets, gates in segments:
+        n = len(gates)
+        dw = 2 * sd_out + n * spec.l_nm + (n - 1) * sd_in
+        diffs.append(pen.box("diff.drawing", x0, 0, x0 + dw, spec.wf))
+        for i, net in enumerate(gates):
+            gate_x.append(x0 + sd_out + i * pitch)
+            gate_net.append(net)
+        for j, net in enumerate(nets):
+            strip_x.append(x0 + sd_out - to_gate - con + j * pitch)
+            strip_net.append(net)
+        x0 += dw + _nm("diff.space")
+    m1_x = [_draw_strip(pen, x, strips) for x in strip_x]
+    return _Fingers(diffs, gate_x, gate_net, strip_net, m1_x)
+
+
+def _bars(fingers: _Fingers, strips: _Strips, reach: float) -> _Bars:
+    m1_space = _nm("met1.space")
+    r = _on_grid(reach, "bar reach")
+    x1, x2 = fingers.m1_x[0][0] - r, fingers.m1_x[-1][1] + r
+    s_bus = db.Box(x1, strips.m1_y1 - m1_space - BUS_NM, x2, strips.m1_y1 - m1_space)
+    gate_y = {1: s_bus.bottom - m1_space - BUS_NM // 2}
+    gate_y[2] = gate_y[1] - LEVEL_GAP
+    drain_y = {1: strips.m1_y2 + m1_space + BUS_NM // 2}
+    drain_y[2] = drain_y[1] + LEVEL_GAP
+    return _Bars(x1, x2, s_bus, gate_y, drain_y)
+
+
+def _crossing(pen: _Pen, spec: _RowSpec, fingers: _Fingers, bars: _Bars, cx: int,
+              grow: int) -> tuple[list[_Piece], db.Box]:
+    """Draws X's met1 jog and Y's met2 bridge at cx, and returns the two drains' bars and the bridge."""
+    X, Y = spec.cross
+    flavour, m1_x, strip_net = spec.flavour, fingers.m1_x, fingers.strip_net
+    if (spec.levels.get(X), spec.levels.get(Y)) != (2, 1):
+        raise SitlatchError(f"{flavour} row: a crossing needs {X} on level 2 and {Y} on level 1")
+    via, m1_space = _nm("via.size"), _nm("met1.space")
+    land_w, land_h = _landing()
+    jog, y_end = land_w // 2, land_w // 2 + m1_space  # X's jog half width, Y's bars' ends from cx
+    via_x = y_end + _nm("met1.via_enc_one") + via // 2  # Y's vias this far either side
+    bridge = via_x + land_w // 2
+    for j, net in enumerate(strip_net):
+        xc = (m1_x[j][0] + m1_x[j][1]) // 2
+        if net == X and xc <= cx and cx - xc < bridge + m1_space + land_w // 2:
+            raise SitlatchError(f"{flavour} row: a strip of {X} at {xc} nm stands where {Y} crosses at {cx} nm")
+        if net == Y and abs(xc - cx) < jog + m1_space + (m1_x[j][1] - m1_x[j][0]) // 2:
+            raise SitlatchError(f"{flavour} row: a strip of {Y} at {xc} nm stands where {X} crosses at {cx} nm")
+    own = {n: [m1_x[j] for j, s in enumerate(strip_net) if s == n] for n in (X, Y)}
+    left = {n: [m for m in own[n] if m[1] <= cx] for n in (X, Y)}
+    right = {n: [m for m in own[n] if m[0] >= cx] for n in (X, Y)}
+
+    def lo(n: str) -> int:
+        return bars.x1 if n in spec.full or not left[n] else min(m[0] for m in left[n]) - grow
+
+    def hi(n: str) -> int:
+        return bars.x2 if n in spec.full or not right[n] else max(m[1] for m in right[n]) + grow
+
+    pieces = [(X, 2, bars.drain(2, min(lo(X), cx - bridge), cx + jog)),
+              (X, 1, bars.drain(1, cx - jog, max(hi(X), cx + bridge))),
+              (Y, 1, bars.drain(1, min(lo(Y), cx - bridge), cx - y_end)),
+              (Y, 2, bars.drain(2, cx + y_end, max(hi(Y), cx + bridge)))]
+    pen.box("met1.drawing", cx - jog, bars.drain_y[1] - BUS_NM // 2, cx + jog, bars.drain_y[2] + BUS_NM // 2)
+    for vx, vy in ((cx - via_x, bars.drain_y[1]), (cx + via_x, bars.drain_y[2])):
+        pen.box("via.drawing", vx - via // 2, vy - via // 2, vx + via // 2, vy + via // 2)
+    return pieces, pen.box("met2.drawing", cx - bridge, bars.drain_y[1] - land_h // 2, cx + bridge,
+                           bars.drain_y[2] + land_h // 2)
+
+
+def _drain_bars(pen: _Pen, spec: _RowSpec, fingers: _Fingers, bars: _Bars,
+                cx: int) -> tuple[list[_Piece], list[db.Box]]:
+    """Every drain's bars, drawn, and the row's met2 so far (a crossing's bridge)."""
+    m1_x, m1_space = fingers.m1_x, _nm("met1.space")
+    grow = _nm("via.size") // 2 + _nm("met1.via_enc_one") - (m1_x[0][1] - m1_x[0][0]) // 2  # past the end strip's via
+    pieces: list[_Piece] = []
+    keepout: list[db.Box] = []
+    if spec.cross:
+        pieces, bridge = _crossing(pen, spec, fingers, bars, cx, grow)
+        keepout.append(bridge)
+    for net in sorted(spec.drain_nets - set(spec.cross or ()), key=lambda n: (spec.levels[n], n)):
+        mine = [m1_x[j] for j, s in enumerate(fingers.strip_net) if s == net]
+        x1, x2 = (bars.x1, bars.x2) if net in spec.full else _span(mine)
+        pieces.append((net, spec.levels[net], bars.drain(spec.levels[net], min(x1, x1 - grow), x2 + grow)))
+    for i, (net, level, bar) in enumerate(pieces):
+        for other, other_level, other_bar in pieces[:i]:
+            if other != net and other_level == level and other_bar.enlarged(m1_space, 0).overlaps(bar):
+                raise SitlatchError(f"{spec.flavour} row: drain bars of {other} and {net} overlap on level {level}")
+        pen.box("met1.drawing", bar.left, bar.bottom, bar.right, bar.top)
+    return pieces, keepout
+
+
+def _rise_strips(pen: _Pen, spec: _RowSpec, fingers: _Fingers, strips: _Strips, bars: _Bars,
+                 pieces: list[_Piece], keepout: list[db.Box], cx: int) -> None:
+    """The source's strips down to its bus and the others up to their bars. A strip under another net's bar
+    rises over it on a met2 jumper."""
+    cross, m1_space = spec.cross, _nm("met1.space")
+    via = _nm("via.size")
+    land_w, land_h = _landing()
+    for (x1, x2), net in zip(fingers.m1_x, fingers.strip_net):
+        if net == spec.source:
+            pen.box("met1.drawing", x1, bars.s_bus.bottom, x2, strips.m1_y2)
+            continue
+        xc = (x1 + x2) // 2
+        level = spec.levels[net] if not (cross and net in cross and xc > cx) else 3 - spec.levels[net]
+        bar = next(b for n, lv, b in pieces if n == net and lv == level and b.left <= xc <= b.right)
+        under = [b for n, lv, b in pieces
+                 if n != net and lv < level and b.left - m1_space < x2 and x1 < b.right + m1_space]
+        if not under:
+            pen.box("met1.drawing", x1, strips.m1_y1, x2, bar.top)
+            continue
+
+        # jumper: met1 landing at the strip's top, via1, met2 over the lower bar, via1 on its own bar
+        pen.box("met1.drawing", x1, strips.m1_y1, x2, strips.m1_y2)
+        pen.box("met1.drawing", xc - land_w // 2, strips.m1_y2 - land_h, xc + land_w // 2, strips.m1_y2)
+        vy1, vy2 = strips.m1_y2 - land_h // 2, bar.center().y
+        jumper = db.Box(xc - land_w // 2, vy1 - land_h // 2, xc + land_w // 2, vy2 + land_h // 2)
+
+        # a jumper of Y within met2 space of Y's bridge joins it and reaches Y's far bar through the bridge's via
+        on_bridge = bool(cross and net == cross[1] and keepout
+                         and jumper.enlarged(_nm("met2.space"), 0).touches(keepout[0]))
+        if on_bridge:
+            b = keepout[0]
+            jumper = db.Box(min(jumper.left, b.right), jumper.bottom, max(jumper.right, b.left), jumper.top) \
+                if not jumper.overlaps(b) else jumper
+        for vy in (vy1,) if on_bridge else (vy1, vy2):
+            pen.box("via.drawing", xc - via // 2, vy - via // 2, xc + via // 2, vy + via // 2)
+        keepout.append(pen.box("met2.drawing", jumper.left, jumper.bottom, jumper.right, jumper.top))
+
+
+def _gate_fingers(pen: _Pen, spec: _RowSpec, fingers: _Fingers, strips: _Strips,
+                  bars: _Bars) -> tuple[list[tuple[str, db.Box]], list[db.Box]]:
+    """Draws each finger from past the far side of the diffusion to its own bar's poly, or a dummy's to a pad
+    under the source's bus that is contacted and tied to the bus. Returns the gates and the poly contacts."""
+    con, mcon = _nm("licon.size"), _nm("mcon.size")
+    li_enc, poly_enc_one = _nm("li.licon_enc_one"), _nm("licon.poly_enc_one")
+    l_nm, wf, ext = spec.l_nm, spec.wf, _nm("poly.ext_diff")
+    half_pc = con // 2 + _nm("licon.poly_enc")  # poly bar half height
+    dummy_pc_top = -_nm("licon.poly_diff_space")
+    if kit.flavour(spec.flavour).is_p:  # licon.9: clear of the psdm over the diffusion
+        dummy_pc_top = min(dummy_pc_top, -(_nm("implant.diff_enc") + _nm("licon.psdm_space")))
+    gates: list[tuple[str, db.Box]] = []
+    contacts: list[db.Box] = []
+    for x, net in zip(fingers.gate_x, fingers.gate_net):
+        gates.append((net, db.Box(x, 0, x + l_nm, wf)))
+        if net != spec.source:
+            pen.box("poly.drawing", x, bars.gate_y[spec.levels[net]], x + l_nm, wf + ext)
+            continue
+        cy_l = min(bars.s_bus.center().y, dummy_pc_top - con // 2)
+        cy_m = bars.s_bus.center().y
+        xc = x + l_nm // 2
+        pad = max(l_nm, con + 2 * poly_enc_one)
+        pen.box("poly.drawing", xc - pad // 2, cy_l - half_pc, xc + pad // 2, cy_l + half_pc)
+        pen.box("poly.drawing", x, cy_l, x + l_nm, wf + ext)
+        contacts.append(pen.box("licon1.drawing", xc - con // 2, cy_l - con // 2, xc + con // 2, cy_l + con // 2))
+        li = db.Box(xc - con // 2 - li_enc, min(cy_l, cy_m) - con // 2,
+                    xc + con // 2 + li_enc, max(cy_l, cy_m) + con // 2)
+        if strips.li_y1 - li.top < _nm("li.space"):
+            raise SitlatchError(f"{spec.flavour} row: a dummy's gate contact comes within li space of the strips")
+        pen.box("li1.drawing", li.left, li.bottom, li.right, li.top)
+        pen.box("mcon.drawing", xc - mcon // 2, cy_m - mcon // 2, xc + mcon // 2, cy_m + mcon // 2)
+    return gates, contacts
+
+
+def _runs(indices: list[int], gate_net: list[str], source: str) -> list[list[int]]:
+    """Neighbouring fingers of one net with no other device's finger between. A poly bar spans one run only, so
+    that no bar of one level lies over another's: the levels are closer than two poly bars and a space."""
+    runs, run = [], [indices[0]]
+    for a, b in zip(indices, indices[1:]):
+        if any(gate_net[k] != source for k in range(a + 1, b)):
+            runs.append(run)
+            run = [b]
+        else:
+            run.append(b)
+    runs.append(run)
+    return runs
+
+
+def _gate_bars(pen: _Pen, spec: _RowSpec, l: float, fingers: _Fingers, bars: _Bars,
+               terminals: dict[str, list[db.Box]], contacts: list[db.Box]) -> None:
+    """Each gate net's poly bars over its runs, contacted to li and up to its met1 bar."""
+    con, con_space = _nm("licon.size"), _nm("licon.space")
+    mcon, mcon_space = _nm("mcon.size"), _nm("mcon.space")
+    li_enc, m1_enc_one, m1_space = _nm("li.licon_enc_one"), _nm("met1.mcon_enc_one"), _nm("met1.space")
+    poly_enc_one = _nm("licon.poly_enc_one")
+    half_pc = con // 2 + _nm("licon.poly_enc")
+    _, sd_in = _gate_spacing()
+    gate_x, l_nm = fingers.gate_x, spec.l_nm
+    for level in (1, 2):
+        for net in sorted(n for n in spec.gate_nets if spec.levels[n] == level):
+            runs = _runs([i for i, n in enumerate(fingers.gate_net) if n == net], fingers.gate_net, spec.source)
+            y = bars.gate_y[level]
+            cut_x = []
+            for run in runs:
+                bx1, bx2 = gate_x[run[0]], gate_x[run[-1]] + l_nm
+                pad = max(0, _grid_up((con + 2 * poly_enc_one - (bx2 - bx1)) / 2))
+                if pad and sd_in - pad < _nm("poly.space") and len(gate_x) > 1:
+                    raise SitlatchError(f"{spec.flavour} row: l = {l} um needs a poly pad that comes within poly space "
+                                        f"of the next finger; a row of separately contacted gates needs l >= "
+                                        f"{(con + 2 * poly_enc_one) / 1000} um")
+                bx1, bx2 = bx1 - pad, bx2 + pad
+                pen.box("poly.drawing", bx1, y - half_pc, bx2, y + half_pc)
+                for cx in _fit(bx1 + poly_enc_one, bx2 - poly_enc_one, con, con_space):
+                    contacts.append(pen.box("licon1.drawing", cx, y - con // 2, cx + con, y + con // 2))
+                    cut_x.append(cx)
+            x1 = min(gate_x[r[0]] for r in runs)
+            x2 = max(gate_x[r[-1]] + l_nm for r in runs)
+            li_x1, li_x2 = min(cut_x) - li_enc, max(cut_x) + con + li_enc
+            pen.box("li1.drawing", li_x1, y - con // 2, li_x2, y + con // 2)
+            mcon_x = _fit(li_x1 + m1_enc_one, li_x2 - m1_enc_one, mcon, mcon_space)
+            pen.cuts("mcon.drawing", mcon_x, [y - mcon // 2], mcon)
+            if net in spec.full:
+                x1, x2 = min(x1, bars.x1), max(x2, bars.x2)
+            bar = pen.box("met1.drawing", min(li_x1, x1), y - BUS_NM // 2, max(li_x2, x2), y + BUS_NM // 2)
+            for other_net, boxes in terminals.items():
+                if other_net in spec.gate_nets and spec.levels[other_net] == level \
+                        and boxes[0].enlarged(m1_space, 0).overlaps(bar):
+                    raise SitlatchError(f"{spec.flavour} row: gate bars of {other_net} and {net} overlap "
+                                        f"on level {level}")
+            terminals[net] = [bar]
+
+
+def _bounds(boxes: list[db.Box]) -> db.Box:
+    out = db.Box()
+    for box in boxes:
+        out += box
+    return out
+
+
 def mos_row(
     layout: db.Layout,
     flavour: str,
@@ -466,10 +806,11 @@ def mos_row(
     bar on the gate side beyond the source's bus, level 1 or 2 (levels[net]): its fingers run under the nearer
     bar, uncontacted, to their own. A net in full has its bar along the whole row, not only over its own
     strips or fingers, and reach um past it at both ends (as has the source's bus). cross = (X, Y), two drain
-    nets on levels 2 and 1: right of x = cross_at (default: the row's centre) they change levels (X 1, Y 2), X by a met1 jog at cross_at
-    and Y by a met2 bridge over it, so that each has the far bar over one half of the row and the near bar
-    over the other; refused where a drain strip stands too near cross_at for it. A gate on the source net is a dummy: contacted under the source's bus and
-    tied to it, so it is shorted (gate, drain and source one net). Body not tied.
+    nets on levels 2 and 1: right of x = cross_at (default: the row's centre) they change levels (X 1, Y 2), X by
+    a met1 jog at cross_at and Y by a met2 bridge over it, so that each has the far bar over one half of the row
+    and the near bar over the other; refused where a drain strip stands too near cross_at for it. A gate on the
+    source net is a dummy: contacted under the source's bus and tied to it, so it is shorted (gate, drain and
+    source one net). Body not tied.
 
         D2 bar   met1 =====================      (gate_side "bottom"; "top" mirrors about the diffusion)
         D1 bar   met1      ==========
@@ -478,264 +819,45 @@ def mos_row(
         G1 bar   met1      ==========
         G2 bar   met1 =====================
     """
-    fl = kit.flavour(flavour)
-    if gate_side not in GATE_SIDES:
-        raise SitlatchError(f"{flavour}: gate_side '{gate_side}'; one of {', '.join(GATE_SIDES)}")
-    wf, l_nm = _on_grid(w, f"{flavour} finger w"), _on_grid(l, f"{flavour} l")
-    if wf < round(fl.min_w * 1000) or l_nm < round(fl.min_l * 1000):
-        raise SitlatchError(f"{flavour}: finger {w} x {l} um under the minimum {fl.min_w} x {fl.min_l} um")
-    if not segments:
-        raise SitlatchError(f"{flavour} row: no segment")
-    gate_nets, drain_nets = set(), set()
-    for strips, gates in segments:
-        if not gates or len(strips) != len(gates) + 1:
-            raise SitlatchError(f"{flavour} row: a segment of {len(gates)} gates needs {len(gates) + 1} strips, has {len(strips)}")
-        gate_nets |= set(gates) - {source}
-        drain_nets |= set(strips) - {source}
-    if gate_nets & drain_nets:
-        raise SitlatchError(f"{flavour} row: nets both gate and drain: {sorted(gate_nets & drain_nets)}")
-    for net in gate_nets | drain_nets:
-        if levels.get(net) not in (1, 2):
-            raise SitlatchError(f"{flavour} row: net '{net}' needs level 1 or 2, has {levels.get(net)!r}")
-
+    spec = _check_row(flavour, w, l, segments, source, levels, gate_side, full, cross)
     pen = _Pen(layout, _name(f"{flavour}_row_w{_fmt(w)}_l{_fmt(l)}", name))
-    con, con_space = _nm("licon.size"), _nm("licon.space")
-    mcon, mcon_space = _nm("mcon.size"), _nm("mcon.space")
-    to_gate = _nm("licon.poly_space")
-    li_enc = _nm("li.licon_enc_one")
-    m1_enc, m1_enc_one = _nm("met1.mcon_enc"), _nm("met1.mcon_enc_one")
-    m1_space = _nm("met1.space")
-    poly_enc, poly_enc_one = _nm("licon.poly_enc"), _nm("licon.poly_enc_one")
-    sd_out = max(to_gate + con + _nm("licon.diff_enc_one"), _nm("diff.ext_poly"))
-    sd_in = max(2 * to_gate + con, _nm("poly.space"))
-    pitch = l_nm + sd_in
+    strips = _strips(flavour, spec.wf)
+    fingers = _lay_fingers(pen, spec, segments, strips)
+    bars = _bars(fingers, strips, reach)
+    bus = bars.s_bus
+    terminals: dict[str, list[db.Box]] = {source: [pen.box("met1.drawing", bus.left, bus.bottom, bus.right, bus.top)]}
 
-    # Strips (licon, li, mcon columns over the diffusion), as in mos().
-    licon_ys = _fit(_nm("licon.diff_enc"), wf - _nm("licon.diff_enc"), con, con_space)
-    if not licon_ys:
-        raise SitlatchError(f"{flavour}: finger width {wf / 1000} um holds no contact")
-    li_y1, li_y2 = licon_ys[0] - li_enc, licon_ys[-1] + con + li_enc
-    short = _grid_up(kit.rule("li.area") * 1e6 / con) - (li_y2 - li_y1)
-    if short > 0:
-        li_y1, li_y2 = li_y1 - _grid_up(short / 2), li_y2 + _grid_up(short / 2)
-    mcon_ys = _fit(li_y1, li_y2, mcon, mcon_space)
-    m1_y1, m1_y2 = mcon_ys[0] - m1_enc_one, mcon_ys[-1] + mcon + m1_enc_one
-
-    # x of every diffusion, gate and strip
-    diffs, gate_x, gate_net, strip_x, strip_net = [], [], [], [], []
-    x0 = 0
-    for strips, gates in segments:
-        n = len(gates)
-        dw = 2 * sd_out + n * l_nm + (n - 1) * sd_in
-        diffs.append(pen.box("diff.drawing", x0, 0, x0 + dw, wf))
-        for i, net in enumerate(gates):
-            gate_x.append(x0 + sd_out + i * pitch)
-            gate_net.append(net)
-        for j, net in enumerate(strips):
-            strip_x.append(x0 + sd_out - to_gate - con + j * pitch)  # licon's left edge
-            strip_net.append(net)
-        x0 += dw + _nm("diff.space")
-    for x in strip_x:
-        pen.cuts("licon1.drawing", [x], licon_ys, con)
-        pen.box("li1.drawing", x, li_y1, x + con, li_y2)
-        pen.cuts("mcon.drawing", [x + (con - mcon) // 2], mcon_ys, mcon)
-    m1_x = [(x + (con - mcon) // 2 - m1_enc, x + (con - mcon) // 2 + mcon + m1_enc) for x in strip_x]
-
-    # Bars: the source's bus, then the gate levels beyond it; the drain levels on the far side.
-    r = _on_grid(reach, "bar reach")
-    row_x1, row_x2 = m1_x[0][0] - r, m1_x[-1][1] + r
-    s_bus = db.Box(row_x1, m1_y1 - m1_space - BUS_NM, row_x2, m1_y1 - m1_space)
-    g_bar_y = {1: s_bus.bottom - m1_space - BUS_NM // 2}
-    g_bar_y[2] = g_bar_y[1] - LEVEL_GAP
-    d_bar_y = {1: m1_y2 + m1_space + BUS_NM // 2}
-    d_bar_y[2] = d_bar_y[1] + LEVEL_GAP
-    terminals: dict[str, list[db.Box]] = {source: [pen.box("met1.drawing", s_bus.left, s_bus.bottom, s_bus.right, s_bus.top)]}
-
-    def span(xs: list[tuple[int, int]]) -> tuple[int, int]:
-        return min(a for a, _ in xs), max(b for _, b in xs)
-
-    via, v_enc, v_enc_one = _nm("via.size"), _nm("met1.via_enc"), _nm("met1.via_enc_one")
-    land_w, land_h = via + 2 * v_enc, via + 2 * v_enc_one  # via1 landing: 0.26 x 0.32
-    pieces: list[tuple[str, int, db.Box]] = []  # drain bars: (net, level, box)
-    keepout = []
-
-    def bar_box(level: int, x1: int, x2: int) -> db.Box:
-        y = d_bar_y[level]
-        return db.Box(x1, y - BUS_NM // 2, x2, y + BUS_NM // 2)
-
-    grow = via // 2 + _nm("met1.via_enc_one") - (m1_x[0][1] - m1_x[0][0]) // 2  # a bar past its end strip's via
     cx = 0
-    if cross:
-        cx = _on_grid(cross_at, "cross x") if cross_at is not None else (diffs[0].left + diffs[-1].right) // 2
-    if cross:
-        X, Y = cross
-        if (levels.get(X), levels.get(Y)) != (2, 1):
-            raise SitlatchError(f"{flavour} row: a crossing needs {X} on level 2 and {Y} on level 1")
-        jog, y_end = land_w // 2, land_w // 2 + m1_space  # X's jog half width; Y's bars end this far from cx
-        via_x = y_end + _nm("met1.via_enc_one") + via // 2  # Y's vias this far either side
-        bridge = via_x + land_w // 2
-        for j, net in enumerate(strip_net):
-            xc = (m1_x[j][0] + m1_x[j][1]) // 2
-            if net == X and xc <= cx and cx - xc < bridge + m1_space + land_w // 2:
-                raise SitlatchError(f"{flavour} row: a strip of {X} at {xc} nm stands where {Y} crosses at {cx} nm")
-            if net == Y and abs(xc - cx) < jog + m1_space + (m1_x[j][1] - m1_x[j][0]) // 2:
-                raise SitlatchError(f"{flavour} row: a strip of {Y} at {xc} nm stands where {X} crosses at {cx} nm")
-        own = {n: [m1_x[j] for j, s in enumerate(strip_net) if s == n] for n in (X, Y)}
-        left = {n: [m for m in own[n] if m[1] <= cx] for n in (X, Y)}
-        right = {n: [m for m in own[n] if m[0] >= cx] for n in (X, Y)}
-        def lo(n: str) -> int:
-            return row_x1 if n in full or not left[n] else min(m[0] for m in left[n]) - grow
-        def hi(n: str) -> int:
-            return row_x2 if n in full or not right[n] else max(m[1] for m in right[n]) + grow
-        pieces += [(X, 2, bar_box(2, min(lo(X), cx - bridge), cx + jog)),
-                   (X, 1, bar_box(1, cx - jog, max(hi(X), cx + bridge))),
-                   (Y, 1, bar_box(1, min(lo(Y), cx - bridge), cx - y_end)),
-                   (Y, 2, bar_box(2, cx + y_end, max(hi(Y), cx + bridge)))]
-        pen.box("met1.drawing", cx - jog, d_bar_y[1] - BUS_NM // 2, cx + jog, d_bar_y[2] + BUS_NM // 2)
-        for vx, vy in ((cx - via_x, d_bar_y[1]), (cx + via_x, d_bar_y[2])):
-            pen.box("via.drawing", vx - via // 2, vy - via // 2, vx + via // 2, vy + via // 2)
-        keepout.append(pen.box("met2.drawing", cx - bridge, d_bar_y[1] - land_h // 2, cx + bridge, d_bar_y[2] + land_h // 2))
-    for net in sorted(drain_nets - set(cross or ()), key=lambda n: (levels[n], n)):
-        x1, x2 = (row_x1, row_x2) if net in full else span([m1_x[j] for j, s in enumerate(strip_net) if s == net])
-        pieces.append((net, levels[net], bar_box(levels[net], min(x1, x1 - grow), x2 + grow)))
-    for i, (net, level, bar) in enumerate(pieces):
-        for other, olevel, ob in pieces[:i]:
-            if other != net and olevel == level and ob.enlarged(m1_space, 0).overlaps(bar):
-                raise SitlatchError(f"{flavour} row: drain bars of {other} and {net} overlap on level {level}")
-        pen.box("met1.drawing", bar.left, bar.bottom, bar.right, bar.top)
+    if cross and cross_at is not None:
+        cx = _on_grid(cross_at, "cross x")
+    elif cross:
+        cx = (fingers.diffs[0].left + fingers.diffs[-1].right) // 2
+    pieces, keepout = _drain_bars(pen, spec, fingers, bars, cx)
+    for net, _, bar in pieces:
         terminals.setdefault(net, []).append(bar)
-    for j, net in enumerate(strip_net):
-        x1, x2 = m1_x[j]
-        if net == source:
-            pen.box("met1.drawing", x1, s_bus.bottom, x2, m1_y2)
-            continue
-        xc = (x1 + x2) // 2
-        level = levels[net] if not (cross and net in cross and xc > cx) else 3 - levels[net]
-        bar = next(b for n, lv, b in pieces if n == net and lv == level and b.left <= xc <= b.right)
-        under = [b for n, lv, b in pieces if n != net and lv < level and b.left - m1_space < x2 and x1 < b.right + m1_space]
-        if not under:
-            pen.box("met1.drawing", x1, m1_y1, x2, bar.top)
-            continue
-        # a jumper: met1 landing at the strip's top, via1, met2 over the lower bar, via1 on its own bar
-        xc = (x1 + x2) // 2
-        pen.box("met1.drawing", x1, m1_y1, x2, m1_y2)
-        pen.box("met1.drawing", xc - land_w // 2, m1_y2 - land_h, xc + land_w // 2, m1_y2)
-        vy1, vy2 = m1_y2 - land_h // 2, bar.center().y
-        jumper = db.Box(xc - land_w // 2, vy1 - land_h // 2, xc + land_w // 2, vy2 + land_h // 2)
-        # a jumper of Y within met2 space of Y's bridge joins it and reaches Y's far bar through the bridge's via
-        on_bridge = bool(cross and net == cross[1] and keepout and jumper.enlarged(_nm("met2.space"), 0).touches(keepout[0]))
-        if on_bridge:
-            b = keepout[0]
-            jumper = db.Box(min(jumper.left, b.right), jumper.bottom, max(jumper.right, b.left), jumper.top) \
-                if not jumper.overlaps(b) else jumper
-        for vy in (vy1,) if on_bridge else (vy1, vy2):
-            pen.box("via.drawing", xc - via // 2, vy - via // 2, xc + via // 2, vy + via // 2)
-        keepout.append(pen.box("met2.drawing", jumper.left, jumper.bottom, jumper.right, jumper.top))
+    _rise_strips(pen, spec, fingers, strips, bars, pieces, keepout, cx)
 
-    # Gates: each finger runs from past the far side of the diffusion to its own bar's poly; runs of neighbouring
-    # fingers of one net share a poly bar, contacted (licon under npc) to li, mcon up to the met1 bar.
-    ext = _nm("poly.ext_diff")
-    half_pc = con // 2 + poly_enc  # poly bar half height
-    contacts: list[db.Box] = []
-    gates_out: list[tuple[str, db.Box]] = []
-    dummy_pc_top = -_nm("licon.poly_diff_space")
-    if fl.is_p:  # licon.9: clear of the psdm over the diffusion
-        dummy_pc_top = min(dummy_pc_top, -(_nm("implant.diff_enc") + _nm("licon.psdm_space")))
-    for i, (x, net) in enumerate(zip(gate_x, gate_net)):
-        gates_out.append((net, db.Box(x, 0, x + l_nm, wf)))
-        if net == source:  # dummy: a poly pad under the source bus, licon (npc), li, mcon into the bus
-            cy_l = min(s_bus.center().y, dummy_pc_top - con // 2)
-            cy_m = s_bus.center().y
-            xc = x + l_nm // 2
-            pad = max(l_nm, con + 2 * poly_enc_one)
-            pen.box("poly.drawing", xc - pad // 2, cy_l - half_pc, xc + pad // 2, cy_l + half_pc)
-            pen.box("poly.drawing", x, cy_l, x + l_nm, wf + ext)
-            contacts.append(pen.box("licon1.drawing", xc - con // 2, cy_l - con // 2, xc + con // 2, cy_l + con // 2))
-            li = db.Box(xc - con // 2 - li_enc, min(cy_l, cy_m) - con // 2, xc + con // 2 + li_enc, max(cy_l, cy_m) + con // 2)
-            if li_y1 - li.top < _nm("li.space"):
-                raise SitlatchError(f"{flavour} row: a dummy's gate contact comes within li space of the strips")
-            pen.box("li1.drawing", li.left, li.bottom, li.right, li.top)
-            pen.box("mcon.drawing", xc - mcon // 2, cy_m - mcon // 2, xc + mcon // 2, cy_m + mcon // 2)
-            continue
-        y = g_bar_y[levels[net]]
-        pen.box("poly.drawing", x, y, x + l_nm, wf + ext)
-    for level in (1, 2):
-        nets = sorted(n for n in gate_nets if levels[n] == level)
-        for net in nets:
-            idx = [i for i, n in enumerate(gate_net) if n == net]
-            # runs: neighbouring fingers of this net with no other device's finger between, so that no poly bar
-            # of one level lies over (or under) another's: the levels are closer than two poly bars and a space
-            runs, run = [], [idx[0]]
-            for a, b in zip(idx, idx[1:]):
-                between = [gate_net[k] for k in range(a + 1, b)]
-                if any(n != source for n in between):
-                    runs.append(run)
-                    run = [b]
-                else:
-                    run.append(b)
-            runs.append(run)
-            y = g_bar_y[level]
-            cut_x = []
-            for run in runs:
-                bx1, bx2 = gate_x[run[0]], gate_x[run[-1]] + l_nm
-                pad = max(0, _grid_up((con + 2 * poly_enc_one - (bx2 - bx1)) / 2))
-                if pad and sd_in - pad < _nm("poly.space") and len(gate_x) > 1:
-                    raise SitlatchError(f"{flavour} row: l = {l} um needs a poly pad that comes within poly space "
-                                        f"of the next finger; a row of separately contacted gates needs l >= "
-                                        f"{(con + 2 * poly_enc_one) / 1000} um")
-                bx1, bx2 = bx1 - pad, bx2 + pad
-                pen.box("poly.drawing", bx1, y - half_pc, bx2, y + half_pc)
-                for cx in _fit(bx1 + poly_enc_one, bx2 - poly_enc_one, con, con_space):
-                    contacts.append(pen.box("licon1.drawing", cx, y - con // 2, cx + con, y + con // 2))
-                    cut_x.append(cx)
-            x1 = min(gate_x[r[0]] for r in runs)
-            x2 = max(gate_x[r[-1]] + l_nm for r in runs)
-            li_x1, li_x2 = min(cut_x) - li_enc, max(cut_x) + con + li_enc
-            pen.box("li1.drawing", li_x1, y - con // 2, li_x2, y + con // 2)
-            pen.cuts("mcon.drawing", _fit(li_x1 + m1_enc_one, li_x2 - m1_enc_one, mcon, mcon_space), [y - mcon // 2], mcon)
-            if net in full:
-                x1, x2 = min(x1, row_x1), max(x2, row_x2)
-            bar = pen.box("met1.drawing", min(li_x1, x1), y - BUS_NM // 2, max(li_x2, x2), y + BUS_NM // 2)
-            for other_net, boxes in terminals.items():
-                if other_net in gate_nets and levels[other_net] == level and boxes[0].enlarged(m1_space, 0).overlaps(bar):
-                    raise SitlatchError(f"{flavour} row: gate bars of {other_net} and {net} overlap on level {level}")
-            terminals[net] = [bar]
-    if contacts:  # one npc over every poly contact (the levels are closer than npc's space)
-        box = db.Box()
-        for c in contacts:
-            box += c
-        npc = _grow(box, _nm("licon.npc_enc"))
+    gates, contacts = _gate_fingers(pen, spec, fingers, strips, bars)
+    _gate_bars(pen, spec, l, fingers, bars, terminals, contacts)
+    if contacts:  # one npc over every poly contact: the levels are closer than npc's space
+        npc = _grow(_bounds(contacts), _nm("licon.npc_enc"))
         pen.box("npc.drawing", npc.left, npc.bottom, npc.right, npc.top)
+    _implants(pen, flavour, _bounds(fingers.diffs))
 
-    # Implants, threshold adjust, well: one box over all the row's diffusions.
-    every = db.Box()
-    for d in diffs:
-        every += d
-    imp = _grow(every, _nm("implant.diff_enc"))
-    pen.box("psdm.drawing" if fl.is_p else "nsdm.drawing", imp.left, imp.bottom, imp.right, imp.top)
-    if fl.implant:
-        vt = _grow(every, _nm(f"{fl.implant}.gate_enc"))
-        pen.box(f"{fl.implant}.drawing", vt.left, vt.bottom, vt.right, vt.top)
-    if fl.is_p:
-        well = _grow(every, _nm("nwell.pdiff_enc")) + pen.cell.bbox()
-        pen.box("nwell.drawing", well.left, well.bottom, well.right, well.top)
-
-    flip = db.Trans(db.Trans.M0, db.Vector(0, wf)) if gate_side == "top" else db.Trans()
-    if gate_side == "top":
-        pen.cell.transform(flip)
+    flip = _flip(pen, gate_side, spec.wf)
     return Row(
         cell=pen.cell,
         terminals={k: [_um(flip * b) for b in v] for k, v in terminals.items()},
         bbox=pen.cell.dbbox(),
         flavour=flavour,
-        w=wf / 1000,
-        l=l_nm / 1000,
+        w=spec.wf / 1000,
+        l=spec.l_nm / 1000,
         gate_side=gate_side,
-        gates=tuple((net, _um(flip * b)) for net, b in gates_out),
-        diffs=tuple(_um(flip * d) for d in diffs),
+        gates=tuple((net, _um(flip * b)) for net, b in gates),
+        diffs=tuple(_um(flip * d) for d in fingers.diffs),
         keepout_m2=tuple(_um(flip * k) for k in keepout),
         levels=dict(levels),
-        d_level_y={k: (flip * db.Point(0, y)).y / 1000 for k, y in d_bar_y.items()},
+        d_level_y={k: (flip * db.Point(0, y)).y / 1000 for k, y in bars.drain_y.items()},
     )
 
 

@@ -1,37 +1,3 @@
-"""Matched placement of layout v2: the common-centroid ABBA row of an input pair, a dummy at each end, in a
-tap ring. sitlatch.layout.blocks places the group at the block's axis; the rest of the block is mirrored about
-that axis as before (the latch among it).
-
-An input pair A:B (A = the pair's left device in sitlatch.layout.blocks.ROWS, B its image) of nf fingers each
-is drawn on one row of fingers (sitlatch.layout.devices.mos_row), A at both ends and B in the middle, one
-dummy finger at each end on the pair's common source. The row's geometry is its own mirror image; where the
-fingers of one device cannot share a diffusion with the next (an odd run ends on a drain), the diffusion
-breaks. Reading the gates from the left:
-
-    nf even, nf/2 even   D A..A B..B B..B A..A D           one diffusion
-    nf even, nf/2 odd    D A..A | B..B B..B | A..A D         nf=10: D A5 | B10 | A5 D
-    nf odd,  k=(nf-1)/2  D A..A B..B | A B | B..B A..A D   k even
-                         D A..A | B..B | A B | B..B | A..A D   k odd (nf=7: D A3 | B3 | A B | B3 | A3 D)
-
-An even count puts each device's centroid exactly on the row's centre. An odd one cannot be split evenly
-about the centre; its odd finger of each device stands next to the centre, A on the left and B on the right,
-one finger pitch apart, so the two centroids lie pitch/nf apart, the least that one row allows. A sizing with
-even finger counts removes the difference.
-
-Bars (sitlatch.layout.devices.mos_row): B's gate and drain on the levels next to the diffusion, A's beyond,
-the drains changing levels at the centre (a met1 jog of A's, a met2 bridge of B's over it) where the strips
-leave room: both drain bars then run the whole row, each on the far level over one half and the near level
-over the other, A's strips rising over B's near bar on met2 jumpers on the left half and B's over A's on the
-right, so that the two drains are drawn alike (in the first try, with A's bar far and B's near, the wiring
-outside the group loaded gn 13% more than gp);
-the source's bus next to the diffusion on the gate side. The gate bars run the whole row (A's fingers pass
-under B's bar in poly), so that the gate columns may stand clear of the crossovers at the axis; the drain
-bars run over their own strips, or, where that leaves a column no place (short runs), the whole row, A's
-drain strips then rising over B's bar on met2 jumpers. The block connects the group like a mirror pair: A's
-columns on the left half land on A's bars, B's columns at the mirrored x on B's, so the wiring outside the
-group stays mirror-symmetric with A and B exchanged.
-"""
-
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -49,7 +15,16 @@ RING_SPACE = kit.rule("diff.space")  # ring's tap to the row's diffusion, um (di
 
 def plan(nf: int) -> list[tuple[list[str], str]]:
     """The row's diffusions left to right: (gate roles, role of the first strip), roles "A", "B", "D" (a dummy)
-    for gates and "S", "dA", "dB" for strips."""
+    for gates and "S", "dA", "dB" for strips. A stands at both ends and B in the middle, and the diffusion breaks
+    where an odd run of one device ends on a drain:
+
+        nf even, nf/2 even   D A..A B..B B..B A..A D
+        nf even, nf/2 odd    D A..A | B..B B..B | A..A D
+        nf odd, k even       D A..A B..B | A B | B..B A..A D          k = (nf - 1)/2
+        nf odd, k odd        D A..A | B..B | A B | B..B | A..A D
+
+    An odd count cannot be split evenly about the centre. Its odd finger of each device stands next to the
+    centre, A on the left, so the two centroids lie one gate pitch over nf apart."""
     if not isinstance(nf, int) or nf < 1:
         raise SitlatchError(f"ABBA row: nf = {nf!r}; a whole number of fingers, at least 1")
     if nf % 2 == 0:
@@ -93,10 +68,10 @@ class Group:
 
 def abba(layout: db.Layout, a: Device, b: Device, kind: str, name: str, full_drain: bool = False,
          pad: float = 0.0, cross: bool = True) -> Group:
-    """The ABBA row of the pair a:b (equal flavour, size and source; a's nets other than b's); with
-    full_drain, the drain bars along the whole row; pad um of room between the row and the ring at each end,
-    the whole-row bars running over it (for the columns of a short row); with cross, the two drain bars change
-    levels at the row's centre (refused where a strip stands there)."""
+    """The ABBA row of the pair a:b (equal flavour, size and source; a's nets other than b's), B's gate and drain
+    bars next to the diffusion and A's beyond. The gate bars run the whole row, and with full_drain the drain bars
+    do too. The row leaves pad um of room at each end, inside the ring, for the columns of a short row. With cross, the two drain bars change levels at the row's centre, so that both drains are drawn alike. Where
+    a strip stands in the way of the crossing, the drains are layered instead, with A's bar the far one."""
     if (a.flavour, a.w, a.l, a.nf) != (b.flavour, b.w, b.l, b.nf):
         raise SitlatchError(f"{a.name}|{b.name}: an ABBA pair needs equal flavour and size")
     if a.s != b.s or a.b != b.b:

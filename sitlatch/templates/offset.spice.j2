@@ -1,48 +1,16 @@
-** offset bench. One mismatch sample a run, noise-free:
-** signoff sets the seed, and the sample holds across alterparam and reset.
-** vd = v(inp) - v(inn), applied as vcm + vd/2 and vcm - vd/2 (Vinp, Vinn: vd0 + k dvd in cycle k + 1,
-** k >= 0, changed while clk is low). A decision is the sign of v(outp) - v(outn) at the end of an
-** evaluation phase, {{ '%g' % read_ns }} ns after clk rises: outp above outn reads 1, else 0.
-** 1. Bisection over all that the bench can apply at this vcm, vd from -vd_max to +vd_max with
-**    vd_max = 2 min(vcm, vdd - vcm) (both inputs within the rails): lo reads 0, hi reads 1, each step
-**    one transient at vd = (lo + hi)/2 (alterparam, reset) of {{ bisect_cycles }} cycle{{ 's' if bisect_cycles > 1 }} from the DC reset state,
-**    read at the end of {{ 'its' if bisect_cycles == 1 else 'the last' }} evaluation phase; until hi - lo < {{ '%g' % bisect_mV }} mV.
-** 2. Two ramps around c = (lo + hi)/2, each one transient: up from c - {{ '%g' % ramp_mV }} mV to c + {{ '%g' % ramp_mV }} mV and down from
-**    c + {{ '%g' % ramp_mV }} mV to c - {{ '%g' % ramp_mV }} mV in {{ '%g' % step_mV }} mV steps, one decision a cycle ({{ n }} decisions), after
-**    one warm-up cycle at the ramp's first input.
-** 3. Slides, for a comparator whose crossing in continuous clocking lies away from c (a large offset
-**    with a memory of its last decision). A ramp whose decisions all read its far side (the crossing
-**    lies before its first input) is run again with its first input moved back by {{ n - 1 }} steps ({{ '%g' % ((n - 1) * step_mV) }} mV).
-**    One whose decisions all read its starting side (the crossing lies past its last input) is run
-**    again with its first input moved forward by {{ n - 1 }} steps. At most {{ slides }} slides a ramp, which then reaches
-**    c +- {{ '%g' % (ramp_mV + slides * (n - 1) * step_mV) }} mV. A ramp with mixed decisions is not slid, because a slide could carry it onto
-**    one edge of an alternating stretch wider than the ramp, and that edge would read as the crossing.
-**    A slid ramp whose decisions are mixed but do not run from its starting side to the other (an
-**    alternating stretch across its end) is run again centred on its first change of decision; this
-**    counts as a slide too.
-** 4. Crossing of a ramp (its transition level, counted as in a code-density test), from its last run:
-**    its first input + (n_before - 1/2) x its step, n_before the count of its decisions on the side
-**    where it starts (0 for up, 1 for down). For a monotonic ramp it is the middle of the step where
-**    the decision changes; where decisions alternate (a comparator that remembers its last decision)
-**    it is the middle of the alternating stretch. The crossing lies inside the ramp's range only when
-**    the ramp's first decision reads its starting side and its last the other: otherwise (all one way
-**    after the last slide, or an alternating stretch that runs past an end) no vos_mV is printed, and
-**    the run is void.
-**    vos_mV = 1000 x the mean of the up and down crossings: positive when inp must exceed inn.
-** Time step: at most {{ tmax[:-1] }} ps, ngspice's error control tightened (trtol 1 for its default 7): within
-** 0.04 mV of 2 ps steps on the extracted first cut (sitlatch.xschem, OFFSET_TMAX). The KLU solver:
-** the same decisions as ngspice's default (Sparse 1.3) in a third of the time on an extracted netlist.
-** Also printed, once a run: bisect_mV (c), up_mV and down_mV (the crossings), flips_up and
-** flips_down (changes of decision along each ramp's last run: 1 when it is monotonic, {{ n - 1 }} when every
-** decision alternates), slides_up and slides_down (the slides each ramp took), decisions (every
-** decision simulated, {{ n }} a ramp run).
-.param vdd=1.8 vcm=0.9
+** offset bench
+** one mismatch sample a run, noise-free, held across alterparam and reset
+** vd = v(inp) - v(inn) is applied as vcm + vd/2 and vcm - vd/2, vd0 + k dvd in cycle k + 1
+** a decision reads 1 when outp is above outn {{ '%g' % read_ns }} ns after clk rises
+.param vdd={{ '%g' % vdd }} vcm={{ '%g' % vcm }}
 .param vd0=0 dvd=0
 .csparam vd_max='2*min(vcm, vdd-vcm)'
+** trtol 1 for the default 7, so that a {{ tmax[:-1] }} ps largest step reads the crossing as 2 ps steps do
 .option noinit trtol=1 klu
 Bdec dec 0 V = v(outp)-v(outn)
 .control
 save v(dec)
+* bisection over the whole range, one step a transient of {{ bisect_cycles }} cycle{{ 's' if bisect_cycles > 1 }} from the reset state
 let lo = -vd_max
 let hi = vd_max
 let decisions = 0
@@ -67,7 +35,7 @@ let c = (lo + hi)/2
 let bisect_mV = 1000*c
 print bisect_mV
 {% for ramp, sign, first in (('up', -1, 0), ('down', 1, 1)) %}
-* the {{ ramp }} ramp
+* the {{ ramp }} ramp, {{ n }} decisions of {{ '%g' % step_mV }} mV after a warm-up cycle
 let start = c {{ '-' if sign < 0 else '+' }} {{ '%g' % ramp_mV }}m
 let step = {{ '' if sign < 0 else '-' }}{{ '%g' % step_mV }}m
 let slides_{{ ramp }} = 0
@@ -88,6 +56,7 @@ while again
   let before = {{ '%d - mean(dk)*%d' % (n, n) if first == 0 else 'mean(dk)*%d' % n }}
   let flips = mean(abs(dk[1,{{ n - 1 }}] - dk[0,{{ n - 2 }}]))*{{ n - 1 }}
   let ok = (dk[0] eq {{ first }}) & (dk[{{ n - 1 }}] eq {{ 1 - first }})
+* the crossing is the middle of the step that changes, or of an alternating stretch
   let x = start + (before - 0.5)*step
   let change = 0
   let j = {{ n - 1 }}
@@ -110,6 +79,10 @@ while again
   let {{ ramp }}_mV = 1000*($x_{{ ramp }})
   let flips_{{ ramp }} = $flips_{{ ramp }}
   let decisions = decisions + {{ n }}
+* a ramp that reads all one way slides by {{ n - 1 }} steps toward its crossing. A ramp with mixed
+* decisions is not slid, because a slide could carry it onto one edge of an alternating stretch wider
+* than the ramp. A slid ramp whose decisions do not run from its starting side to the other is
+* centred on its first change of decision.
   let again = 0
   if slides_{{ ramp }} lt {{ slides }}
     if before eq {{ n }}
@@ -131,6 +104,7 @@ while again
 end
 {%- endfor %}
 print decisions flips_up flips_down slides_up slides_down
+* vos_mV is positive when inp must exceed inn
 if up_ok & down_ok
   let vos_mV = (up_mV + down_mV)/2
   print up_mV down_mV

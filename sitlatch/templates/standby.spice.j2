@@ -1,11 +1,7 @@
-** standby bench: four copies of the block, each on its own metered supply (Vdd1 to Vdd4) and clock.
-** Copies 1 and 2 decide at +1 mV, 3 and 4 at -1 mV; 1 and 3 stop with clk low, 2 and 4 with clk high.
-** A transient of {{ decisions }} decisions and the stop reaches the four states; each is then read by .op held
-** by .nodeset at that copy's own final voltages. A bare .op of the clk-high state would sit on the
-** latch's metastable point, and settling it by transient takes thousands of cycles.
-** A run whose .op leaves a stopped state (a clk-high copy undecided or flipped, a clk-low copy not
-** reset) prints no idd_nA and is void.
-.param vdd=1.8 vcm=0.9
+** standby bench
+** copies 1 and 2 decide at +{{ '%g' % overdrive_mV }} mV, 3 and 4 at -{{ '%g' % overdrive_mV }} mV
+** copies 1 and 3 stop with clk low, 2 and 4 with clk high
+.param vdd={{ '%g' % vdd }} vcm={{ '%g' % vcm }}
 .param ckop=0
 .csparam vhalf='vdd/2' vquarter='vdd/4'
 {% for node in nodes -%}
@@ -16,6 +12,8 @@
 .control
 save {% for node in nodes %}v({{ node }}) {% endfor %}
 tran {{ tstep }} {{ stop_ns }}n 0 {{ tstep }}
+* each stopped state is read by .op, held by .nodeset at its copy's last voltages of the transient. A
+* bare .op of the clk-high state would sit on the latch's metastable point.
 let last = length(time) - 1
 {% for node in nodes -%}
 let ns = v({{ node }})[last]

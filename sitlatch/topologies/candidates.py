@@ -1,9 +1,8 @@
 """Candidate input stages of the dtdc, written as schematic subcircuits and spot-checked in ngspice.
 
-Part of the input-stage study (architecture section 9, issue 6). The equations predict; this module
-simulates the same candidates on schematic netlists (no layout, no extraction), so that the study
-table has a simulated figure beside each predicted one. Extraction roughly doubled the first cut's
-delay (designs/dtdc/README.md, results), so a schematic figure here is a lower bound, not a row met.
+The equations predict, and this module simulates the same candidates on schematic netlists, so that
+the study table has a simulated figure beside each predicted one. Extraction roughly doubled the
+first cut's delay, so a schematic figure here is a lower bound, not a row met.
 
 Every candidate is `.subckt dtdc clk inp inn outp outn vdd vss`: outp and outn both low while clk
 is low, and the winner rising to vdd while clk is high (outp when inp > inn), as the benches expect.
@@ -67,7 +66,7 @@ standby limit of 100 nA. No standby bench was run here; this is the device figur
 ## Hand calculation of the new parts (defaults)
 
 Device points from `device_points()` (python -m sitlatch.topologies.candidates --points), ngspice
-45, run 2026-12-24 during this work. Each device alone, source at its tail's estimated voltage:
+45, each device alone, its source at its tail's estimated voltage:
 
 | device | bias | tt 27 C | ss -40 C | ff 125 C |
 |---|---|---|---|---|
@@ -124,26 +123,14 @@ What they say, and the defaults taken (estimates, not measurements):
 
 ## Benches
 
-Written here in plain ngspice, the project's method exactly (sitlatch/templates/delay.spice.j2 and
-energy.spice.j2, as sitlatch.xschem renders them, and the sources and drivers of
-sitlatch.xschem.bench_elements): clk from an ideal pulse through two kit-device inverters, 20 fF on
-each output, counts of cycles (200 MS/s). Delay: two warm-up decisions, then +1 mV and -1 mV; clock
-edge crossing vdd/2 to the last moment after which the winner stays above vdd/2 and the loser
-below; the worse of the two. Energy: vdd-pin energy plus the clock-pin energy (metered clock
-inverter less an identical unloaded one) over 8 decisions at +-1 mV alternating.
-
-A run with no decision is reported as no decision (None), never as a number: the delay deck's
-measure fails when an output never settles on its side, and that failure is read from the log
-and then confirmed on the waveform (outp, outn against vdd/2 at the end of each evaluation phase).
-The alternating benches cannot tell a comparator that decides by its input from one that reverses
-its last decision, so each point also runs a follow check: the delay bench's circuit with +1, +1,
--1, -1, +1 mV and no measures, each cycle read at the end of its evaluation phase. Every candidate
-first passes `direction_check` at tt, vcm 0.9 V (every cycle of the delay bench and of the follow
-check ends the right way); a candidate that fails it has a bug and gives no figures. At a corner
-where a candidate decides the wrong way (a measured cycle of the delay bench or any cycle of the
-follow check), the point is reported as 'wrong decision', not a delay: seen where an input pair
-is nearly off (the input's gate-drain coupling then outweighs its transconductance) and where the
-latch's kick turns a stalled preamp (p with pfet_01v8 switches, below).
+The decks are the project's delay and energy benches in plain ngspice around the candidate's
+subcircuit. A run with no decision is reported as no decision (None), never as a number. The
+alternating benches cannot tell a comparator that decides by its input from one that reverses its
+last decision, so each point also runs a follow check (+1, +1, -1, -1, +1 mV, read at the end of each
+evaluation phase). A point where a measured cycle or any cycle of the follow check ends the wrong
+way is reported as 'wrong decision'. This was seen where an input pair is nearly off (the input's
+gate-drain coupling then outweighs its transconductance) and where the latch's kick turns a stalled
+preamp.
 
 c's polarity was checked by simulation: with M1p/M2p's gates swapped, c decides every cycle the
 wrong way at ss -40 C, vcm 0.6 V, where only its PMOS preamp acts (tests/test_candidates.py).
@@ -170,7 +157,7 @@ from typing import Any
 
 import numpy as np
 
-from sitlatch import SitlatchError, kit, ngspice, xschem
+from sitlatch import SitlatchError, conditions, kit, ngspice, xschem
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "dtdc.limits.toml"
@@ -179,14 +166,14 @@ STUDY = ROOT / "designs" / "dtdc" / "study"
 
 CANDIDATES = ("n", "p", "c")
 PORTS = ("clk", "inp", "inn", "outp", "outn", "vdd", "vss")
-MAX_RUNS = 4  # ngspice runs at once (the lead simulates too)
+MAX_RUNS = 4  # ngspice runs at once
 TIMEOUT_S = 900.0  # hang guard of one run
 
-# One instance line as xschem netlists a kit MOS (build/dtdc/dtdc.spice): the drain and source
-# areas and perimeters follow W and nf, so the junction capacitance is the schematic netlist's.
-_GEOMETRY = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
-             "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
-             "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
+# drain and source areas and perimeters as xschem netlists a kit MOS, so that the junction
+# capacitance is the schematic netlist's
+GEOMETRY = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
+            "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
+            "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
 
 Sizes = dict[str, dict[str, Any]]  # device group -> {"flavour", "w" (total, um), "l" (um), "nf"}
 
@@ -220,12 +207,12 @@ def _one(name: str, pol: str, dgs: str, role: str) -> list[Slot]:
     return [Slot(name, name, pol, d, g, s, "vss" if pol == "n" else "vdd", role)]
 
 
-# ---------------------------------------------------------------- topologies
+# topologies
 
 _N_PREAMP = [
     *_one("MT1", "n", "tail clk vss", "preamp tail, on while clk is high"),
     *_pair(("M1", "M2"), "n", "xn inn tail", "xp inp tail", "input pair: M1 (inn) discharges fn, M2 (inp) fp"),
-    *_pair(("MS1", "MS2"), "n", "fn fp xn", "fp fn xp", "switch pair above the input pair (review R1)"),
+    *_pair(("MS1", "MS2"), "n", "fn fp xn", "fp fn xp", "switch pair above the input pair"),
     *_pair(("MP1", "MP2"), "p", "fn clk vdd", "fp clk vdd", "reset of fn, fp to vdd while clk is low"),
     *_pair(("MC1", "MC2"), "p", "fn fp vdd", "fp fn vdd", "control pair: pulls the losing node back to vdd"),
 ]
@@ -279,7 +266,7 @@ def _s(flavour: str, w: float, l: float, nf: int = 1) -> dict[str, Any]:
     return {"flavour": flavour, "w": w, "l": l, "nf": nf}
 
 
-# The first cut's sizes (designs/dtdc/design.toml).
+# the first cut's sizes
 _FIRST_CUT: Sizes = {
     "MT1": _s("nfet_01v8", 8, 0.15, 4),
     "M1/M2": _s("nfet_01v8_lvt", 8, 0.5, 4),
@@ -294,7 +281,7 @@ _FIRST_CUT: Sizes = {
     "MIP": _s("pfet_01v8", 2, 0.25),
     "MIN": _s("nfet_01v8", 1, 0.15),
 }
-# New parts, from the hand calculation in the module docstring.
+# new parts, from the hand calculation above
 _DEFAULTS: dict[str, Sizes] = {
     "n": _FIRST_CUT,
     "p": {
@@ -323,7 +310,7 @@ _DEFAULTS: dict[str, Sizes] = {
         "MH1/MH2": _s("nfet_01v8", 1, 0.15),
     },
 }
-# The latch's PMOS that a preamp node or the other output drives (the latch PMOS flavour option).
+# the latch PMOS that a preamp node or the other output drives
 LATCH_PMOS = {"n": ("MRP1/MRP2", "MLP1/MLP2"), "c": ("MRP1/MRP2", "MLP1/MLP2"), "p": ("MLP1/MLP2", "MRP1/MRP2")}
 INPUT_FLAVOURS = {"n": ("nfet_01v8_lvt", "nfet_01v8"), "c": ("nfet_01v8_lvt", "nfet_01v8"),
                   "p": ("pfet_01v8_lvt", "pfet_01v8")}
@@ -417,7 +404,7 @@ def subckt(candidate: str, sizes: Sizes) -> str:
         size = sizes[slot.group]
         model = kit.flavour(size["flavour"]).model
         lines.append(f"X{slot.name} {slot.d} {slot.g} {slot.s} {slot.b} {model} "
-                     f"L={float(size['l']):g} W={float(size['w']):g} nf={size['nf']} {_GEOMETRY}")
+                     f"L={float(size['l']):g} W={float(size['w']):g} nf={size['nf']} {GEOMETRY}")
     lines.append(".ends")
     text = "\n".join(lines) + "\n"
     _check_nets(candidate, text)
@@ -483,7 +470,7 @@ def summary(sizes: Sizes) -> str:
     return "; ".join(f"{g} {s['flavour']} {float(s['w']):g}/{float(s['l']):g}x{s['nf']}" for g, s in sizes.items())
 
 
-# ---------------------------------------------------------------- corners and benches
+# corners and benches
 
 @dataclass(frozen=True)
 class Corner:
@@ -517,7 +504,7 @@ def corner(name: str, path: Path = LIMITS) -> Corner:
 
 
 def _mos_line(name: str, d: str, g: str, s: str, b: str, flavour: str, w: float, l: float) -> str:
-    return f"X{name} {d} {g} {s} {b} {kit.flavour(flavour).model} L={l:g} W={w:g} nf=1 {_GEOMETRY}"
+    return f"X{name} {d} {g} {s} {b} {kit.flavour(flavour).model} L={l:g} W={w:g} nf=1 {GEOMETRY}"
 
 
 def _inverter(suffix: str, inp: str, out: str, supply: str, wp: float, wn: float) -> list[str]:
@@ -526,22 +513,14 @@ def _inverter(suffix: str, inp: str, out: str, supply: str, wp: float, wn: float
             _mos_line(f"MND{suffix}", out, inp, "vss", "vss", "nfet_01v8", wn, 0.15)]
 
 
-def _driver(ideal: str, clk: str, supply: str, first: str) -> list[str]:
+def driver(ideal: str, clk: str, supply: str, first: str) -> list[str]:
     """xschem._Bench.driver: an ideal pulse into two kit-device inverters."""
     return _inverter("1", ideal, "ck1", first, 2, 1) + _inverter("2", "ck1", clk, supply, 4, 2)
 
 
-def _measures(bench: str, vdd: float, vcm: float) -> str:
-    """The project's measures for a bench, with the corner's vdd and the vcm of this run."""
-    text = xschem.measures(bench)
-    line = ".param vdd=1.8 vcm=0.9"
-    if text.count(line) != 1:
-        raise SitlatchError(f"{bench}.spice.j2: expected one line '{line}' to set vdd and vcm; the template changed")
-    return text.replace(line, f".param vdd={vdd:g} vcm={vcm:g}")
-
-
-def _dut() -> list[str]:
-    return ["xdut clk inp inn outp outn vdd vss dtdc", "Cp outp vss 20f m=1", "Cn outn vss 20f m=1"]
+def dut_lines(cond: conditions.Conditions) -> list[str]:
+    load = xschem.spice_number(cond.load_f)
+    return ["xdut clk inp inn outp outn vdd vss dtdc", f"Cp outp vss {load} m=1", f"Cn outn vss {load} m=1"]
 
 
 def delay_deck(candidate: str, sizes: Sizes, corner_name: str, vcm: float) -> str:
@@ -552,16 +531,18 @@ def delay_deck(candidate: str, sizes: Sizes, corner_name: str, vcm: float) -> st
 def delay_deck_around(dut: str, title: str, corner_name: str, vcm: float) -> str:
     """The delay bench around the block's subcircuit text dut."""
     c = corner(corner_name)
-    per = xschem.PERIOD_NS
+    cond = conditions.for_run("dtdc")
+    per = cond.period_ns
+    step = cond.delay.overdrive_v
     changes = [per * k + 0.75 * per for k in range(3)]
     lines = [f"* {title}: delay bench, {c.name} ({c.process}, {c.temp:g} C), vcm {vcm:g} V",
              ngspice.header(c.process, c.temp).rstrip(),
              "Vdd vdd 0 vdd", "Vss vss 0 0",
-             f"Vck ck0 0 {xschem._clock()}",
-             f"Vinp inp 0 {xschem._pwl_alternating(+1, 1e-3, changes, +1)}",
-             f"Vinn inn 0 {xschem._pwl_alternating(+1, 1e-3, changes, -1)}",
-             *_driver("ck0", "clk", "vdd", "vdd"), *_dut(),
-             _measures("delay", c.vdd, vcm), dut, ".end"]
+             f"Vck ck0 0 {xschem.clock(per)}",
+             f"Vinp inp 0 {xschem.pwl_alternating(+1, step, changes, +1)}",
+             f"Vinn inn 0 {xschem.pwl_alternating(+1, step, changes, -1)}",
+             *driver("ck0", "clk", "vdd", "vdd"), *dut_lines(cond),
+             xschem.measures("delay", cond=cond, vdd=c.vdd, vcm=vcm), dut, ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -573,25 +554,27 @@ def energy_deck(candidate: str, sizes: Sizes, corner_name: str, vcm: float) -> s
 def energy_deck_around(dut: str, title: str, corner_name: str, vcm: float) -> str:
     """The energy bench around the block's subcircuit text dut."""
     c = corner(corner_name)
+    cond = conditions.for_run("dtdc")
+    per = cond.period_ns
+    step = cond.energy.overdrive_v
     lines = [f"* {title}: energy bench, {c.name} ({c.process}, {c.temp:g} C), vcm {vcm:g} V",
              ngspice.header(c.process, c.temp).rstrip(),
              "Vdd vdd 0 vdd", "Vss vss 0 0", "Vaux vaux 0 vdd", "Vclk vclk 0 vdd", "Vref vref 0 vdd",
-             f"Vck ck0 0 {xschem._clock()}",
-             f"Vinp inp 0 {xschem._pulse_alternating(+1, 1e-3)}",
-             f"Vinn inn 0 {xschem._pulse_alternating(-1, 1e-3)}",
-             *_driver("ck0", "clk", "vclk", "vaux"), *_inverter("3", "ck1", "ckref", "vref", 4, 2), *_dut(),
-             _measures("energy", c.vdd, vcm), dut, ".end"]
+             f"Vck ck0 0 {xschem.clock(per)}",
+             f"Vinp inp 0 {xschem.pulse_alternating(+1, step, per)}",
+             f"Vinn inn 0 {xschem.pulse_alternating(-1, step, per)}",
+             *driver("ck0", "clk", "vclk", "vaux"), *_inverter("3", "ck1", "ckref", "vref", 4, 2), *dut_lines(cond),
+             xschem.measures("energy", cond=cond, vdd=c.vdd, vcm=vcm), dut, ".end"]
     return "\n".join(lines) + "\n"
 
 
-# A run that tells a comparator that decides by its input from one that repeats or reverses its last
-# decision, which the alternating benches cannot: +1, +1, -1, -1, +1 mV, changed while clk is low.
+# the follow check's inputs in mV, which tell a comparator that decides by its input from one that
+# repeats or reverses its last decision
 FOLLOW_SIGNS = (+1, +1, -1, -1, +1)
 
 
-def _pwl_pattern(signs: tuple[int, ...], step_v: float, node_sign: int) -> str:
+def _pwl_pattern(signs: tuple[int, ...], step_v: float, node_sign: int, per: float) -> str:
     """vcm +- step/2 with the sign of each cycle, changed at 0.75 of the period before it (clk low)."""
-    per = xschem.PERIOD_NS
 
     def level(sign: int) -> str:
         return f"'vcm{'+' if sign * node_sign > 0 else '-'}{step_v / 2:g}'"
@@ -611,23 +594,26 @@ def follow_deck(candidate: str, sizes: Sizes, corner_name: str, vcm: float) -> s
 def follow_deck_around(dut: str, title: str, corner_name: str, vcm: float) -> str:
     """The follow check around the block's subcircuit text dut."""
     c = corner(corner_name)
+    cond = conditions.for_run("dtdc")
+    per = cond.period_ns
+    step = cond.delay.overdrive_v
     lines = [f"* {title}: follow check, {c.name} ({c.process}, {c.temp:g} C), vcm {vcm:g} V",
              ngspice.header(c.process, c.temp).rstrip(),
              "Vdd vdd 0 vdd", "Vss vss 0 0",
-             f"Vck ck0 0 {xschem._clock()}",
-             f"Vinp inp 0 {_pwl_pattern(FOLLOW_SIGNS, 1e-3, +1)}",
-             f"Vinn inn 0 {_pwl_pattern(FOLLOW_SIGNS, 1e-3, -1)}",
-             *_driver("ck0", "clk", "vdd", "vdd"), *_dut(),
+             f"Vck ck0 0 {xschem.clock(per)}",
+             f"Vinp inp 0 {_pwl_pattern(FOLLOW_SIGNS, step, +1, per)}",
+             f"Vinn inn 0 {_pwl_pattern(FOLLOW_SIGNS, step, -1, per)}",
+             *driver("ck0", "clk", "vdd", "vdd"), *dut_lines(cond),
              f".param vdd={c.vdd:g} vcm={vcm:g}",
-             f".tran 2p {len(FOLLOW_SIGNS) * xschem.PERIOD_NS:g}n",
+             f".tran 2p {len(FOLLOW_SIGNS) * per:g}n",
              dut, ".end"]
     return "\n".join(lines) + "\n"
 
 
-# ---------------------------------------------------------------- running
+# running
 
 _SLOTS = threading.BoundedSemaphore(MAX_RUNS)
-_DELAY_VOID = re.compile(r"measure '(tdec3|tdec4)' failed")
+DELAY_VOID = re.compile(r"measure '(tdec3|tdec4)' failed")
 
 
 def _run(deck: str, workdir: Path, name: str) -> ngspice.Result:
@@ -649,9 +635,10 @@ def decisions(waves: ngspice.Named[np.ndarray], vdd: float, ends_ns: list[float]
     return said
 
 
-def _cycle_ends(cycles: int) -> list[float]:
+def cycle_ends(cycles: int) -> list[float]:
     """The last moment of each evaluation phase that the benches read (clk falls at half a period)."""
-    per, half = xschem.PERIOD_NS, xschem.HALF_NS
+    cond = conditions.load("dtdc")
+    per, half = cond.period_ns, cond.half_ns
     return [k * per + half - 0.05 for k in range(cycles)]
 
 
@@ -666,11 +653,11 @@ def delay(candidate: str, sizes: Sizes, corner_name: str, vcm: float, workdir: P
         result = _run(deck, workdir, "delay")
         value: float | None = result.measures["delay_ps"]
     except SitlatchError as exc:
-        if not _DELAY_VOID.search(str(exc)):
+        if not DELAY_VOID.search(str(exc)):
             raise
         void, value = str(exc), None
     waves = ngspice.read_raw(workdir / "delay.raw")
-    said = decisions(waves, c.vdd, _cycle_ends(4))
+    said = decisions(waves, c.vdd, cycle_ends(4))
     want = ["outp", "outn", "outp", "outn"]
     if value is not None and value >= 1e6 - 1:  # the bench's mark of a decision lost before clk falls
         value = None
@@ -691,7 +678,7 @@ def follow(candidate: str, sizes: Sizes, corner_name: str, vcm: float, workdir: 
     """Run the follow check: how each cycle of FOLLOW_SIGNS ended ('outp', 'outn' or 'none')."""
     c = corner(corner_name)
     result = _run(follow_deck(candidate, sizes, corner_name, vcm), workdir, "follow")
-    return decisions(result.raw(), c.vdd, _cycle_ends(len(FOLLOW_SIGNS)))
+    return decisions(result.raw(), c.vdd, cycle_ends(len(FOLLOW_SIGNS)))
 
 
 def _follows(said: list[str]) -> bool:
@@ -703,9 +690,9 @@ def energy(candidate: str, sizes: Sizes, corner_name: str, vcm: float, workdir: 
     """Run the energy bench: energy_fJ, its vdd and clock terms, and how many of its 8 measured decisions
     ended right and wrong."""
     c = corner(corner_name)
-    n = xschem.ENERGY_DECISIONS
+    n = conditions.load("dtdc").energy.decisions
     result = _run(energy_deck(candidate, sizes, corner_name, vcm), workdir, "energy")
-    said = decisions(result.raw(), c.vdd, _cycle_ends(2 + n))[2:]
+    said = decisions(result.raw(), c.vdd, cycle_ends(2 + n))[2:]
     want = ["outp" if k % 2 == 0 else "outn" for k in range(n)]
     right = sum(s == w for s, w in zip(said, want))
     wrong = sum(s not in ("none", w) for s, w in zip(said, want))
@@ -713,12 +700,12 @@ def energy(candidate: str, sizes: Sizes, corner_name: str, vcm: float, workdir: 
             "e_clk_fJ": result.measures["e_clk_fJ"], "energy_right": right, "energy_wrong": wrong}
 
 
-def _vtag(vcm: float) -> str:
+def vtag(vcm: float) -> str:
     return f"{vcm:g}".replace(".", "p")
 
 
 def run_dir(tag: str, corner_name: str, vcm: float, root: Path = RUNS) -> Path:
-    return root / tag / f"{corner_name}_vcm{_vtag(vcm)}"
+    return root / tag / f"{corner_name}_vcm{vtag(vcm)}"
 
 
 def spot_check(candidate: str, sizes: Sizes, corner: str, vcm: float, tag: str | None = None,
@@ -728,7 +715,8 @@ def spot_check(candidate: str, sizes: Sizes, corner: str, vcm: float, tag: str |
     delay_ps is None unless the delay bench decides the right way in both measured cycles and the follow
     check (+1, +1, -1, -1, +1 mV) ends no cycle the wrong way; outcome says why not ('no decision',
     'wrong decision'). Runs in build/study/TAG/CORNER_vcmX/{delay,follow,energy}/."""
-    if not 0 < vcm < 1.8:
+    vdd = conditions.load("dtdc").vdd
+    if not 0 < vcm < vdd:
         raise SitlatchError(f"vcm {vcm:g} V: outside the supply")
     base = run_dir(tag or candidate, corner, vcm, root)
     out = delay(candidate, sizes, corner, vcm, base / "delay")
@@ -740,25 +728,26 @@ def spot_check(candidate: str, sizes: Sizes, corner: str, vcm: float, tag: str |
 
 
 def direction_check(candidate: str, sizes: Sizes, tag: str | None = None, root: Path = RUNS) -> list[str]:
-    """The short runs before any figure is trusted, at tt, vcm 0.9 V: every cycle of the delay bench
-    (+1, -1, +1, -1 mV) and of the follow check (+1, +1, -1, -1, +1 mV) must decide, and the right way.
-    Returns the delay bench's four decisions."""
-    out = delay(candidate, sizes, "tt", 0.9, root / (tag or candidate) / "direction_tt_vcm0p9")
+    """The short runs before any figure is trusted, at tt and the table's vcm: every cycle of the delay
+    bench (+1, -1, +1, -1 mV) and of the follow check (+1, +1, -1, -1, +1 mV) must decide, and the right
+    way. Returns the delay bench's four decisions."""
+    vcm = conditions.load("dtdc").vcm
+    out = delay(candidate, sizes, "tt", vcm, root / (tag or candidate) / f"direction_tt_vcm{vtag(vcm)}")
     if out["delay_cycles"] != ["outp", "outn", "outp", "outn"]:
-        raise SitlatchError(f"candidate {candidate}: direction check at tt, vcm 0.9 V: the cycles at +1, -1, +1, -1 mV "
+        raise SitlatchError(f"candidate {candidate}: direction check at tt, vcm {vcm:g} V: the cycles at +1, -1, +1, -1 mV "
                             f"ended {', '.join(out['delay_cycles'])}, not outp, outn, outp, outn"
                             + (" (the candidate decides the wrong way: a bug)"
                                if any(s not in ("none", w) for s, w in zip(out["delay_cycles"], ["outp", "outn"] * 2)) else ""))
-    said = follow(candidate, sizes, "tt", 0.9, root / (tag or candidate) / "follow_tt_vcm0p9")
+    said = follow(candidate, sizes, "tt", vcm, root / (tag or candidate) / f"follow_tt_vcm{vtag(vcm)}")
     want = ["outp" if k > 0 else "outn" for k in FOLLOW_SIGNS]
     if said != want:
-        raise SitlatchError(f"candidate {candidate}: follow check at tt, vcm 0.9 V: the cycles at "
+        raise SitlatchError(f"candidate {candidate}: follow check at tt, vcm {vcm:g} V: the cycles at "
                             f"{', '.join(f'{k:+d}' for k in FOLLOW_SIGNS)} mV ended {', '.join(said)}, not {', '.join(want)}"
                             + (" (the candidate decides the wrong way: a bug)" if not _follows(said) else ""))
     return out["delay_cycles"]
 
 
-# ---------------------------------------------------------------- the study runs
+# the study runs
 
 SPOTS = [("ss_cold", 0.6), ("ss_cold", 1.2), ("ff_hot", 0.6), ("ff_hot", 1.2), ("tt", 0.9)]
 
@@ -810,6 +799,7 @@ def study(variants: list[Variant], out_csv: Path, spots: list[tuple[str, float]]
     """Direction check of each variant, then its spot checks, at most MAX_RUNS ngspice runs at once;
     write out_csv (atomically) and return the rows. Any failed run fails the whole study."""
     run = _git_run()
+    energy_decisions = conditions.for_run("dtdc").energy.decisions
     with ThreadPoolExecutor(max_workers=MAX_RUNS) as pool:
         checks = {v.tag: pool.submit(direction_check, v.candidate, v.sizes, v.tag) for v in variants}
         for tag, fut in checks.items():
@@ -830,8 +820,8 @@ def study(variants: list[Variant], out_csv: Path, spots: list[tuple[str, float]]
                 "delay_cycles": " ".join(r["delay_cycles"]), "follow_cycles": " ".join(r["follow_cycles"]),
                 "energy_fJ": f"{r['energy_fJ']:.0f}", "e_vdd_fJ": f"{r['e_vdd_fJ']:.0f}",
                 "e_clk_fJ": f"{r['e_clk_fJ']:.0f}",
-                "energy_right": f"{r['energy_right']}/{xschem.ENERGY_DECISIONS}",
-                "energy_wrong": f"{r['energy_wrong']}/{xschem.ENERGY_DECISIONS}",
+                "energy_right": f"{r['energy_right']}/{energy_decisions}",
+                "energy_wrong": f"{r['energy_wrong']}/{energy_decisions}",
                 "run": run})
     if errors or not rows:
         raise SitlatchError("study failed; nothing written:\n  " + ("\n  ".join(errors) or "no variants"))

@@ -1,13 +1,4 @@
-"""Equations of the low-power double-tail dynamic comparator (dtdc) as code.
-
-The topology is the first cut's (designs/dtdc/README.md, "Topology"): a clocked preamp (tail MT1,
-input pair M1/M2, NMOS switch pair MS1/MS2, reset PMOS pair MP1/MP2, control PMOS pair MC1/MC2) whose
-nodes fn and fp fall from vdd while clk is high, and a latch (tail MT2 on clkb, input PMOS pair
-MRP1/MRP2 gated by fn/fp, cross-coupled MLP1/MLP2 and MLN1/MLN2, reset NMOS pair MRN1/MRN2 gated by
-fn/fp, clock inverter MIP/MIN). Every device figure comes from the gm/ID tables (sitlatch.gmid) at
-the corner asked, every mismatch figure from the Pelgrom fit; nothing here is fitted to a simulation.
-
-Sources, by title and section:
+"""Sources, by title and section:
 - Analysis and design of a low-voltage low-power double-tail comparator (Babayan-Mashhadi, Lotfi),
   section III, the delay analysis of the double-tail comparator: delay = t0 + t_latch, t0 the time
   the preamp takes to bring its output nodes to the latch's trip point, t_latch = (C_out/g_m,eff)
@@ -16,12 +7,6 @@ Sources, by title and section:
   analysis of the dynamic preamplifier: the integration gain (gm/ID) times the voltage integrated,
   offset of the later stages divided by that gain, and the thermal noise of the pair integrated over
   the integration time, 4kT gamma/(gm t_int) at the input for the pair.
-
-What each function leaves out is said in its docstring; the tests compare every function once with
-ngspice on the schematic at tt (tests/test_dtdc_equations.py), and the input-stage study in
-designs/dtdc/README.md says by how much they disagree elsewhere.
-
-Units: SI inside (A, V, F, s, J); results carry their unit in their name (delay_ps, energy_fJ).
 """
 
 from __future__ import annotations
@@ -30,35 +15,46 @@ import math
 from dataclasses import dataclass, field
 from typing import Callable
 
-from sitlatch import SitlatchError, gmid
+from sitlatch import SitlatchError, conditions, gmid
 from sitlatch.design import Design, Device
+from sitlatch.topologies import Equations, Figure, Part, Topology, Variable
 
 K_B = 1.380649e-23  # J/K
-# Channel thermal-noise factor: the one figure taken from a simulation, not from the tables (which hold
-# no noise). A .noise of the first cut's input pair (nfet_01v8_lvt 8/0.5 um, nf 4) at its tt bias reads
-# an input-referred density of 4.75e-17 V^2/Hz against 8kT/gm = 2.76e-17 (tests/test_dtdc_equations.py,
-# 2026-12-25), so gamma = 1.7 for the kit's model there; gamma = 1 would understate the noise.
+# the channel thermal-noise factor is read off a simulation because the tables hold no noise: a .noise of
+# the first cut's input pair (nfet_01v8_lvt 8/0.5 um, nf 4) at its tt bias gives 4.75e-17 V^2/Hz at the
+# input against 8kT/gm = 2.76e-17, and gamma = 1 would understate the noise
 GAMMA = 1.7
 VDS_MIN = 0.05  # the tables' least VDS; a device nearly at vds = 0 is read there
 
 
-# A mismatch model: flavour, W, L (um) -> (sigma of a pair's VT difference in V, sigma of a pair's
-# relative beta difference). The Pelgrom fit provides one; tests pass their own.
+# flavour, W, L (um) -> (sigma of a pair's VT difference in V, sigma of its relative beta difference)
 Mismatch = Callable[[str, float, float], tuple[float, float]]
+# the sizer's own limit on the reset phase, a fraction of the half period, so that its exponential tail settles
+RESET_FRACTION = 1 / 3
+# groups of the complementary input's PMOS path
+P_PATH = ("tailp", "p_pair", "g_reset", "helper")
+
+
+def member(group: str, k: int = 0) -> str:
+    return TOPOLOGY.groups[group][k]
+
+
+def label(group: str) -> str:
+    return "/".join(TOPOLOGY.groups[group])
 
 
 @dataclass(frozen=True)
 class Condition:
     """Where the equations are evaluated: process and temperature of the tables, supply, input common
-    mode, the 20 fF output load of the specification and the clock rate, and any wiring capacitance
-    per net (F) from an extraction (none on the schematic)."""
+    mode, output load and clock rate (by default the dtdc's conditions table), and any wiring
+    capacitance per net (F) from an extraction (none on the schematic)."""
 
     process: str = "tt"
     temp: float = 27
-    vdd: float = 1.8
-    vcm: float = 0.9
-    c_load: float = 20e-15
-    f_clk: float = 200e6
+    vdd: float = field(default_factory=lambda: conditions.load().vdd)
+    vcm: float = field(default_factory=lambda: conditions.load().vcm)
+    c_load: float = field(default_factory=lambda: conditions.load().load_f)
+    f_clk: float = field(default_factory=lambda: conditions.load().f_clk)
     wiring: dict[str, float] = field(default_factory=dict)
 
     def wire(self, net: str) -> float:
@@ -142,7 +138,7 @@ def _solve(f: Callable[[float], float], lo: float, hi: float, what: str, n: int 
     return 0.5 * (lo + hi)
 
 
-# ---------------------------------------------------------------- bias of the preamp and the latch
+# bias of the preamp and the latch
 
 @dataclass(frozen=True)
 class Preamp:
@@ -176,7 +172,7 @@ class PPath:
 
 def has_p_path(design: Design) -> bool:
     names = {d.name for d in design.devices}
-    path = {"MT1p", "M1p", "M2p", "MR1p", "MR2p", "MH1", "MH2"}
+    path = {n for group in P_PATH for n in TOPOLOGY.groups[group]}
     if names & path and not path <= names:
         raise SitlatchError(f"{design.path}: a complementary input needs all of {sorted(path)}")
     return path <= names
@@ -188,16 +184,17 @@ def p_path_bias(dv: Devices) -> tuple[float, dict[str, float], float]:
     vdd, vcm = c.vdd, c.vcm
 
     def pair_op(vt: float) -> dict[str, float]:
-        return dv.op("M1p", vgs=max(0.0, vdd - vt - vcm), vds=vdd / 2 - vt, vsb=vt)
+        return dv.op(member("p_pair"), vgs=max(0.0, vdd - vt - vcm), vds=vdd / 2 - vt, vsb=vt)
 
     def balance(vt: float) -> float:
-        return dv.op("MT1p", vgs=vdd, vds=vt)["id"] - 2 * pair_op(vt)["id"]
+        return dv.op(member("tailp"), vgs=vdd, vds=vt)["id"] - 2 * pair_op(vt)["id"]
 
     hi = min(0.6, max(VDS_MIN, vdd - vcm - 0.05))
     v_tp = VDS_MIN if balance(VDS_MIN) >= 0 or hi <= VDS_MIN else _solve(balance, VDS_MIN, hi, "PMOS tail of the preamp")
     mp = pair_op(v_tp)
-    c_g = (dv.cdrain("M1p", vgs=max(0.0, vdd - v_tp - vcm), vds=vdd / 2, vsb=v_tp)
-           + dv.cdrain("MR1p", vgs=0.0, vds=vdd / 4) + dv.cgg("MH1", vgs=vdd / 4, vds=vdd / 2) + c.wire("gn"))
+    c_g = (dv.cdrain(member("p_pair"), vgs=max(0.0, vdd - v_tp - vcm), vds=vdd / 2, vsb=v_tp)
+           + dv.cdrain(member("g_reset"), vgs=0.0, vds=vdd / 4) + dv.cgg(member("helper"), vgs=vdd / 4, vds=vdd / 2)
+           + c.wire("gn"))
     return v_tp, mp, c_g
 
 
@@ -227,10 +224,10 @@ def _preamp(dv: Devices, dvin: float = 1e-3) -> Preamp:
     vdd, vcm = c.vdd, c.vcm
 
     def pair_op(vt: float) -> dict[str, float]:
-        return dv.op("M1", vgs=vcm - vt, vds=vdd / 2 - vt, vsb=vt)
+        return dv.op(member("n_pair"), vgs=vcm - vt, vds=vdd / 2 - vt, vsb=vt)
 
     def balance(vt: float) -> float:
-        return dv.op("MT1", vgs=vdd, vds=vt)["id"] - 2 * pair_op(vt)["id"]
+        return dv.op(member("tail"), vgs=vdd, vds=vt)["id"] - 2 * pair_op(vt)["id"]
 
     # a tail switch that would carry the pair's current with under VDS_MIN across it is read at VDS_MIN
     # (the tables' least VDS): the pair, not the tail, then sets the current
@@ -240,18 +237,21 @@ def _preamp(dv: Devices, dvin: float = 1e-3) -> Preamp:
     i_in = m1["id"]
     if i_in <= 0:
         raise SitlatchError("input pair carries no current")
-    vt_mc = dv.op("MC1", vgs=vdd / 2, vds=vdd / 2)["vth"]
+    vt_mc = dv.op(member("control"), vgs=vdd / 2, vds=vdd / 2)["vth"]
     v_s = vdd - vt_mc
     mid = vdd - vt_mc / 2  # fn halfway through its common fall
-    c_f = (dv.cdrain("MS1", vgs=vdd / 2, vds=0.5, vsb=0.3) + dv.cdrain("MP1", vgs=0, vds=vdd - mid)
-           + dv.cdrain("MC1", vgs=vdd - mid, vds=vdd - mid) + dv.cgg("MC2", vgs=vdd - mid, vds=vdd - mid)
-           + dv.cgg("MS2", vgs=vdd / 2, vds=0.3, vsb=0.3) + dv.cgg("MRP1", vgs=vdd - mid, vds=vdd / 2)
-           + dv.cgg("MRN1", vgs=mid, vds=0.1) + c.wire("fn"))
-    c_x = (dv.cdrain("M1", vgs=vcm - v_tail, vds=vdd / 2 - v_tail, vsb=v_tail)
-           + dv.csource("MS1", vgs=vdd / 2, vds=0.5, vsb=0.3) + c.wire("xn"))
+    c_f = (dv.cdrain(member("switch"), vgs=vdd / 2, vds=0.5, vsb=0.3)
+           + dv.cdrain(member("reset"), vgs=0, vds=vdd - mid)
+           + dv.cdrain(member("control"), vgs=vdd - mid, vds=vdd - mid)
+           + dv.cgg(member("control", 1), vgs=vdd - mid, vds=vdd - mid)
+           + dv.cgg(member("switch", 1), vgs=vdd / 2, vds=0.3, vsb=0.3)
+           + dv.cgg(member("latch_in"), vgs=vdd - mid, vds=vdd / 2)
+           + dv.cgg(member("latch_reset"), vgs=mid, vds=0.1) + c.wire("fn"))
+    c_x = (dv.cdrain(member("n_pair"), vgs=vcm - v_tail, vds=vdd / 2 - v_tail, vsb=v_tail)
+           + dv.csource(member("switch"), vgs=vdd / 2, vds=0.5, vsb=0.3) + c.wire("xn"))
     p_path = has_p_path(dv.design)
     if p_path:
-        c_x += dv.cdrain("MH1", vgs=vdd / 4, vds=vdd / 2)
+        c_x += dv.cdrain(member("helper"), vgs=vdd / 4, vds=vdd / 2)
     c_node = c_f + c_x
     gm_id = m1["gm"] / i_in
     pp: PPath | None = None
@@ -264,13 +264,13 @@ def _preamp(dv: Devices, dvin: float = 1e-3) -> Preamp:
         # integrated in time with the tables' helper current and gm at each gn (linearised in the input).
         v_tp, mp, c_g = p_path_bias(dv)
         i_p, gm_p = mp["id"], mp["gm"]
-        h_full = dv.op("MH1", vgs=vdd, vds=vdd / 2)["id"]
+        h_full = dv.op(member("helper"), vgs=vdd, vds=vdd / 2)["id"]
         t_n = c_node * vt_mc / i_in
         t_h = (c_g * vdd / 2 / i_p if i_p > 0 else math.inf) + c_node * vt_mc / h_full
         dt = min(t_n, t_h) / 200
         t = fall = vg = dvg = dvf = dvf_n = 0.0
         for _ in range(200_000):
-            h = dv.op("MH1", vgs=min(vg, vdd), vds=vdd / 2) if vg > 0.0 else {"id": 0.0, "gm": 0.0}
+            h = dv.op(member("helper"), vgs=min(vg, vdd), vds=vdd / 2) if vg > 0.0 else {"id": 0.0, "gm": 0.0}
             fall += (i_in + h["id"]) * dt / c_node
             dvf += (m1["gm"] + h["gm"] * dvg) * dt / c_node
             dvf_n += m1["gm"] * dt / c_node
@@ -286,9 +286,9 @@ def _preamp(dv: Devices, dvin: float = 1e-3) -> Preamp:
         pp = PPath(v_tp, i_p, gm_p, c_g, dvg, dvf - dvf_n)
     # just past v_s: MC1 at |VGS| = |VT| + 0.1 V; MS1 follows its gate at v_s with xn a threshold below
     vsb_ms = min(0.6, max(0.0, v_s - 0.6))
-    vt_ms = dv.op("MS1", vgs=0.6, vds=0.3, vsb=vsb_ms)["vth"]
-    gm_regen = (dv.op("MC1", vgs=vt_mc + 0.1, vds=vdd - v_s)["gm"]
-                + dv.op("MS1", vgs=vt_ms + 0.1, vds=0.3, vsb=vsb_ms)["gm"])
+    vt_ms = dv.op(member("switch"), vgs=0.6, vds=0.3, vsb=vsb_ms)["vth"]
+    gm_regen = (dv.op(member("control"), vgs=vt_mc + 0.1, vds=vdd - v_s)["gm"]
+                + dv.op(member("switch"), vgs=vt_ms + 0.1, vds=0.3, vsb=vsb_ms)["gm"])
     tau2 = c_node / gm_regen
     dv1 = min(gain * dvin, v_s)
     t2 = tau2 * math.log(v_s / dv1)
@@ -309,15 +309,17 @@ def latch(dv: Devices) -> Latch:
     preamp's regeneration (which shortens t3) and MT2's drop in series."""
     c = dv.cond
     vdd = c.vdd
-    up = dv.op("MRP2", vgs=vdd, vds=vdd / 2)
-    c_out = (c.c_load + c.wire("outp") + dv.cdrain("MRP2", vgs=vdd, vds=vdd / 2)
-             + dv.cdrain("MLP2", vgs=vdd / 2, vds=vdd / 2) + dv.cdrain("MLN2", vgs=vdd / 2, vds=vdd / 2)
-             + dv.cdrain("MRN2", vgs=0.0, vds=vdd / 2) + dv.cgg("MLP1", vgs=vdd / 2, vds=vdd / 2)
-             + dv.cgg("MLN1", vgs=vdd / 2, vds=vdd / 2))
+    up = dv.op(member("latch_in", 1), vgs=vdd, vds=vdd / 2)
+    c_out = (c.c_load + c.wire("outp") + dv.cdrain(member("latch_in", 1), vgs=vdd, vds=vdd / 2)
+             + dv.cdrain(member("latch_p", 1), vgs=vdd / 2, vds=vdd / 2)
+             + dv.cdrain(member("latch_n", 1), vgs=vdd / 2, vds=vdd / 2)
+             + dv.cdrain(member("latch_reset", 1), vgs=0.0, vds=vdd / 2)
+             + dv.cgg(member("latch_p"), vgs=vdd / 2, vds=vdd / 2)
+             + dv.cgg(member("latch_n"), vgs=vdd / 2, vds=vdd / 2))
     return Latch(c_out, up["id"], c_out * (vdd / 2) / up["id"])
 
 
-# ---------------------------------------------------------------- the figures
+# figures
 
 @dataclass(frozen=True)
 class Delay:
@@ -357,9 +359,9 @@ def energy(dv: Devices) -> Energy:
       recharged from vdd, by MP1/MP2 or by the control pair);
     - xn, xp: from vdd less the switch's threshold down to the tail, both;
     - tail: charged to vcm less the input devices' threshold through the pair in reset, including the
-      pair's gate-source (channel) charge, which grows with vcm (design review R12);
+      pair's gate-source (channel) charge, which grows with vcm;
     - ltail: from vdd down to about |VT| of the latch PMOS while the outputs are held low in reset;
-    - clk pin: the gate capacitance on clk at mid-swing plus its wiring, C_clk vdd^2 (design review R3);
+    - clk pin: the gate capacitance on clk at mid-swing plus its wiring, C_clk vdd^2;
     - clkb: the clock inverter's output node and MT2's gate, C vdd^2;
     - latch_fight: the latch PMOS pushing into the outputs that the reset NMOS still hold low
       (latch_fight below);
@@ -370,25 +372,27 @@ def energy(dv: Devices) -> Energy:
     vdd, vcm = c.vdd, c.vcm
     pre = preamp(dv)
     lat = latch(dv)
-    vt_ln = dv.op("MLN1", vgs=vdd / 2, vds=vdd / 2)["vth"]
+    vt_ln = dv.op(member("latch_n"), vgs=vdd / 2, vds=vdd / 2)["vth"]
     t: dict[str, float] = {}
     t["outputs"] = lat.c_out * (vdd + vt_ln) * vdd
     t["fn_fp"] = pre.c_f * (vdd + (vdd - pre.v_s)) * vdd
-    vth_ms = dv.op("MS1", vgs=vdd / 2, vds=0.5, vsb=0.3)["vth"]
+    vth_ms = dv.op(member("switch"), vgs=vdd / 2, vds=0.5, vsb=0.3)["vth"]
     t["xn_xp"] = 2 * pre.c_x * max(0.0, vdd - vth_ms - pre.v_tail) * vdd
     # tail in reset: the pair's sources follow vcm - VT; gate-source charge from cgs at that bias
-    vth_in = dv.op("M1", vgs=vcm, vds=0.5, vsb=0.3)["vth"]
+    vth_in = dv.op(member("n_pair"), vgs=vcm, vds=0.5, vsb=0.3)["vth"]
     v_tail_reset = max(0.0, vcm - vth_in)
-    c_tail = (2 * dv.csource("M1", vgs=vcm - pre.v_tail, vds=vdd / 2 - pre.v_tail, vsb=pre.v_tail)
-              + dv.cdrain("MT1", vgs=0, vds=max(v_tail_reset, VDS_MIN)) + c.wire("tail"))
+    c_tail = (2 * dv.csource(member("n_pair"), vgs=vcm - pre.v_tail, vds=vdd / 2 - pre.v_tail, vsb=pre.v_tail)
+              + dv.cdrain(member("tail"), vgs=0, vds=max(v_tail_reset, VDS_MIN)) + c.wire("tail"))
     t["tail"] = c_tail * v_tail_reset * vdd
-    vth_p = dv.op("MLP1", vgs=vdd / 2, vds=vdd / 2)["vth"]
-    c_ltail = (dv.cdrain("MT2", vgs=vdd, vds=0.1) + 2 * dv.csource("MRP1", vgs=0.0, vds=vdd / 2)
-               + 2 * dv.csource("MLP1", vgs=vdd / 2, vds=vdd / 2) + c.wire("ltail"))
+    vth_p = dv.op(member("latch_p"), vgs=vdd / 2, vds=vdd / 2)["vth"]
+    c_ltail = (dv.cdrain(member("latch_tail"), vgs=vdd, vds=0.1)
+               + 2 * dv.csource(member("latch_in"), vgs=0.0, vds=vdd / 2)
+               + 2 * dv.csource(member("latch_p"), vgs=vdd / 2, vds=vdd / 2) + c.wire("ltail"))
     t["ltail"] = c_ltail * max(0.0, vdd - vth_p) * vdd
-    c_clk = (dv.cgg("MT1", vgs=vdd / 2, vds=0.1) + dv.cgg("MP1", vgs=vdd / 2, vds=0.1)
-             + dv.cgg("MP2", vgs=vdd / 2, vds=0.1) + dv.cgg("MIP", vgs=vdd / 2, vds=vdd / 2)
-             + dv.cgg("MIN", vgs=vdd / 2, vds=vdd / 2) + c.wire("clk"))
+    c_clk = (dv.cgg(member("tail"), vgs=vdd / 2, vds=0.1) + dv.cgg(member("reset"), vgs=vdd / 2, vds=0.1)
+             + dv.cgg(member("reset", 1), vgs=vdd / 2, vds=0.1)
+             + dv.cgg(member("inverter"), vgs=vdd / 2, vds=vdd / 2)
+             + dv.cgg(member("inverter", 1), vgs=vdd / 2, vds=vdd / 2) + c.wire("clk"))
     t["clk"] = c_clk * vdd * vdd
     t["clkb"] = clkb_cap(dv) * vdd * vdd
     t["latch_fight"] = latch_fight(dv) * vdd
@@ -400,9 +404,9 @@ def energy(dv: Devices) -> Energy:
         v_top = vdd - pp.v_tailp
         t["gn_gp"] = 2 * pp.c_g * g_swing(dv) * vdd
         t["crowbar"] = reset_crowbar(dv) * vdd
-        vth_p = vt_cc(dv, "M1p", vds=0.5)
-        c_tailp = (2 * dv.csource("M1p", vgs=max(0.0, v_top - vcm), vds=vdd / 2, vsb=pp.v_tailp)
-                   + dv.cdrain("MT1p", vgs=0.0, vds=vdd / 2) + c.wire("tailp"))
+        vth_p = vt_cc(dv, member("p_pair"), vds=0.5)
+        c_tailp = (2 * dv.csource(member("p_pair"), vgs=max(0.0, v_top - vcm), vds=vdd / 2, vsb=pp.v_tailp)
+                   + dv.cdrain(member("tailp"), vgs=0.0, vds=vdd / 2) + c.wire("tailp"))
         t["tailp"] = c_tailp * max(0.0, vdd - (vcm + vth_p)) * vdd
     return Energy({k: v * 1e15 for k, v in t.items()})
 
@@ -421,11 +425,12 @@ def clkb_cap(dv: Devices) -> float:
     """Capacitance on clkb: MT2's gate, the clock inverter's drains, and with the complementary input
     MT1p's and the gn/gp reset pair's gates."""
     vdd = dv.cond.vdd
-    c = (dv.cgg("MT2", vgs=vdd / 2, vds=0.1) + dv.cdrain("MIP", vgs=vdd / 2, vds=vdd / 2)
-         + dv.cdrain("MIN", vgs=vdd / 2, vds=vdd / 2) + dv.cond.wire("clkb"))
+    c = (dv.cgg(member("latch_tail"), vgs=vdd / 2, vds=0.1)
+         + dv.cdrain(member("inverter"), vgs=vdd / 2, vds=vdd / 2)
+         + dv.cdrain(member("inverter", 1), vgs=vdd / 2, vds=vdd / 2) + dv.cond.wire("clkb"))
     if has_p_path(dv.design):
-        c += (dv.cgg("MT1p", vgs=vdd / 2, vds=0.1) + dv.cgg("MR1p", vgs=vdd / 2, vds=0.1)
-              + dv.cgg("MR2p", vgs=vdd / 2, vds=0.1))
+        c += (dv.cgg(member("tailp"), vgs=vdd / 2, vds=0.1) + dv.cgg(member("g_reset"), vgs=vdd / 2, vds=0.1)
+              + dv.cgg(member("g_reset", 1), vgs=vdd / 2, vds=0.1))
     return c
 
 
@@ -453,19 +458,19 @@ def g_fall(dv: Devices) -> GFall:
     pp = pre.p
     if pp is None:
         return GFall(0.0, 0.0, 0.0)
-    i_mp = dv.op("MP1", vgs=vdd, vds=vdd - 0.1)["id"]
-    vt_h = vt_cc(dv, "MH1", vds=vdd / 2)
+    i_mp = dv.op(member("reset"), vgs=vdd, vds=vdd - 0.1)["id"]
+    vt_h = vt_cc(dv, member("helper"), vds=vdd / 2)
     v_g = g_swing(dv)
 
     def i_cb(g: float) -> float:
-        return min(i_mp, dv.op("MH1", vgs=max(0.0, g), vds=vdd / 2)["id"])
+        return min(i_mp, dv.op(member("helper"), vgs=max(0.0, g), vds=vdd / 2)["id"])
 
-    t_clkb = clkb_cap(dv) * (vdd / 2) / dv.op("MIP", vgs=vdd, vds=vdd / 2)["id"]
+    t_clkb = clkb_cap(dv) * (vdd / 2) / dv.op(member("inverter"), vgs=vdd, vds=vdd / 2)["id"]
     q = i_cb(v_g) * t_clkb
     v_tailp = vdd - pp.v_tailp
-    v_cut = min(v_g, c.vcm + vt_cc(dv, "M1p", vds=0.5))  # tailp's level in reset
-    c_tailp = (2 * dv.csource("M1p", vgs=max(0.0, v_tailp - c.vcm), vds=vdd / 2, vsb=pp.v_tailp)
-               + dv.cdrain("MT1p", vgs=0.0, vds=vdd / 2) + c.wire("tailp"))
+    v_cut = min(v_g, c.vcm + vt_cc(dv, member("p_pair"), vds=0.5))  # tailp's level in reset
+    c_tailp = (2 * dv.csource(member("p_pair"), vgs=max(0.0, v_tailp - c.vcm), vds=vdd / 2, vsb=pp.v_tailp)
+               + dv.cdrain(member("tailp"), vgs=0.0, vds=vdd / 2) + c.wire("tailp"))
     steps = 30
     t_g = 0.0
     for lo, hi, cap in ((v_cut, v_g, pp.c_g + c_tailp / 2), (vt_h, min(v_cut, v_g), pp.c_g)):
@@ -474,9 +479,9 @@ def g_fall(dv: Devices) -> GFall:
         dg = (hi - lo) / steps
         for k in range(steps):
             g = hi - (k + 0.5) * dg
-            i_r = dv.op("MR1p", vgs=vdd, vds=max(VDS_MIN, g))["id"]
+            i_r = dv.op(member("g_reset"), vgs=vdd, vds=max(VDS_MIN, g))["id"]
             if i_r <= 0:
-                raise SitlatchError("MR1p: no current to reset gn")
+                raise SitlatchError(f"{member('g_reset')}: no current to reset gn")
             t_g += cap * dg / i_r
             q += i_cb(g) * cap * dg / i_r
     return GFall(t_clkb, t_g, q)
@@ -500,10 +505,11 @@ def latch_fight(dv: Devices) -> float:
     vdd = dv.cond.vdd
     pre = preamp(dv)
     lat = latch(dv)
-    push = min(dv.op("MLP1", vgs=vdd - 0.3, vds=vdd / 2)["id"], dv.op("MT2", vgs=vdd, vds=0.3)["id"] / 2)
+    push = min(dv.op(member("latch_p"), vgs=vdd - 0.3, vds=vdd / 2)["id"],
+               dv.op(member("latch_tail"), vgs=vdd, vds=0.3)["id"] / 2)
 
     def side(f: float) -> float:
-        return min(push, dv.op("MRN1", vgs=max(0.0, f), vds=0.15)["id"])
+        return min(push, dv.op(member("latch_reset"), vgs=max(0.0, f), vds=0.15)["id"])
 
     def ramp(a: float, b: float, t: float, steps: int = 20) -> float:
         return sum(side(a + (b - a) * (k + 0.5) / steps) for k in range(steps)) * t / steps
@@ -537,23 +543,23 @@ def offset(dv: Devices, mismatch: Mismatch) -> Offset:
         d = dv.dev(name)
         return mismatch(d.flavour, d.w, d.l)
 
-    s_vt, s_beta = pair("M1")
+    s_vt, s_beta = pair(member("n_pair"))
     share_n = pre.gain_n / pre.gain
-    terms = {"M1/M2 VT": share_n * s_vt, "M1/M2 beta": share_n * s_beta / pre.gm_id}
+    terms = {f"{label('n_pair')} VT": share_n * s_vt, f"{label('n_pair')} beta": share_n * s_beta / pre.gm_id}
     if pre.p is not None:
         pp = pre.p
         share_p = pp.gain_p / pre.gain
-        sp_vt, sp_beta = pair("M1p")
-        terms["M1p/M2p VT"] = share_p * sp_vt
-        terms["M1p/M2p beta"] = share_p * sp_beta * pp.i_p / pp.gm_p if pp.gm_p > 0 else 0.0
+        sp_vt, sp_beta = pair(member("p_pair"))
+        terms[f"{label('p_pair')} VT"] = share_p * sp_vt
+        terms[f"{label('p_pair')} beta"] = share_p * sp_beta * pp.i_p / pp.gm_p if pp.gm_p > 0 else 0.0
         # a helper's VT difference acts as a difference of gn and gp: at the input, over gn's gain
-        terms["MH1/MH2 VT"] = share_p * pair("MH1")[0] / pp.gain_g if pp.gain_g > 0 else 0.0
+        terms[f"{label('helper')} VT"] = share_p * pair(member("helper"))[0] / pp.gain_g if pp.gain_g > 0 else 0.0
     # the two regenerating pairs' VT differences, each weighted by its share of the regeneration's gm,
     # at the input divided by the integration gain
     vt_mc = vdd - pre.v_s
-    share_mc = dv.op("MC1", vgs=vt_mc + 0.1, vds=vdd - pre.v_s)["gm"] / pre.gm_regen
-    terms["MC1/MC2 VT"] = share_mc * pair("MC1")[0] / pre.gain
-    terms["MS1/MS2 VT"] = (1 - share_mc) * pair("MS1")[0] / pre.gain
+    share_mc = dv.op(member("control"), vgs=vt_mc + 0.1, vds=vdd - pre.v_s)["gm"] / pre.gm_regen
+    terms[f"{label('control')} VT"] = share_mc * pair(member("control"))[0] / pre.gain
+    terms[f"{label('switch')} VT"] = (1 - share_mc) * pair(member("switch"))[0] / pre.gain
     return Offset({k: v * 1e3 for k, v in terms.items()})
 
 
@@ -572,7 +578,7 @@ def noise(dv: Devices) -> Noise:
       (each device's one-sided current density 4kT gamma gm integrated on C over t1, twice, over the
       signal gain gm t1 / C squared; the regenerative-comparator paper's preamplifier noise);
     - the reset noise left on fn and fp by MP1/MP2, kT/C on each, 2kT/C between them, divided by
-      the integration gain (second review of the plan, case 2);
+      the integration gain;
     - the regeneration's own noise, taken as kT/C on each of fn and fp when it begins, divided by the
       integration gain.
     The latch after the regeneration is left out (divided by far more); so is flicker noise, as the
@@ -602,16 +608,13 @@ class Standby:
         return max(self.clk_low_nA, self.clk_high_nA)
 
 
-SERIES_WITH_TAILP = ("M1p", "M2p")
-
-
 def stopped_states(dv: Devices) -> dict[str, dict[str, float]]:
     """Node voltages of the two stopped states (a decision at +1 mV; the -1 mV states mirror them)."""
     c = dv.cond
     vdd, vcm = c.vdd, c.vcm
-    vth_in = dv.op("M1", vgs=vcm, vds=0.5, vsb=0.3)["vth"]
-    vth_ms = dv.op("MS1", vgs=vdd / 2, vds=0.5, vsb=0.6)["vth"]
-    vth_lp = dv.op("MLP1", vgs=vdd / 2, vds=vdd / 2)["vth"]
+    vth_in = dv.op(member("n_pair"), vgs=vcm, vds=0.5, vsb=0.3)["vth"]
+    vth_ms = dv.op(member("switch"), vgs=vdd / 2, vds=0.5, vsb=0.6)["vth"]
+    vth_lp = dv.op(member("latch_p"), vgs=vdd / 2, vds=vdd / 2)["vth"]
     rails = {"vdd": vdd, "vss": 0.0, "inp": vcm, "inn": vcm}
     low = {**rails, "clk": 0.0, "clkb": vdd, "fn": vdd, "fp": vdd, "xn": vdd - vth_ms, "xp": vdd - vth_ms,
            "tail": max(0.0, vcm - vth_in), "outp": 0.0, "outn": 0.0, "ltail": vth_lp}
@@ -646,7 +649,7 @@ def standby(dv: Devices) -> Standby:
             vd, vg, vs, vb = (sign * v[n] for n in d.nets())
             lo, hi = (vs, vd) if vs <= vd else (vd, vs)
             vgs = vg - lo
-            if d.name in SERIES_WITH_TAILP and state == "clk low":
+            if d.name in TOPOLOGY.groups["p_pair"] and state == "clk low":
                 pass  # in series with MT1p, which is off: MT1p's leakage is the path's current
             elif vgs < 0.1 and hi - lo > VDS_MIN:
                 # a reverse body bias past the tables' last VSB is read there: that can only overstate the leakage
@@ -703,14 +706,14 @@ def reset(dv: Devices) -> Reset:
 
     # the tail node is recharged through the pair from both sides in reset, to vcm less the pair's VT:
     # half its charge counted on the winner's side, as an equivalent capacitance over the node's swing
-    vth_in = dv.op("M1", vgs=c.vcm, vds=0.5, vsb=0.3)["vth"]
+    vth_in = dv.op(member("n_pair"), vgs=c.vcm, vds=0.5, vsb=0.3)["vth"]
     v_tail_reset = max(0.0, c.vcm - vth_in)
-    c_tail = (2 * dv.csource("M1", vgs=c.vcm - pre.v_tail, vds=vdd / 2 - pre.v_tail, vsb=pre.v_tail)
-              + dv.cdrain("MT1", vgs=0, vds=max(v_tail_reset, VDS_MIN)) + c.wire("tail"))
+    c_tail = (2 * dv.csource(member("n_pair"), vgs=c.vcm - pre.v_tail, vds=vdd / 2 - pre.v_tail, vsb=pre.v_tail)
+              + dv.cdrain(member("tail"), vgs=0, vds=max(v_tail_reset, VDS_MIN)) + c.wire("tail"))
     c_tail_eq = 0.5 * c_tail * v_tail_reset / (0.9 * vdd)
-    t_f = swing_time(pre.c_f + pre.c_x + c_tail_eq, "MP1")
-    t_out = swing_time(lat.c_out, "MRN2")
-    t_g = swing_time(pre.p.c_g, "MR1p") if pre.p is not None else 0.0
+    t_f = swing_time(pre.c_f + pre.c_x + c_tail_eq, member("reset"))
+    t_out = swing_time(lat.c_out, member("latch_reset", 1))
+    t_g = swing_time(pre.p.c_g, member("g_reset")) if pre.p is not None else 0.0
     fall = g_fall(dv)
     return Reset(t_f * 1e12, t_out * 1e12, t_g * 1e12, (fall.t_clkb + fall.t_g) * 1e12)
 
@@ -723,3 +726,137 @@ def summary(design: Design, cond: Condition, mismatch: Mismatch | None = None) -
     if mismatch is not None:
         out["vos_sigma_mV"] = offset(dv, mismatch).sigma_mV
     return out
+
+
+# figures the sizer reads
+def delay_ps(dv: Devices, mismatch: Mismatch) -> float:
+    return delay(dv).delay_ps
+
+
+def energy_fJ(dv: Devices, mismatch: Mismatch) -> float:
+    return energy(dv).energy_fJ
+
+
+def noise_uV(dv: Devices, mismatch: Mismatch) -> float:
+    return noise(dv).sigma_uV
+
+
+def idd_nA(dv: Devices, mismatch: Mismatch) -> float:
+    return standby(dv).idd_nA
+
+
+def reset_ps(dv: Devices, mismatch: Mismatch) -> float:
+    return reset(dv).reset_ps
+
+
+def offset_mV(dv: Devices, mismatch: Mismatch) -> float:
+    return offset(dv, mismatch).sigma_mV
+
+
+def offset_3sigma_mV(dv: Devices, mismatch: Mismatch) -> float:
+    return 3 * offset(dv, mismatch).sigma_mV
+
+
+EQUATIONS = Equations(
+    condition=Condition,
+    devices=Devices,
+    figures=(
+        Figure("delay", "delay", delay_ps),
+        Figure("energy", "energy", energy_fJ),
+        Figure("noise", "noise", noise_uV),
+        Figure("standby", "standby_current", idd_nA),
+        Figure("reset", "reset_ps", reset_ps, limit=1e12 / (2 * Condition().f_clk) * RESET_FRACTION, vcms=(0.6, 1.2)),
+        Figure("offset", "offset_sigma", offset_mV),
+        # no systematic offset is predicted, so the 3 sigma row is three times the sigma
+        Figure("offset3", "offset_3sigma", offset_3sigma_mV),
+    ),
+    objective="energy",
+)
+
+TOPOLOGY = Topology(
+    name="dtdc",
+    title="low-power double-tail dynamic comparator (dtdc), complementary input",
+    origin="sitlatch size dtdc: the input-stage study's complementary input (designs/dtdc/README.md)",
+    ports=("clk", "inp", "inn", "outp", "outn", "vdd", "vss"),
+    devices=(
+        Part("MT1", "nfet_01v8", "tail", "clk", "vss", "NMOS preamp tail, on while clk is high"),
+        Part("M1", "nfet_01v8_lvt", "xn", "inn", "tail", "NMOS input device of inn; discharges fn through MS1"),
+        Part("M2", "nfet_01v8_lvt", "xp", "inp", "tail", "NMOS input device of inp; discharges fp through MS2"),
+        Part("MS1", "nfet_01v8", "fn", "fp", "xn",
+             "switch above M1, opened by fp falling: cuts the path MC1-M1 once fp is low (review R1)"),
+        Part("MS2", "nfet_01v8", "fp", "fn", "xp",
+             "switch above M2, opened by fn falling: cuts the path MC2-M2 once fn is low (review R1)"),
+        Part("MP1", "pfet_01v8", "fn", "clk", "vdd", "reset of fn to vdd while clk is low"),
+        Part("MP2", "pfet_01v8", "fp", "clk", "vdd", "reset of fp to vdd while clk is low"),
+        Part("MC1", "pfet_01v8", "fn", "fp", "vdd", "control device: pulls fn back to vdd once fp falls"),
+        Part("MC2", "pfet_01v8", "fp", "fn", "vdd", "control device: pulls fp back to vdd once fn falls"),
+        Part("MT1p", "pfet_01v8", "tailp", "clkb", "vdd", "PMOS preamp tail, on while clk is high (gate clkb)"),
+        Part("M1p", "pfet_01v8_lvt", "gn", "inp", "tailp",
+             "PMOS input device of inp; charges gn, the gate of fn's helper"),
+        Part("M2p", "pfet_01v8_lvt", "gp", "inn", "tailp",
+             "PMOS input device of inn; charges gp, the gate of fp's helper"),
+        Part("MR1p", "nfet_01v8", "gn", "clkb", "vss", "reset of gn to ground while clk is low"),
+        Part("MR2p", "nfet_01v8", "gp", "clkb", "vss", "reset of gp to ground while clk is low"),
+        Part("MH1", "nfet_01v8", "xn", "gn", "vss", "helper: pulls xn (and fn through MS1) down as gn rises"),
+        Part("MH2", "nfet_01v8", "xp", "gp", "vss", "helper: pulls xp (and fp through MS2) down as gp rises"),
+        Part("MT2", "pfet_01v8", "ltail", "clkb", "vdd", "latch tail, on while clk is high (gate clkb)"),
+        Part("MRP1", "pfet_01v8", "outn", "fn", "ltail", "latch input PMOS: lifts outn as fn falls"),
+        Part("MRP2", "pfet_01v8", "outp", "fp", "ltail", "latch input PMOS: lifts outp as fp falls"),
+        Part("MLP1", "pfet_01v8", "outn", "outp", "ltail", "latch PMOS of outn"),
+        Part("MLP2", "pfet_01v8", "outp", "outn", "ltail", "latch PMOS of outp"),
+        Part("MLN1", "nfet_01v8", "outn", "outp", "vss", "latch NMOS of outn"),
+        Part("MLN2", "nfet_01v8", "outp", "outn", "vss", "latch NMOS of outp"),
+        Part("MRN1", "nfet_01v8", "outn", "fn", "vss", "latch reset NMOS: holds outn low while fn is high"),
+        Part("MRN2", "nfet_01v8", "outp", "fp", "vss", "latch reset NMOS: holds outp low while fp is high"),
+        Part("MIP", "pfet_01v8", "clkb", "clk", "vdd", "clock inverter PMOS"),
+        Part("MIN", "nfet_01v8", "clkb", "clk", "vss", "clock inverter NMOS"),
+    ),
+    groups={
+        "tail": ("MT1",), "n_pair": ("M1", "M2"), "switch": ("MS1", "MS2"), "reset": ("MP1", "MP2"),
+        "control": ("MC1", "MC2"), "tailp": ("MT1p",), "p_pair": ("M1p", "M2p"), "g_reset": ("MR1p", "MR2p"),
+        "helper": ("MH1", "MH2"), "latch_tail": ("MT2",), "latch_in": ("MRP1", "MRP2"),
+        "latch_p": ("MLP1", "MLP2"), "latch_n": ("MLN1", "MLN2"), "latch_reset": ("MRN1", "MRN2"),
+        "inverter": ("MIP", "MIN"),
+    },
+    # the first cut's sizes, which the input-stage study found adequate
+    fixed={
+        "MS1": (4.0, 0.15), "MS2": (4.0, 0.15), "MP1": (1.0, 0.25), "MP2": (1.0, 0.25), "MC1": (1.0, 0.25),
+        "MC2": (1.0, 0.25), "MR1p": (0.5, 0.15), "MR2p": (0.5, 0.15), "MT2": (4.0, 0.25), "MLP1": (2.0, 0.25),
+        "MLP2": (2.0, 0.25), "MLN1": (1.0, 0.15), "MLN2": (1.0, 0.15), "MRN1": (1.0, 0.15), "MRN2": (1.0, 0.15),
+        "MIP": (2.0, 0.25), "MIN": (1.0, 0.15),
+    },
+    variables=(
+        Variable("n_pair_w_um", ("M1", "M2"), "w", 2.0, 24.0),
+        Variable("n_pair_l_um", ("M1", "M2"), "l", 0.35, 1.0),
+        Variable("p_pair_w_um", ("M1p", "M2p"), "w", 2.0, 24.0),
+        Variable("p_pair_l_um", ("M1p", "M2p"), "l", 0.35, 1.0),
+        Variable("tail_w_um", ("MT1",), "w", 1.0, 8.0),
+        Variable("tailp_w_um", ("MT1p",), "w", 1.0, 8.0),
+        Variable("helper_w_um", ("MH1", "MH2"), "w", 0.5, 4.0),
+        Variable("latch_in_w_um", ("MRP1", "MRP2"), "w", 1.0, 4.0),
+        Variable("reset_w_um", ("MP1", "MP2"), "w", 1.0, 6.0),
+        Variable("g_reset_w_um", ("MR1p", "MR2p"), "w", 0.42, 2.0),
+    ),
+    lengths={"MT1": 0.15, "MT1p": 0.25, "MH1": 0.15, "MH2": 0.15, "MRP1": 0.25, "MRP2": 0.25, "MP1": 0.25,
+             "MP2": 0.25},
+    split=("MT1", "MT1p", "MT2", "MIP", "MIN"),
+    # the devices on fn and fp (MRN, MS, MRP, MP, MC) stand next to each other toward the axis, which
+    # shortens the fn and fp tracks by 1.2 fF each against MRN and MRP second from the edge
+    rows={
+        "n": ("MIN/2", "MLN1:MLN2", "MR1p:MR2p", "MH1:MH2", "MRN1:MRN2", "MS1:MS2", "MT1/2", "M1|M2"),
+        "p": ("MIP/2", "MT2/2", "MLP1:MLP2", "MRP1:MRP2", "MP1:MP2", "MC1:MC2", "MT1p/2", "M1p|M2p"),
+    },
+    equations=EQUATIONS,
+)
+
+# the first cut, NMOS input only, kept for its layout
+FIRST_CUT = TOPOLOGY.without(
+    P_PATH,
+    title="low-power double-tail dynamic comparator (dtdc), first cut",
+    origin="first cut by hand calculation (designs/dtdc/README.md, section 'First-cut sizes')",
+    rows={
+        "n": ("MIN/2", "MRN1:MRN2", "MLN1:MLN2", "MS1:MS2", "MT1/2", "M1|M2"),
+        "p": ("MIP/2", "MT2/2", "MRP1:MRP2", "MLP1:MLP2", "MC1:MC2", "MP1:MP2"),
+    },
+)
+TOPOLOGIES = (TOPOLOGY, FIRST_CUT)

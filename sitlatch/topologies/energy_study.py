@@ -1,11 +1,4 @@
-"""Energy floor of the dtdc and its first leaner variants, on the schematic with the wiring budget.
-
-    python -m sitlatch.topologies.energy_study
-
-Every run is made on a generated copy: the committed netlist (build/dtdc/dtdc.spice) or a variant's
-device list written as xschem writes it, with the capacitors of designs/dtdc/wiring_budget.csv added
-by sitlatch.wiring. The benches are those of sitlatch.topologies.candidates around that copy.
-"""
+"""Energy floor of the dtdc and its first leaner variants, on the schematic with the wiring budget."""
 
 from __future__ import annotations
 
@@ -23,7 +16,7 @@ from typing import Any
 
 import numpy as np
 
-from sitlatch import SitlatchError, kit, ngspice, wiring, xschem
+from sitlatch import SitlatchError, conditions, kit, ngspice, wiring, xschem
 from sitlatch.design import Device, load
 from sitlatch.topologies import candidates as C
 
@@ -43,17 +36,14 @@ DELAY_SPOTS = (("tt", 0.9), ("ss_cold", 0.6), ("ff_hot", 0.6))
 RESET_SPOT = ("ss_hot", 1.2)
 ENERGY_TARGET_FJ = 225.0
 DELAY_TARGET_PS = 640.0
-RESET_LIMIT_PS = xschem.HALF_NS * 1e3 / 3
-LOAD_FF = 20.0
 OFFSET_BENCH = ROOT / "build" / "dtdc" / "benches" / "offset.spice"
-OFFSET_VCMS = (0.6, 1.2)
 OFFSET_SAMPLES = 40
 OFFSET_TIMEOUT_S = 900
 OFFSET_SIGMA_MV = 5.0
 OFFSET_3SIGMA_MV = 15.0
 
-# A net that a variant adds gets the budget of the inner nets, because the compact layout will
-# have to wire it too.
+# a net that a variant adds gets the budget of the inner nets, because the compact layout will
+# have to wire it too
 NEW_NET_FF = 3.0
 CLOCKED = ("MT1", "MP1", "MP2", "MT1p", "MR1p", "MR2p", "MIP", "MIN")
 LEAN_SCALES = (0.7, 0.5, 0.35)
@@ -67,7 +57,7 @@ def subckt(devices: Devices, name: str = "dtdc") -> str:
     lines = [f".subckt {name} {' '.join(C.PORTS)}"]
     for dev in devices:
         lines.append(f"X{dev.name} {dev.d} {dev.g} {dev.s} {dev.b} {dev.model} "
-                     f"L={dev.l:g} W={dev.w:g} nf={dev.nf} {C._GEOMETRY}")
+                     f"L={dev.l:g} W={dev.w:g} nf={dev.nf} {C.GEOMETRY}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -260,12 +250,13 @@ def run_offset(dut: str, vcm: float, seed: int, workdir: Path) -> float | None:
 
 
 def offset_mc(tag: str, dut: str, pool: ThreadPoolExecutor) -> dict[float, dict[str, float]]:
-    """Mean and sample sigma of vos_mV at each of OFFSET_VCMS over seeds 1 to OFFSET_SAMPLES."""
+    """Mean and sample sigma of vos_mV at each common mode of the offset rows over seeds 1 to OFFSET_SAMPLES."""
+    vcms = conditions.load("dtdc").offset.vcms
     jobs = {(vcm, seed): pool.submit(run_offset, dut, vcm, seed,
-                                     RUNS / "offset" / tag / f"vcm{C._vtag(vcm)}_seed{seed}")
-            for vcm in OFFSET_VCMS for seed in range(1, OFFSET_SAMPLES + 1)}
+                                     RUNS / "offset" / tag / f"vcm{C.vtag(vcm)}_seed{seed}")
+            for vcm in vcms for seed in range(1, OFFSET_SAMPLES + 1)}
     out = {}
-    for vcm in OFFSET_VCMS:
+    for vcm in vcms:
         values = [jobs[vcm, seed].result() for seed in range(1, OFFSET_SAMPLES + 1)]
         valid = [v for v in values if v is not None]
         if len(valid) < 2:
@@ -284,12 +275,13 @@ def reset_ps(waves: ngspice.Named[np.ndarray], vdd: float, cycles: range) -> flo
     """The worst time from clk falling through vdd/2 to the moment after which fn, fp stay above 90% of
     vdd and gn, gp, outp, outn below 10% until clk rises again; None when a cycle never gets there."""
     t, clk = waves["time"], waves["v(clk)"]
+    period = conditions.load("dtdc").period_ns * 1e-9
     done = ((_node(waves, "fn") >= 0.9 * vdd) & (_node(waves, "fp") >= 0.9 * vdd)
             & (_node(waves, "gn") <= 0.1 * vdd) & (_node(waves, "gp") <= 0.1 * vdd)
             & (waves["v(outp)"] <= 0.1 * vdd) & (waves["v(outn)"] <= 0.1 * vdd))
     worst = 0.0
     for k in cycles:
-        lo, hi = (k + 0.25) * xschem.PERIOD_NS * 1e-9, (k + 1) * xschem.PERIOD_NS * 1e-9
+        lo, hi = (k + 0.25) * period, (k + 1) * period
         high = clk >= vdd / 2
         falls = np.nonzero((t[1:] > lo) & (t[1:] <= hi) & high[:-1] & ~high[1:])[0]
         if not len(falls):
@@ -308,12 +300,13 @@ def reset_ps(waves: ngspice.Named[np.ndarray], vdd: float, cycles: range) -> flo
 def swings(waves: ngspice.Named[np.ndarray], names: list[str], cycles: range) -> dict[str, float]:
     """Each net's swing (highest less lowest) in a cycle, the mean over the cycles."""
     t = waves["time"]
+    period = conditions.load("dtdc").period_ns * 1e-9
     out = {}
     for net in names:
         v = waves[f"v({net})"] if net in C.PORTS else _node(waves, net)
         per_cycle = []
         for k in cycles:
-            span = (t >= k * xschem.PERIOD_NS * 1e-9) & (t <= (k + 1) * xschem.PERIOD_NS * 1e-9)
+            span = (t >= k * period) & (t <= (k + 1) * period)
             per_cycle.append(float(v[span].max() - v[span].min()))
         out[net] = float(np.mean(per_cycle))
     return out
@@ -322,9 +315,10 @@ def swings(waves: ngspice.Named[np.ndarray], names: list[str], cycles: range) ->
 def loser_swing(waves: ngspice.Named[np.ndarray], cycles: range) -> float:
     """The mean highest level of the losing output over its cycle (outn loses the even cycles)."""
     t = waves["time"]
+    period = conditions.load("dtdc").period_ns * 1e-9
     highs = []
     for k in cycles:
-        span = (t >= k * xschem.PERIOD_NS * 1e-9) & (t <= (k + 1) * xschem.PERIOD_NS * 1e-9)
+        span = (t >= k * period) & (t <= (k + 1) * period)
         v = waves["v(outn)"] if k % 2 == 0 else waves["v(outp)"]
         highs.append(float(v[span].max() - v[span].min()))
     return float(np.mean(highs))
@@ -333,9 +327,10 @@ def loser_swing(waves: ngspice.Named[np.ndarray], cycles: range) -> float:
 def loser_low(waves: ngspice.Named[np.ndarray], cycles: range) -> float:
     """The mean lowest level of the losing f node over its cycle (fn loses the even cycles)."""
     t = waves["time"]
+    period = conditions.load("dtdc").period_ns * 1e-9
     lows = []
     for k in cycles:
-        span = (t >= k * xschem.PERIOD_NS * 1e-9) & (t <= (k + 1) * xschem.PERIOD_NS * 1e-9)
+        span = (t >= k * period) & (t <= (k + 1) * period)
         lows.append(float(_node(waves, "fn" if k % 2 == 0 else "fp")[span].min()))
     return float(np.mean(lows))
 
@@ -349,11 +344,11 @@ def run_delay(dut: str, corner_name: str, vcm: float, workdir: Path) -> dict[str
         result = ngspice.run(delay_deck(dut, corner_name, vcm), workdir, name="delay", timeout_s=C.TIMEOUT_S)
         value: float | None = result.measures["delay_ps"]
     except SitlatchError as exc:
-        if not C._DELAY_VOID.search(str(exc)):
+        if not C.DELAY_VOID.search(str(exc)):
             raise
         void, value = str(exc), None
     waves = ngspice.read_raw(workdir / "delay.raw")
-    said = C.decisions(waves, vdd, C._cycle_ends(4))
+    said = C.decisions(waves, vdd, C.cycle_ends(4))
     want = ["outp", "outn", "outp", "outn"]
     if value is not None and (value >= 1e6 - 1 or said[2:] != want[2:]):
         value = None
@@ -365,17 +360,17 @@ def run_delay(dut: str, corner_name: str, vcm: float, workdir: Path) -> dict[str
 def run_follow(dut: str, corner_name: str, vcm: float, workdir: Path) -> bool:
     vdd = C.corner(corner_name).vdd
     result = ngspice.run(follow_deck(dut, corner_name, vcm), workdir, name="follow", timeout_s=C.TIMEOUT_S)
-    said = C.decisions(result.raw(), vdd, C._cycle_ends(len(C.FOLLOW_SIGNS)))
+    said = C.decisions(result.raw(), vdd, C.cycle_ends(len(C.FOLLOW_SIGNS)))
     return said == ["outp" if k > 0 else "outn" for k in C.FOLLOW_SIGNS]
 
 
 def run_energy(dut: str, corner_name: str, vcm: float, workdir: Path, budget: dict[str, float]) -> dict[str, Any]:
     vdd = C.corner(corner_name).vdd
-    count = xschem.ENERGY_DECISIONS
+    count = conditions.load("dtdc").energy.decisions
     result = ngspice.run(energy_deck(dut, corner_name, vcm), workdir, name="energy", timeout_s=C.TIMEOUT_S)
     waves = result.raw()
     measured = range(2, 2 + count)
-    said = C.decisions(waves, vdd, C._cycle_ends(2 + count))[2:]
+    said = C.decisions(waves, vdd, C.cycle_ends(2 + count))[2:]
     want = ["outp" if k % 2 == 0 else "outn" for k in range(count)]
     return {"energy_fJ": result.measures["energy_fJ"], "e_vdd_fJ": result.measures["e_vdd_fJ"],
             "e_clk_fJ": result.measures["e_clk_fJ"], "right": said == want,
@@ -389,10 +384,10 @@ def evaluate(tag: str, dut: str, budget: dict[str, float], pool: ThreadPoolExecu
     base = RUNS / tag.replace("+", "_")
     jobs: dict[str, Any] = {}
     for corner_name, vcm in ENERGY_SPOTS:
-        key = f"{corner_name}_vcm{C._vtag(vcm)}"
+        key = f"{corner_name}_vcm{C.vtag(vcm)}"
         jobs[f"energy {key}"] = pool.submit(run_energy, dut, corner_name, vcm, base / key / "energy", budget)
     for corner_name, vcm in DELAY_SPOTS + ((RESET_SPOT,) if reset_spot else ()):
-        key = f"{corner_name}_vcm{C._vtag(vcm)}"
+        key = f"{corner_name}_vcm{C.vtag(vcm)}"
         jobs[f"delay {key}"] = pool.submit(run_delay, dut, corner_name, vcm, base / key / "delay")
         jobs[f"follow {key}"] = pool.submit(run_follow, dut, corner_name, vcm, base / key / "follow")
     return {name: job.result() for name, job in jobs.items()}
@@ -401,12 +396,15 @@ def evaluate(tag: str, dut: str, budget: dict[str, float], pool: ThreadPoolExecu
 # the floor
 
 def device_caps(dut: str, devices: Devices) -> tuple[dict[str, float], dict[str, float]]:
-    """Device capacitance in fF on each net at tt, vcm 0.9 V with clk held low (the reset state), as the
-    models give it (gate cgg; drain cdd and capbd; source css and capbs), and the VT of MRP1 and MH1."""
+    """Device capacitance in fF on each net at tt and the table's vcm with clk held low (the reset state),
+    as the models give it (gate cgg, drain cdd and capbd, source css and capbs), and the VT of MRP1 and MH1."""
     c = C.corner("tt")
-    lines = ["* dtdc energy study: device capacitance in reset, tt, vcm 0.9 V", ngspice.header(c.process, c.temp).rstrip(),
-             "Vdd vdd 0 1.8", "Vss vss 0 0", "Vclk clk 0 0", "Vinp inp 0 0.9", "Vinn inn 0 0.9",
-             "xdut clk inp inn outp outn vdd vss dtdc", "Cp outp vss 20f", "Cn outn vss 20f", dut, ".control", "op"]
+    cond = conditions.load("dtdc")
+    load = xschem.spice_number(cond.load_f)
+    lines = [f"* dtdc energy study: device capacitance in reset, tt, vcm {cond.vcm:g} V",
+             ngspice.header(c.process, c.temp).rstrip(),
+             f"Vdd vdd 0 {c.vdd:g}", "Vss vss 0 0", "Vclk clk 0 0", f"Vinp inp 0 {cond.vcm:g}", f"Vinn inn 0 {cond.vcm:g}",
+             "xdut clk inp inn outp outn vdd vss dtdc", f"Cp outp vss {load}", f"Cn outn vss {load}", dut, ".control", "op"]
     terms = {"cgg": "g", "cdd": "d", "capbd": "d", "css": "s", "capbs": "s"}
     for index, dev in enumerate(devices):
         for param in terms:
@@ -432,8 +430,9 @@ def floor(energy: dict[str, Any], budget: dict[str, float], caps: dict[str, floa
     # the inputs' wiring is charged by the input sources, which the bench does not meter
     wired = {net: budget[net] * swing[net] * vdd for net in budget if net not in ("inp", "inn")}
     least = ((caps["fn"] + caps["fp"]) * vth["MRP1"] + (caps["gn"] + caps["gp"]) * vth["MH1"]) * vdd
-    return {"winner_load": LOAD_FF * vdd * vdd,
-            "loser_load": LOAD_FF * energy["loser_V"] * vdd,
+    load_fF = conditions.load("dtdc").load_f * 1e15
+    return {"winner_load": load_fF * vdd * vdd,
+            "loser_load": load_fF * energy["loser_V"] * vdd,
             "wiring_clk": wired.pop("clk"),
             "wiring_other": sum(wired.values()),
             "clock_gates": energy["e_clk_fJ"] - budget["clk"] * swing["clk"] * vdd,
@@ -452,13 +451,15 @@ def _fmt(value: float | None, what: str = "no decision") -> str:
 
 
 def row(attempt: Attempt, figures: dict[str, Any]) -> dict[str, str]:
-    energies = [figures[f"energy {c}_vcm{C._vtag(v)}"]["energy_fJ"] for c, v in ENERGY_SPOTS]
-    delays = {c: figures[f"delay {c}_vcm{C._vtag(v)}"] for c, v in DELAY_SPOTS}
+    # the sizer's own reset limit: a third of the clk-low half period
+    reset_limit_ps = conditions.load("dtdc").half_ns * 1e3 / 3
+    energies = [figures[f"energy {c}_vcm{C.vtag(v)}"]["energy_fJ"] for c, v in ENERGY_SPOTS]
+    delays = {c: figures[f"delay {c}_vcm{C.vtag(v)}"] for c, v in DELAY_SPOTS}
     resets = [f["reset_ps"] for name, f in figures.items() if not name.startswith("follow")]
     wrong = [name for name, f in figures.items()
              if not (f if name.startswith("follow") else f["right"])]
     reset = None if any(r is None for r in resets) else max(resets)
-    met = (max(energies) <= ENERGY_TARGET_FJ and not wrong and reset is not None and reset <= RESET_LIMIT_PS
+    met = (max(energies) <= ENERGY_TARGET_FJ and not wrong and reset is not None and reset <= reset_limit_ps
            and all(d["delay_ps"] is not None and d["delay_ps"] <= DELAY_TARGET_PS
                    for c, d in delays.items() if c in ("tt", "ss_cold")))
     return {"attempt": attempt.tag, "change": attempt.change,
@@ -503,7 +504,7 @@ def study(only: list[str] | None = None) -> tuple[list[dict[str, str]], dict[str
                 design_figures = figures
                 caps, vth = device_caps(dut, devices)
                 for c, v in ENERGY_SPOTS:
-                    floors[f"{c} {v:g}"] = floor(figures[f"energy {c}_vcm{C._vtag(v)}"], budget, caps, vth,
+                    floors[f"{c} {v:g}"] = floor(figures[f"energy {c}_vcm{C.vtag(v)}"], budget, caps, vth,
                                                  C.corner(c).vdd)
                 design_figures["caps"], design_figures["vth"] = caps, vth
     return rows, floors, design_figures
@@ -567,6 +568,7 @@ def main(argv: list[str] | None = None) -> int:
                         help="the offset Monte Carlo of these attempts instead (tt, seeds 1 to 40)")
     args = parser.parse_args(argv)
     try:
+        conditions.for_run("dtdc")
         if args.offset:
             for tag, stats in offset_study(args.offset).items():
                 for vcm, s in stats.items():
@@ -589,7 +591,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"floor {spot}: " + " ".join(f"{k}={v:.1f}" for k, v in terms.items())
               + f" sum={sum(terms.values()):.1f} fJ")
     for c, v in ENERGY_SPOTS:
-        energy = figures[f"energy {c}_vcm{C._vtag(v)}"]
+        energy = figures[f"energy {c}_vcm{C.vtag(v)}"]
         print(f"swings {c} {v:g}: " + " ".join(f"{n}={s:.2f}" for n, s in energy["swings"].items())
               + f" loser={energy['loser_V']:.2f} V; e_vdd={energy['e_vdd_fJ']:.1f} e_clk={energy['e_clk_fJ']:.1f} fJ")
     print("device caps fF: " + " ".join(f"{n}={c:.1f}" for n, c in sorted(figures["caps"].items()))

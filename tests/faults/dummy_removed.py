@@ -11,38 +11,29 @@ import sys
 
 import klayout.db as db
 
+from layout_fault import erase, read, region, run
+
 DIFF, POLY, LICON, NWELL, LVTN = (65, 20), (66, 20), (66, 44), (64, 20), (125, 44)
 
 
 def main(path: str) -> int:
-    ly = db.Layout()
-    ly.read(path)
-    top = ly.top_cell()
-    top.flatten(True)
-
-    def region(ld: tuple[int, int]) -> db.Region:
-        index = ly.find_layer(*ld)
-        return db.Region() if index is None else db.Region(top.shapes(index)).merged()
-
-    gates = (region(DIFF) & region(POLY) & region(LVTN)) - region(NWELL)
+    layout, top = read(path)
+    gates = (region(layout, top, DIFF) & region(layout, top, POLY) & region(layout, top, LVTN)) \
+        - region(layout, top, NWELL)
     if gates.is_empty():
         print(f"dummy_removed: {path}: no lvt NMOS gate", file=sys.stderr)
         return 1
     first = min(gates.each(), key=lambda p: p.bbox().left)
-    poly = region(POLY).interacting(db.Region(first))  # the finger with its pad, one merged piece
-    for ld in (POLY, LICON):
-        shapes = top.shapes(ly.find_layer(*ld))
-        gone = [s for s in shapes.each() if not (db.Region(s.polygon) & poly).is_empty()
-                and (ld == POLY or (db.Region(s.polygon) - poly).is_empty())]
-        for s in gone:
-            shapes.erase(s)
-    ly.write(path)
+
+    # the finger with its pad is one merged piece
+    poly = region(layout, top, POLY).interacting(db.Region(first))
+    erase(layout, top, POLY, lambda s: not (db.Region(s.polygon) & poly).is_empty())
+    erase(layout, top, LICON, lambda s: not (db.Region(s.polygon) & poly).is_empty()
+          and (db.Region(s.polygon) - poly).is_empty())
+    layout.write(path)
     print(f"dummy_removed: deleted the poly of the gate at {first.bbox().center()} nm in {path}")
     return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        print(__doc__, file=sys.stderr)
-        sys.exit(2)
-    sys.exit(main(sys.argv[1]))
+    run(main, __doc__)

@@ -10,47 +10,33 @@ Usage: python3 tests/faults/guard_ring_cut.py build/dtdc/dtdc.gds
 
 import sys
 
-import klayout.db as db
+from layout_fault import erase, read, region, run
 
 DIFF, TAP, LICON, LI, PSDM, NWELL, LVTN = (65, 20), (65, 44), (66, 44), (67, 20), (94, 20), (64, 20), (125, 44)
 
 
 def main(path: str) -> int:
-    ly = db.Layout()
-    ly.read(path)
-    top = ly.top_cell()
-    top.flatten(True)
-
-    def region(ld: tuple[int, int]) -> db.Region:
-        index = ly.find_layer(*ld)
-        return db.Region() if index is None else db.Region(top.shapes(index)).merged()
-
-    row = ((region(DIFF) & region(LVTN)) - region(NWELL)).bbox()
+    layout, top = read(path)
+    row = ((region(layout, top, DIFF) & region(layout, top, LVTN)) - region(layout, top, NWELL)).bbox()
     if row.empty():
         print(f"guard_ring_cut: {path}: no lvt NMOS diffusion", file=sys.stderr)
         return 1
-    taps = [s.bbox() for s in top.shapes(ly.find_layer(*TAP)).each()
+    taps = [s.bbox() for s in top.shapes(layout.find_layer(*TAP)).each()
             if s.bbox().right <= row.left and s.bbox().bottom <= row.bottom and s.bbox().top >= row.top
             and row.left - s.bbox().right < 2000]
     if not taps:
         print(f"guard_ring_cut: {path}: no tap piece left of the row at {row}", file=sys.stderr)
         return 1
     side = max(taps, key=lambda b: b.right)
-    cut = side.enlarged(125, 125)  # the side with its implant
-    for ld in (TAP, LICON, LI, PSDM):
-        index = ly.find_layer(*ld)
-        if index is None:
-            continue
-        shapes = top.shapes(index)
-        for s in [s for s in shapes.each() if cut.contains(s.bbox().p1) and cut.contains(s.bbox().p2)]:
-            shapes.erase(s)
-    ly.write(path)
+
+    # the side with its implant
+    cut = side.enlarged(125, 125)
+    for layer in (TAP, LICON, LI, PSDM):
+        erase(layout, top, layer, lambda s: cut.contains(s.bbox().p1) and cut.contains(s.bbox().p2))
+    layout.write(path)
     print(f"guard_ring_cut: deleted the ring side {side} nm in {path}")
     return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        print(__doc__, file=sys.stderr)
-        sys.exit(2)
-    sys.exit(main(sys.argv[1]))
+    run(main, __doc__)

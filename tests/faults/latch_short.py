@@ -10,6 +10,8 @@ import sys
 
 import klayout.db as db
 
+from layout_fault import read, run
+
 NETS = ("outp", "outn")
 LABELS = {(68, 5): "met1", (69, 5): "met2", (70, 5): "met3"}
 # (metal or cut layer, half size in um), from met1 up to met4
@@ -21,9 +23,7 @@ ORDER = [name for name, _, _ in STACK]
 
 
 def main(path: str) -> int:
-    ly = db.Layout()
-    ly.read(path)
-    top = ly.top_cell()
+    ly, top = read(path, flatten=False)
     points = {}
     for (layer, dt), metal in LABELS.items():
         index = ly.find_layer(layer, dt)
@@ -40,8 +40,8 @@ def main(path: str) -> int:
         for name, (layer, dt), half in STACK[ORDER.index(metal):]:
             h = int(round(half / ly.dbu))
             top.shapes(ly.layer(layer, dt)).insert(db.Box(point.x - h, point.y - h, point.x + h, point.y + h))
-    # The strap rises from each label to 1 um above the cell and crosses there, clear of the cell's
-    # own met4 (a label lies at the cell's edge, outside its columns).
+    # the strap rises from each label to 1 um over the cell and crosses there, clear of the cell's own met4
+    # (a label lies at the cell's edge, outside its columns)
     met4 = ly.layer(71, 20)
     a, b = points["outp"][0], points["outn"][0]
     w = int(round(0.4 / ly.dbu))
@@ -53,7 +53,4 @@ def main(path: str) -> int:
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        print(__doc__, file=sys.stderr)
-        sys.exit(2)
-    sys.exit(main(sys.argv[1]))
+    run(main, __doc__)

@@ -62,8 +62,19 @@ two other simulations of at most two cores each running beside it), timed by `/u
 | `signoff run signoff/dtdc.toml` (`make signoff` prints its time) | 1,259 s | 8,271 s |
 | of which the spec check / the faults | 655 s / 603 s | |
 
-The dtdc sign-off run is within its 9,000 core-s. CI as a whole fell from 219 to 160 CPU-min, which
-is about 80 min on a machine of 2 cores, still past CI's 60 min there. The offset samples (160 runs
+Later trials of the same run on clean clones, each on this machine's 8 cores, 2026-12-25:
+
+| commit | the whole `.ci/run`, wall | CPU | signoff dtdc, wall | signoff dtdc, core-s | beside it |
+|---|---|---|---|---|---|
+| 7e5a5fb | 39 min 12 s | 10,942 s (182 CPU-min) | 1,748 s | 9,663 | two other runs for most of it |
+| f697e7f | 33 min 3 s | 10,585 s (176 CPU-min) | 1,183 s | 9,097 | the end of the 7e5a5fb trial for ten minutes |
+| 80b79ab | 31 min 47 s | 10,884 s (181 CPU-min) | 1,253 s | 9,618 | nothing |
+
+The dtdc sign-off run was within its 9,000 core-s in the 76647e1 trial only; the later three read
+9,097 to 9,663 core-s, 1 to 7% over, the last of them on an otherwise idle machine. The cause was not
+measured (more tests and the energy study's files do not enter the sign-off run; `-j` of 40 on 8
+cores, with its process switching, is the likely one). CI as a whole fell from 219 to 160 to 181
+CPU-min, which is about 90 min on a machine of 2 cores, past CI's 60 min there. The offset samples (160 runs
 with w_halved's, at 26 to 31 core-s a run) are the largest part, and their per-run cost is set by layout
 v2's resistors (see the offset row above), so the compact layout is the next cut.
 
