@@ -1,21 +1,3 @@
-"""Capacitance of each net in an extracted netlist, and the imbalance of mirrored net pairs.
-
-    python -m sitlatch.netcap build/signoff/dtdc/netlists/dtdc.spice fn:fp outn:outp xn:xp inn:inp
-    python -m sitlatch.netcap --table SOURCE designs/dtdc/wiring.csv
-
-Magic's extraction splits a net into pieces named NET__... (with resistors between them), and each
-piece counts for its net. Every capacitor line (C name node node value) adds its value to both of its
-nets' totals and to the coupling between them. A capacitor to ground (node 0) counts for the net
-alone. For each pair a:b, both totals are printed with every coupling that differs between a and b,
-taken through the mirror (a to x against b to x's image), largest difference first.
-
-With --table, the wiring per net (each named net's total, the supplies and ground left out) is written
-as the table that `sitlatch size --wiring` reads. SOURCE is an extracted netlist, or a design.toml whose
-[sizing] wiring_fF holds the wiring its sizing read.
-
-A capacitor line that does not parse, a pair net with no capacitance, or a missing file fails.
-"""
-
 from __future__ import annotations
 
 import math
@@ -23,6 +5,7 @@ import re
 import sys
 import tomllib
 from collections import defaultdict
+from dataclasses import dataclass
 from pathlib import Path
 
 from sitlatch import SitlatchError
@@ -91,6 +74,70 @@ def balance(cc: dict[tuple[str, str], float], pairs: list[tuple[str, str]], leas
                 diffs.append((abs(va - vb), f"    {a}-{x} {va:.3f} fF : {b}-{mirror.get(x, x)} {vb:.3f} fF"))
         lines += [text for _, text in sorted(diffs, key=lambda d: -d[0])]
     return lines
+
+
+COUPLING_MATCH_FF = 0.02
+ROUNDING_FF = 1e-6
+
+
+@dataclass(frozen=True)
+class BudgetCheck:
+    nets: list[tuple[str, float, float]]  # net, wiring fF, budget fF
+    couplings: list[tuple[str, str, float, float]]  # a-x, b-image of x, fF each, over COUPLING_MATCH_FF apart
+
+    @property
+    def over(self) -> list[str]:
+        return [net for net, value, limit in self.nets if value - limit > ROUNDING_FF]
+
+    @property
+    def met(self) -> bool:
+        return not self.over and not self.couplings
+
+
+def budget_check(cc: dict[tuple[str, str], float], budget: dict[str, float], pairs: list[tuple[str, str]],
+                 match_fF: float = COUPLING_MATCH_FF) -> BudgetCheck:
+    """Each budgeted net's wiring against its budget, and every coupling of a mirrored pair against its
+    image's; a budgeted net or a pair net with no capacitance fails."""
+    wiring = wiring_fF(cc)
+    missing = sorted(net for net in budget if net not in wiring)
+    if missing:
+        raise SitlatchError(f"no capacitance on {', '.join(missing)} in the netlist: its wiring cannot be checked")
+    mirror: dict[str, str] = {}
+    for a, b in pairs:
+        if a in mirror or b in mirror or a == b:
+            raise SitlatchError(f"pair {a}:{b}: a net may stand in one pair only")
+        mirror[a], mirror[b] = b, a
+    nets = [(net, wiring[net], limit) for net, limit in budget.items()]
+    couplings = []
+    seen: set[frozenset[frozenset[str]]] = set()
+    for a, b in pairs:
+        for net in (a, b):
+            if net not in wiring:
+                raise SitlatchError(f"pair {a}:{b}: {net} has no capacitance in the netlist")
+        others = sorted({x for (n, x) in cc if n in (a, b)} - {a, b})
+        for x in others:
+            image = mirror.get(x, x)
+            key = frozenset((frozenset((a, x)), frozenset((b, image))))
+            if key in seen:
+                continue
+            seen.add(key)
+            va, vb = cc.get((a, x), 0.0), cc.get((b, image), 0.0)
+            if abs(va - vb) - match_fF > ROUNDING_FF:
+                couplings.append((f"{a}-{x}", f"{b}-{image}", va, vb))
+    couplings.sort(key=lambda c: -abs(c[2] - c[3]))
+    return BudgetCheck(nets, couplings)
+
+
+def budget_report(check: BudgetCheck, source: str) -> str:
+    lines = [f"wiring of {source} against its budget", "", "| net | wiring (fF) | budget (fF) | |", "|---|---:|---:|---|"]
+    for net, value, limit in check.nets:
+        lines.append(f"| {net} | {value:.3f} | {limit:g} | {'over' if net in check.over else 'met'} |")
+    lines += ["", f"couplings of the mirrored pairs more than {COUPLING_MATCH_FF * 1000:g} aF apart: {len(check.couplings)}"]
+    for left, right, va, vb in check.couplings:
+        lines.append(f"    {left} {va * 1000:.1f} aF : {right} {vb * 1000:.1f} aF ({(vb - va) * 1000:+.1f} aF)")
+    verdict = "budget met" if check.met else (
+        "budget missed: " + ", ".join(check.over + [f"{left}:{right}" for left, right, _, _ in check.couplings]))
+    return "\n".join(lines + ["", verdict]) + "\n"
 
 
 def wiring_fF(cc: dict[tuple[str, str], float]) -> dict[str, float]:
@@ -194,6 +241,20 @@ def main(argv: list[str] | None = None) -> int:
             return 1
         print(f"wrote {args[2]} ({count} nets)")
         return 0
+    if args[:1] == ["--budget"]:
+        if len(args) < 3 or any(arg.count(":") != 1 for arg in args[3:]):
+            print("usage: python -m sitlatch.netcap --budget BUDGET.csv NETLIST [A:B ...]", file=sys.stderr)
+            return 2
+        from sitlatch import wiring
+
+        try:
+            check = budget_check(read(Path(args[2])), wiring.read_budget(Path(args[1])),
+                                 [tuple(arg.lower().split(":")) for arg in args[3:]])
+        except SitlatchError as exc:
+            print(f"netcap: {exc}", file=sys.stderr)
+            return 1
+        print(budget_report(check, args[2]), end="")
+        return 0 if check.met else 1
     if len(args) < 2 or any(arg.count(":") != 1 for arg in args[1:]):
         print("usage: python -m sitlatch.netcap NETLIST A:B [A:B ...]", file=sys.stderr)
         return 2

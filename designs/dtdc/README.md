@@ -109,7 +109,7 @@ inn and outn on met3 at the left edge, inp and outp at the right, clk at the lef
 the strips' met1. The first cut and the first sizings had no ABBA, dummies or guard rings; layout
 v2 (below) adds them to the input pairs.
 
-Dense placement (issue 7, so that the complementary design's 27 devices fit the 800 um2 row): within
+Dense placement (drawn so that the complementary design's 27 devices fit the 800 um2 row): within
 a device's slot the gate, source and drain columns stand in whichever order packs the row best,
 their pitch set by what stands next to each (440 nm between met2 columns, 490 nm met2 to a stack,
 700 nm between stacks); slots 140 nm apart with the implants joined across narrow gaps; a net that is
@@ -127,7 +127,7 @@ and `sitlatch.layout.blocks.area_um2`, 2026-12-24, the working tree over commit 
 Both designs are clean in the kit's DRC and match in LVS (the sign-off runs below; the first cut by a
 `signoff run ... --only drc,lvs` of the dense drawing during the same work).
 
-Layout v2 (issue 10; `sitlatch/layout/place.py` and `sitlatch/layout/devices.py`'s `mos_row` and
+Layout v2 (`sitlatch/layout/place.py` and `sitlatch/layout/devices.py`'s `mos_row` and
 `tap_ring`): each input pair is one common-centroid group on shared diffusion, centred on the axis,
 with a shorted dummy at each end and its own tap ring (p+ around the NMOS pair, n+ around the PMOS
 pair, closed on one side by the row's tap strip); the rest stays mirrored as before. The sized
@@ -141,7 +141,7 @@ the GDS, run by `make test`), holds the ABBA order and centroids, the dummies, t
 mirror image, one line a miss; the planted faults dummy_removed and guard_ring_cut are caught by it.
 Drawn: 45.86 x 17.02 um = 780.31 um2 for the sized design (750.30 um2 in the dense placement before).
 Wiring of the two layouts of the same design point (`python -m sitlatch.netcap` on each extraction,
-runs during issue 10, 2026-12-25 00:5x UTC, `signoff run ... --only drc,lvs,pex,faults`):
+runs of 2026-12-25 00:5x UTC, `signoff run ... --only drc,lvs,pex,faults`):
 
 | net | dense placement | v2 |
 |---|---|---|
@@ -167,12 +167,74 @@ on the extraction of commit c092ee7:
 | xn : xp | 7.431 : 7.431 | none over 0.01 |
 | inn : inp | 6.706 : 6.706 | none over 0.01 |
 
+PMOS terminals that go down to the channel rise from their bus on a met2-met4 stack and fall on a
+met4 column, so they cross the NMOS row's met2 columns without touching. Where a met1 line of a row's
+own nets must pass over the far bar of an input pair, it dips to the next free line for the bar's
+length.
+
+The placement rows of each topology (which device stands where from the edge to the axis, which pairs
+are mirrored, which devices are split and which pair is drawn as an ABBA group) are data of the
+topology (`sitlatch/topologies/dtdc.py`), so `blocks.py` draws any topology given its rows.
+
+### Wiring budget and systematic offset
+
+The compact layout is held to a wiring budget per net (`wiring_budget.csv`) and to couplings of each
+mirrored pair equal within 20 aF. `python -m sitlatch.netcap --budget designs/dtdc/wiring_budget.csv
+NETLIST fn:fp outn:outp xn:xp gn:gp inn:inp` prints each net's wiring against its budget and every
+coupling of a mirrored pair that differs from its image's by more than 20 aF, and exits 1 on a miss.
+The systematic offset of a netlist without mismatch is found by `python -m sitlatch.benches.sysoffset
+NETLIST [--corner C] [--vcm V ...]`: a bisection of the input difference between -2 and +2 mV down to
+10 uV, eleven transients of two decisions each at one fixed input (the first a warm-up, the second read).
+It was compared once with a second simulation: a 0.5 mV source in series with the block's inp moves
+the schematic's crossing at tt, vcm 0.9 V from -3.9 uV to -0.5 mV within 20 uV
+(`tests/test_sysoffset.py`).
+
+Layout v2 against that budget, on the extraction of the committed design (`build/extracted/dtdc.spice`,
+written by signoff's extraction of run D), 2026-12-25, 80b79ab with the work of issues 16 and 17
+uncommitted:
+
+| net | wiring, fF | budget, fF |
+|---|---|---|
+| fn, fp | 23.65, 23.68 | 3 |
+| gn, gp | 13.25, 13.29 | 3 |
+| xn, xp | 11.31, 11.37 | 3 |
+| tail, tailp, ltail | 14.51, 17.79, 15.53 | 3 |
+| outn, outp | 23.11, 23.09 | 4 |
+| clk, clkb | 27.31, 25.48 | 8, 5 |
+| inn, inp | 29.34, 29.86 | 6 |
+
+Every net is over its budget, and 17 couplings of the mirrored pairs differ by more than 20 aF, the
+largest those of inn and inp to vdd (2.55 against 6.50 fF), to vss (7.67 against 5.23 fF) and to
+tailp (3.79 against 1.41 fF). The systematic offset of the same netlist at tt reads +465 uV at vcm
+0.6 V, +738 uV at vcm 0.9 V and +1285 uV at vcm 1.2 V (`sitlatch.benches.sysoffset`, same day), all
+over the 0.25 mV that the compact layout is held to; an earlier reading with the
+offset bench's 0.25 mV ramps gave +0.82 and +1.34 mV there. A decision from the dc reset state,
+without the warm-up cycle, reads +1707 uV at vcm 1.2 V, so the warm-up matters at this resolution.
+
+## Conditions
+
+`conditions.toml` beside the design holds the conditions of every measurement, read by the
+equations, the sizer, the bench writer (each bench's `.param vdd vcm` line is rendered from it), the
+noise bench and the budget tool (`sitlatch/conditions.py`). Where it and the locked limits both speak,
+the supply of each corner and the common modes of each row, they must agree, and a run that starts
+with them apart fails.
+
+| condition | value |
+|---|---|
+| supply | 1.8 V (1.2 V for the lowvdd row) |
+| clock | 5 ns a cycle (200 MS/s), an ideal pulse through two kit-device inverters |
+| load | 20 fF on each output |
+| common modes | 0.6, 0.9 and 1.2 V (delay, energy); 0.6 and 1.2 V (standby, kickback, offset, noise); 0.6 V (lowvdd) |
+| overdrive | 1 mV (delay, energy, standby, kickback); 10 mV (lowvdd) |
+| decisions | 8 after two warm-up ones (energy); 2 before the clock stops (standby); 2 cycles (kickback); 16 (lowvdd) |
+| offset bench | bisection to under 1 mV, then ramps of 0.25 mV steps over +-3 mV, at most 4 slides a ramp |
+| noise bench | 6 levels of 10 decisions, then 12 levels of 25 |
+
 ## Benches
 
 Each is an xschem testbench written by `sitlatch schematic dtdc` (`xschem/benches/`) and netlisted
-into a deck; its measures come from `sitlatch/templates/BENCH.spice.j2`. Every bench drives clk
-from an ideal pulse through two kit-device inverters (the last stages of a clock tree), loads each
-output with 20 fF, and counts cycles, not seconds (200 MS/s, 5 ns a cycle).
+into a deck; its measures come from `sitlatch/templates/BENCH.spice.j2` and its conditions from the
+table above. Every bench counts cycles, not seconds.
 
 | bench | prints | what it does |
 |---|---|---|
@@ -479,6 +541,12 @@ lengthens the reset by 310 ps. The energy row stays out of reach by three to fou
 so the committed design is kept and neither resizing was drawn or extracted. `make size` still runs
 sizing 3's command, which with the new terms no longer gives the committed sizes (`signoff/pending`,
 sitlatch:size_rerun).
+
+The sizer takes a topology (`sitlatch/topologies/dtdc.py` for this block): its devices and roles,
+the fixed sizes, the sizing variables with their bounds, the devices split across the axis, the
+placement rows and the equations of each row. A second topology is added as a module of its own,
+without a change to the sizer or the layout generator; `tests/test_topology.py` sizes and draws a
+made-up five-device block that way.
 
 The committed design (`design.toml`): NMOS pair nfet_01v8_lvt 15.52/0.4 um (8 fingers), PMOS pair
 pfet_01v8_lvt 16.38/0.7 um (9 fingers), MT1 5.04/0.15, MT1p 2.2/0.25, helpers 3.64/0.15, latch
