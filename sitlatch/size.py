@@ -56,6 +56,8 @@ def design_from(x: np.ndarray | list[float], overrides: dict | None = None, path
                 topology: Topology = TOPOLOGY) -> Design:
     """The design of a point of the search (values in the order of the topology's variables), snapped;
     overrides applied last."""
+    if len(x) != len(topology.variables):
+        raise SitlatchError(f"{topology.name}: {len(x)} values for {len(topology.variables)} sizing variables")
     sizes: dict[str, dict[str, float]] = {n: {"w": w, "l": l} for n, (w, l) in topology.fixed.items()}
     for v, value in zip(topology.variables, x):
         for dev in v.devices:

@@ -203,10 +203,10 @@ def test_draw_refuses_what_plan_refuses(dtdc: Design, tmp_path: Path) -> None:
 # "large" the sizer's choice of build/c_design_large.toml (`sitlatch size dtdc ... --maxiter 10 --popsize 6`,
 # 2026-12-24 23:17 UTC); "box_low" and "box_high" the corners of the sizer's box.
 COMPLEMENTARY = {
-    "mid": (8.0, 0.5, 8.0, 0.5, 2.0, 2.0, 1.0, 2.0),
-    "large": (14.818, 0.449, 15.651, 0.714, 1.044, 1.214, 2.641, 2.543),
-    "box_low": (2.0, 0.35, 2.0, 0.35, 1.0, 1.0, 0.5, 1.0),
-    "box_high": (24.0, 1.0, 24.0, 1.0, 8.0, 8.0, 4.0, 4.0),
+    "mid": (8.0, 0.5, 8.0, 0.5, 2.0, 2.0, 1.0, 2.0, 1.0, 0.5),
+    "large": (14.818, 0.449, 15.651, 0.714, 1.044, 1.214, 2.641, 2.543, 2.62, 0.5),
+    "box_low": (2.0, 0.35, 2.0, 0.35, 1.0, 1.0, 0.5, 1.0, 1.0, 0.42),
+    "box_high": (24.0, 1.0, 24.0, 1.0, 8.0, 8.0, 4.0, 4.0, 6.0, 2.0),
 }
 FIRST_CUT_AREA_UM2 = 659.1  # the first cut as drawn before the dense placement: 34.60 x 19.05 um
 METALS = ("met1", "met2", "met3", "met4")

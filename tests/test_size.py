@@ -14,7 +14,7 @@ from sitlatch.topologies.dtdc import TOPOLOGY
 
 CASES = Path(__file__).parent / "cases" / "size"
 LIMITS = size.limits_path(TOPOLOGY)
-MID = [8.0, 0.5, 8.0, 0.5, 2.0, 2.0, 1.0, 2.0, 1.0]
+MID = [8.0, 0.5, 8.0, 0.5, 2.0, 2.0, 1.0, 2.0, 1.0, 0.5]
 
 
 def test_snap_size_fingers_grid_and_least_sizes() -> None:
@@ -359,3 +359,9 @@ def test_read_wiring_fails_on_a_missing_or_empty_extraction(tmp_path: Path) -> N
     (tmp_path / "e.spice").write_text("* no capacitors\nR1 a b 1\n")
     with pytest.raises(SitlatchError, match="no parasitic capacitor"):
         size.read_wiring(tmp_path / "e.spice")
+
+
+@pytest.mark.parametrize("count", [9, 11])
+def test_a_point_with_another_count_of_values_fails(count: int) -> None:
+    with pytest.raises(SitlatchError, match=f"{count} values for 10 sizing variables"):
+        size.design_from([1.0] * count)
