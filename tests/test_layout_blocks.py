@@ -324,10 +324,10 @@ def test_local_nets_are_the_rows_own_and_take_no_track(dtdc: Design) -> None:
     rows or cross the axis, keep their tracks."""
     for d, wanted in ((dtdc, {"tail": "n", "xn": "n", "xp": "n", "ltail": "p"}),
                       (complementary("mid"), {"tail": "n", "xn": "n", "xp": "n", "ltail": "p", "tailp": "p"})):
-        rows, mirror = blocks.plan(d)
-        local = blocks._local_nets(d, rows, mirror)
+        tiers = blocks.tier_plans(d)
+        local = {net: kind for tier in tiers for net, kind in tier.local.items()}
         assert local == wanted
-        on_tracks = {net for e in blocks._tracks(rows, mirror, local) for net in e[1:] if net not in "12"}
+        on_tracks = {net for tier in tiers for e in tier.entries for net in e[1:] if net not in "12"}
         assert not on_tracks & set(local)
         assert {"fn", "fp", "outn", "outp", "inn", "inp", "clk", "clkb"} <= on_tracks
 
@@ -335,8 +335,7 @@ def test_local_nets_are_the_rows_own_and_take_no_track(dtdc: Design) -> None:
 def test_channel_has_one_met3_row_per_planned_track(drawn: tuple[Design, db.Layout]) -> None:
     """Every track row of the plan is drawn, and no other: the met3 shapes one track high, by height."""
     d, layout = drawn
-    rows, mirror = blocks.plan(d)
-    entries = blocks._tracks(rows, mirror, blocks._local_nets(d, rows, mirror))
+    entries = [e for tier in blocks.tier_plans(d) for e in tier.entries]
     planned = sum(int(e[3]) if e[0] == "pair" else 1 for e in entries)
     ys = {(p.bbox().bottom, p.bbox().top) for p in region(layout, "met3.drawing").each()
           if p.bbox().height() == blocks.TRACK_H}
@@ -349,13 +348,13 @@ def test_arranged_columns_keep_their_pitch(point: str) -> None:
     space; every column on its slot's bus with room for its via; neighbouring columns (across slots too) at
     the pitch their kinds need; the axis clear of the innermost slot's image."""
     d = designs.load(FIRST_CUT) if point == "first cut" else complementary(point)
-    rows, mirror = blocks.plan(d)
-    local = blocks._local_nets(d, rows, mirror)
-    crossing = {n for e in blocks._tracks(rows, mirror, local) if e[0] == "pair" and e[3] == "2" for n in e[1:3]}
     layout = db.Layout()
     layout.dbu = 0.001
-    for kind, pairs in rows.items():
-        mos = blocks.row_cells(layout, d, rows, kind, local, crossing)
+    rows_of = [(tier.block.design, tier.rows, tier.local, tier.crossing, kind)
+               for tier in blocks.tier_plans(d) for kind in tier.rows]
+    for sub, rows, local, crossing, kind in rows_of:
+        pairs = rows[kind]
+        mos = blocks.row_cells(layout, sub, rows, kind, local, crossing)
         slots, axis = blocks._arrange(pairs, mos, kind, local, crossing)
         cols: list[tuple[int, str]] = []
         prev_right = None

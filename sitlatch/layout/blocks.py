@@ -119,27 +119,40 @@ def _kind(dev: Device) -> str:
 
 
 class _Block:
-    def __init__(self, design: Design) -> None:
+    def __init__(self, design: Design, parent: _Block | None = None, trans: db.Trans | None = None,
+                 pins: set[str] | None = None, tier: str = "") -> None:
         self.design = design
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(design.name)
+        self.cell_name = f"{design.name}_{tier}" if tier else design.name  # prefix of the tier's own cells
+        if parent is None:
+            self.layout = db.Layout()
+            self.layout.dbu = 0.001
+            self.top = self.layout.create_cell(design.name)
+        else:
+            self.layout, self.top = parent.layout, parent.top
+        self.trans = trans or db.Trans()
+        self.pins = set(design.ports) | set(SUPPLY.values()) if pins is None else pins
 
     def shape(self, layer: str, box: db.Box) -> None:
-        self.top.shapes(self.layout.layer(*kit.layer(layer))).insert(box)
+        self.top.shapes(self.layout.layer(*kit.layer(layer))).insert(self.trans * box)
+
+    def path(self, layer: str, path: db.Path) -> None:
+        self.top.shapes(self.layout.layer(*kit.layer(layer))).insert(path.transformed(self.trans))
 
     def cut(self, layer: str, x: int, y: int, size: int) -> None:
         h = size // 2
         self.shape(layer, db.Box(x - h, y - h, x - h + size, y - h + size))
 
     def insert(self, cell: db.Cell, trans: db.Trans) -> None:
-        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        self.top.insert(db.CellInstArray(cell.cell_index(), self.trans * trans))
 
     def column(self, x: int, y1: int, y2: int) -> None:
         self.shape("met2.drawing", db.Box(x - COL_W // 2, min(y1, y2) - VIA_END, x + COL_W // 2, max(y1, y2) + VIA_END))
 
     def port(self, name: str, layer: str, at: db.Point, box: db.Box) -> None:
+        if name not in self.pins:
+            return
         self.shape(f"{layer}.pin", box)
+        at = self.trans * at
         self.top.shapes(self.layout.layer(*kit.layer(f"{layer}.label"))).insert(db.Text(name, at.x, at.y))
 
 
@@ -173,7 +186,7 @@ def plan(design: Design) -> tuple[dict[str, list[tuple[Device, Device]]], dict[s
             if mirror.setdefault(x, y) != y:
                 raise SitlatchError(f"{design.name}: {where} maps net {x} to {y}, elsewhere to {mirror[x]}")
 
-    for kind in ("n", "p"):
+    for kind in rows_plan:
         rows[kind] = []
         for i, entry in enumerate(rows_plan[kind]):
             if entry.endswith("/2"):
@@ -187,8 +200,8 @@ def plan(design: Design) -> tuple[dict[str, list[tuple[Device, Device]]], dict[s
             for name in names:
                 if name not in by_name:
                     raise SitlatchError(f"{design.name}: placement names {name}, which {design.path} has not")
-                if _kind(by_name[name]) != kind:
-                    raise SitlatchError(f"{design.name}: {name} ({by_name[name].flavour}) placed in the {kind}MOS row")
+                if _kind(by_name[name]) != kind[0]:
+                    raise SitlatchError(f"{design.name}: {name} ({by_name[name].flavour}) placed in the {kind[0]}MOS row")
                 seen.append(name)
             if len(names) == 1:
                 dev = by_name[names[0]]
@@ -266,14 +279,15 @@ def _local_nets(design: Design, rows: dict[str, list[tuple[Device, Device]]], mi
 
 
 def _tracks(rows: dict[str, list[tuple[Device, Device]]], mirror: dict[str, str],
-            local: dict[str, str]) -> list[tuple[str, ...]]:
+            local: dict[str, str], low: set[str] | None = None) -> list[tuple[str, ...]]:
     """Channel rows bottom to top: ("vss",) a shield; ("pair", a, b, 1 or 2) two mirrored nets between
     shields, a on the left half and b on the right (one row when neither crosses the axis, two rows with a
     crossover at the axis when they do); ("self", n) a net that is its own image. a is the drain of a
     left-half device (outn, fn, gn), else the net met first on a left-half device (inn). A row's own nets
     (local) take no track. The last pair and the first net that is its own image (a clock) share no shield, to
     save area: that net runs the whole width over both halves of the pair's row, so it meets a and b alike, as
-    common mode."""
+    common mode. The nets in low (those that leave the tier) take the lowest tracks instead, next to the NMOS
+    row: first the nets that are their own image, then the pairs, then a shield."""
     order: list[str] = []
     for kind in ("n", "p"):
         for left, _ in rows[kind]:
@@ -281,6 +295,8 @@ def _tracks(rows: dict[str, list[tuple[Device, Device]]], mirror: dict[str, str]
                 net = getattr(left, t)
                 if net not in SUPPLY.values() and net not in local and net not in order:
                     order.append(net)
+    low = low or set()
+    order = [n for n in order if n in low] + [n for n in order if n not in low]
     left, right = _sides(rows)
     left_drains = {l.d for kind in rows for l, _ in rows[kind]}
     entries: list[tuple[str, ...]] = [("vss",)]
@@ -293,7 +309,9 @@ def _tracks(rows: dict[str, list[tuple[Device, Device]]], mirror: dict[str, str]
                 net, image = image, net
             entries += [("pair", net, image, "2" if crosses else "1"), ("vss",)]
             done |= {net, image}
-    selves = [("self", net) for net in order if mirror[net] == net]
+    selves = [("self", net) for net in order if mirror[net] == net and net not in low]
+    if low:
+        entries = [("self", net) for net in order if mirror[net] == net and net in low] + entries
     if selves and entries[-1] == ("vss",) and len(entries) > 1:
         entries.pop()
     return entries + selves
@@ -387,14 +405,14 @@ def _col_kind(kind: str, net: str, local: dict[str, str]) -> str:
 
 
 def _arrange(pairs: list[tuple[Device, Device]], mos: list[devices.Mos], kind: str, local: dict[str, str],
-             crossing: set[str]) -> tuple[list[tuple[int, _Fit]], int]:
+             crossing: set[str], edge: dict[str, int] = EDGE) -> tuple[list[tuple[int, _Fit]], int]:
     """Each slot's left end and fit, edge to axis, and the least axis x that the row allows. Of all column
     orders, those that put the axis nearest the edge (each slot as far left as its neighbour allows)."""
     options = [_fits(m, {t: _col_kind(kind, getattr(left, t), local) for t in TERMINALS})
                for (left, _), m in zip(pairs, mos)]
     widths = [round(m.bbox.width() * 1000) for m in mos]
     devs = [left for left, _ in pairs]
-    best: list[list[tuple[int, int]]] = [[(EDGE[kind], -1) for _ in options[0]]]
+    best: list[list[tuple[int, int]]] = [[(edge[kind], -1) for _ in options[0]]]
     for i in range(1, len(options)):
         row = []
         for fit in options[i]:
@@ -625,17 +643,28 @@ class _Stack:
 
 
 def _arrange_rows(block: _Block, design: Design, rows: Rows, mirror: dict[str, str], local: dict[str, str],
-                  crossing: set[str], shift_rows: bool) -> _Across:
-    """Each row's slots edge to axis, and the axis where both rows allow it."""
+                  crossing: set[str], shift_rows: bool, edge: dict[str, int] | None = None,
+                  least: dict[str, int] | None = None) -> _Across:
+    """Each row's slots edge to axis, and the axis where both rows allow it. Given least (each row's least
+    axis, filled when empty), the axis is the largest of them, and a row without a matched group also moves
+    next to the axis."""
     cells = {kind: row_cells(block.layout, design, rows, kind, local, crossing) for kind in ("n", "p")}
     slots: dict[str, list[tuple[int, _Fit]]] = {}
-    centre = 0
+    own: dict[str, int] = {}
     for kind in ("n", "p"):
-        slots[kind], least = _arrange(rows[kind], cells[kind], kind, local, crossing)
-        centre = max(centre, least)
+        slots[kind], own[kind] = _arrange(rows[kind], cells[kind], kind, local, crossing, edge or EDGE)
+    hug = least is not None
+    if least is not None:
+        for kind in own:
+            least.setdefault(f"{block.cell_name}.{kind}", own[kind])
+        centre = max(least.values())
+    else:
+        centre = max(own.values())
     blocked: dict[str, tuple[tuple[int, int], ...]] = {}
     for kind in ("n", "p"):
         gh = cells[kind][-1] if rows[kind] else None
+        if hug and rows[kind] and not isinstance(gh, _GroupHalf):
+            slots[kind] = [(x + centre - own[kind], fit) for x, fit in slots[kind]]
         if isinstance(gh, _GroupHalf):
             # the group stands centred on the axis, and the row's other slots move with it (their spacings as
             # arranged), so that the row's nets do not cross the room the wider row leaves
@@ -778,14 +807,15 @@ def _join_implants(block: _Block, stack: _Stack) -> None:
                 block.shape(layer, db.Box(a.right, max(a.bottom, b.bottom), b.left, min(a.top, b.top)))
 
 
-def _draw_supplies(block: _Block, stack: _Stack, width: int) -> dict[str, int]:
+def _draw_supplies(block: _Block, stack: _Stack, width: int, p_strip: bool = True) -> dict[str, int]:
     """Draws the tap strips with their ports and the nwell over the PMOS row, and returns each strip's centre
-    by its supply."""
-    name = block.design.name
+    by its supply. A lower tier leaves out the p-tap strip, which the upper tier draws in the same place."""
+    name = block.cell_name
     strip_w = (width - 2 * STRIP_X) / 1000
-    ptap = devices.tap(block.layout, "p", strip_w, STRIP_H / 1000, name=f"{name}_ptap")
     ntap = devices.tap(block.layout, "n", strip_w, STRIP_H / 1000, name=f"{name}_ntap")
-    block.insert(ptap.cell, db.Trans(db.Vector(STRIP_X, stack.strip_n_y)))
+    if p_strip:
+        ptap = devices.tap(block.layout, "p", strip_w, STRIP_H / 1000, name=f"{name}_ptap")
+        block.insert(ptap.cell, db.Trans(db.Vector(STRIP_X, stack.strip_n_y)))
     block.insert(ntap.cell, db.Trans(db.Vector(STRIP_X, stack.strip_p_y)))
     well_enc = round(kit.rule("nwell.tap_enc") * 1000)
     block.shape("nwell.drawing", db.Box(STRIP_X - well_enc, stack.p_base, width - STRIP_X + well_enc,
@@ -813,7 +843,7 @@ def _draw_columns(block: _Block, stack: _Stack, local: dict[str, str],
     and met4). Each net's columns' x by half, tracks and lines alike."""
     via1, via2, via3 = (_nm(f"{v}.size") for v in ("via", "via2", "via3"))
     stack_cell = devices.via_stack(block.layout, "met2", "met4", STACK_W / 1000, STACK_H / 1000,
-                                   name=f"{block.design.name}_stack")
+                                   name=f"{block.cell_name}_stack")
     span: dict[tuple[str, str], list[int]] = {}
     for p in stack.n_row + stack.p_row:
         for t in TERMINALS:
@@ -890,7 +920,7 @@ def _draw_tracks(block: _Block, channel: _Channel, mirror: dict[str, str], span:
                     x2 = centre + reach if is_a else centre - reach
                 else:
                     x1 = centre - reach if is_a else centre + reach
-            is_port = net in design.ports and (own or side == channel.home[net])
+            is_port = net in block.pins and (own or side == channel.home[net])
             if is_port and own:
                 x1, x2 = 0, width
             elif is_port:
@@ -908,7 +938,7 @@ def _draw_tracks(block: _Block, channel: _Channel, mirror: dict[str, str], span:
             block.cut("via3.drawing", x, y, via3)
         path = db.Path([db.Point(centre - BRIDGE_X, high), db.Point(centre - BRIDGE_X, mid),
                         db.Point(centre + BRIDGE_X, mid), db.Point(centre + BRIDGE_X, low)], M4_W, VIA_END, VIA_END)
-        block.top.shapes(block.layout.layer(*kit.layer("met4.drawing"))).insert(path)
+        block.path("met4.drawing", path)
 
 
 def _draw_shields(block: _Block, shields: list[int], width: int, vss_y: int) -> None:
@@ -923,16 +953,49 @@ def _draw_shields(block: _Block, shields: list[int], width: int, vss_y: int) -> 
         block.column(x, vss_y, max(shields))
 
 
-def _draw(design: Design, shift_rows: bool) -> _Block:
-    """The block drawn in memory (draw's body)."""
+@dataclass
+class _Tier:
+    """One tier's plan and, once drawn, its rows, channel and columns (in the tier's own frame)."""
+
+    block: _Block
+    rows: Rows
+    mirror: dict[str, str]
+    local: dict[str, str]
+    entries: list[tuple[str, ...]]
+    crossing: set[str]
+    across: _Across | None = None
+    stack: _Stack | None = None
+    supply_y: dict[str, int] = dataclasses.field(default_factory=dict)
+    span: dict[tuple[str, str], list[int]] = dataclasses.field(default_factory=dict)
+
+
+def _prepare(block: _Block, low: set[str] | None = None) -> _Tier:
+    design = block.design
     rows, mirror = plan(design)
-    block = _Block(design)
     for port in design.ports:
         if port not in mirror and port not in SUPPLY.values():
             raise SitlatchError(f"{design.name}: port '{port}' reaches no device terminal")
     local = _local_nets(design, rows, mirror)
-    entries = _tracks(rows, mirror, local)
+    entries = _tracks(rows, mirror, local, low)
     crossing = {net for e in entries if e[0] == "pair" and e[3] == "2" for net in e[1:3]}
+    return _Tier(block, rows, mirror, local, entries, crossing)
+
+
+def tier_plans(design: Design) -> list[_Tier]:
+    """The plan of each tier, upper first: one for a two-row block."""
+    if "n_low" not in topologies.of(design).rows:
+        return [_prepare(_Block(design))]
+    upper, lower, shared = _tier_designs(design)
+    return [_prepare(_Block(sub), shared) for sub in (upper, lower)]
+
+
+def _draw(design: Design, shift_rows: bool) -> _Block:
+    """The block drawn in memory (draw's body)."""
+    if "n_low" in topologies.of(design).rows:
+        return _draw_tiers(design, shift_rows)
+    block = _Block(design)
+    tier = _prepare(block)
+    rows, mirror, local, entries, crossing = tier.rows, tier.mirror, tier.local, tier.entries, tier.crossing
 
     across = _arrange_rows(block, design, rows, mirror, local, crossing, shift_rows)
     stack = _stack_rows(rows, mirror, local, entries, across)
@@ -945,3 +1008,133 @@ def _draw(design: Design, shift_rows: bool) -> _Block:
     _draw_tracks(block, stack.channel, mirror, span, across.width)
     _draw_shields(block, stack.channel.shields, across.width, supply_y["vss"])
     return block
+
+
+RAIL_X = 450  # centre of each vdd rail (met4) from its edge
+RAIL_W = 500
+TIER_EDGE = {"n": EDGE["n"], "p": RAIL_X + RAIL_W // 2 + _nm("met4.space") + STACK_W // 2 - COL_MARGIN + 10}
+
+
+def _tier_designs(design: Design) -> tuple[Design, Design, set[str]]:
+    """The upper and the lower tier as designs of their own devices, and the nets that pass between them
+    (which each tier keeps on tracks, as if they were ports, but without pins)."""
+    topology = topologies.of(design)
+    parts = []
+    for suffix in ("", "_low"):
+        tier_rows = {"n": topology.rows[f"n{suffix}"], "p": topology.rows[f"p{suffix}"]}
+        names = {n for entries in tier_rows.values() for e in entries
+                 for n in e.removesuffix("/2").replace("|", ":").split(":")}
+        parts.append((tier_rows, tuple(d for d in design.devices if d.name in names)))
+    upper_names = {d.name for d in parts[0][1]}
+    lower_names = {d.name for d in parts[1][1]}
+    missing = sorted({d.name for d in design.devices} - upper_names - lower_names)
+    twice = sorted(upper_names & lower_names)
+    if missing or twice:
+        raise SitlatchError(f"{design.name}: the tiers leave out {missing} and name twice {twice}")
+    nets = [{n for d in devs for n in (d.d, d.g, d.s)} for _, devs in parts]
+    shared = (nets[0] & nets[1]) - set(SUPPLY.values())
+    subs = []
+    for (tier_rows, devs), tier_nets in zip(parts, nets):
+        ports = tuple(p for p in design.ports if p in tier_nets or p in shared)
+        ports += tuple(sorted(shared - set(ports)))
+        subs.append(dataclasses.replace(design, devices=devs, ports=ports,
+                                        topology=dataclasses.replace(topology, rows=tier_rows)))
+    return subs[0], subs[1], shared
+
+
+def _draw_tiers(design: Design, shift_rows: bool) -> _Block:
+    """Two tiers about one axis: the upper drawn as a two-row block, the lower upside down under it, the NMOS
+    rows of both on the one p-tap strip between them. The nets that pass between the tiers rise on met4 over
+    the NMOS rows, and met4 rails at both edges join the two n-tap strips."""
+    upper_design, lower_design, shared = _tier_designs(design)
+    block = _Block(design)
+    upper_pins = {p for p in design.ports if p in {n for d in upper_design.devices for n in (d.d, d.g, d.s)}}
+    upper_pins |= set(SUPPLY.values())
+    lower_pins = set(design.ports) - upper_pins
+    flip = db.Trans(db.Trans.M0, db.Vector(0, STRIP_H))
+
+    # the axis that every row of both tiers allows
+    least: dict[str, int] = {}
+    for sub, tier in ((upper_design, "upper"), (lower_design, "lower")):
+        scratch = _prepare(_Block(sub, tier=tier), shared)
+        _arrange_rows(scratch.block, sub, scratch.rows, scratch.mirror, scratch.local, scratch.crossing, shift_rows,
+                      TIER_EDGE, least)
+
+    tiers = []
+    for sub, trans, pins, name in ((upper_design, db.Trans(), upper_pins, "upper"),
+                                   (lower_design, flip, lower_pins, "lower")):
+        tier = _prepare(_Block(sub, block, trans, pins, name), shared)
+        tier.across = _arrange_rows(tier.block, sub, tier.rows, tier.mirror, tier.local, tier.crossing, shift_rows,
+                                    TIER_EDGE, least)
+        tier.stack = _stack_rows(tier.rows, tier.mirror, tier.local, tier.entries, tier.across)
+        tiers.append(tier)
+    upper, lower = tiers
+    width = upper.across.width
+
+    for tier in tiers:
+        _draw_devices(tier.block, tier.stack.n_row + tier.stack.p_row)
+        _join_implants(tier.block, tier.stack)
+        tier.supply_y = _draw_supplies(tier.block, tier.stack, width, p_strip=tier is upper)
+        _draw_rings(tier.block, tier.stack)
+        tier.span = _draw_columns(tier.block, tier.stack, tier.local, tier.supply_y)
+    _draw_rails(block, width, (flip * db.Point(0, lower.supply_y["vdd"])).y, upper.supply_y["vdd"])
+    _draw_links(block, upper, lower, flip, sorted(shared), width)
+    for tier in tiers:
+        _draw_lines(tier.block, tier.stack, tier.local, tier.span)
+        _draw_tracks(tier.block, tier.stack.channel, tier.mirror, tier.span, width)
+        _draw_shields(tier.block, tier.stack.channel.shields, width, tier.supply_y["vss"])
+    return block
+
+
+def _draw_rails(block: _Block, width: int, y_low: int, y_high: int) -> None:
+    """The vdd rails: met4 at both edges from the lower n-tap strip to the upper, each end on a met1-met4 stack
+    on the strip."""
+    stack = devices.via_stack(block.layout, "met1", "met4", RAIL_W / 1000, STRIP_H / 1000,
+                              name=f"{block.design.name}_rail_stack")
+    for x in (RAIL_X, width - RAIL_X):
+        block.shape("met4.drawing", db.Box(x - RAIL_W // 2, y_low - STRIP_H // 2, x + RAIL_W // 2, y_high + STRIP_H // 2))
+        for y in (y_low, y_high):
+            block.insert(stack.cell, db.Trans(db.Vector(x - RAIL_W // 2, y - STRIP_H // 2)))
+
+
+def _draw_links(block: _Block, upper: _Tier, lower: _Tier, flip: db.Trans, nets: list[str], width: int) -> None:
+    """Each net shared by the tiers rises on met4 from its lower track to its upper one, a mirrored pair's nets
+    at mirrored x, a net that is its own image on both halves. Each link stands at the x nearest its columns
+    that keeps met4 space to every met4 drawn and keeps clear of the crossovers at the axis."""
+    centre = width // 2
+    space, via3, h = _nm("met4.space"), _nm("via3.size"), M4_W // 2
+    taken = db.Region(block.top.begin_shapes_rec(block.layout.layer(*kit.layer("met4.drawing")))).merged()
+    lowest = RAIL_X + RAIL_W // 2 + space + h
+    highest = centre - BRIDGE_CLEAR
+    done: set[str] = set()
+    for net in nets:
+        if net in done:
+            continue
+        image = upper.mirror[net]
+        done |= {net, image}
+        if image != net and upper.stack.channel.home.get(net) == "r":
+            net, image = image, net
+        y1 = (flip * db.Point(0, lower.stack.channel.track_at[(net, "l")])).y
+        y2 = upper.stack.channel.track_at[(net, "l")]
+        xs = upper.span.get((net, "l"), []) + lower.span.get((net, "l"), [])
+        target = _snap(sum(xs) / len(xs)) if xs else highest
+        grid = round(kit.GRID_UM * 1000)
+        for step in range(0, 2 * (highest - lowest) // grid + 2):
+            x = target + (step + 1) // 2 * grid * (1 if step % 2 else -1)
+            if not lowest <= x <= highest:
+                continue
+            boxes = [db.Box(x - h, y1 - VIA_END, x + h, y2 + VIA_END)]
+            boxes.append(db.Box(width - boxes[0].right, boxes[0].bottom, width - boxes[0].left, boxes[0].top))
+            if (taken & db.Region([b.enlarged(space - 1, space - 1) for b in boxes])).is_empty():
+                break
+        else:
+            raise SitlatchError(f"{block.design.name}: no room for the met4 link of {net} between the tiers")
+        for b in boxes:
+            block.shape("met4.drawing", b)
+            for y in (y1, y2):
+                block.cut("via3.drawing", b.center().x, y, via3)
+        taken.insert(boxes)
+        taken.merge()
+        for tier in (upper, lower):
+            tier.span.setdefault((net, "l"), []).append(x)
+            tier.span.setdefault((image, "r"), []).append(width - x)

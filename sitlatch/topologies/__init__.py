@@ -58,7 +58,9 @@ class Topology:
 
     Placement rows run from the block's left edge to its axis: "A:B" is a mirror pair (A on the left),
     "X/2" a device split in two halves, one each side of the axis, and "A|B" (a row's last entry only) an
-    input pair drawn as one common-centroid ABBA row across the axis, a dummy at each end, in a tap ring."""
+    input pair drawn as one common-centroid ABBA row across the axis, a dummy at each end, in a tap ring.
+    Rows "n_low" and "p_low", when given, form a second tier drawn upside down under the first, the two
+    NMOS rows sharing the p-tap strip between them."""
 
     name: str
     title: str
@@ -70,7 +72,7 @@ class Topology:
     variables: tuple[Variable, ...]
     lengths: dict[str, float]  # L of a device whose width is a variable and whose length is not, um
     split: tuple[str, ...]  # devices the layout splits across the axis
-    rows: dict[str, tuple[str, ...]]  # "n" and "p": placement entries, edge to axis
+    rows: dict[str, tuple[str, ...]]  # "n" and "p", and "n_low" and "p_low" for a lower tier: entries, edge to axis
     equations: Equations | None = None
 
     def __post_init__(self) -> None:
@@ -94,8 +96,9 @@ class Topology:
         unsized = [n for n in names if n not in wide]
         if unsized:
             raise SitlatchError(f"topology {self.name}: no width for {', '.join(unsized)}")
-        if set(self.rows) != {"n", "p"}:
-            raise SitlatchError(f"topology {self.name}: placement rows {sorted(self.rows)}, not n and p")
+        if set(self.rows) not in ({"n", "p"}, {"n", "p", "n_low", "p_low"}):
+            raise SitlatchError(f"topology {self.name}: placement rows {sorted(self.rows)}, not n and p "
+                                f"(and n_low and p_low)")
 
     @property
     def names(self) -> tuple[str, ...]:

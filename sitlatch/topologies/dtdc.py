@@ -840,11 +840,13 @@ TOPOLOGY = Topology(
     lengths={"MT1": 0.15, "MT1p": 0.25, "MH1": 0.15, "MH2": 0.15, "MRP1": 0.25, "MRP2": 0.25, "MP1": 0.25,
              "MP2": 0.25},
     split=("MT1", "MT1p", "MT2", "MIP", "MIN"),
-    # the devices on fn and fp (MRN, MS, MRP, MP, MC) stand next to each other toward the axis, which
-    # shortens the fn and fp tracks by 1.2 fF each against MRN and MRP second from the edge
+    # the latch, the clock inverter and the devices on fn and fp above; the two preamps below, so that only
+    # fn, fp, clk and clkb pass between the tiers
     rows={
-        "n": ("MIN/2", "MLN1:MLN2", "MR1p:MR2p", "MH1:MH2", "MRN1:MRN2", "MS1:MS2", "MT1/2", "M1|M2"),
-        "p": ("MIP/2", "MT2/2", "MLP1:MLP2", "MRP1:MRP2", "MP1:MP2", "MC1:MC2", "MT1p/2", "M1p|M2p"),
+        "n": ("MIN/2", "MLN1:MLN2", "MRN1:MRN2"),
+        "p": ("MIP/2", "MT2/2", "MLP1:MLP2", "MRP1:MRP2", "MC1:MC2", "MP1:MP2"),
+        "n_low": ("MR1p:MR2p", "MH1:MH2", "MS1:MS2", "MT1/2", "M1|M2"),
+        "p_low": ("MT1p/2", "M1p|M2p"),
     },
     equations=EQUATIONS,
 )
