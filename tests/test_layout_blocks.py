@@ -477,10 +477,63 @@ def test_crossed_drains_are_drawn_alike(nf: int, kind: str, l: float, wf: float)
         assert left.left + right.right == pytest.approx(2 * g.centre, abs=1e-6)
         # but for the crossing: A's bars reach the jog at the axis, B's stop 0.27 um short of it
         assert left.width() - right.width() == pytest.approx(0.4 if left is xa_left else -0.4, abs=1e-6)
-    jumpers = sorted((k.left + k.right) / 2 for k in g.row.keepout_m2[1:])
-    bridge = g.row.keepout_m2[0]
+    diff_y = (g.diff.bottom + g.diff.top) / 2
+    drain_side = [k for k in g.row.keepout_m2 if (k.center().y - diff_y) * (y_far - diff_y) > 0]
+    jumpers = sorted((k.left + k.right) / 2 for k in drain_side[1:])
+    bridge = drain_side[0]
     assert (bridge.left + bridge.right) / 2 == pytest.approx(g.centre)
     assert len(jumpers) % 2 == 0 and len([x for x in jumpers if x < g.centre]) == len(jumpers) // 2
+
+
+@pytest.mark.parametrize("nf, kind, l, wf", [(4, "n", 0.4, 1.0), (7, "p", 0.7, 1.82), (9, "p", 0.7, 1.82),
+                                             (8, "n", 0.4, 1.94)])
+def test_crossed_gates_are_drawn_alike(nf: int, kind: str, l: float, wf: float) -> None:
+    """Each gate has its bar on the far level over one half and on the near level over the other, A far on the
+    left; each bar's image is the other gate's, but for the crossing at the centre (A's jog, B's bridge)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    a, b = pair_of(nf, kind, l=l, wf=wf)
+    g = place.abba(layout, a, b, kind, name="row")
+    bars = {net: g.row.terminals[net] for net in (a.g, b.g)}
+    assert all(len(v) == 2 for v in bars.values()), "the gates do not cross"
+    (a_left, a_right), (b_left, b_right) = bars[a.g], bars[b.g]
+    diff_y = (g.diff.bottom + g.diff.top) / 2
+    assert abs(a_left.center().y - diff_y) > abs(b_left.center().y - diff_y)
+    assert a_left.center().y == pytest.approx(b_right.center().y)
+    assert b_left.center().y == pytest.approx(a_right.center().y)
+    for left, right in ((a_left, b_right), (b_left, a_right)):
+        assert left.left + right.right == pytest.approx(2 * g.centre, abs=1e-6)
+        assert left.width() - right.width() == pytest.approx(0.4 if left is a_left else -0.4, abs=1e-6)
+    gate_side = [k for k in g.row.keepout_m2 if (k.center().y - diff_y) * (a_left.center().y - diff_y) > 0]
+    assert len(gate_side) == 1 and gate_side[0].center().x == pytest.approx(g.centre)
+
+
+@pytest.mark.parametrize("nf", [1, 2])
+def test_gates_without_room_to_cross_keep_one_bar_each(nf: int) -> None:
+    """One finger each has nothing to cross; with two, B's single fingers beside the centre leave no room for a
+    contact on bars that stop short of the crossing, so the gates stay layered, A's bar the far one."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    a, b = pair_of(nf)
+    g = place.abba(layout, a, b, "n", name="row")
+    (a_bar,), (b_bar,) = g.row.terminals[a.g], g.row.terminals[b.g]
+    diff_y = (g.diff.bottom + g.diff.top) / 2
+    assert abs(a_bar.center().y - diff_y) > abs(b_bar.center().y - diff_y)
+
+
+def test_gate_crossing_refuses_gates_on_the_wrong_levels() -> None:
+    layout = db.Layout()
+    layout.dbu = 0.001
+    seg = [(["s", "da", "s", "db", "s", "db", "s", "da", "s"], ["ga", "ga", "gb", "gb", "gb", "gb", "ga", "ga"])]
+    levels = {"ga": 1, "gb": 2, "da": 2, "db": 1}
+    with pytest.raises(SitlatchError, match="a gate crossing needs gates ga on level 2 and gb on level 1"):
+        devices.mos_row(layout, "nfet_01v8", 1.0, 0.4, seg, "s", levels, name="r1", gate_cross=("ga", "gb"))
+    with pytest.raises(SitlatchError, match="a gate crossing needs gates gc on level 2"):
+        devices.mos_row(layout, "nfet_01v8", 1.0, 0.4, seg, "s", {**levels, "ga": 2, "gb": 1}, name="r2",
+                        gate_cross=("gc", "gb"))
+    row = devices.mos_row(layout, "nfet_01v8", 1.0, 0.4, seg, "s", {**levels, "ga": 2, "gb": 1}, name="r3",
+                          gate_cross=("ga", "gb"))
+    assert len(row.terminals["ga"]) == len(row.terminals["gb"]) == 2
 
 
 @pytest.mark.parametrize("open_side", [None, "bottom", "top"])

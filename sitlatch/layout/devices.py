@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import dataclasses
 import itertools
 import math
 from dataclasses import dataclass, field
@@ -485,6 +486,13 @@ class _RowSpec:
     cross: tuple[str, str] | None
     gate_nets: set[str]
     drain_nets: set[str]
+    gate_cross: tuple[str, str] | None = None
+
+    def gate_level(self, net: str, x: int, cx: int) -> int:
+        """The level of a gate net's bar over a finger whose centre is at x."""
+        if self.gate_cross and net in self.gate_cross and x > cx:
+            return 3 - self.levels[net]
+        return self.levels[net]
 
 
 @dataclass(frozen=True)
@@ -686,7 +694,7 @@ def _rise_strips(pen: _Pen, spec: _RowSpec, fingers: _Fingers, strips: _Strips, 
 
 
 def _gate_fingers(pen: _Pen, spec: _RowSpec, fingers: _Fingers, strips: _Strips,
-                  bars: _Bars) -> tuple[list[tuple[str, db.Box]], list[db.Box]]:
+                  bars: _Bars, cx: int) -> tuple[list[tuple[str, db.Box]], list[db.Box]]:
     """Draws each finger from past the far side of the diffusion to its own bar's poly, or a dummy's to a pad
     under the source's bus that is contacted and tied to the bus. Returns the gates and the poly contacts."""
     con, mcon = _nm("licon.size"), _nm("mcon.size")
@@ -701,7 +709,7 @@ def _gate_fingers(pen: _Pen, spec: _RowSpec, fingers: _Fingers, strips: _Strips,
     for x, net in zip(fingers.gate_x, fingers.gate_net):
         gates.append((net, db.Box(x, 0, x + l_nm, wf)))
         if net != spec.source:
-            pen.box("poly.drawing", x, bars.gate_y[spec.levels[net]], x + l_nm, wf + ext)
+            pen.box("poly.drawing", x, bars.gate_y[spec.gate_level(net, x + l_nm // 2, cx)], x + l_nm, wf + ext)
             continue
         cy_l = min(bars.s_bus.center().y, dummy_pc_top - con // 2)
         cy_m = bars.s_bus.center().y
@@ -734,8 +742,10 @@ def _runs(indices: list[int], gate_net: list[str], source: str) -> list[list[int
 
 
 def _gate_bars(pen: _Pen, spec: _RowSpec, l: float, fingers: _Fingers, bars: _Bars,
-               terminals: dict[str, list[db.Box]], contacts: list[db.Box]) -> None:
-    """Each gate net's poly bars over its runs, contacted to li and up to its met1 bar."""
+               terminals: dict[str, list[db.Box]], contacts: list[db.Box], cx: int) -> list[db.Box]:
+    """Each gate net's poly bars over its runs, contacted to li and up to its met1 bar. With gate_cross = (X, Y)
+    each of the two has one bar a half and they change levels at cx, X by a met1 jog and Y by a met2 bridge
+    over it, as the drains do. Returns the bridge (the row's met2), if any."""
     con, con_space = _nm("licon.size"), _nm("licon.space")
     mcon, mcon_space = _nm("mcon.size"), _nm("mcon.space")
     li_enc, m1_enc_one, m1_space = _nm("li.licon_enc_one"), _nm("met1.mcon_enc_one"), _nm("met1.space")
@@ -743,9 +753,21 @@ def _gate_bars(pen: _Pen, spec: _RowSpec, l: float, fingers: _Fingers, bars: _Ba
     half_pc = con // 2 + _nm("licon.poly_enc")
     _, sd_in = _gate_spacing()
     gate_x, l_nm = fingers.gate_x, spec.l_nm
-    for level in (1, 2):
-        for net in sorted(n for n in spec.gate_nets if spec.levels[n] == level):
-            runs = _runs([i for i, n in enumerate(fingers.gate_net) if n == net], fingers.gate_net, spec.source)
+    via, (land_w, land_h) = _nm("via.size"), _landing()
+    jog, y_end = land_w // 2, land_w // 2 + m1_space
+    via_x = y_end + _nm("met1.via_enc_one") + via // 2
+    drawn: list[tuple[str, int, db.Box]] = []
+    for net in sorted(spec.gate_nets, key=lambda n: (spec.levels[n], n)):
+        mine = [i for i, n in enumerate(fingers.gate_net) if n == net]
+        crossed = bool(spec.gate_cross and net in spec.gate_cross)
+        parts = [mine]
+        if crossed:
+            parts = [[i for i in mine if gate_x[i] + l_nm // 2 < cx], [i for i in mine if gate_x[i] + l_nm // 2 > cx]]
+        for side, part in enumerate(parts):
+            if not part:
+                raise SitlatchError(f"{spec.flavour} row: gate {net} has no finger on one side of its crossing")
+            level = spec.gate_level(net, gate_x[part[0]] + l_nm // 2, cx)
+            runs = _runs(part, fingers.gate_net, spec.source)
             y = bars.gate_y[level]
             cut_x = []
             for run in runs:
@@ -757,24 +779,46 @@ def _gate_bars(pen: _Pen, spec: _RowSpec, l: float, fingers: _Fingers, bars: _Ba
                                         f"{(con + 2 * poly_enc_one) / 1000} um")
                 bx1, bx2 = bx1 - pad, bx2 + pad
                 pen.box("poly.drawing", bx1, y - half_pc, bx2, y + half_pc)
-                for cx in _fit(bx1 + poly_enc_one, bx2 - poly_enc_one, con, con_space):
-                    contacts.append(pen.box("licon1.drawing", cx, y - con // 2, cx + con, y + con // 2))
-                    cut_x.append(cx)
+                for x in _fit(bx1 + poly_enc_one, bx2 - poly_enc_one, con, con_space):
+                    contacts.append(pen.box("licon1.drawing", x, y - con // 2, x + con, y + con // 2))
+                    cut_x.append(x)
             x1 = min(gate_x[r[0]] for r in runs)
             x2 = max(gate_x[r[-1]] + l_nm for r in runs)
             li_x1, li_x2 = min(cut_x) - li_enc, max(cut_x) + con + li_enc
             pen.box("li1.drawing", li_x1, y - con // 2, li_x2, y + con // 2)
-            mcon_x = _fit(li_x1 + m1_enc_one, li_x2 - m1_enc_one, mcon, mcon_space)
-            pen.cuts("mcon.drawing", mcon_x, [y - mcon // 2], mcon)
             if net in spec.full:
                 x1, x2 = min(x1, bars.x1), max(x2, bars.x2)
-            bar = pen.box("met1.drawing", min(li_x1, x1), y - BUS_NM // 2, max(li_x2, x2), y + BUS_NM // 2)
-            for other_net, boxes in terminals.items():
-                if other_net in spec.gate_nets and spec.levels[other_net] == level \
-                        and boxes[0].enlarged(m1_space, 0).overlaps(bar):
+            b1, b2 = min(li_x1, x1), max(li_x2, x2)
+            if crossed:
+                first = net == spec.gate_cross[0]
+                if side == 0:
+                    b2 = cx + jog if first else cx - y_end
+                else:
+                    b1 = cx - jog if first else cx + y_end
+            mcon_x = _fit(max(li_x1, b1) + m1_enc_one, min(li_x2, b2) - m1_enc_one, mcon, mcon_space)
+            if not mcon_x:
+                raise SitlatchError(f"{spec.flavour} row: no room for a contact on the bar of gate {net}")
+            pen.cuts("mcon.drawing", mcon_x, [y - mcon // 2], mcon)
+            bar = pen.box("met1.drawing", b1, y - BUS_NM // 2, b2, y + BUS_NM // 2)
+            for other_net, other_level, other in drawn:
+                if other_net != net and other_level == level and other.enlarged(m1_space, 0).overlaps(bar):
                     raise SitlatchError(f"{spec.flavour} row: gate bars of {other_net} and {net} overlap "
                                         f"on level {level}")
-            terminals[net] = [bar]
+            drawn.append((net, level, bar))
+            terminals[net] = terminals.get(net, []) + [bar] if crossed else [bar]
+    if not spec.gate_cross:
+        return []
+
+    # X's jog between the levels at cx, Y's bridge over it
+    y_near, y_far = bars.gate_y[1], bars.gate_y[2]
+    pen.box("met1.drawing", cx - jog, min(y_near, y_far) - BUS_NM // 2, cx + jog, max(y_near, y_far) + BUS_NM // 2)
+    left_y = bars.gate_y[spec.levels[spec.gate_cross[1]]]
+    right_y = bars.gate_y[3 - spec.levels[spec.gate_cross[1]]]
+    for vx, vy in ((cx - via_x, left_y), (cx + via_x, right_y)):
+        pen.box("via.drawing", vx - via // 2, vy - via // 2, vx + via // 2, vy + via // 2)
+    bridge = via_x + land_w // 2
+    return [pen.box("met2.drawing", cx - bridge, min(y_near, y_far) - land_h // 2, cx + bridge,
+                    max(y_near, y_far) + land_h // 2)]
 
 
 def _bounds(boxes: list[db.Box]) -> db.Box:
@@ -798,6 +842,7 @@ def mos_row(
     reach: float = 0.0,
     cross: tuple[str, str] | None = None,
     cross_at: float | None = None,
+    gate_cross: tuple[str, str] | None = None,
 ) -> Row:
     """Fingers of w x l um on one diffusion a segment, segments diff.space apart. Each segment is (strips, gates):
     the net of each source/drain strip (one more than gates) and of each gate. The source's strips drop to its bus
@@ -820,6 +865,11 @@ def mos_row(
         G2 bar   met1 =====================
     """
     spec = _check_row(flavour, w, l, segments, source, levels, gate_side, full, cross)
+    if gate_cross:
+        X, Y = gate_cross
+        if not {X, Y} <= spec.gate_nets or (levels[X], levels[Y]) != (2, 1):
+            raise SitlatchError(f"{flavour} row: a gate crossing needs gates {X} on level 2 and {Y} on level 1")
+        spec = dataclasses.replace(spec, gate_cross=gate_cross)
     pen = _Pen(layout, _name(f"{flavour}_row_w{_fmt(w)}_l{_fmt(l)}", name))
     strips = _strips(flavour, spec.wf)
     fingers = _lay_fingers(pen, spec, segments, strips)
@@ -830,15 +880,15 @@ def mos_row(
     cx = 0
     if cross and cross_at is not None:
         cx = _on_grid(cross_at, "cross x")
-    elif cross:
+    elif cross or gate_cross:
         cx = (fingers.diffs[0].left + fingers.diffs[-1].right) // 2
     pieces, keepout = _drain_bars(pen, spec, fingers, bars, cx)
     for net, _, bar in pieces:
         terminals.setdefault(net, []).append(bar)
     _rise_strips(pen, spec, fingers, strips, bars, pieces, keepout, cx)
 
-    gates, contacts = _gate_fingers(pen, spec, fingers, strips, bars)
-    _gate_bars(pen, spec, l, fingers, bars, terminals, contacts)
+    gates, contacts = _gate_fingers(pen, spec, fingers, strips, bars, cx)
+    keepout += _gate_bars(pen, spec, l, fingers, bars, terminals, contacts, cx)
     if contacts:  # one npc over every poly contact: the levels are closer than npc's space
         npc = _grow(_bounds(contacts), _nm("licon.npc_enc"))
         pen.box("npc.drawing", npc.left, npc.bottom, npc.right, npc.top)

@@ -67,11 +67,13 @@ class Group:
 
 
 def abba(layout: db.Layout, a: Device, b: Device, kind: str, name: str, full_drain: bool = False,
-         pad: float = 0.0, cross: bool = True) -> Group:
+         pad: float = 0.0, cross: bool = True, gate_cross: bool = True) -> Group:
     """The ABBA row of the pair a:b (equal flavour, size and source; a's nets other than b's), B's gate and drain
     bars next to the diffusion and A's beyond. The gate bars run the whole row, and with full_drain the drain bars
     do too. The row leaves pad um of room at each end, inside the ring, for the columns of a short row. With cross, the two drain bars change levels at the row's centre, so that both drains are drawn alike. Where
-    a strip stands in the way of the crossing, the drains are layered instead, with A's bar the far one."""
+    a strip stands in the way of the crossing, the drains are layered instead, with A's bar the far one. With
+    gate_cross the gate bars change levels there too (one finger each has nothing to cross), else A's is the
+    far one and couples more to the tap strip beyond it."""
     if (a.flavour, a.w, a.l, a.nf) != (b.flavour, b.w, b.l, b.nf):
         raise SitlatchError(f"{a.name}|{b.name}: an ABBA pair needs equal flavour and size")
     if a.s != b.s or a.b != b.b:
@@ -93,13 +95,16 @@ def abba(layout: db.Layout, a: Device, b: Device, kind: str, name: str, full_dra
         row = devices.mos_row(layout, a.flavour, round(wf, 6), a.l, segments, a.s, levels,
                               gate_side="top" if kind == "p" else "bottom", name=name,
                               full=frozenset({a.g, b.g, a.d, b.d} if full_drain or cross else {a.g, b.g}),
-                              reach=pad, cross=(a.d, b.d) if cross else None)
+                              reach=pad, cross=(a.d, b.d) if cross else None,
+                              gate_cross=(a.g, b.g) if gate_cross and a.nf > 1 else None)
     except SitlatchError:
-        if not cross:
+        if not (cross or gate_cross):
             raise
-        if layout.has_cell(name):  # no room for the drains' crossing: the drains layered, A's bar far
+        if layout.has_cell(name):  # no room for a crossing: the gates layered first, then the drains too
             layout.delete_cell(layout.cell(name).cell_index())
-        return abba(layout, a, b, kind, name, full_drain, pad, cross=False)
+        if gate_cross:
+            return abba(layout, a, b, kind, name, full_drain, pad, cross, gate_cross=False)
+        return abba(layout, a, b, kind, name, full_drain, pad, cross=False, gate_cross=False)
     diff = db.DBox()
     for d in row.diffs:
         diff += d
