@@ -875,12 +875,21 @@ def _draw_columns(block: _Block, stack: _Stack, local: dict[str, str],
     return span
 
 
-def _draw_lines(block: _Block, stack: _Stack, local: dict[str, str], span: dict[tuple[str, str], list[int]]) -> None:
-    """The rows' own nets on their met1 lines: a pair's net on its half, a net that is its own image across both."""
+def _draw_lines(block: _Block, stack: _Stack, local: dict[str, str], span: dict[tuple[str, str], list[int]],
+                sources: set[str] = frozenset()) -> None:
+    """The rows' own nets on their met1 lines: a pair's net on its half, a net that is its own image across both.
+    The line of a matched group's source stops short of the axis on both sides: the group's own source bus joins
+    its halves. Drawn through, the line and the bus would close a loop, which the extraction's resistance tree
+    breaks at a place of its own choosing, on one side."""
     h = LINE_H // 2
     for net, y in stack.line_y.items():
-        xs = span.get((net, "l"), []) + span.get((net, "r"), [])
+        left, right = span.get((net, "l"), []), span.get((net, "r"), [])
+        xs = left + right
         x1, x2 = min(xs) - COL_MARGIN, max(xs) + COL_MARGIN
+        if net in sources and net not in stack.dips and left and right:
+            block.shape("met1.drawing", db.Box(x1, y - h, max(left) + COL_MARGIN, y + h))
+            block.shape("met1.drawing", db.Box(min(right) - COL_MARGIN, y - h, x2, y + h))
+            continue
         if net not in stack.dips:
             block.shape("met1.drawing", db.Box(x1, y - h, x2, y + h))
             continue
@@ -1004,7 +1013,7 @@ def _draw(design: Design, shift_rows: bool) -> _Block:
     supply_y = _draw_supplies(block, stack, across.width)
     _draw_rings(block, stack)
     span = _draw_columns(block, stack, local, supply_y)
-    _draw_lines(block, stack, local, span)
+    _draw_lines(block, stack, local, span, _group_sources(design))
     _draw_tracks(block, stack.channel, mirror, span, across.width)
     _draw_shields(block, stack.channel.shields, across.width, supply_y["vss"])
     return block
@@ -1080,10 +1089,15 @@ def _draw_tiers(design: Design, shift_rows: bool) -> _Block:
     _draw_rails(block, width, (flip * db.Point(0, lower.supply_y["vdd"])).y, upper.supply_y["vdd"])
     _draw_links(block, upper, lower, flip, sorted(shared), width)
     for tier in tiers:
-        _draw_lines(tier.block, tier.stack, tier.local, tier.span)
+        _draw_lines(tier.block, tier.stack, tier.local, tier.span, _group_sources(tier.block.design))
         _draw_tracks(tier.block, tier.stack.channel, tier.mirror, tier.span, width)
         _draw_shields(tier.block, tier.stack.channel.shields, width, tier.supply_y["vss"])
     return block
+
+
+def _group_sources(design: Design) -> set[str]:
+    """The source nets of the rows' matched groups."""
+    return {design.device(entry.split("|")[0]).s for entry in matched_entries(design).values()}
 
 
 def _draw_rails(block: _Block, width: int, y_low: int, y_high: int) -> None:
