@@ -555,3 +555,27 @@ def test_sized_design_draws_under_the_area_limit(tmp_path: Path) -> None:
     (area,) = [row for row in limits["spec"] if row["name"] == "area"]
     area_um2 = blocks.area_um2(designs.load(DESIGN), tmp_path)
     assert area_um2 < area["max"], f"{area_um2:.0f} um2 over the {area['max']} um2 limit"
+
+
+@pytest.mark.parametrize("nf, kind, l", [(4, "n", 0.4), (8, "n", 0.4), (9, "p", 0.7), (7, "p", 0.7)])
+def test_source_feed_balances_the_bus_to_each_device(nf: int, kind: str, l: float) -> None:
+    """On the left half, the bus lengths from the source's column to A's fingers and to B's add up alike, within
+    a grid step a finger, and the column stands between the row's end and its centre."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    a, b = pair_of(nf, kind, l=l)
+    g = place.abba(layout, a, b, kind, name="row")
+    x = blocks._source_feed(g)
+    c0 = round(g.centre * 1000)
+    a_x, b_x = ([round((box.left + box.right) * 500) for n, box in g.row.gates if n == net and box.right * 1000 < c0]
+                for net in (a.g, b.g))
+    assert round(g.diff.left * 1000) < x < c0
+    assert abs(sum(abs(p - x) for p in a_x) - sum(abs(p - x) for p in b_x)) <= 5 * (len(a_x) + len(b_x))
+
+
+def test_source_feed_of_one_finger_each_is_the_row_end() -> None:
+    layout = db.Layout()
+    layout.dbu = 0.001
+    a, b = pair_of(1)
+    g = place.abba(layout, a, b, "n", name="row")
+    assert blocks._source_feed(g) == round((g.centre - g.half_width) * 1000)

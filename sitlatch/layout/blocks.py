@@ -372,11 +372,14 @@ def _group_fits(gh: _GroupHalf, pair: tuple[Device, Device], kind: str, local: d
             return False
         return not (kinds[t] == "stack" and crossing and c0 - xa < BRIDGE_CLEAR)
 
+    feed = _source_feed(g) - edge
     fits = []
     for order in itertools.permutations(TERMINALS):
         xs: list[int] = []
         for t in order:
             x = COL_MARGIN if not xs else xs[-1] + PITCH[kinds[order[len(xs) - 1]], kinds[t]]
+            if t == "s":
+                x = max(x, feed)
             while x <= half and not ok(t, x):
                 x += round(kit.GRID_UM * 1000)
             if x > half:
@@ -387,6 +390,23 @@ def _group_fits(gh: _GroupHalf, pair: tuple[Device, Device], kind: str, local: d
     if not fits:
         raise SitlatchError(f"{left.name}|{pair[1].name}: no place for the matched group's columns")
     return fits
+
+
+def _source_feed(group: matched.Group) -> int:
+    """Where the source's column should meet the group's source bus on the left half (row cell frame, nm): the x at
+    which the bus lengths to A's fingers and to B's fingers of that half add up alike, so that neither device
+    sees more source resistance. A column at the row's end, as first drawn, left the middle fingers (B) 2.6%
+    more of it, worth 1 mV of systematic offset at vcm 1.2 V."""
+    c0 = round(group.centre * 1000)
+    xs = {net: [round((box.left + box.right) * 500) for n, box in group.row.gates if n == net]
+          for net in (group.a.g, group.b.g)}
+    a_x, b_x = ([x for x in xs[n] if x < c0] for n in (group.a.g, group.b.g))
+    if not a_x or not b_x:
+        return c0 - round(group.half_width * 1000)
+    grid = round(kit.GRID_UM * 1000)
+    lo = min(a_x + b_x)
+    return min(range(lo, c0, grid), key=lambda x: (abs(sum(abs(p - x) for p in a_x) - sum(abs(p - x) for p in b_x)),
+                                                   c0 - x))
 
 
 def _implant_gap(a: Device, b: Device) -> int:
