@@ -372,7 +372,9 @@ def _group_fits(gh: _GroupHalf, pair: tuple[Device, Device], kind: str, local: d
             return False
         return not (kinds[t] == "stack" and crossing and c0 - xa < BRIDGE_CLEAR)
 
-    feed = _source_feed(g) - edge
+    # the PMOS pair's column stays at its row's end: moved to its balance point, it shifted the systematic
+    # offset at vcm 0.6 V from +59 to -414 uV, as gn and gp then couple unequally to the moved tailp line
+    feed = _source_feed(g) - edge if kind == "n" else 0
     fits = []
     for order in itertools.permutations(TERMINALS):
         xs: list[int] = []
