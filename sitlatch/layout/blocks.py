@@ -397,8 +397,8 @@ def _group_fits(gh: _GroupHalf, pair: tuple[Device, Device], kind: str, local: d
 def _source_feed(group: matched.Group) -> int:
     """Where the source's column should meet the group's source bus on the left half (row cell frame, nm): the x at
     which the bus lengths to A's fingers and to B's fingers of that half add up alike, so that neither device
-    sees more source resistance. A column at the row's end, as first drawn, left the middle fingers (B) 2.6%
-    more of it, worth 1 mV of systematic offset at vcm 1.2 V."""
+    sees more source resistance. A column at the row's end, as first drawn, left the middle fingers (B) more of
+    it, worth 0.65 mV of systematic offset at vcm 1.2 V on the extraction."""
     c0 = round(group.centre * 1000)
     xs = {net: [round((box.left + box.right) * 500) for n, box in group.row.gates if n == net]
           for net in (group.a.g, group.b.g)}

@@ -840,8 +840,8 @@ TOPOLOGY = Topology(
     lengths={"MT1": 0.15, "MT1p": 0.25, "MH1": 0.15, "MH2": 0.15, "MRP1": 0.25, "MRP2": 0.25, "MP1": 0.25,
              "MP2": 0.25},
     split=("MT1", "MT1p", "MT2", "MIP", "MIN"),
-    # the latch, the clock inverter and the devices on fn and fp above; the two preamps below, so that only
-    # fn, fp, clk and clkb pass between the tiers
+    # the latch, the clock inverter and the devices on fn and fp stand in the upper tier and the two preamps in
+    # the lower, so only fn, fp, clk and clkb pass between the tiers
     rows={
         "n": ("MIN/2", "MLN1:MLN2", "MRN1:MRN2"),
         "p": ("MIP/2", "MT2/2", "MLP1:MLP2", "MRP1:MRP2", "MC1:MC2", "MP1:MP2"),
