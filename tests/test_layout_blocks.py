@@ -324,10 +324,10 @@ def test_local_nets_are_the_rows_own_and_take_no_track(dtdc: Design) -> None:
     rows or cross the axis, keep their tracks."""
     for d, wanted in ((dtdc, {"tail": "n", "xn": "n", "xp": "n", "ltail": "p"}),
                       (complementary("mid"), {"tail": "n", "xn": "n", "xp": "n", "ltail": "p", "tailp": "p"})):
-        rows, mirror = blocks.plan(d)
-        local = blocks._local_nets(d, rows, mirror)
+        tiers = blocks.tier_plans(d)
+        local = {net: kind for tier in tiers for net, kind in tier.local.items()}
         assert local == wanted
-        on_tracks = {net for e in blocks._tracks(rows, mirror, local) for net in e[1:] if net not in "12"}
+        on_tracks = {net for tier in tiers for e in tier.entries for net in e[1:] if net not in "12"}
         assert not on_tracks & set(local)
         assert {"fn", "fp", "outn", "outp", "inn", "inp", "clk", "clkb"} <= on_tracks
 
@@ -335,8 +335,7 @@ def test_local_nets_are_the_rows_own_and_take_no_track(dtdc: Design) -> None:
 def test_channel_has_one_met3_row_per_planned_track(drawn: tuple[Design, db.Layout]) -> None:
     """Every track row of the plan is drawn, and no other: the met3 shapes one track high, by height."""
     d, layout = drawn
-    rows, mirror = blocks.plan(d)
-    entries = blocks._tracks(rows, mirror, blocks._local_nets(d, rows, mirror))
+    entries = [e for tier in blocks.tier_plans(d) for e in tier.entries]
     planned = sum(int(e[3]) if e[0] == "pair" else 1 for e in entries)
     ys = {(p.bbox().bottom, p.bbox().top) for p in region(layout, "met3.drawing").each()
           if p.bbox().height() == blocks.TRACK_H}
@@ -349,13 +348,13 @@ def test_arranged_columns_keep_their_pitch(point: str) -> None:
     space; every column on its slot's bus with room for its via; neighbouring columns (across slots too) at
     the pitch their kinds need; the axis clear of the innermost slot's image."""
     d = designs.load(FIRST_CUT) if point == "first cut" else complementary(point)
-    rows, mirror = blocks.plan(d)
-    local = blocks._local_nets(d, rows, mirror)
-    crossing = {n for e in blocks._tracks(rows, mirror, local) if e[0] == "pair" and e[3] == "2" for n in e[1:3]}
     layout = db.Layout()
     layout.dbu = 0.001
-    for kind, pairs in rows.items():
-        mos = blocks.row_cells(layout, d, rows, kind, local, crossing)
+    rows_of = [(tier.block.design, tier.rows, tier.local, tier.crossing, kind)
+               for tier in blocks.tier_plans(d) for kind in tier.rows]
+    for sub, rows, local, crossing, kind in rows_of:
+        pairs = rows[kind]
+        mos = blocks.row_cells(layout, sub, rows, kind, local, crossing)
         slots, axis = blocks._arrange(pairs, mos, kind, local, crossing)
         cols: list[tuple[int, str]] = []
         prev_right = None
@@ -478,10 +477,63 @@ def test_crossed_drains_are_drawn_alike(nf: int, kind: str, l: float, wf: float)
         assert left.left + right.right == pytest.approx(2 * g.centre, abs=1e-6)
         # but for the crossing: A's bars reach the jog at the axis, B's stop 0.27 um short of it
         assert left.width() - right.width() == pytest.approx(0.4 if left is xa_left else -0.4, abs=1e-6)
-    jumpers = sorted((k.left + k.right) / 2 for k in g.row.keepout_m2[1:])
-    bridge = g.row.keepout_m2[0]
+    diff_y = (g.diff.bottom + g.diff.top) / 2
+    drain_side = [k for k in g.row.keepout_m2 if (k.center().y - diff_y) * (y_far - diff_y) > 0]
+    jumpers = sorted((k.left + k.right) / 2 for k in drain_side[1:])
+    bridge = drain_side[0]
     assert (bridge.left + bridge.right) / 2 == pytest.approx(g.centre)
     assert len(jumpers) % 2 == 0 and len([x for x in jumpers if x < g.centre]) == len(jumpers) // 2
+
+
+@pytest.mark.parametrize("nf, kind, l, wf", [(4, "n", 0.4, 1.0), (7, "p", 0.7, 1.82), (9, "p", 0.7, 1.82),
+                                             (8, "n", 0.4, 1.94)])
+def test_crossed_gates_are_drawn_alike(nf: int, kind: str, l: float, wf: float) -> None:
+    """Each gate has its bar on the far level over one half and on the near level over the other, A far on the
+    left; each bar's image is the other gate's, but for the crossing at the centre (A's jog, B's bridge)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    a, b = pair_of(nf, kind, l=l, wf=wf)
+    g = place.abba(layout, a, b, kind, name="row")
+    bars = {net: g.row.terminals[net] for net in (a.g, b.g)}
+    assert all(len(v) == 2 for v in bars.values()), "the gates do not cross"
+    (a_left, a_right), (b_left, b_right) = bars[a.g], bars[b.g]
+    diff_y = (g.diff.bottom + g.diff.top) / 2
+    assert abs(a_left.center().y - diff_y) > abs(b_left.center().y - diff_y)
+    assert a_left.center().y == pytest.approx(b_right.center().y)
+    assert b_left.center().y == pytest.approx(a_right.center().y)
+    for left, right in ((a_left, b_right), (b_left, a_right)):
+        assert left.left + right.right == pytest.approx(2 * g.centre, abs=1e-6)
+        assert left.width() - right.width() == pytest.approx(0.4 if left is a_left else -0.4, abs=1e-6)
+    gate_side = [k for k in g.row.keepout_m2 if (k.center().y - diff_y) * (a_left.center().y - diff_y) > 0]
+    assert len(gate_side) == 1 and gate_side[0].center().x == pytest.approx(g.centre)
+
+
+@pytest.mark.parametrize("nf", [1, 2])
+def test_gates_without_room_to_cross_keep_one_bar_each(nf: int) -> None:
+    """One finger each has nothing to cross; with two, B's single fingers beside the centre leave no room for a
+    contact on bars that stop short of the crossing, so the gates stay layered, A's bar the far one."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    a, b = pair_of(nf)
+    g = place.abba(layout, a, b, "n", name="row")
+    (a_bar,), (b_bar,) = g.row.terminals[a.g], g.row.terminals[b.g]
+    diff_y = (g.diff.bottom + g.diff.top) / 2
+    assert abs(a_bar.center().y - diff_y) > abs(b_bar.center().y - diff_y)
+
+
+def test_gate_crossing_refuses_gates_on_the_wrong_levels() -> None:
+    layout = db.Layout()
+    layout.dbu = 0.001
+    seg = [(["s", "da", "s", "db", "s", "db", "s", "da", "s"], ["ga", "ga", "gb", "gb", "gb", "gb", "ga", "ga"])]
+    levels = {"ga": 1, "gb": 2, "da": 2, "db": 1}
+    with pytest.raises(SitlatchError, match="a gate crossing needs gates ga on level 2 and gb on level 1"):
+        devices.mos_row(layout, "nfet_01v8", 1.0, 0.4, seg, "s", levels, name="r1", gate_cross=("ga", "gb"))
+    with pytest.raises(SitlatchError, match="a gate crossing needs gates gc on level 2"):
+        devices.mos_row(layout, "nfet_01v8", 1.0, 0.4, seg, "s", {**levels, "ga": 2, "gb": 1}, name="r2",
+                        gate_cross=("gc", "gb"))
+    row = devices.mos_row(layout, "nfet_01v8", 1.0, 0.4, seg, "s", {**levels, "ga": 2, "gb": 1}, name="r3",
+                          gate_cross=("ga", "gb"))
+    assert len(row.terminals["ga"]) == len(row.terminals["gb"]) == 2
 
 
 @pytest.mark.parametrize("open_side", [None, "bottom", "top"])
@@ -503,3 +555,27 @@ def test_sized_design_draws_under_the_area_limit(tmp_path: Path) -> None:
     (area,) = [row for row in limits["spec"] if row["name"] == "area"]
     area_um2 = blocks.area_um2(designs.load(DESIGN), tmp_path)
     assert area_um2 < area["max"], f"{area_um2:.0f} um2 over the {area['max']} um2 limit"
+
+
+@pytest.mark.parametrize("nf, kind, l", [(4, "n", 0.4), (8, "n", 0.4), (9, "p", 0.7), (7, "p", 0.7)])
+def test_source_feed_balances_the_bus_to_each_device(nf: int, kind: str, l: float) -> None:
+    """On the left half, the bus lengths from the source's column to A's fingers and to B's add up alike, within
+    a grid step a finger, and the column stands between the row's end and its centre."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    a, b = pair_of(nf, kind, l=l)
+    g = place.abba(layout, a, b, kind, name="row")
+    x = blocks._source_feed(g)
+    c0 = round(g.centre * 1000)
+    a_x, b_x = ([round((box.left + box.right) * 500) for n, box in g.row.gates if n == net and box.right * 1000 < c0]
+                for net in (a.g, b.g))
+    assert round(g.diff.left * 1000) < x < c0
+    assert abs(sum(abs(p - x) for p in a_x) - sum(abs(p - x) for p in b_x)) <= 5 * (len(a_x) + len(b_x))
+
+
+def test_source_feed_of_one_finger_each_is_the_row_end() -> None:
+    layout = db.Layout()
+    layout.dbu = 0.001
+    a, b = pair_of(1)
+    g = place.abba(layout, a, b, "n", name="row")
+    assert blocks._source_feed(g) == round((g.centre - g.half_width) * 1000)
