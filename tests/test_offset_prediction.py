@@ -58,8 +58,8 @@ def predicted_sigma_mV(vcm: float) -> float:
     return eq.offset(eq.Devices(design, eq.Condition("tt", 27, vcm=vcm)), mismatch).sigma_mV
 
 
-MISSES = {0.6: "listed miss sitlatch:prediction: the equations read 3.99 mV against the Monte Carlo's 2.17 mV "
-               "at vcm 0.6 (+83%)"}
+MISSES = {0.6: "listed miss sitlatch:prediction: the equations read 3.99 mV against the Monte Carlo's 2.24 mV "
+               "at vcm 0.6 (+78%)"}
 
 
 @pytest.mark.parametrize("vcm", [pytest.param(0.6, marks=pytest.mark.xfail(

@@ -47,7 +47,13 @@ def test_the_winner_is_read_either_way(vp: float, vn: float, want: int) -> None:
     assert sysoffset.decision(vp, vn, 1.8) == want
 
 
-@pytest.mark.parametrize("vp, vn", [(0.2, 0.3), (1.0, 1.7), (0.9, 0.0)])
+@pytest.mark.parametrize("vp, vn, want", [(0.865, 0.776, +1), (0.776, 0.865, -1), (0.811, 0.8, +1), (0.8, 0.811, -1),
+                                          (0.9, 0.0, +1)])
+def test_a_latch_still_regenerating_is_read_by_its_sign(vp: float, vn: float, want: int) -> None:
+    assert sysoffset.decision(vp, vn, 1.8) == want
+
+
+@pytest.mark.parametrize("vp, vn", [(0.2, 0.3), (1.0, 1.7), (1.7, 1.0), (0.809, 0.8), (0.8, 0.809), (0.44, 0.2), (0.2, 0.44)])
 def test_an_undecided_pair_fails(vp: float, vn: float) -> None:
     with pytest.raises(SitlatchError, match="no decision"):
         sysoffset.decision(vp, vn, 1.8)

@@ -18,6 +18,7 @@ TSTEP = "5p"
 # layout v2's extraction at tt, vcm 1.2 V, a decision from the dc state crosses at +1.71 mV, one after a
 # warm-up cycle at +1.29 mV
 CYCLES = 2
+REGENERATING_V = 0.01
 SUBCKT = re.compile(r"^\.subckt\s+dtdc\b.*?^\.ends\b[^\n]*$", re.M | re.S | re.I)
 
 
@@ -69,6 +70,9 @@ def decision(vp: float, vn: float, vdd: float) -> int:
         return +1
     if vn > vdd / 2 > vp:
         return -1
+    # within a few uV of the crossing the latch may still be regenerating at the read time
+    if abs(vp - vn) >= REGENERATING_V and max(vp, vn) > vdd / 4 and min(vp, vn) < vdd / 2:
+        return +1 if vp > vn else -1
     raise SitlatchError(f"no decision: outp {vp:.3f} V, outn {vn:.3f} V against vdd/2 {vdd / 2:.3f} V")
 
 

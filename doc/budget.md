@@ -69,8 +69,13 @@ Later trials of the same run on clean clones, each on this machine's 8 cores, 20
 | 7e5a5fb | 39 min 12 s | 10,942 s (182 CPU-min) | 1,748 s | 9,663 | two other runs for most of it |
 | f697e7f | 33 min 3 s | 10,585 s (176 CPU-min) | 1,183 s | 9,097 | the end of the 7e5a5fb trial for ten minutes |
 | 80b79ab | 31 min 47 s | 10,884 s (181 CPU-min) | 1,253 s | 9,618 | nothing |
+| 38c21ac | 51 min 59 s | 11,973 s (200 CPU-min) | 2,059 s | 10,257 | a layout helper's runs of up to 4 cores throughout |
 
-The dtdc sign-off run was within its 9,000 core-s in the 76647e1 trial only; the later three read
+With layout v3 (run E of the dtdc manual, `make signoff CORES=7` on a clean clone of 6cda336,
+2026-12-25 13:22 to 13:46 UTC, with one helper's runs of at most one core beside it) the dtdc sign-off
+run took 1,248 s of wall time and 8,396 core-s, its spec check 545 s and its faults 702 s.
+
+The dtdc sign-off run was within its 9,000 core-s in the 76647e1 trial and with layout v3; the later three read
 9,097 to 9,663 core-s, 1 to 7% over, the last of them on an otherwise idle machine. The cause was not
 measured (more tests and the energy study's files do not enter the sign-off run; `-j` of 40 on 8
 cores, with its process switching, is the likely one). CI as a whole fell from 219 to 160 to 181

@@ -99,6 +99,74 @@ The calculation (estimates, not measurements):
 
 ## Layout
 
+![layout v3 of the sized design](layout/dtdc.png)
+
+The picture is rendered from `build/dtdc/dtdc.gds` by `layout/picture.py` with the kit's layer colours.
+
+Layout v3 stacks two tiers about one vertical axis (`_draw_tiers` in `sitlatch/layout/blocks.py`).
+Each tier is drawn like the two-row block of v2 below, with its own NMOS row, PMOS row and channel of
+met3 tracks, but its rows are about half as long. The lower tier is drawn upside down, so both NMOS
+rows stand on one p-tap strip (vss) in the middle of the block. Each PMOS row lies under its own
+n-tap strip at the top or bottom edge. The rows are data of the topology:
+
+| row | entries, edge to axis |
+|---|---|
+| upper PMOS (`p`) | MIP/2, MT2/2, MLP1:MLP2, MRP1:MRP2, MC1:MC2, MP1:MP2 |
+| upper NMOS (`n`) | MIN/2, MLN1:MLN2, MRN1:MRN2 |
+| lower NMOS (`n_low`) | MR1p:MR2p, MH1:MH2, MS1:MS2, MT1/2, M1\|M2 |
+| lower PMOS (`p_low`) | MT1p/2, M1p\|M2p |
+
+A topology without the lower rows is drawn in two rows as before. A row without a matched group
+stands next to the axis. Only fn, fp, clk and clkb are used in both tiers. They take the tracks next
+to the NMOS row in each channel and pass between the tiers on met4 links over the two NMOS rows, which
+hold no met4. The links of fn and fp stand at mirrored x, and clk and clkb have one link on each half.
+Met4 rails at both edges join the lower n-tap strip to the upper one. inn and inp are at the edges
+of the lower channel, and outn, outp and clk at the edges of the upper one. Note that the vdd rails
+pass over these met3 pins, so a connection to a pin must come in on met3.
+
+In each input pair the gate bars change levels at the centre as the drain bars do. Before this, the
+couplings of inn and inp to vdd, vss and tailp differed by up to 3.95 fF. The source line of each
+pair stops short of the axis, so the line and the source bus form no loop. The NMOS pair's source
+column meets its bus where the bus lengths to A's and B's fingers add up alike, which took 0.65 mV
+off the systematic offset at vcm 1.2 V on the extraction. The PMOS pair's column stays at the end of
+its row, because the same move shifted the offset at vcm 0.6 V from +59 to -414 uV; that choice
+rests on this one design point.
+
+| figure | v2 | v3 |
+|---|---|---|
+| drawn | 45.86 x 17.02 um = 780.3 um2 | 27.62 x 27.83 um = 768.7 um2 |
+| all wiring, fF | 229.1 | 224.3 |
+| mirrored couplings over 20 aF apart | 17, largest 3.95 fF | 18, largest 0.35 fF |
+| systematic offset at tt, vcm 0.6 / 0.9 / 1.2 V, uV | +465 / +738 / +1285 | +66 / +426 / +1301 |
+
+| net | v2, fF | v3, fF | budget, fF |
+|---|---|---|---|
+| fn, fp | 23.65, 23.68 | 22.84, 22.79 | 3 |
+| gn, gp | 13.25, 13.29 | 12.42, 12.46 | 3 |
+| xn, xp | 11.31, 11.37 | 11.53, 11.52 | 3 |
+| tail, tailp, ltail | 14.51, 17.79, 15.53 | 13.92, 13.13, 10.20 | 3 |
+| outn, outp | 23.11, 23.09 | 15.84, 15.98 | 4 |
+| clk, clkb | 27.31, 25.48 | 26.71, 28.57 | 8, 5 |
+| inn, inp | 29.34, 29.86 | 26.44, 26.86 | 6 |
+
+The v3 figures are from `signoff run signoff/dtdc.toml --only drc,lvs,pex` on the layout of commit
+e9ca710 and `python -m sitlatch.netcap --budget` and `python -m sitlatch.benches.sysoffset` on its
+extraction, 2026-12-25 between 13:00 and 13:40 UTC. Every net misses its budget by about as much as
+in v2. Most of each figure lies inside the devices and the ABBA groups (gate poly and bars, and
+drain bars along the whole group), which v3 keeps, and the shorter tracks are offset by the links and
+the second channel. The vss shields and the clk port track still run the block's width in both
+channels. The largest coupling differences left are inn-vdd against inp-vdd (+0.35 fF, the PMOS
+pair's odd finger) and fn-vss against fp-vss (-0.23 fF, the met3 jog against the met4 bridge where
+fn and fp cross the axis).
+
+The offset at vcm 1.2 V comes mostly from the wiring resistance: on the first v3 extraction, a copy
+with every resistor shorted read +0.21 mV against about +2 mV with them, and the NMOS tail alone
+carried about 1 mV (a bisection of 50 uV resolution over +-6 mV, not committed). Magic's resistance
+network of a mirrored pair is not its mirror image (the two dummies of the NMOS pair come out with
+different nodes), so part of it belongs to the extraction, not to the drawing.
+
+### Layout v2 and the dense placement
+
 `sitlatch/layout/blocks.py`: one NMOS row over a p-tap strip (vss), one PMOS row in one nwell under
 an n-tap strip (vdd), and a channel of met3 tracks between them. The block is mirror-symmetric
 about its vertical axis: pairs (M1:M2, MS1:MS2, ...) stand in mirror image, and the devices that
@@ -594,7 +662,7 @@ What it says:
    on top of their 20 fF loads, clk 27.1 fF and clkb 25.1 fF
    (`python -m sitlatch.netcap` on run A's extraction, kept as build/so/wiring_5ea1dea.spice), against
    about 9 fF of devices on fn. The layout's long met3 tracks between vss shields are the next lever
-   (layout v2, issue 10).
+   (layout v2).
 3. Energy rose with the second preamp, the larger pairs and the wider reset pair; the sizer traded it
    for delay with both rows open.
 
@@ -609,7 +677,7 @@ so run C's per-corner delays are not kept (its summary is):
 
 | row | run C |
 |---|---|
-| offset_sigma (limit 5 mV, 40 samples at tt) | 2.17 mV at vcm 0.6, 4.47 mV at vcm 1.2: met (`offset_mc.csv`) |
+| offset_sigma (limit 5 mV, 40 samples at tt) | 2.17 mV at vcm 0.6, 4.47 mV at vcm 1.2: met (the reference of that time) |
 | offset_3sigma (limit +-15 mV) | -6.48 to +6.57 mV at vcm 0.6, -12.11 to +14.71 mV at vcm 1.2: met |
 | delay (limit 800 ps) | 4 of 15 runs made no decision (tt vcm 1.2 among them); not met |
 | energy (limit 250 fJ) | 995 to 1820 fJ, worst ff_hot vcm 0.6 |
@@ -661,6 +729,52 @@ ss_hot and 1.76 nA at ff_hot. Energy, fJ (limit 250): 995 (ss_cold vcm 1.2) to 1
 0.6), tt 1620, 1409 and 1272 at vcm 0.6, 0.9 and 1.2. Kickback (stretch, limit 5 mV): 212 to 370 mV.
 1.2 V function (stretch, limit 0 errors): 8, 11, 8, 8 and 0 errors of 16 at tt, ss_cold, ss_hot,
 ff_cold and ff_hot.
+
+### Run E: layout v3
+
+`make signoff CORES=7` (`signoff run signoff/dtdc.toml`) on a clean clone of commit 6cda336 (layout
+v3, the same design), 2026-12-25 13:22 to 13:46 UTC, 1,248 s of wall time and 8,396 core-s for the
+dtdc. DRC, LVS, extraction and the rebuilt views passed; all five faults were caught. w_halved's copy
+failed offset_3sigma first on one void sample (a ramp at vcm 1.2 V that did not cross after its four
+slides), while its other 79 samples read a mean of -100.5 mV and mean - 3 sigma of -112.95 mV at vcm
+1.2 V, far past the limit. The offset Monte Carlo is the reference now kept in `offset_mc.csv`.
+
+| row | run E (layout v3) | run D (layout v2) |
+|---|---|---|
+| offset_sigma (limit 5 mV, 40 samples at tt) | 2.24 mV at vcm 0.6, 3.56 mV at vcm 1.2: met | 2.17, 4.47 mV |
+| offset_3sigma (limit +-15 mV) | -6.89 to +6.53 mV at vcm 0.6, -9.64 to +11.75 mV at vcm 1.2: met | up to +14.71 mV |
+| delay (limit 800 ps) | 767 to 1530 ps where decided, 4 of 15 runs lost: not met | 919 to 1760 ps, 4 lost |
+| energy (limit 250 fJ) | 962 to 1795 fJ, worst ff_hot vcm 0.6: not met | 995 to 1820 fJ |
+| standby_current (limit 100 nA) | 0.12 to 2.88 nA: met | 0.12 to 2.88 nA |
+| area (limit 800 um2) | 768.66 um2: met | 780.31 um2 |
+| kickback (stretch, limit 5 mV) | 219 to 387 mV | 212 to 370 mV |
+| function_1v2 (stretch, limit 0 errors) | 8, 10, 8, 8 and 0 errors of 16 at tt, ss_cold, ss_hot, ff_cold, ff_hot | 8, 11, 8, 8, 0 |
+
+Delay, ps (limit 800), "lost" as in run D:
+
+| corner | vcm 0.6 V | vcm 0.9 V | vcm 1.2 V |
+|---|---|---|---|
+| tt | 1308 | 914 | lost |
+| ss_cold | 1530 | 1090 | lost |
+| ss_hot | 1436 | 953 | 1121 |
+| ff_cold | 1150 | 862 | lost |
+| ff_hot | 1085 | 767 | lost |
+
+Energy, fJ (limit 250):
+
+| corner | vcm 0.6 V | vcm 0.9 V | vcm 1.2 V |
+|---|---|---|---|
+| tt | 1597 | 1382 | 1249 |
+| ss_cold | 1452 | 1227 | 962 |
+| ss_hot | 1705 | 1477 | 1365 |
+| ff_cold | 1537 | 1334 | 1198 |
+| ff_hot | 1795 | 1588 | 1478 |
+
+v3 saves 130 to 230 ps of delay and 25 to 35 fJ where both runs decided. The shorter outputs (15.9 fF
+of wiring against 23.1) and the smaller ltail and tailp are the likely cause; no copy with one class
+of wiring removed was run. The vcm 1.2 V runs are still lost to the systematic
+offset (+1.30 mV at tt by the bisection), and the offset rows gain margin from the balanced input
+pairs.
 
 ## Energy by device
 
