@@ -101,12 +101,12 @@ Budget (architecture section 7): the tables from an empty cache in under 3 min o
 | run | what | wall | CPU (user + system) |
 |---|---|---|---|
 | `sitlatch gmid nfet_01v8 --jobs 1`, commit 1f68a8c, 2026-12-24 | the nine tables of one flavour (tt/ss/ff at -40/27/125 C) on one core, from an empty cache | 82 s | 82 s |
-| `make tables`, working tree of issue 4 over commit 8d6ccfc, 2026-12-24 | all 27 tables (three flavours), eight at a time on 8 cores, from an empty cache | 33 s | 210 s |
+| `make tables`, working tree over commit 8d6ccfc, 2026-12-24 | all 27 tables (three flavours), eight at a time on 8 cores, from an empty cache | 33 s | 210 s |
 
 | `sitlatch gmid nfet_01v8 --jobs 1`, commit bbe8b43, 2026-12-24 | the same after the grid grew to VSB 0, 0.3 and 0.6 V and the tables to 12 quantities (junction capacitances and leakage) | 118 s | 95 s |
 
 Within the budget: 95 CPU-s a flavour on one core against 180 s (the last row's wall time is longer
-than its CPU time because a CI trial ran beside it). The Pelgrom runs of issue 5 shared the machine during
+than its CPU time because a CI trial ran beside it). Pelgrom runs shared the machine during
 the first row, so it may read a little high. Four flavours are built now (pfet_01v8_lvt added for the
 input-stage study); `make tables` runs them eight at a time.
 
@@ -114,7 +114,7 @@ input-stage study); `make tables` runs them eight at a time.
 
 `sitlatch pelgrom --force` (nfet_01v8, nfet_01v8_lvt, pfet_01v8; 100 instances of 22 geometries a
 flavour, three decks a flavour): 65.2 CPU-s, 23.5 s of wall time three at a time, 2026-12-24 22:48
-UTC on commit 5ddacd7 with the issue-5 work uncommitted; 67.5 CPU-s for the same command at 23:00 UTC
+UTC on commit 5ddacd7 with the work uncommitted; 67.5 CPU-s for the same command at 23:00 UTC
 on commit bbe8b43. pfet_01v8_lvt alone (18 geometries): 17.8 CPU-s. No budget is set for it in
 architecture section 7; it is cached in `build/pelgrom/` like the tables.
 
@@ -139,7 +139,7 @@ Budget (architecture section 7): `sitlatch size dtdc` with cached tables in unde
 
 | run | what | wall | CPU (user + system) |
 |---|---|---|---|
-| `sitlatch size dtdc --open energy=...`, 2026-12-24 23:50 UTC, commit b191dc1 with the issue-7 work uncommitted | differential evolution, 8 variables, population 5 x 8, 6 generations, then 40 evaluations of a Nelder-Mead polish; 15 conditions (five corners, three common modes) and a drawn layout an evaluation; 8 worker processes | 40 s | 165 s |
+| `sitlatch size dtdc --open energy=...`, 2026-12-24 23:50 UTC, commit b191dc1 with the work uncommitted | differential evolution, 8 variables, population 5 x 8, 6 generations, then 40 evaluations of a Nelder-Mead polish; 15 conditions (five corners, three common modes) and a drawn layout an evaluation; 8 worker processes | 40 s | 165 s |
 
 | `sitlatch size dtdc --wiring ... --open energy=... --open delay=...`, 2026-12-25 00:2x UTC, commit cfb0a53 with the work uncommitted | the same search with 9 variables (the reset pair added) and the reset constraint | 81 s | 195 s |
 
@@ -148,14 +148,14 @@ helpers' simulations and a signoff run were loading at the time (load average ab
 its CPU time, 195 s over 8 workers, would take about 30 s of wall time on an idle machine, an
 estimate, not a measured run. Each evaluation costs about 0.3 s of one core (equations at 15 conditions, about
 10 ms each once the tables are loaded, and one drawing of the layout, about 30 ms); each worker
-loads the tables once (about 3 s). The offset bench's simulations (issue 8) shared the machine during
+loads the tables once (about 3 s). The offset bench's simulations shared the machine during
 the run.
 
 ## Offset sample
 
 Budget (architecture section 7): under 30 s a run. One extracted sample of the offset bench (62
 decisions: a 12-step bisection and two 25-decision ramps), CPU time of the whole `signoff sim`
-divided by its runs, runs of issue 8 on 2026-12-25 on a machine loaded to 9 to 12 on 8 cores (so they
+divided by its runs, runs on 2026-12-25 on a machine loaded to 9 to 12 on 8 cores (so they
 read somewhat high):
 
 | design | command | runs | core-s a run |

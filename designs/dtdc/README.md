@@ -258,8 +258,7 @@ the schematic's crossing at tt, vcm 0.9 V from -3.9 uV to -0.5 mV within 20 uV
 (`tests/test_sysoffset.py`).
 
 Layout v2 against that budget, on the extraction of the committed design (`build/extracted/dtdc.spice`,
-written by signoff's extraction of run D), 2026-12-25, 80b79ab with the work of issues 16 and 17
-uncommitted:
+written by signoff's extraction of run D), 2026-12-25, 80b79ab with the work uncommitted:
 
 | net | wiring, fF | budget, fF |
 |---|---|---|
@@ -319,7 +318,7 @@ at the reach of the slides and just past it, an alternating stretch across a sli
 up and down crossings in both orders, a comparator that never flips, a missing output), and to a
 second simulation: +3 mV in
 series with M1's gate of the first cut's schematic read +2.89 mV, with M2's -3.02 mV, on a baseline of
-+0.06 mV (runs during issue 8, 2026-12-25). A bench transient steps at most 50 ps with `.option trtol=1
++0.06 mV (runs of 2026-12-25). A bench transient steps at most 50 ps with `.option trtol=1
 klu`; on the first cut's extraction that read every crossing within 0.04 mV of 2 ps steps.
 
 Noise (`sitlatch/benches/noise.py`, a signoff command bench printing `vn_uV` and `static_ratio`):
@@ -341,7 +340,7 @@ that bias through the cycle, the reset noise checked against kT/C) is not built:
 cannot read a device's gm, so following the bias needs replica devices, and the finer sources would
 take the run past its 300 s budget (an estimate, not a run). At vcm 1.2 V the figure moves about 2x
 with the level at which the static case holds fn and fp (vdd - 0.1 to 0.45 V), a choice of the bench.
-Three runs at tt on the extraction of the design of 2026-12-25 00:20 UTC (runs during issue 9, outside the signoff run):
+Three runs at tt on the extraction of the design of 2026-12-25 00:20 UTC (outside the signoff run):
 vn_uV 274 to 314 at vcm 0.6 V and 1699 to 2022 at vcm 1.2 V (spread 7% and 10% at 1 sigma),
 static_ratio 0.997 to 1.044, 219 to 233 CPU-s a run. On layout v2's extraction (`signoff sim
 signoff/dtdc.toml noise -j 6`, 2026-12-25 01:47 UTC) the static case's 300 ns transient alone passed
@@ -415,7 +414,7 @@ What this says: the wiring (fn and fp at about 22 fF extracted against about 8 f
 schematic) more than doubles the delay and the energy, and at vcm 0.6 V the NMOS input pair has too
 little overdrive to decide in time. Kickback is large because the 8/0.5 um input devices' gate-source
 charge moves with the tail node when the clock switches, into 10 kohm. These are the input-stage
-study of architecture section 9 (issue 6) and the sizer's work (issue 7); the rows stand open in
+study of architecture section 9 and the sizer's work below; the rows stand open in
 `signoff/pending` with these figures.
 
 ## Hand checks of the benches
@@ -437,7 +436,7 @@ topology, and of the complementary input of the study below, from the gm/ID tabl
 cites its paper by title and section in its docstring and says what it leaves out.
 
 What the schematic's waveforms show (the delay deck at tt, vcm 0.9 V, internal nodes saved; run by
-hand during the work on issue 6, 2026-12-24, not committed): fn and fp fall together for about
+outside the tool on 2026-12-24, not committed): fn and fp fall together for about
 100 ps, stall near 0.8 V where the control PMOS pair (each gated by the other node) begins to
 conduct, and then the preamp regenerates by itself (the control and switch pairs are two
 cross-coupled pairs): fp reaches ground about 400 ps after the clock edge while fn returns to vdd,
@@ -449,7 +448,7 @@ gain and are left out of offset and noise.
 
 Each compared once with ngspice on the first cut's schematic at tt, 27 C, vcm 0.9 V
 (`tests/test_dtdc_equations.py`; figures from the same comparisons run outside pytest on commit bbe8b43 with
-the issue-6 work uncommitted, 2026-12-24):
+the work uncommitted, 2026-12-24):
 
 | figure | equations | ngspice | ratio | the test's band |
 |---|---|---|---|---|
@@ -475,8 +474,8 @@ meanwhile (`g_fall`, `reset_crowbar`), and the winner's node only then starts to
 (`latch_fight`). Each compared once with ngspice on the sized complementary design's schematic (a
 copy of the committed design at 80b79ab, `tests/cases/dtdc_complementary/`), at tt, 27 C, vcm 0.9 V,
 in the energy bench with a 0 V source at the sources of MH1, MH2, MRN1 and MRN2
-(`tests/test_dtdc_equations.py`; figures from the same run outside pytest, 80b79ab with the work of
-issue 16 uncommitted, 2026-12-25):
+(`tests/test_dtdc_equations.py`; figures from the same run outside pytest, 80b79ab with this work
+uncommitted, 2026-12-25):
 
 | figure | equations | ngspice | ratio | the test's band |
 |---|---|---|---|---|
@@ -512,7 +511,7 @@ which writes `study/spotcheck.csv`; the tries of its sizes are in `study/tries.c
 `study/README.md`). Both are schematic figures: extraction roughly doubled the first cut's delay
 (results above), so a schematic figure is a lower bound, not a row met.
 
-Predicted (equations, worst over corners and common modes; run on commit bbe8b43 with the issue-6
+Predicted (equations, worst over corners and common modes; run on commit bbe8b43 with the
 work uncommitted, 2026-12-24; limits: delay 800 ps, energy 250 fJ, offset sigma 5 mV, noise 1000 uV):
 
 | candidate | delay ps | energy fJ | offset sigma mV | noise uV |
@@ -527,7 +526,7 @@ work uncommitted, 2026-12-24; limits: delay 800 ps, energy 250 fJ, offset sigma 
 | complementary: first cut + pfet_01v8_lvt 4/0.35 pair, helpers 1/0.15 | 426 (ss 125 C, vcm 0.6) | 411 | 12.5 | 1320 |
 | complementary, both pairs 16/0.5, MT1 2/0.15, helpers 2/0.15 | 478 (ss 125 C, vcm 0.9) | 553 | 5.0 | 789 |
 
-Simulated (schematic spot checks, `study/spotcheck.csv`, run on commit bbe8b43 with the issue-6 work
+Simulated (schematic spot checks, `study/spotcheck.csv`, run on commit bbe8b43 with the work
 uncommitted, 2026-12-24; delay ps / energy fJ), beside the equations' figure for the same point where
 the equations serve the candidate:
 
@@ -566,7 +565,7 @@ What the study says, with its numbers:
    the standby row by more than 10 times; the sizer keeps the latch on pfet_01v8.
 
 **Choice: the complementary input (c).** The topology changes; the limits do not. The sizer
-(issue 7) sizes it with these equations; energy is expected to stay open, pending by name with the
+(Sizing, below) sizes it with these equations; energy is expected to stay open, pending by name with the
 best figure the sizer and the layout reach.
 
 ## Sizing
@@ -599,7 +598,7 @@ their sizes are kept in `study/resized_1.toml` and `study/resized_2.toml`):
 
 | sizing | run | predicted, worst | simulated on the schematic with the budget |
 |---|---|---|---|
-| 4. budget wiring, energy open, the energy equation with the crowbar and the fight | `sitlatch size dtdc --wiring designs/dtdc/wiring_budget.csv --maxiter 20 --popsize 8 --polish 120 --open energy=...`, 2026-12-25 about 11:00 UTC, 80b79ab with the issue-16 work uncommitted, 364 s | energy 953 fJ, delay 624 ps, reset 833 ps, offset 4.00 mV | energy 772 fJ at tt 0.9 V and 1076 fJ at ff_hot 0.6 V; delay 432 ps at tt 0.9 V and 899 ps at ss_cold 0.6 V; reset 1440 ps |
+| 4. budget wiring, energy open, the energy equation with the crowbar and the fight | `sitlatch size dtdc --wiring designs/dtdc/wiring_budget.csv --maxiter 20 --popsize 8 --polish 120 --open energy=...`, 2026-12-25 about 11:00 UTC, 80b79ab with this work uncommitted, 364 s | energy 953 fJ, delay 624 ps, reset 833 ps, offset 4.00 mV | energy 772 fJ at tt 0.9 V and 1076 fJ at ff_hot 0.6 V; delay 432 ps at tt 0.9 V and 899 ps at ss_cold 0.6 V; reset 1440 ps |
 | 5. as 4, with the reset's hold term and MR1p/MR2p's width a variable | the same command, 2026-12-25 about 11:10 UTC, 558 s | energy 943 fJ, delay 638 ps, reset 829 ps, offset 3.98 mV | energy 825 fJ at tt 0.9 V and 1070 fJ at ff_hot 0.6 V; delay 410 ps at tt 0.9 V and 949 ps at ss_cold 0.6 V; reset 1150 ps |
 
 The committed design, run the same way, draws 883 fJ at tt and 1241 fJ at ff_hot, with 839 ps at
@@ -686,7 +685,7 @@ so run C's per-corner delays are not kept (its summary is):
 | kickback (stretch) | 212 to 370 mV |
 | function_1v2 (stretch) | 0 to 11 errors of 16 |
 
-The dense placement's Monte Carlo of the same design (a `signoff sim` during issue 8 on a frozen copy of
+The dense placement's Monte Carlo of the same design (a `signoff sim` on a frozen copy of
 commit 3245d3b, 2026-12-25 00:38 to 01:05 UTC) read sigma 2.63 and 4.68 mV and mean +-3 sigma up to
 +15.37 mV at vcm 1.2: the ABBA input pairs of layout v2 brought the 3-sigma row under its limit.
 The equations' offset prediction is 3.99 mV at vcm 0.6 (+83% against the Monte Carlo, a listed miss)
@@ -798,7 +797,7 @@ fJ a comparison (`--netlist build/extracted/dtdc.spice` for the extracted column
 
 The columns with the budget are the same command with `--netlist` on the energy study's budget copy
 of the schematic (`python -m sitlatch.wiring dtdc --budget designs/dtdc/wiring_budget.csv`), run on
-80b79ab with the issue-16 work uncommitted, 2026-12-25 between 11:00 and 11:15 UTC. The design is the chosen one of
+80b79ab with this work uncommitted, 2026-12-25 between 11:00 and 11:15 UTC. The design is the chosen one of
 the energy study (Sizing, sizings 4 and 5).
 
 The reset and tail PMOS take about 70% in every column, and extraction adds 656 fJ at tt and 724 fJ at

@@ -1,4 +1,4 @@
-# dtdc input-stage study: simulated spot checks (issue 6)
+# dtdc input-stage study: simulated spot checks
 
 The ngspice side of the input-stage study (architecture section 9): candidate input stages as
 schematic subcircuits, run through the project's delay and energy benches at a few corners, so
@@ -278,7 +278,7 @@ difference by term.
 
 Two runs of the sizer with the wiring budget as its wiring and energy as its objective (the dtdc
 manual, Sizing, sizings 4 and 5), each then run as an attempt here (`--only resized_1 resized_2`,
-80b79ab with the issue-16 work uncommitted, 2026-12-25, at most three runs at once). Sizing 4 used the
+80b79ab with this work uncommitted, 2026-12-25, at most three runs at once). Sizing 4 used the
 energy equation with the crowbar and latch-fight terms; sizing 5 also had the reset equation's hold
 term and the width of MR1p/MR2p as a variable.
 
