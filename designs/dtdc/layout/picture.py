@@ -5,20 +5,24 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+def layer_properties() -> Path:
+    if "PDK_ROOT" not in os.environ:
+        raise SystemExit("PDK_ROOT is not set: no kit to take the layer colours from")
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 
 
 def picture(gds: Path, png: Path, width: int = 900, height: int = 600) -> None:
     if not gds.is_file():
         raise SystemExit(f"{gds}: no layout")
-    if not LAYERS.is_file():
-        raise SystemExit(f"{LAYERS}: no layer properties of the kit")
+    layers = layer_properties()
+    if not layers.is_file():
+        raise SystemExit(f"{layers}: no layer properties of the kit")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(str(gds), True)
-    view.load_layer_props(str(LAYERS))
+    view.load_layer_props(str(layers))
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(png), width, height)
