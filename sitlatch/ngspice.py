@@ -264,7 +264,8 @@ _PWL = re.compile(r"\bpwl\s*\(", re.IGNORECASE)
 
 
 def check_pwl(deck: str, name: str = "deck") -> None:
-    """Refuse a pwl() with an odd count of values, which ngspice takes without a word."""
+    """Refuse a pwl() with an odd count of values, which ngspice takes without a word. A B source's
+    pwl(time, t0, v0, ...) has its abscissa first."""
     joined = re.sub(r"\n\+", " ", deck)
     for match in _PWL.finditer(joined):
         depth, end = 1, match.end()
@@ -273,6 +274,8 @@ def check_pwl(deck: str, name: str = "deck") -> None:
             end += 1
         body = joined[match.end():end - 1]
         values = re.findall(r"'[^']*'|\{[^}]*\}|[^\s,]+", body)
+        if values and values[0].lower() == "time":
+            values = values[1:]
         if len(values) % 2:
             raise SitlatchError(f"deck {name}: pwl({body.strip()[:60]}) has {len(values)} values, not time-value pairs")
 

@@ -42,7 +42,7 @@ def test_the_dtdc_table_reads_in_the_fields_words_and_agrees_with_its_limits() -
     assert cond.lowvdd.vdd == 1.2 and cond.lowvdd.vcm == 0.6
     assert cond.delay.vdd == 1.8 and cond.delay.vcm == 0.9
     assert cond.offset.ramp_decisions == 25
-    assert cond.noise.decisions == 360
+    assert cond.noise.decisions == 6 * 8 + 12 * 18
     assert set(cond.benches()) == {"delay", "energy", "standby", "kickback", "lowvdd", "offset", "noise"}
 
 

@@ -174,14 +174,16 @@ def test_print_of_a_missing_vector_fails(tmp_path: Path) -> None:
         ngspice.run(deck, tmp_path, name="missing")
 
 
-@pytest.mark.parametrize("pwl, odd", [
-    ("pwl(0 0 1n 1)", False),
-    ("pwl(0 0 1n)", True),
-    ("pwl(0 'vcm+0.0005' 3.75n 'vcm - 0.0005')", False),
-    ("pwl(0 0\n+ 1n 1 2n)", True),
-], ids=["pairs", "odd", "quoted", "continued_odd"])
-def test_pwl_values_come_in_pairs(tmp_path: Path, pwl: str, odd: bool) -> None:
-    deck = f"* pwl\nV1 a 0 {pwl}\nR1 a 0 1k\n.tran 0.1n 3n\n.end\n"
+@pytest.mark.parametrize("source, odd", [
+    ("V1 a 0 pwl(0 0 1n 1)", False),
+    ("V1 a 0 pwl(0 0 1n)", True),
+    ("V1 a 0 pwl(0 'vcm+0.0005' 3.75n 'vcm - 0.0005')", False),
+    ("V1 a 0 pwl(0 0\n+ 1n 1 2n)", True),
+    ("B1 a 0 V = pwl(time, 0, 0, 1n, 1)", False),
+    ("B1 a 0 V = pwl(time, 0, 0,\n+ 1n)", True),
+], ids=["pairs", "odd", "quoted", "continued_odd", "b_source", "b_source_odd"])
+def test_pwl_values_come_in_pairs(tmp_path: Path, source: str, odd: bool) -> None:
+    deck = f"* pwl\n{source}\nR1 a 0 1k\n.tran 0.1n 3n\n.end\n"
     if odd:
         with pytest.raises(SitlatchError, match="not time-value pairs"):
             ngspice.run(deck, tmp_path, name="pwl")

@@ -130,28 +130,55 @@ def header_file(tmp: Path, vdd: float = 1.8) -> Path:
     return h
 
 
-# A made-up dtdc: fn and fp fed by a linear transconductor (gm from each input) and a resistor R from
-# vdd each (their noise, 4kT/R each, the only noise); outp, outn read the input's sign while clk is high
-# (a sampler, not an integrator: it reads v(inp) - v(inn) at the moment of the read), both low while
-# clk is low. Written by the test, never on disk in the project.
+# A made-up dtdc. The NMOS path: fn and fp fed by a transconductor GM from each input and a resistor R_F
+# from vdd each; the PMOS path: gn and gp fed by GM_P and a resistor R_G to vss each; the latch: a
+# transconductor GL from fn - fp into each output and a resistor R_L from each; those resistors' 4kT/R are
+# the only noise. xn and xp are resistors R_X. While clk is high, outp and outn are set by the sign of
+# D = m + K_F (fn - fp) + K_G (gn - gp) + K_X (xp - xn) - THR at each moment, where m is v(inp) - v(inn)
+# through a pole at TAU_M; both are low while clk is low. The input's steady gain into D is
+# A = 1 + K_F R_F GM + K_G R_G GM_P. fn and gn hold a charge for TAU (C_F, C_G), so that a step on them
+# outlasts the evaluation. Written by the test, never on disk in the project.
 GM, R_F, THR = 1e-3, 10e3, 0.37e-3
+GM_P, R_G, R_X = 0.5e-3, 10e3, 1e3
+GL, R_L = 1e-6, 1e6
+K_F, K_G, K_X = 0.04, 0.03, 1.0
+TAU = 2e-9
+TAU_M = 0.5e-9
+A_DC = 1 + K_F * R_F * GM + K_G * R_G * GM_P
 
 
 def fake_dtdc(tmp: Path, ports: str = "clk inp inn outp outn vdd vss", name: str = "dtdc") -> Path:
     high = "v(clk) > 0.9"
-    rule = f"v(inp)-v(inn) > {THR!r}"
+    rule = (f"v(m) + {K_F!r}*(v(fn)-v(fp)) + {K_G!r}*(v(gn)-v(gp)) + {K_X!r}*(v(xp)-v(xn)) > {THR!r}")
     p = tmp / "fake_dtdc.spice"
     p.write_text("\n".join([
         "* a made-up comparator for the noise bench's tests",
         f".subckt {name} {ports}",
+        "Em mi vss inp inn 1",
+        "Rm mi m 1k noisy=0",
+        f"Cm m vss {TAU_M / 1e3:g}",
         f"Gn fn vss inn vss {GM:g}",
         f"Gp fp vss inp vss {GM:g}",
         f"Rfn fn vdd {R_F:g}",
         f"Rfp fp vdd {R_F:g}",
-        "Rgn gn vss 1k noisy=0",
-        "Rgp gp vss 1k noisy=0",
-        f"Boutp outp vss V = ({high} && {rule}) ? v(vdd) : 0",
-        f"Boutn outn vss V = ({high} && !({rule})) ? v(vdd) : 0",
+        f"Cfn fn vss {TAU / R_F:g}",
+        f"Cfp fp vss {TAU / R_F:g}",
+        f"Ggn vss gn inp vss {GM_P:g}",
+        f"Ggp vss gp inn vss {GM_P:g}",
+        f"Rgn gn vss {R_G:g}",
+        f"Rgp gp vss {R_G:g}",
+        f"Cgn gn vss {TAU / R_G:g}",
+        f"Cgp gp vss {TAU / R_G:g}",
+        f"Rxn xn vss {R_X:g} noisy=0",
+        f"Rxp xp vss {R_X:g} noisy=0",
+        f"Boutp dp vss V = ({high} && {rule}) ? v(vdd) : 0",
+        f"Boutn dn vss V = ({high} && !({rule})) ? v(vdd) : 0",
+        "Rop outp dp 10 noisy=0",
+        "Ron outn dn 10 noisy=0",
+        f"Glp outp vss fn fp {GL:g}",
+        f"Gln outn vss fp fn {GL:g}",
+        f"Rlp outp vss {R_L:g}",
+        f"Rln outn vss {R_L:g}",
         ".ends",
         ""]))
     return p
@@ -201,11 +228,11 @@ def test_a_wrong_netlist_or_header_fails_naming_it(tmp_path: Path) -> None:
         nz.read_setup(env)
 
 
-@pytest.mark.parametrize("each,decisions", [(45, 600), (46, 612)])
+@pytest.mark.parametrize("each,decisions", [(46, 600), (47, 612)])
 def test_a_table_just_past_the_decisions_a_run_may_take_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
                                                                 each: int, decisions: int) -> None:
     table = tmp_path / "conditions.toml"
-    table.write_text(conditions.table_path("dtdc").read_text().replace("pass2_each = 25", f"pass2_each = {each}"))
+    table.write_text(conditions.table_path("dtdc").read_text().replace("pass2_each = 18", f"pass2_each = {each}"))
     monkeypatch.setattr(conditions, "table_path", lambda block: table)
     env = env_for(tmp_path, fake_dtdc(tmp_path))
     if decisions <= nz.MAX_DECISIONS:
@@ -263,15 +290,112 @@ def test_static_case_density_and_ratio_on_the_made_up_comparator(made_up: tuple[
     assert ratio2 > 1.15
 
 
+def lorentz_share(tau: float, f_lo: float, f_hi: float) -> float:
+    """The share of an RC node's kT/C that lies between f_lo and f_hi."""
+    fp = 1 / (2 * math.pi * tau)
+    return 2 / math.pi * (math.atan(f_hi / fp) - math.atan(f_lo / fp))
+
+
+def test_the_terms_on_the_made_up_comparator_against_hand_values(made_up: tuple[nz.Setup, dict[str, float]]) -> None:
+    """Each referral and term of the made-up comparator by hand: a current at xn, xp moves D by K_X R_X
+    per ampere; one at gn, gp by K_G R_G (1 - exp(-t/TAU)) after t from the clock's rise to the read; a step
+    on fn - fp (gn - gp) read 60 ps into the evaluation is worth K_F (K_G) exp(-t/TAU) of itself at the read;
+    each over the gain A of the input's steady share."""
+    s, fig = made_up
+    kt = K_B * (27 + 273.15)
+    k_n = K_X * R_X / A_DC
+    k_p = K_G * R_G * (1 - math.exp(-(s.read_s - nz.CURRENT_AT_S) / TAU)) / A_DC
+    decay = math.exp(-(s.read_s - nz.PULSE_READ_S) / TAU)
+    gain_f, gain_g = A_DC / (K_F * decay), A_DC / (K_G * decay)
+    assert fig["gain_f"] == pytest.approx(gain_f, rel=0.06)
+    assert fig["gain_g"] == pytest.approx(gain_g, rel=0.08)
+    preamp = k_n**2 * 8 * kt / R_F + k_p**2 * 8 * kt / R_G
+    assert (fig["preamp_nV_rtHz"] * 1e-9) ** 2 == pytest.approx(preamp, rel=0.04)
+    latch = 2 * kt / (R_L * GL**2) / gain_f**2
+    assert (fig["latch_nV_rtHz"] * 1e-9) ** 2 == pytest.approx(latch, rel=0.12)
+    var = 2 * kt / (TAU / R_F) * lorentz_share(TAU, *nz.F_KTC)
+    assert (fig["reset_uV"] * 1e-6) ** 2 == pytest.approx(var / gain_f**2 + var / gain_g**2, rel=0.15)
+    assert fig["shares"] == pytest.approx(k_n * GM + k_p * GM_P, rel=0.05)
+
+
 def test_the_bench_reads_the_sources_sigma_on_the_made_up_comparator(made_up: tuple[nz.Setup, dict[str, float]]) -> None:
-    """The made-up comparator reads v(inp) - v(inn) at 2.45 ns after the clock rises, which falls on one
-    of the source's points (2.55 ns = 51 TS after the window opens), so its noise sigma is the source's
-    NA = sqrt(S_in / (2 TS)); its threshold, THR, is the noise-free bisection's answer."""
+    """The made-up comparator decides on its input through a pole at TAU_M, 5 TAU_M into the window, so
+    the source's density S reaches it as S / (4 TAU_M) (the source is flat within 2% below that pole),
+    the reset's held part whole, both over the gain A (the nodes that follow the input slowly pass under 1%
+    of the fast noise); its threshold is THR / A, the noise-free bisection's answer."""
     _, fig = made_up
-    na = nz.trnoise_amplitude(hand_density(), nz.TS)
-    assert abs(fig["vos_mV"] - THR * 1e3) < nz.BISECT_UV * 1e-3
+    density = (fig["source_nV_rtHz"] * 1e-9) ** 2
+    expected = math.sqrt(density / (4 * TAU_M) + (fig["reset_uV"] * 1e-6) ** 2) / A_DC
+    assert abs(fig["vos_mV"] - THR / A_DC * 1e3) < nz.BISECT_UV * 1e-3
     assert fig["decisions"] == NOISE.decisions <= nz.MAX_DECISIONS
-    assert fig["undecided"] == 0
-    assert abs(fig["vn_uV"] - na * 1e6) < 3 * fig["vn_se_uV"], (fig, na)
+    # its outputs follow D through the whole evaluation, so a read between the two time points of a flip
+    # reads mid-rail; a comparator that latches has none of these
+    assert fig["undecided"] <= 0.02 * fig["decisions"]
+    assert abs(fig["vn_uV"] - expected * 1e6) < 3 * fig["vn_se_uV"], (fig, expected)
     assert fig["vn_se_uV"] / fig["vn_uV"] < 0.13
-    assert abs(fig["mu_mV"] - THR * 1e3) < 3 * fig["vn_se_uV"] * 1e-3
+    assert abs(fig["mu_mV"] - THR / A_DC * 1e3) < 3 * fig["vn_se_uV"] * 1e-3
+
+
+# the terms by hand
+
+def static(k: float = 1.0) -> nz.Static:
+    band = nz.F_HI - nz.F_LO
+    return nz.Static(in_n=1e-6 * math.sqrt(band), out_n=2e-3 * k * math.sqrt(band) * 1e-3 * 1e3,
+                     in_p=3e-6 * math.sqrt(band), out_p=0.5e-3 * math.sqrt(band) * 1e-3 * 1e3, i_fn=1e-4)
+
+
+def test_each_term_is_referred_by_its_own_gain() -> None:
+    # hand: S_In = (2e-3 * 1e-3)^2 = 4e-12 A^2/Hz over k_n^2 = 1e6: 4e-6 ... written out below
+    st = static()
+    assert st.current_n == pytest.approx((2e-3 * 1e-3) ** 2 * 1e6 / 1e6, rel=1e-9)
+    rf = nz.Referral(k_n=1e3, k_p=4e3, gain_f=5.0, gain_g=20.0)
+    tm = nz.terms(st, rf, latch_v2_hz=1e-16, var_f=1e-8, var_g=4e-8)
+    # preamp: 1e3^2 * 4e-12 + 4e3^2 * 2.5e-13 = 4e-6 + 4e-6 = 8e-6 V^2/Hz
+    assert tm.preamp == pytest.approx(8e-6, rel=1e-9)
+    # latch: 1e-16 / 25 = 4e-18; reset: 1e-8 / 25 + 4e-8 / 400 = 4e-10 + 1e-10
+    assert tm.latch == pytest.approx(4e-18, rel=1e-9)
+    assert tm.reset == pytest.approx(5e-10, rel=1e-9)
+    assert tm.density == pytest.approx(8e-6 + 4e-18, rel=1e-9)
+    for wrong in (2 * 8e-6, 8e-6 / 2, 4e-6):
+        assert abs(tm.preamp / wrong - 1) > 0.4
+
+
+def test_the_sum_takes_each_term_once_whichever_is_larger() -> None:
+    st = static()
+    a = nz.terms(st, nz.Referral(k_n=1e3, k_p=1e2, gain_f=5.0, gain_g=20.0), 1e-16, 1e-8, 4e-8)
+    b = nz.terms(st, nz.Referral(k_n=1e2, k_p=1e3, gain_f=20.0, gain_g=5.0), 1e-16, 4e-8, 1e-8)
+    assert a.preamp == pytest.approx(1e6 * st.current_n + 1e4 * st.current_p, rel=1e-9)
+    assert b.preamp == pytest.approx(1e4 * st.current_n + 1e6 * st.current_p, rel=1e-9)
+    assert a.preamp != pytest.approx(b.preamp, rel=0.1)
+    assert a.reset == pytest.approx(1e-8 / 25 + 4e-8 / 400, rel=1e-9)
+    assert b.reset == pytest.approx(4e-8 / 400 + 1e-8 / 25, rel=1e-9)
+    assert a.latch == pytest.approx(1e-16 / 25, rel=1e-9) and b.latch == pytest.approx(1e-16 / 400, rel=1e-9)
+
+
+def test_node_capacitance_is_2kt_over_the_variance() -> None:
+    # hand: 2 k (300.15 K) / 1e-7 V^2 = 8.288e-21 / 1e-7 = 82.9 fF
+    assert nz.node_capacitance(1e-7, 27.0) == pytest.approx(82.88e-15, rel=1e-3)
+
+
+def test_reset_state_of_an_rc_reads_2kt_over_c(tmp_path: Path) -> None:
+    """noise_lines on two RC nodes (10 kohm, 50 fF, pole 318 MHz): the band's share of 2kT/C."""
+    deck = "\n".join(["* two rc nodes", "Vd d 0 0 ac 1", "R1 a d 10k", "C1 a 0 50f", "R2 b 0 10k", "C2 b 0 50f",
+                      ".control", *nz.noise_lines("v(a,b)", "Vd", "f", *nz.F_KTC), ".endc", ".end"])
+    res = ngspice.run(deck, tmp_path, "rc")
+    var = nz.integrated(res, "f")[1] ** 2
+    hand = 2 * K_B * 300.15 / 50e-15 * lorentz_share(10e3 * 50e-15, *nz.F_KTC)
+    assert var == pytest.approx(hand, rel=0.02)
+
+
+@pytest.mark.parametrize("printed,word", [
+    ("in_f = 1e-6\n", "'out_f': not found"),
+    ("in_f = 1e-6\nout_f = nan\n", "'out_f': printed as 'nan'"),
+    ("in_f = 1e-6\nout_f = 0\n", "not positive numbers"),
+    ("in_f = -1e-6\nout_f = 1e-6\n", "not positive numbers"),
+])
+def test_a_missing_or_garbled_noise_output_fails(tmp_path: Path, printed: str, word: str) -> None:
+    values, unparsed = ngspice.parse_values(printed)
+    res = ngspice.Result(tmp_path / "x.sp", tmp_path, printed, ngspice.measures(tmp_path / "x.log", values, unparsed),
+                         values)
+    with pytest.raises(SitlatchError, match=word):
+        nz.integrated(res, "f")

@@ -30,6 +30,19 @@ STATIC_T = 300e-9
 # at every corner, so the hold breaks the regeneration without taking away a conducting path
 V_F_DROP = 0.3
 BISECT_UV = 20.0
+# referral searches: each injection is sized to move the crossing by about REFER_V, and the crossing is
+# searched REFER_SPAN_V either side of the sample's own offset
+REFER_V = 3e-3
+REFER_SPAN_V = 30e-3
+SHIFT_FLOOR_V = 10 * BISECT_UV * 1e-6
+REFER_DV = 50e-3  # differential step the charge pulses put on fn, fp (and on gn, gp)
+# the charge pulses start this long after the ideal clock's rise, when the reset devices are off at every
+# corner, and their step is read at PULSE_READ_S
+PULSE_AT_S, PULSE_FOR_S, PULSE_READ_S = 200e-12, 50e-12, 260e-12
+CURRENT_AT_S = 50e-12  # the held currents start with the ideal clock's rise
+# band of the reset state's noise: slower noise is not renewed each cycle, and above 30 GHz the extraction's
+# wiring resistors leave each pin node with kT/C of its own few femtofarads, which the gates do not follow
+F_KTC = (10e6, 30e9)
 T0 = 0.5e-9  # guessed integration time, only to place pass 1
 PASS1_SPAN = 2.5  # sigma0 each side
 PASS2_SPAN = 2.2  # sigma1 each side
@@ -38,6 +51,7 @@ TRAN = "2p {stop} 0 50p"  # time step at most 50 ps with trtol 1, as the offset 
 # klu is added in transients only, because ngspice runs .noise only with its sparse solver
 OPTIONS = ".option noinit trtol=1"
 PORTS = ("clk", "inp", "inn", "outp", "outn", "vdd", "vss")
+K_B = 1.380649e-23
 
 
 # source
@@ -57,17 +71,19 @@ def source_density(na_v: float, ts_s: float) -> float:
     return 2.0 * na_v * na_v * ts_s
 
 
-def noise_points(rng: np.random.Generator, na_v: float, windows: list[tuple[float, float]]) -> list[tuple[float, float]]:
-    """PWL points: independent N(0, na_v) values TS apart inside each window, zero at its ends and
-    outside (windows in time order, not overlapping). They stand in for ngspice's trnoise, which does
-    not repeat from run to run under a fixed seed."""
+def noise_points(rng: np.random.Generator, na_v: float, windows: list[tuple[float, float]],
+                 held_v: float = 0.0) -> list[tuple[float, float]]:
+    """PWL points: independent N(0, na_v) values TS apart inside each window, plus one N(0, held_v) value
+    held through the window, zero at its ends and outside (windows in time order, not overlapping). They
+    stand in for ngspice's trnoise, which does not repeat from run to run under a fixed seed."""
     pts: list[tuple[float, float]] = [(0.0, 0.0)]
     for t_on, t_off in windows:
         n = int(round((t_off - t_on) / TS))
         if n < 2 or t_on <= pts[-1][0]:
             raise SitlatchError(f"noise window {t_on:g} to {t_off:g} s: too short or out of order")
         ts = t_on + TS * np.arange(n + 1)
-        vs = rng.normal(0.0, na_v, n + 1)
+        held = rng.normal(0.0, held_v) if held_v > 0 else 0.0
+        vs = rng.normal(0.0, na_v, n + 1) + held
         vs[0] = vs[-1] = 0.0
         pts += list(zip(ts.tolist(), vs.tolist()))
     return pts
@@ -78,6 +94,15 @@ def pwl(points: list[tuple[float, float]], per_line: int = 8) -> str:
     words = [f"{t:.6e} {v:.6e}" for t, v in points]
     lines = ["pwl("] + ["+ " + " ".join(words[i:i + per_line]) for i in range(0, len(words), per_line)]
     return "\n".join(lines) + ")"
+
+
+def noise_source(name: str, plus: str, minus: str, points: list[tuple[float, float]], per_line: int = 8) -> str:
+    """The noise points as a B source's pwl(time, ...). A V source's pwl sets a breakpoint at every point,
+    after which ngspice takes a few short steps: on the extraction that cost four to five times the
+    steps of the same transient with this source, whose output it matched within 0.3% rms."""
+    words = [f"{t:.6e}, {v:.6e}" for t, v in points]
+    rows = [", ".join(words[i:i + per_line]) for i in range(0, len(words), per_line)]
+    return f"B{name} {plus} {minus} V = pwl(time,\n" + ",\n".join("+ " + r for r in rows) + ")"
 
 
 # probit
@@ -162,6 +187,7 @@ class Setup:
     ports: tuple[str, ...]
     corner: str
     cond: Conditions
+    temp: float
 
     @property
     def high_s(self) -> float:
@@ -222,11 +248,20 @@ def read_setup(env: dict[str, str], seed: int | None = None) -> Setup:
         else:
             hs = re.search(r"(?im)^\s*\.option[^\n]*\bseed\s*=\s*(\d+)", header)
             seed = int(hs[1]) if hs else 1
+    if env.get("SIGNOFF_TEMP", "").strip():
+        temp = _number("SIGNOFF_TEMP", env["SIGNOFF_TEMP"])
+    else:
+        ht = re.search(r"(?im)^\s*\.temp\s+(\S+)", header)
+        if not ht:
+            raise SitlatchError(f"SIGNOFF_TEMP is not set and {paths['SIGNOFF_HEADER']} has no .temp line")
+        temp = _number(".temp", ht[1])
+    if not -60 <= temp <= 200:
+        raise SitlatchError(f"temperature {temp:g} C: outside -60 to 200 C")
     cond = conditions.for_run("dtdc")
     if cond.noise.decisions > MAX_DECISIONS:
         raise SitlatchError(f"{cond.path}: noise: {cond.noise.decisions} decisions, more than {MAX_DECISIONS}")
     return Setup(paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], paths["SIGNOFF_DIR"], vdd, vcm, seed, ports,
-                 env.get("SIGNOFF_CORNER", "?"), cond)
+                 env.get("SIGNOFF_CORNER", "?"), cond, temp)
 
 
 # decks
@@ -265,8 +300,8 @@ def _loads(s: Setup) -> list[str]:
     return [f"Cp outp vss {load}", f"Cn outn vss {load}"]
 
 
-def static_deck(s: Setup, source: str | None) -> str:
-    """The static case: `.op` and `.noise` (source None), or a transient driven by the noise source."""
+def static_deck(s: Setup, source: list[tuple[float, float]] | None) -> str:
+    """The static case: `.op` and `.noise` (source None), or a transient driven by the noise points."""
     lines = _common(s, "static case", klu=source is not None) + [
         _dut(s),
         *_loads(s),
@@ -276,25 +311,74 @@ def static_deck(s: Setup, source: str | None) -> str:
         f"Vfp xdut.fp 0 'vdd-{V_F_DROP:g}'",
         "Vgn xdut.gn 0 0",
         "Vgp xdut.gp 0 0",
-        "* the output: the differential current from fn and fp, through 1 kohm (noiseless)",
+        "* the outputs: the differential currents of the NMOS path from fn, fp and of the PMOS path into gn,",
+        "* gp, each through 1 kohm (noiseless)",
         "Bout out 0 V = 1k*(i(Vfp)-i(Vfn))",
+        "Boutg outg 0 V = 1k*(i(Vgp)-i(Vgn))",
     ]
     if source is None:
         lines += ["Vd d 0 0 ac 1",
                   ".control",
                   "op",
                   "let i_fn_uA = -1e6*i(Vfn)",
-                  "print i_fn_uA",
-                  f"noise v(out) Vd dec 20 {F_LO:g} {F_HI:g}",
-                  "setplot noise2",
-                  "print inoise_total onoise_total",
+                  "let i_gn_uA = 1e6*i(Vgn)",
+                  "print i_fn_uA i_gn_uA",
+                  *noise_lines("v(out)", "Vd", "n", F_LO, F_HI),
+                  *noise_lines("v(outg)", "Vd", "p", F_LO, F_HI),
                   ".endc"]
     else:
-        lines += [f"Vd d 0 {source}",
+        lines += [noise_source("d", "d", "0", source),
                   ".control",
                   "save v(out) v(d)",
-                  f"tran {TS / 2:.4g} {STATIC_T:.4g} 0 {TS / 2:.4g}",
+                  f"tran {TS:.4g} {STATIC_T:.4g} 0 {TS:.4g}",
                   ".endc"]
+    return "\n".join(lines) + "\n.end\n"
+
+
+def noise_lines(output: str, source: str, tag: str, f_lo: float, f_hi: float) -> list[str]:
+    """A .noise over f_lo to f_hi, its integrated input and output noise printed as in_TAG, out_TAG."""
+    return [f"noise {output} {source} dec 20 {f_lo:g} {f_hi:g}",
+            f"let in_{tag} = inoise_total",
+            f"let out_{tag} = onoise_total",
+            f"print in_{tag} out_{tag}"]
+
+
+def latch_deck(s: Setup) -> str:
+    """The latch alone: clk high, fn and fp held at vdd/2 by a differential source, outp and outn held at
+    vdd/2; the output is the differential current into them."""
+    lines = _common(s, "the latch's static case", klu=False) + [
+        _dut(s),
+        *_loads(s),
+        "Vclk clk 0 'vdd'",
+        "Vd d 0 0",
+        "Vl l 0 0 ac 1",
+        "Efn xdut.fn mid l 0 0.5",
+        "Efp xdut.fp mid l 0 -0.5",
+        "Vmid mid 0 'vdd/2'",
+        "Vop outp 0 'vdd/2'",
+        "Von outn 0 'vdd/2'",
+        "Boutl outl 0 V = 1k*(i(Vop)-i(Von))",
+        ".control",
+        "op",
+        *noise_lines("v(outl)", "Vl", "l", F_LO, F_HI),
+        ".endc",
+    ]
+    return "\n".join(lines) + "\n.end\n"
+
+
+def reset_deck(s: Setup) -> str:
+    """The reset state (clk low): the noise on fn - fp and on gn - gp, integrated over F_KTC."""
+    lines = _common(s, "the reset state", klu=False) + [
+        _dut(s),
+        *_loads(s),
+        "Vclk clk 0 0",
+        "Vd d 0 0 ac 1",
+        ".control",
+        "op",
+        *noise_lines("v(xdut.fn,xdut.fp)", "Vd", "f", *F_KTC),
+        *noise_lines("v(xdut.gn,xdut.gp)", "Vd", "g", *F_KTC),
+        ".endc",
+    ]
     return "\n".join(lines) + "\n.end\n"
 
 
@@ -336,7 +420,82 @@ def bisect_deck(s: Setup) -> str:
     return "\n".join(lines) + "\n.end\n"
 
 
-def decisions_deck(s: Setup, levels: list[float], each: int, source: str) -> tuple[str, float]:
+@dataclass(frozen=True)
+class Injection:
+    tag: str
+    plus: str  # the node it draws value/2 from, and the node it gives value/2 to
+    minus: str
+    value: float  # A for a current held through the cycle, C for a charge pulse
+    pulse: bool = False
+    step: str = ""  # a node whose value the pulse steps, read at PULSE_READ_S with and without it
+
+
+def injections_text(injections: list[Injection], high_s: float) -> list[str]:
+    lines = [".param " + " ".join(f"a_{j.tag}=0" for j in injections)]
+    for j in injections:
+        if j.pulse:
+            amp = f"{{a_{j.tag}/2/{PULSE_FOR_S:g}}}"
+            shape = f"{PULSE_AT_S:g} 1p 1p {PULSE_FOR_S - 1e-12:g} 1"
+            lines += [f"I{j.tag}p {j.plus} 0 pulse(0 {amp} {shape})", f"I{j.tag}m {j.minus} 0 pulse(0 {{-a_{j.tag}/2/{PULSE_FOR_S:g}}} {shape})"]
+        else:
+            # on from the clock's rise only: held through the reset, it would charge the node that draws
+            # no current then (xp above its reset level)
+            shape = f"{CURRENT_AT_S:g} 1p 1p {high_s:.4g} 1"
+            lines += [f"I{j.tag}p {j.plus} 0 pulse(0 {{a_{j.tag}/2}} {shape})",
+                      f"I{j.tag}m {j.minus} 0 pulse(0 {{-a_{j.tag}/2}} {shape})"]
+        if j.step:
+            lines.append(f"Bstep_{j.tag} step_{j.tag} 0 V = {j.step}")
+    return lines
+
+
+def referral_deck(s: Setup, vos: float, injections: list[Injection]) -> str:
+    """Noise-free searches of the crossing with each injection alone: a current held at an internal node
+    pair, or a charge put on it at the start of the evaluation. The crossing's shift from vos refers the
+    injection to the input."""
+    saves = " ".join(["v(dec)"] + [f"v(step_{j.tag})" for j in injections if j.step])
+    tran = f"tran {TRAN.format(stop=f'{s.high_s:.4g}')}"
+    lines = _common(s, "referral searches, noise-free") + [
+        _dut(s),
+        *_loads(s),
+        *_clock(s),
+        f".param vd0={vos:.9g}",
+        "Vd d 0 'vd0'",
+        "Bdec dec 0 V = v(outp)-v(outn)",
+        *injections_text(injections, s.high_s),
+        ".control",
+        f"save {saves}",
+    ]
+    for j in injections:
+        if j.step:
+            for on, name in ((j.value, f"step_{j.tag}_on"), (0.0, f"step_{j.tag}_off")):
+                lines += [f"alterparam a_{j.tag} = {on:.6g}", "reset", tran,
+                          f"meas tran {name} find v(step_{j.tag}) at={PULSE_READ_S:g}", "setplot const", "destroy all"]
+        lines += [f"alterparam a_{j.tag} = {j.value:.6g}",
+                  f"let lo = {vos - REFER_SPAN_V:.9g}",
+                  f"let hi = {vos + REFER_SPAN_V:.9g}",
+                  f"while hi - lo ge {BISECT_UV * 1e-6:g}",
+                  "  let mid = (lo + hi)/2",
+                  "  alterparam vd0 = $&mid",
+                  "  reset",
+                  f"  {tran}",
+                  f"  meas tran d find v(dec) at={s.read_s:.4g}",
+                  "  if d gt 0",
+                  "    setplot const",
+                  "    let hi = mid",
+                  "  else",
+                  "    setplot const",
+                  "    let lo = mid",
+                  "  end",
+                  "  destroy all",
+                  "end",
+                  f"let cross_{j.tag}_mV = 1000*(lo + hi)/2",
+                  f"print cross_{j.tag}_mV",
+                  f"alterparam a_{j.tag} = 0"]
+    lines.append(".endc")
+    return "\n".join(lines) + "\n.end\n"
+
+
+def decisions_deck(s: Setup, levels: list[float], each: int, source: list[tuple[float, float]]) -> tuple[str, float]:
     """One transient: a warm-up cycle at the first level, then `each` decisions at each level in turn."""
     n = len(levels) * each
     period = s.cond.period_s
@@ -353,7 +512,7 @@ def decisions_deck(s: Setup, levels: list[float], each: int, source: str) -> tup
         *_clock(s),
         "* the level of each decision (vd), and the noise source on top of it",
         f"Vlev lev 0 {pwl(pts)}",
-        f"Vn d lev {source}",
+        noise_source("n", "d", "lev", source),
         ".control",
         "save v(outp) v(outn) v(lev)",
         f"tran {TRAN.format(stop=f'{stop:.6g}')}",
@@ -373,15 +532,122 @@ class Run:
         return ngspice.run(deck, self.setup.workdir, name, timeout_s=1200)
 
 
-def static_noise(r: Run) -> tuple[float, float, float]:
-    """(S_in V^2/Hz, onoise_total V, i_fn A) of the static case."""
+def integrated(res: ngspice.Result, tag: str) -> tuple[float, float]:
+    """(input, output) noise that a .noise of noise_lines printed as in_TAG, out_TAG; both must be positive."""
+    pair = (res.measures[f"in_{tag}"], res.measures[f"out_{tag}"])
+    if not all(v > 0 and math.isfinite(v) for v in pair):
+        raise SitlatchError(f"{res.deck}: .noise {tag} gave input {pair[0]!r} and output {pair[1]!r}: not positive numbers")
+    return pair
+
+
+@dataclass(frozen=True)
+class Static:
+    in_n: float  # V rms over the band: the NMOS path's input-referred noise and its output through 1 kohm
+    out_n: float
+    in_p: float  # the same for the PMOS path
+    out_p: float
+    i_fn: float  # A
+
+    @property
+    def density_n(self) -> float:
+        return self.in_n**2 / (F_HI - F_LO)
+
+    @property
+    def gm_n(self) -> float:
+        return self.out_n / self.in_n / 1e3
+
+    @property
+    def gm_p(self) -> float:
+        return self.out_p / self.in_p / 1e3
+
+    @property
+    def current_n(self) -> float:
+        """A^2/Hz, differential"""
+        return (self.out_n / 1e3) ** 2 / (F_HI - F_LO)
+
+    @property
+    def current_p(self) -> float:
+        return (self.out_p / 1e3) ** 2 / (F_HI - F_LO)
+
+
+def static_noise(r: Run) -> Static:
     res = r.sim(static_deck(r.setup, None), "static_noise")
-    inoise, onoise, i_fn = (res.measures[k] for k in ("inoise_total", "onoise_total", "i_fn_uA"))
-    if not (inoise > 0 and onoise > 0 and math.isfinite(inoise) and math.isfinite(onoise)):
-        raise SitlatchError(f"{res.deck}: .noise gave inoise_total {inoise!r}, onoise_total {onoise!r}")
+    i_fn = res.measures["i_fn_uA"]
     if i_fn <= 0:
         raise SitlatchError(f"{res.deck}: the input pair draws {i_fn:g} uA from fn in the static case: no integrating bias")
-    return inoise**2 / (F_HI - F_LO), onoise, i_fn * 1e-6
+    return Static(*integrated(res, "n"), *integrated(res, "p"), i_fn * 1e-6)
+
+
+def latch_noise(r: Run) -> float:
+    """V^2/Hz: the latch's noise at fn - fp."""
+    res = r.sim(latch_deck(r.setup), "latch_noise")
+    return integrated(res, "l")[0] ** 2 / (F_HI - F_LO)
+
+
+def reset_noise(r: Run) -> tuple[float, float]:
+    """V^2: the variance of fn - fp and of gn - gp that the reset leaves."""
+    res = r.sim(reset_deck(r.setup), "reset_noise")
+    return integrated(res, "f")[1] ** 2, integrated(res, "g")[1] ** 2
+
+
+@dataclass(frozen=True)
+class Referral:
+    k_n: float  # V/A: input that one ampere of differential current at xn, xp stands for
+    k_p: float  # the same at gn, gp
+    gain_f: float  # V/V: a step of fn - fp at the start of the evaluation over the input it stands for
+    gain_g: float  # the same for gn - gp
+
+
+def shift(res: ngspice.Result, tag: str, vos: float) -> float:
+    """The crossing's shift (V) under one injection. It must stay inside the search; a shift under
+    SHIFT_FLOOR_V is read as SHIFT_FLOOR_V, a bound that can only overstate what the injection stands for."""
+    cross = res.measures[f"cross_{tag}_mV"] * 1e-3
+    moved = abs(cross - vos)
+    if moved > REFER_SPAN_V - 2 * BISECT_UV * 1e-6:
+        raise SitlatchError(f"{res.deck}: injection {tag} moved the crossing to the end of the search "
+                            f"({cross * 1e3:.3f} mV, offset {vos * 1e3:.3f} mV)")
+    return max(moved, SHIFT_FLOOR_V)
+
+
+def refer(r: Run, vos: float, st: Static, c_f: float, c_g: float) -> Referral:
+    current = max(st.gm_n, st.gm_p) * REFER_V
+    injections = [
+        Injection("x", "xdut.xn", "xdut.xp", current),
+        Injection("g", "xdut.gn", "xdut.gp", current),
+        Injection("qf", "xdut.fn", "xdut.fp", c_f * REFER_DV, pulse=True, step="v(xdut.fn)-v(xdut.fp)"),
+        Injection("qg", "xdut.gn", "xdut.gp", c_g * REFER_DV, pulse=True, step="v(xdut.gn)-v(xdut.gp)"),
+    ]
+    res = r.sim(referral_deck(r.setup, vos, injections), "referral")
+    x, g, qf, qg = injections
+    step_f = abs(res.measures["step_qf_on"] - res.measures["step_qf_off"])
+    step_g = abs(res.measures["step_qg_on"] - res.measures["step_qg_off"])
+    return Referral(shift(res, "x", vos) / x.value, shift(res, "g", vos) / g.value,
+                    step_f / shift(res, "qf", vos), step_g / shift(res, "qg", vos))
+
+
+@dataclass(frozen=True)
+class Terms:
+    preamp: float  # V^2/Hz at the input, both paths
+    latch: float  # V^2/Hz at the input
+    reset: float  # V^2 at the input, held through a decision
+
+    @property
+    def density(self) -> float:
+        return self.preamp + self.latch
+
+
+def terms(st: Static, rf: Referral, latch_v2_hz: float, var_f: float, var_g: float) -> Terms:
+    """The three terms at the input: each preamp path's current noise times its referral squared; the
+    latch's noise at fn - fp over the gain a step there sees; the reset's kT/C on fn - fp and gn - gp,
+    each over its gain."""
+    return Terms(rf.k_n**2 * st.current_n + rf.k_p**2 * st.current_p,
+                 latch_v2_hz / rf.gain_f**2,
+                 var_f / rf.gain_f**2 + var_g / rf.gain_g**2)
+
+
+def node_capacitance(var_v2: float, temp_c: float) -> float:
+    """F on each of two nodes whose difference the reset leaves with var_v2 (2kT/C)."""
+    return 2 * K_B * (temp_c + 273.15) / var_v2
 
 
 def band_rms(t: np.ndarray, v: np.ndarray, t_from: float, f_lo: float, f_hi: float) -> float:
@@ -404,7 +670,7 @@ def static_ratio(r: Run, density: float, onoise: float) -> float:
     na = trnoise_amplitude(density, TS)
     rng = np.random.default_rng([r.setup.seed, 1])
     settle = 2e-9  # the source starts after the static case's own start-up
-    src = pwl(noise_points(rng, na, [(settle, STATIC_T)]))
+    src = noise_points(rng, na, [(settle, STATIC_T)])
     res = r.sim(static_deck(r.setup, src), "static_tran")
     raw = res.raw()
     rms = band_rms(raw["time"], raw["v(out)"], settle + 1e-9, F_LO, F_HI)
@@ -421,11 +687,12 @@ def windows(s: Setup, cycles: int) -> list[tuple[float, float]]:
     return [(k * period + NOISE_FROM_S, k * period + s.high_s) for k in range(1, cycles + 1)]
 
 
-def decide(r: Run, levels: list[float], each: int, na: float, stream: int, name: str) -> tuple[np.ndarray, np.ndarray, int]:
+def decide(r: Run, levels: list[float], each: int, na: float, held: float, stream: int,
+           name: str) -> tuple[np.ndarray, np.ndarray, int]:
     """Counts of outp wins at each level, and the count of undecided reads."""
     n = len(levels) * each
     rng = np.random.default_rng([r.setup.seed, stream])
-    src = pwl(noise_points(rng, na, windows(r.setup, n)))
+    src = noise_points(rng, na, windows(r.setup, n), held)
     deck, stop = decisions_deck(r.setup, levels, each, src)
     res = r.sim(deck, name)
     raw = res.raw()
@@ -448,22 +715,38 @@ def measure(setup: Setup, log=sys.stderr) -> dict[str, float]:
     setup.workdir.mkdir(parents=True, exist_ok=True)
     r = Run(setup, cpu_children())
     say = lambda text: print(f"noise: {text}", file=log, flush=True)  # noqa: E731
-    say(f"corner {setup.corner}, vdd {setup.vdd:g} V, vcm {setup.vcm:g} V, seed {setup.seed}, netlist {setup.netlist}")
+    say(f"corner {setup.corner}, vdd {setup.vdd:g} V, vcm {setup.vcm:g} V, {setup.temp:g} C, seed {setup.seed}, "
+        f"netlist {setup.netlist}")
 
-    density, onoise, i_fn = static_noise(r)
-    na = trnoise_amplitude(density, TS)
-    sigma0 = math.sqrt(density / (2 * T0))
-    say(f"static case: {i_fn * 1e6:.1f} uA from fn; input-referred {math.sqrt(density) * 1e9:.3f} nV/rtHz over "
-        f"{F_LO / 1e6:g} MHz to {F_HI / 1e9:g} GHz; source NA {na * 1e3:.4f} mV at TS {TS * 1e12:g} ps; sigma0 {sigma0 * 1e6:.0f} uV")
-    ratio = static_ratio(r, density, onoise)
+    st = static_noise(r)
+    say(f"static case: {st.i_fn * 1e6:.1f} uA from fn; NMOS path {math.sqrt(st.density_n) * 1e9:.3f} nV/rtHz at the "
+        f"input, gm {st.gm_n * 1e6:.1f} uS; PMOS path {st.in_p / math.sqrt(F_HI - F_LO) * 1e9:.3f} nV/rtHz, "
+        f"gm {st.gm_p * 1e6:.1f} uS, over {F_LO / 1e6:g} MHz to {F_HI / 1e9:g} GHz")
+    ratio = static_ratio(r, st.density_n, st.out_n)
     say(f"static_ratio {ratio:.4f}")
+    s_latch = latch_noise(r)
+    var_f, var_g = reset_noise(r)
+    c_f, c_g = node_capacitance(var_f, setup.temp), node_capacitance(var_g, setup.temp)
+    say(f"latch at fn - fp: {math.sqrt(s_latch) * 1e9:.3f} nV/rtHz; reset: fn - fp {math.sqrt(var_f) * 1e6:.1f} uV rms "
+        f"(2kT/C of {c_f * 1e15:.2f} fF), gn - gp {math.sqrt(var_g) * 1e6:.1f} uV rms ({c_g * 1e15:.2f} fF)")
     vos = bisect(r)
     say(f"bisection (noise-free): {vos * 1e3:.4f} mV")
+    rf = refer(r, vos, st, c_f, c_g)
+    closure = rf.k_n * st.gm_n + rf.k_p * st.gm_p
+    say(f"referral: xn, xp {rf.k_n:.4g} V/A (1/gm {1 / st.gm_n:.4g}), gn, gp {rf.k_p:.4g} V/A, sum of shares "
+        f"{closure:.3f}; a step on fn - fp sees gain {rf.gain_f:.3f}, on gn - gp {rf.gain_g:.3f}")
+    tm = terms(st, rf, s_latch, var_f, var_g)
+    na = trnoise_amplitude(tm.density, TS)
+    held = math.sqrt(tm.reset)
+    sigma0 = math.sqrt(tm.density / (2 * T0) + tm.reset)
+    say(f"terms at the input: preamps {math.sqrt(tm.preamp) * 1e9:.3f} nV/rtHz, latch {math.sqrt(tm.latch) * 1e9:.3f} "
+        f"nV/rtHz, reset {held * 1e6:.1f} uV held; source NA {na * 1e3:.4f} mV at TS {TS * 1e12:g} ps; sigma0 "
+        f"{sigma0 * 1e6:.0f} uV")
 
     table = setup.cond.noise
     lv1 = [vos + sigma0 * x for x in np.linspace(-PASS1_SPAN, PASS1_SPAN, table.pass1_levels)]
     spacing1 = lv1[1] - lv1[0]
-    k1, n1, u1 = decide(r, lv1, table.pass1_each, na, 2, "pass1")
+    k1, n1, u1 = decide(r, lv1, table.pass1_each, na, held, 2, "pass1")
     say("pass 1: " + ", ".join(f"{v * 1e3:+.4f} mV {k}/{m}" for v, k, m in zip(lv1, k1, n1)))
     try:
         p1 = probit_fit(np.array(lv1), k1, n1)
@@ -477,12 +760,15 @@ def measure(setup: Setup, log=sys.stderr) -> dict[str, float]:
         else:
             raise
     lv2 = [mu1 + sigma1 * x for x in np.linspace(-PASS2_SPAN, PASS2_SPAN, table.pass2_levels)]
-    k2, n2, u2 = decide(r, lv2, table.pass2_each, na, 3, "pass2")
+    k2, n2, u2 = decide(r, lv2, table.pass2_each, na, held, 3, "pass2")
     say("pass 2: " + ", ".join(f"{v * 1e3:+.4f} mV {k}/{m}" for v, k, m in zip(lv2, k2, n2)))
     fit = probit_fit(np.array(lv1 + lv2), np.concatenate([k1, k2]), np.concatenate([n1, n2]))
     cpu = cpu_children() - r.cpu0
     return {"vn_uV": fit.sigma * 1e6, "static_ratio": ratio, "vos_mV": vos * 1e3, "mu_mV": fit.mu * 1e3,
-            "vn_se_uV": fit.sigma_se * 1e6, "sn_nV_rtHz": math.sqrt(density) * 1e9,
+            "vn_se_uV": fit.sigma_se * 1e6, "sn_nV_rtHz": math.sqrt(st.density_n) * 1e9,
+            "preamp_nV_rtHz": math.sqrt(tm.preamp) * 1e9, "latch_nV_rtHz": math.sqrt(tm.latch) * 1e9,
+            "reset_uV": held * 1e6, "source_nV_rtHz": math.sqrt(tm.density) * 1e9,
+            "gain_f": rf.gain_f, "gain_g": rf.gain_g, "shares": closure,
             "decisions": float(n1.sum() + n2.sum()), "undecided": float(u1 + u2), "cpu_s": cpu}
 
 
