@@ -374,21 +374,26 @@ def _group_fits(gh: _GroupHalf, pair: tuple[Device, Device], kind: str, local: d
 
     # the PMOS pair's column stays at its row's end: moved to its balance point, it shifted the systematic
     # offset at vcm 0.6 V from +59 to -414 uV, as gn and gp then couple unequally to the moved tailp line
+    # the NMOS pair's gate column stands there too, where the group has room for it: from the row's end it left
+    # +543 uV of systematic offset at tt, vcm 1.2 V on the extraction, from the balance point +316 uV
     feed = _source_feed(g) - edge if kind == "n" else 0
     fits = []
-    for order in itertools.permutations(TERMINALS):
-        xs: list[int] = []
-        for t in order:
-            x = COL_MARGIN if not xs else xs[-1] + PITCH[kinds[order[len(xs) - 1]], kinds[t]]
-            if t == "s":
-                x = max(x, feed)
-            while x <= half and not ok(t, x):
-                x += round(kit.GRID_UM * 1000)
-            if x > half:
-                break
-            xs.append(x)
-        if len(xs) == 3 and 2 * (half - xs[-1]) >= PITCH[kinds[order[-1]], kinds[order[-1]]]:
-            fits.append(_Fit(order, tuple(kinds[t] for t in order), half, tuple(xs), 0))
+    for fed in (("s", "g"), ("s",)):
+        for order in itertools.permutations(TERMINALS):
+            xs: list[int] = []
+            for t in order:
+                x = COL_MARGIN if not xs else xs[-1] + PITCH[kinds[order[len(xs) - 1]], kinds[t]]
+                if t in fed:
+                    x = max(x, feed)
+                while x <= half and not ok(t, x):
+                    x += round(kit.GRID_UM * 1000)
+                if x > half:
+                    break
+                xs.append(x)
+            if len(xs) == 3 and 2 * (half - xs[-1]) >= PITCH[kinds[order[-1]], kinds[order[-1]]]:
+                fits.append(_Fit(order, tuple(kinds[t] for t in order), half, tuple(xs), 0))
+        if fits:
+            break
     if not fits:
         raise SitlatchError(f"{left.name}|{pair[1].name}: no place for the matched group's columns")
     return fits
