@@ -22,7 +22,7 @@ def _nm(rule: str) -> int:
 # dimensions, nm
 # EDGE is a row's first slot from the block's edge. The NMOS margin is the wider because it holds the shields'
 # vss columns (met2, at SHIELD_X), which stop below the PMOS row.
-EDGE = {"n": 600, "p": 500}
+EDGE = {"n": 900, "p": 500}
 COL_W = 300  # met2 column width: via1 (150) and via2 (200) enclosed
 M4_W = 400  # met4 column width: via3 (200) enclosed by 65 and more
 STACK_W, STACK_H = 400, 600  # met2-met4 stack: met3 and met4 minimum area 0.24 um2
@@ -45,7 +45,7 @@ STRIP_H = 500  # tap strip height
 STRIP_X = 300  # tap strip ends from the block's edges
 STRIP_GAP = _nm("met1.space")  # tap strip to the row's gate bars
 PORT_W = 500  # port pin length at the end of a track
-SHIELD_X = 300  # the shields' vss column, from each edge, past the end of the p-tap strip
+SHIELD_X = 600  # the shields' vss column, from each edge
 JOG_W = 400  # met3 jog of a pair's first net at the axis
 BRIDGE_X = 750  # met4 bridge of a pair's second net: its vias this far either side of the axis
 BRIDGE_CLEAR = BRIDGE_X + M4_W + _nm("met4.space")  # axis to a PMOS met4 column that passes a bridge
@@ -374,26 +374,21 @@ def _group_fits(gh: _GroupHalf, pair: tuple[Device, Device], kind: str, local: d
 
     # the PMOS pair's column stays at its row's end: moved to its balance point, it shifted the systematic
     # offset at vcm 0.6 V from +59 to -414 uV, as gn and gp then couple unequally to the moved tailp line
-    # the NMOS pair's gate column stands there too, where the group has room for it: from the row's end it left
-    # +543 uV of systematic offset at tt, vcm 1.2 V on the extraction, from the balance point +316 uV
     feed = _source_feed(g) - edge if kind == "n" else 0
     fits = []
-    for fed in (("s", "g"), ("s",)):
-        for order in itertools.permutations(TERMINALS):
-            xs: list[int] = []
-            for t in order:
-                x = COL_MARGIN if not xs else xs[-1] + PITCH[kinds[order[len(xs) - 1]], kinds[t]]
-                if t in fed:
-                    x = max(x, feed)
-                while x <= half and not ok(t, x):
-                    x += round(kit.GRID_UM * 1000)
-                if x > half:
-                    break
-                xs.append(x)
-            if len(xs) == 3 and 2 * (half - xs[-1]) >= PITCH[kinds[order[-1]], kinds[order[-1]]]:
-                fits.append(_Fit(order, tuple(kinds[t] for t in order), half, tuple(xs), 0))
-        if fits:
-            break
+    for order in itertools.permutations(TERMINALS):
+        xs: list[int] = []
+        for t in order:
+            x = COL_MARGIN if not xs else xs[-1] + PITCH[kinds[order[len(xs) - 1]], kinds[t]]
+            if t == "s":
+                x = max(x, feed)
+            while x <= half and not ok(t, x):
+                x += round(kit.GRID_UM * 1000)
+            if x > half:
+                break
+            xs.append(x)
+        if len(xs) == 3 and 2 * (half - xs[-1]) >= PITCH[kinds[order[-1]], kinds[order[-1]]]:
+            fits.append(_Fit(order, tuple(kinds[t] for t in order), half, tuple(xs), 0))
     if not fits:
         raise SitlatchError(f"{left.name}|{pair[1].name}: no place for the matched group's columns")
     return fits
@@ -985,8 +980,6 @@ def _draw_shields(block: _Block, shields: list[int], width: int, vss_y: int) -> 
         for x in (SHIELD_X, width - SHIELD_X):
             block.cut("via2.drawing", x, y, via2)
     for x in (SHIELD_X, width - SHIELD_X):
-        block.shape("met1.drawing", db.Box(min(x - COL_W // 2, width - STRIP_X), vss_y - STRIP_H // 2,
-                                           max(x + COL_W // 2, STRIP_X), vss_y + STRIP_H // 2))
         block.cut("via.drawing", x, vss_y, via1)
         block.column(x, vss_y, max(shields))
 

@@ -18,24 +18,19 @@ def plan(nf: int) -> list[tuple[list[str], str]]:
     for gates and "S", "dA", "dB" for strips. A stands at both ends and B in the middle, and the diffusion breaks
     where an odd run of one device ends on a drain:
 
-        nf even, nf/2 even   D A..A B..B | B..B A..A D
+        nf even, nf/2 even   D A..A B..B B..B A..A D
         nf even, nf/2 odd    D A..A | B..B B..B | A..A D
         nf odd, k even       D A..A B..B | A B | B..B A..A D          k = (nf - 1)/2
         nf odd, k odd        D A..A | B..B | A B | B..B | A..A D
 
     An odd count cannot be split evenly about the centre. Its odd finger of each device stands next to the
-    centre, A on the left, so the two centroids lie one gate pitch over nf apart.
-
-    Each device has two fingers whose source strip carries no other finger's current (next to a dummy or a
-    break), so both devices see the same source contact resistance. For nf/2 even only A had them until the
-    row was broken at the centre: on the extraction the systematic offset at tt, vcm 1.2 V fell from +1301 to
-    +543 uV."""
+    centre, A on the left, so the two centroids lie one gate pitch over nf apart."""
     if not isinstance(nf, int) or nf < 1:
         raise SitlatchError(f"ABBA row: nf = {nf!r}; a whole number of fingers, at least 1")
     if nf % 2 == 0:
         h = nf // 2
         if h % 2 == 0:
-            return [(["D"] + ["A"] * h + ["B"] * h, "S"), (["B"] * h + ["A"] * h + ["D"], "S")]
+            return [(["D"] + ["A"] * h + ["B"] * nf + ["A"] * h + ["D"], "S")]
         return [(["D"] + ["A"] * h, "S"), (["B"] * nf, "S"), (["A"] * h + ["D"], "dA")]
     k = (nf - 1) // 2
     if k == 0:
