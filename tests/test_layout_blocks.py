@@ -411,6 +411,41 @@ def test_abba_plan_has_every_finger_once_and_a_dummy_at_each_end(nf: int) -> Non
                            "s", {"A": "dA", "B": "dB"})
 
 
+def alone_on_source(segments: list[tuple[list[str], str]]) -> dict[str, int]:
+    """Each device's fingers whose source strip serves no other active finger (next to a dummy or a break)."""
+    alone = {"A": 0, "B": 0}
+    for gates, first in segments:
+        strips = devices.strip_nets(["s" if r == "D" else r for r in gates],
+                                    {"S": "s", "dA": "dA", "dB": "dB"}[first], "s", {"A": "dA", "B": "dB"})
+        for k, net in enumerate(strips):
+            users = [i for i in (k - 1, k) if 0 <= i < len(gates) and gates[i] != "D"]
+            if net == "s" and len(users) == 1:
+                alone[gates[users[0]]] += 1
+    return alone
+
+
+# listed miss: layout v3's single diffusion leaves two of A's fingers alone on their source strips and none of
+# B's where nf/2 is even; layout v4 broke the row at its centre, and was not adopted (the dtdc manual, Layout v4)
+V3_UNEQUAL = (4, 8, 12)
+
+
+@pytest.mark.parametrize("nf", [pytest.param(nf, marks=pytest.mark.xfail(strict=True, reason="listed miss: v3's plan"))
+                                if nf in V3_UNEQUAL else nf for nf in range(1, 14)])
+def test_abba_plan_gives_both_devices_alike_many_fingers_alone_on_their_source_strip(nf: int) -> None:
+    # a strip's contacts carry the current of the fingers it serves, so a finger alone on its strip sees less
+    # source resistance; with two such fingers on A and none on B the extraction read 0.76 mV of systematic offset
+    alone = alone_on_source(place.plan(nf))
+    assert alone["A"] == alone["B"]
+
+
+@pytest.mark.parametrize("gates, counts", [
+    (["D"] + ["A"] * 4 + ["B"] * 8 + ["A"] * 4 + ["D"], {"A": 2, "B": 0}),  # layout v3's single diffusion
+    (["D"] + ["B"] * 4 + ["A"] * 8 + ["B"] * 4 + ["D"], {"A": 0, "B": 2}),
+])
+def test_fingers_alone_on_their_source_strip_are_counted(gates: list[str], counts: dict[str, int]) -> None:
+    assert alone_on_source([(gates, "S")]) == counts
+
+
 def pair_of(nf: int, kind: str = "n", l: float = 0.4, wf: float = 1.0) -> tuple[Device, Device]:
     flavour, b = ("nfet_01v8_lvt", "vss") if kind == "n" else ("pfet_01v8_lvt", "vdd")
     a = Device("MA", flavour, "xn", "inn", "tail", b, round(wf * nf, 6), l, nf)
