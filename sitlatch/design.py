@@ -42,9 +42,8 @@ class Device:
         return (self.d, self.g, self.s, self.b)
 
     def spice(self) -> str:
-        """One instance line in the kit's form (W is the total width)."""
-        return (f"X{self.name} {self.d} {self.g} {self.s} {self.b} {self.model} "
-                f"L={_num(self.l)} W={_num(self.w)} nf={self.nf}")
+        """One instance line as xschem netlists the kit's symbol (W is the total width)."""
+        return kit.mos_line(self.name, self.d, self.g, self.s, self.b, self.flavour, self.w, self.l, self.nf)
 
 
 @dataclass(frozen=True)
@@ -75,10 +74,6 @@ class Design:
         lines += [dev.spice() for dev in self.devices]
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
-
-
-def _num(x: float) -> str:
-    return f"{x:g}"
 
 
 def load(path: str | Path) -> Design:

@@ -51,6 +51,45 @@ FLAVOURS = {
 }
 
 
+# Drain and source geometry of the kit's xschem MOS symbols (their template), by attribute: diffusions
+# 0.29 um long, shared between fingers. nrd and nrs set the series resistance of each diffusion, which
+# moves the current of a short device by a few percent, so every deck that stands for a drawn device
+# writes them.
+DIFFUSION = (
+    ("ad", "'int((nf+1)/2) * W/nf * 0.29'"),
+    ("pd", "'2*int((nf+1)/2) * (W/nf + 0.29)'"),
+    ("as", "'int((nf+2)/2) * W/nf * 0.29'"),
+    ("ps", "'2*int((nf+2)/2) * (W/nf + 0.29)'"),
+    ("nrd", "'0.29 / W'"),
+    ("nrs", "'0.29 / W'"),
+)
+STRESS = (("sa", "0"), ("sb", "0"), ("sd", "0"))
+# the order of the symbols' format attribute
+_LINE_ORDER = ("ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd")
+
+
+def mos_geometry(mult: int = 1) -> str:
+    """What follows nf on a MOS instance line as xschem netlists the kit's symbol."""
+    values = dict(DIFFUSION + STRESS)
+    return " ".join(f"{k}={values[k]}" for k in _LINE_ORDER) + f" mult={mult} m={mult}"
+
+
+def mos_line(name: str, d: str, g: str, s: str, b: str, flavour_name: str, w: float, l: float, nf: int = 1,
+             mult: int = 1) -> str:
+    """One MOS instance line exactly as xschem writes the kit's symbol (W the total width, um); the
+    schematic name M1 becomes the instance XM1."""
+    model = flavour(flavour_name).model
+    return f"X{name} {d} {g} {s} {b} {model} L={l:g} W={w:g} nf={nf} {mos_geometry(mult)}"
+
+
+def mos_attributes() -> str:
+    """The same geometry as attribute lines of a schematic instance, as the symbol's template sets them."""
+    lines = [f'{k}="{v}"' for k, v in DIFFUSION[:4]]
+    lines.append(" ".join(f'{k}="{v}"' for k, v in DIFFUSION[4:]))
+    lines.append(" ".join(f"{k}={v}" for k, v in STRESS))
+    return "\n".join(lines)
+
+
 def check_kit(name: str) -> str:
     """Return the kit name if this tool serves it; otherwise fail naming it."""
     if name not in KITS:

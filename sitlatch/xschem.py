@@ -60,7 +60,7 @@ def schematic_text(design: Design) -> str:
         sym = {"in": "ipin.sym", "out": "opin.sym"}.get(port_dir(port), "iopin.sym")
         pins.append(dict(sym=sym, x=-100, y=-100 + j * 30, net=port))
     return _env().get_template("block.sch.j2").render(design=design, devices=devices, pins=pins,
-                                                      origin=design.origin)
+                                                      origin=design.origin, geometry=kit.mos_attributes())
 
 
 def symbol_text(design: Design) -> str:

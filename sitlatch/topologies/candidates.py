@@ -169,11 +169,7 @@ PORTS = ("clk", "inp", "inn", "outp", "outn", "vdd", "vss")
 MAX_RUNS = 4  # ngspice runs at once
 TIMEOUT_S = 900.0  # hang guard of one run
 
-# drain and source areas and perimeters as xschem netlists a kit MOS, so that the junction
-# capacitance is the schematic netlist's
-GEOMETRY = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
-            "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
-            "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
+GEOMETRY = kit.mos_geometry()
 
 Sizes = dict[str, dict[str, Any]]  # device group -> {"flavour", "w" (total, um), "l" (um), "nf"}
 
@@ -402,9 +398,8 @@ def subckt(candidate: str, sizes: Sizes) -> str:
              f".subckt dtdc {' '.join(PORTS)}"]
     for slot in slots:
         size = sizes[slot.group]
-        model = kit.flavour(size["flavour"]).model
-        lines.append(f"X{slot.name} {slot.d} {slot.g} {slot.s} {slot.b} {model} "
-                     f"L={float(size['l']):g} W={float(size['w']):g} nf={size['nf']} {GEOMETRY}")
+        lines.append(kit.mos_line(slot.name, slot.d, slot.g, slot.s, slot.b, size["flavour"], float(size["w"]),
+                                  float(size["l"]), size["nf"]))
     lines.append(".ends")
     text = "\n".join(lines) + "\n"
     _check_nets(candidate, text)
@@ -503,14 +498,10 @@ def corner(name: str, path: Path = LIMITS) -> Corner:
     return table[name]
 
 
-def _mos_line(name: str, d: str, g: str, s: str, b: str, flavour: str, w: float, l: float) -> str:
-    return f"X{name} {d} {g} {s} {b} {kit.flavour(flavour).model} L={l:g} W={w:g} nf=1 {GEOMETRY}"
-
-
 def _inverter(suffix: str, inp: str, out: str, supply: str, wp: float, wn: float) -> list[str]:
     """xschem._Bench.inverter: a kit-device inverter (L = 0.15 um) between supply and vss."""
-    return [_mos_line(f"MPD{suffix}", out, inp, supply, supply, "pfet_01v8", wp, 0.15),
-            _mos_line(f"MND{suffix}", out, inp, "vss", "vss", "nfet_01v8", wn, 0.15)]
+    return [kit.mos_line(f"MPD{suffix}", out, inp, supply, supply, "pfet_01v8", wp, 0.15),
+            kit.mos_line(f"MND{suffix}", out, inp, "vss", "vss", "nfet_01v8", wn, 0.15)]
 
 
 def driver(ideal: str, clk: str, supply: str, first: str) -> list[str]:

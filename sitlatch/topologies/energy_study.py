@@ -56,8 +56,7 @@ Devices = tuple[Device, ...]
 def subckt(devices: Devices, name: str = "dtdc") -> str:
     lines = [f".subckt {name} {' '.join(C.PORTS)}"]
     for dev in devices:
-        lines.append(f"X{dev.name} {dev.d} {dev.g} {dev.s} {dev.b} {dev.model} "
-                     f"L={dev.l:g} W={dev.w:g} nf={dev.nf} {C.GEOMETRY}")
+        lines.append(kit.mos_line(dev.name, dev.d, dev.g, dev.s, dev.b, dev.flavour, dev.w, dev.l, dev.nf))
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
