@@ -16,17 +16,21 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from sitlatch import SitlatchError, kit, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
-FORMAT = 3
+FORMAT = 4
 # BSIM4's values at each point. cgs and cgd are transcapacitances, negative where the gate charge falls as that
-# node rises, and cdd is the intrinsic part only, so a drain node's capacitance is capbd - cgd. Noise densities
-# are not stored because ngspice gives them only from a .noise analysis at one bias point.
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "capbd", "capbs", "ibd")
-DIFF_UM = 0.29  # source/drain diffusion length of the kit's xschem symbols (ad = W x 0.29 um)
+# node rises, and cdd is the intrinsic part only, so a drain node's capacitance is capbd - cgd.
+SWEPT = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "capbd", "capbs", "ibd")
+# drain-current noise densities (A^2/Hz) with every terminal held: white (channel and parasitic resistors)
+# and flicker at 1 kHz and 1 MHz
+NOISE = ("sid_th", "sid_fl_1khz", "sid_fl_1mhz")
+QUANTITIES = SWEPT + NOISE
+NOISE_HZ = (1e3, 1e6)
 PROCESSES = ("tt", "ss", "ff")
 TEMPS = (-40, 27, 125)
 FLAVOURS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")  # the lvt flavours: input-stage study
@@ -40,11 +44,22 @@ class Grid:
     vsb: tuple[float, ...] = (0.0, 0.3, 0.6)
     vgs_step: float = 0.01
     vgs_max: float = 1.8
+    # a .noise run costs several points of the DC sweep, so it runs at every tenth VGS only and the densities
+    # between are interpolated (spread_noise)
+    noise_every: int = 10
 
     @property
     def vgs(self) -> np.ndarray:
         n = int(round(self.vgs_max / self.vgs_step))
         return np.round(np.arange(n + 1) * self.vgs_step, 6)
+
+    @property
+    def noise_index(self) -> np.ndarray:
+        """Indices into vgs of the points where .noise runs: every noise_every-th, and the last."""
+        n = len(self.vgs)
+        if self.noise_every < 1:
+            raise SitlatchError(f"noise_every = {self.noise_every}: one or more")
+        return np.unique(np.append(np.arange(0, n, self.noise_every), n - 1))
 
     def for_flavour(self, flavour: str) -> Grid:
         """The grid cut to the flavour's least W and L (pfet_01v8_lvt starts at L = 0.35 um)."""
@@ -53,11 +68,12 @@ class Grid:
         ls = tuple(l for l in self.l if l >= fl.min_l - 1e-9)
         if not ws or not ls:
             raise SitlatchError(f"{flavour}: no grid point at or above its least W {fl.min_w} and L {fl.min_l} um")
-        return Grid(ws, ls, self.vds, self.vsb, self.vgs_step, self.vgs_max)
+        return Grid(ws, ls, self.vds, self.vsb, self.vgs_step, self.vgs_max, self.noise_every)
 
     def header(self) -> dict:
         return {"w": list(self.w), "l": list(self.l), "vds": list(self.vds), "vsb": list(self.vsb),
-                "vgs_step": self.vgs_step, "vgs_max": self.vgs_max}
+                "vgs_step": self.vgs_step, "vgs_max": self.vgs_max, "noise_every": self.noise_every,
+                "noise_hz": list(NOISE_HZ)}
 
 
 GRID = Grid()
@@ -75,20 +91,27 @@ def _param(i: int, flavour: str, q: str) -> str:
     return f"@m.x{i}.msky130_fd_pr__{flavour}[{q}]"
 
 
+def _noise_names(i: int, flavour: str) -> tuple[str, str]:
+    """The noise1 vectors of instance i: its whole drain-current noise and its flicker part (A/sqrt(Hz))."""
+    total = f"onoise.m.x{i}.msky130_fd_pr__{flavour}"
+    return total, f"{total}.1overf"
+
+
 def deck(flavour: str, process: str, temp: float, grid: Grid) -> str:
-    """One deck: every (W, L) an instance under shared sources; the control block sweeps VGS for each
-    VSB and VDS and writes one text file a (VSB, VDS)."""
+    """One deck: every (W, L) an instance under shared sources, each written as the project's netlists write
+    it. The control block sweeps VGS for each VSB and VDS and writes one text file a (VSB, VDS), then runs
+    .noise at the grid's noise points, the drain current read through a 1 ohm transresistance, and writes
+    each instance's noise densities at NOISE_HZ."""
     kit.flavour(flavour)
     if process not in PROCESSES:
         raise SitlatchError(f"process '{process}': one of {', '.join(PROCESSES)}")
     sign = -1 if kit.flavour(flavour).is_p else 1
     lines = [f"* gm/ID sweep of {flavour} at {process}, {temp} C (sitlatch.gmid)", ngspice.header(process, temp),
-             "Vg g 0 0", "Vd d 0 0", "Vb b 0 0"]
+             "Vg g 0 dc 0 ac 1", "Vd d s 0", "Vs s 0 0", "Vb b 0 0", "Hsense sense 0 Vs 1"]
     pairs = [(w, l) for w in grid.w for l in grid.l]
     for i, (w, l) in enumerate(pairs):
-        lines.append(f"X{i} d g 0 b sky130_fd_pr__{flavour} W={w:g} L={l:g} nf=1 ad={w * DIFF_UM:g} as={w * DIFF_UM:g} "
-                     f"pd={2 * (w + DIFF_UM):g} ps={2 * (w + DIFF_UM):g}")
-    names = [_param(i, flavour, q) for i in range(len(pairs)) for q in QUANTITIES]
+        lines.append(kit.mos_line(str(i), "d", "g", "0", "b", flavour, w, l))
+    names = [_param(i, flavour, q) for i in range(len(pairs)) for q in SWEPT]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(names)]
     for a, vsb in enumerate(grid.vsb):
         lines.append(f"alter vb dc = {-sign * vsb:g}")
@@ -96,6 +119,18 @@ def deck(flavour: str, process: str, temp: float, grid: Grid) -> str:
             lines.append(f"alter vd dc = {sign * vds:g}")
             lines.append(f"dc vg 0 {sign * grid.vgs_max:g} {sign * grid.vgs_step:g}")
             lines.append(f"wrdata sweep_{a}_{b}.txt " + " ".join(names))
+
+    # noise, one plot a VGS appended to a raw file a (VSB, VDS). The sweep's save list is dropped first,
+    # since every saved operating-point value is otherwise computed again at each .noise, and the whole
+    # plot is written because reading 72 vectors out of it by name costs more than writing all of them.
+    vgs_list = " ".join(f"{sign * v:g}" for v in grid.vgs[grid.noise_index])
+    lines += ["destroy all", "delete all", "set appendwrite", "set filetype=binary"]
+    for a, vsb in enumerate(grid.vsb):
+        lines.append(f"alter vb dc = {-sign * vsb:g}")
+        for b, vds in enumerate(grid.vds):
+            lines += [f"alter vd dc = {sign * vds:g}", f"foreach vgs {vgs_list}", "alter vg dc = $vgs",
+                      f"noise v(sense) vg lin 2 {NOISE_HZ[0]:g} {NOISE_HZ[1]:g} 1", "setplot noise1",
+                      f"write noise_{a}_{b}.raw", "destroy all", "end"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -103,20 +138,112 @@ def deck(flavour: str, process: str, temp: float, grid: Grid) -> str:
 def sweep(flavour: str, process: str, temp: float, grid: Grid, workdir: Path) -> dict[str, np.ndarray]:
     """Run the deck; arrays [q] of shape (W, L, VSB, VDS, VGS), PMOS as magnitudes."""
     grid = grid.for_flavour(flavour)
+    workdir.mkdir(parents=True, exist_ok=True)
+    for old in workdir.glob("noise_*.raw"):
+        old.unlink()  # ngspice appends to these
     ngspice.run(deck(flavour, process, temp, grid), workdir, name="sweep", timeout_s=1800)
     nw, nl, nv = len(grid.w), len(grid.l), len(grid.vgs)
-    out = {q: np.empty((nw, nl, len(grid.vsb), len(grid.vds), nv)) for q in QUANTITIES}
-    names = [_param(i, flavour, q) for i in range(nw * nl) for q in QUANTITIES]
+    shape = (nw, nl, len(grid.vsb), len(grid.vds), nv)
+    out = {q: np.empty(shape) for q in SWEPT}
+    names = [_param(i, flavour, q) for i in range(nw * nl) for q in SWEPT]
     for a in range(len(grid.vsb)):
         for b in range(len(grid.vds)):
             _, data = read_wrdata(workdir / f"sweep_{a}_{b}.txt", names, nv)
             for i in range(nw * nl):
-                for q in QUANTITIES:
+                for q in SWEPT:
                     out[q][i // nl, i % nl, a, b, :] = data[_param(i, flavour, q)]
     if kit.flavour(flavour).is_p:
         for q in ("id", "vth"):
             out[q] = np.abs(out[q])
     out["ibd"] = np.abs(out["ibd"])  # the drain junction's leakage, a magnitude for both polarities
+
+    # noise at the noise points
+    runs = len(grid.noise_index)
+    coarse = {q: np.empty(shape[:4] + (runs,)) for q in NOISE}
+    for a in range(len(grid.vsb)):
+        for b in range(len(grid.vds)):
+            path = workdir / f"noise_{a}_{b}.raw"
+            spectra = read_noise(path, [n for i in range(nw * nl) for n in _noise_names(i, flavour)], runs)
+            for i in range(nw * nl):
+                total, flicker = _noise_names(i, flavour)
+                dens = densities(spectra[total], spectra[flicker], f"{path} instance X{i}")
+                for q in NOISE:
+                    coarse[q][i // nl, i % nl, a, b, :] = dens[q]
+    out.update(spread_noise(grid, coarse, out["gm"]))
+    return out
+
+
+def read_noise(path: Path, names: Sequence[str], runs: int) -> dict[str, np.ndarray]:
+    """The named vectors of an appended binary raw file of noise1 plots, one plot (at the frequencies of
+    NOISE_HZ) a .noise run: arrays of shape (runs, frequencies), densities in units/sqrt(Hz)."""
+    if not path.is_file():
+        raise SitlatchError(f"{path}: ngspice wrote no noise data")
+    blob = path.read_bytes()
+    rows = len(NOISE_HZ)
+    out = {n: np.empty((runs, rows)) for n in names}
+    pos = 0
+    for k in range(runs):
+        where = f"{path}: plot {k + 1} of {runs}"
+        end = blob.find(b"Binary:\n", pos)
+        if end < 0:
+            raise SitlatchError(f"{where}: missing or cut short")
+        head = blob[pos:end].decode("latin-1").splitlines()
+        fields = {line.split(":", 1)[0]: line.split(":", 1)[1].strip() for line in head if ":" in line[:20]}
+        try:
+            nvars, npoints = int(fields["No. Variables"]), int(fields["No. Points"])
+            variables = [line.split()[1] for line in head[head.index("Variables:") + 1:]]
+        except (KeyError, ValueError, IndexError):
+            raise SitlatchError(f"{where}: not a raw file header") from None
+        if fields.get("Flags") != "real" or not fields.get("Plotname", "").startswith("Noise Spectral Density"):
+            raise SitlatchError(f"{where}: not a real noise spectrum ({fields.get('Plotname')}, {fields.get('Flags')})")
+        if npoints != rows or len(variables) != nvars or variables[0] != "frequency":
+            raise SitlatchError(f"{where}: {npoints} points of {nvars} variables, {rows} frequencies expected")
+        pos = end + len(b"Binary:\n")
+        size = 8 * nvars * npoints
+        if len(blob) < pos + size:
+            raise SitlatchError(f"{where}: cut short")
+        values = np.frombuffer(blob, dtype="<f8", count=nvars * npoints, offset=pos).reshape(npoints, nvars)
+        pos += size
+        if not np.allclose(values[:, 0], NOISE_HZ, rtol=1e-9):
+            raise SitlatchError(f"{where}: at {list(values[:, 0])} Hz, {list(NOISE_HZ)} expected")
+        index = {v: j for j, v in enumerate(variables)}
+        for n in names:
+            if n not in index:
+                raise SitlatchError(f"{where}: no vector {n}")
+            column = values[:, index[n]]
+            if not np.all(np.isfinite(column)) or np.any(column < 0):
+                raise SitlatchError(f"{where}: {n} holds values that are not finite or are negative")
+            out[n][k] = column
+    if pos != len(blob):
+        raise SitlatchError(f"{path}: {len(blob) - pos} bytes after the {runs} plots expected")
+    return out
+
+
+def densities(total: np.ndarray, flicker: np.ndarray, where: str) -> dict[str, np.ndarray]:
+    """Power densities (A^2/Hz) from one device's amplitude densities at NOISE_HZ, arrays of shape (runs,
+    frequencies): the white part is the whole less the flicker at the highest frequency."""
+    white = total[:, -1] ** 2 - flicker[:, -1] ** 2
+    if np.any(white <= 0):
+        k = int(np.argmax(white <= 0))
+        raise SitlatchError(f"{where}: no white noise left at {NOISE_HZ[-1]:g} Hz in run {k + 1} "
+                            f"(whole {total[k, -1]:.6g}, flicker {flicker[k, -1]:.6g} A/sqrt(Hz))")
+    return {"sid_th": white, "sid_fl_1khz": flicker[:, 0] ** 2, "sid_fl_1mhz": flicker[:, 1] ** 2}
+
+
+def spread_noise(grid: Grid, coarse: dict[str, np.ndarray], gm: np.ndarray) -> dict[str, np.ndarray]:
+    """The densities at every VGS from those at the noise points: the logarithm of each density over gm is
+    interpolated in VGS (monotone cubic, so that it makes no new extremes) and multiplied back. At the noise
+    points this is the density itself."""
+    index = grid.noise_index
+    vgs = grid.vgs
+    if np.any(gm <= 0):
+        raise SitlatchError("gm is not positive at every point; the noise densities cannot be spread in VGS")
+    out = {}
+    for q in NOISE:
+        if np.any(coarse[q] <= 0):
+            raise SitlatchError(f"{q}: a density that is not positive; the noise output is garbled")
+        ratio = np.log(coarse[q] / gm[..., index])
+        out[q] = np.exp(PchipInterpolator(vgs[index], ratio, axis=-1)(vgs)) * gm
     return out
 
 
@@ -199,6 +326,8 @@ def load(path: Path, expect: dict | None = None) -> Table:
             raise SitlatchError(f"{path}: quantity {q} missing or not of shape {shape}")
         if not np.all(np.isfinite(data[q])):
             raise SitlatchError(f"{path}: quantity {q} holds values that are not finite")
+        if q in NOISE and not np.all(data[q] > 0):
+            raise SitlatchError(f"{path}: noise density {q} is not positive at every point")
     rising = data["id"][..., -1] > data["id"][..., 0]
     if not np.all(rising):
         raise SitlatchError(f"{path}: id does not rise from the first to the last VGS on {int((~rising).sum())} "

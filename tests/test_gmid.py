@@ -36,7 +36,7 @@ def test_small_table_is_of_this_kit_version(table: gmid.Table) -> None:
 def op_values(tmp_path_factory: pytest.TempPathFactory) -> dict[str, float]:
     """A plain .op of one nfet_01v8, W 2 L 0.5, VGS 0.8, VDS 0.9, VSB 0.3: a grid point of the table."""
     title, body = (CASES / "nfet_01v8_op.sp").read_text().split("\n", 1)
-    params = ".param w_um=2 l_um=0.5 vgs_v=0.8 vds_v=0.9 vsb_v=0.3\n"
+    params = ".param vgs_v=0.8 vds_v=0.9 vsb_v=0.3\n" + kit.mos_line("m1", "d", "g", "0", "b", "nfet_01v8", 2.0, 0.5) + "\n"
     res = ngspice.run(f"{title}\n{ngspice.header('tt', 27)}{params}{body}",
                       tmp_path_factory.mktemp("op"), name="op")
     return {q: res.measures[q] for q in ("id_a", "gm_s", "gds_s", "cgg_f")}
@@ -272,6 +272,142 @@ def test_sweep_output_gives_the_sweep_and_the_named_columns(tmp_path: Path) -> N
     assert list(columns["a"]) == [1, 3] and list(columns["b"]) == [2, 4]
 
 
+# noise densities
+
+K_T = 1.380649e-23 * 300.15
+
+
+def test_thermal_density_against_8kt_gamma_over_gm_by_hand(table: gmid.Table) -> None:
+    """W 2 L 0.5 um, VGS 1.0 V (a .noise point), VDS 0.9 V, VSB 0.3 V: the table holds gm 275.4 uS and a
+    white density of 8.156e-24 A^2/Hz, so a pair of these reads 2 sid / gm^2 = 2.151e-16 V^2/Hz at its
+    input, where 8kT gamma / gm with the fixed gamma 1.7 of before read 2.046e-16 (the density's own gamma
+    is 8.156e-24 / (4kT gm) = 1.79)."""
+    p = gmid.at_vgs(table, l=0.5, vds=0.9, vsb=0.3, vgs=1.0, w=2.0)
+    assert p["gm"] == pytest.approx(275.4e-6, rel=1e-3)
+    assert p["sid_th"] == pytest.approx(8.156e-24, rel=1e-3)
+    assert 2 * p["sid_th"] / p["gm"] ** 2 == pytest.approx(2.151e-16, rel=1e-3)
+    assert 8 * K_T * 1.7 / p["gm"] == pytest.approx(2.046e-16, rel=1e-3)
+    assert p["sid_th"] / (4 * K_T * p["gm"]) == pytest.approx(1.79, abs=0.005)
+
+
+def test_flicker_falls_with_frequency_and_exceeds_white_at_1khz(table: gmid.Table) -> None:
+    p = gmid.at_vgs(table, l=0.5, vds=0.9, vsb=0.3, vgs=1.0, w=2.0)
+    assert p["sid_fl_1mhz"] < p["sid_fl_1khz"] / 300  # 1/f^ef, ef about 0.9 for nfet_01v8
+    assert p["sid_fl_1khz"] > p["sid_th"]
+
+
+def test_densities_scale_with_width(table: gmid.Table) -> None:
+    one = gmid.at_vgs(table, l=0.5, vds=0.9, vsb=0.3, vgs=1.0, w=1.0)
+    two = gmid.at_vgs(table, l=0.5, vds=0.9, vsb=0.3, vgs=1.0, w=2.0)
+    for q in gmid.NOISE:
+        assert 1.7 < two[q] / one[q] < 2.3, q
+
+
+def test_table_with_a_zero_or_negative_density_is_an_error(tmp_path: Path, table: gmid.Table) -> None:
+    for bad in (0.0, -1e-24):
+        values = table.data["sid_th"].copy()
+        values[0, 0, 0, 0, 5] = bad
+        with pytest.raises(SitlatchError, match="sid_th is not positive"):
+            gmid.load(copy_with(tmp_path, sid_th=values))
+
+
+def raw_plot(names: list[str], values: np.ndarray, plotname: str = "Noise Spectral Density Curves",
+             flags: str = "real") -> bytes:
+    """One plot of an ngspice binary raw file (values: points x variables, frequency first)."""
+    head = ["Title: t", "Date: d", f"Plotname: {plotname}", f"Flags: {flags}", f"No. Variables: {len(names)}",
+            f"No. Points: {values.shape[0]}", "Variables:"]
+    head += [f"\t{j}\t{n}\tvoltage-density" for j, n in enumerate(names)]
+    return ("\n".join(head) + "\nBinary:\n").encode() + np.asarray(values, dtype="<f8").tobytes()
+
+
+NAMES = ["frequency", "onoise.m.x0.a", "onoise.m.x0.a.1overf"]
+
+
+def plot(total: float, flicker: float, hz: tuple[float, float] = gmid.NOISE_HZ) -> bytes:
+    return raw_plot(NAMES, np.array([[hz[0], total, flicker], [hz[1], total / 2, flicker / 4]]))
+
+
+def test_noise_output_gives_each_run_and_frequency(tmp_path: Path) -> None:
+    (tmp_path / "n.raw").write_bytes(plot(4e-12, 3e-12) + plot(8e-12, 6e-12))
+    out = gmid.read_noise(tmp_path / "n.raw", NAMES[1:], 2)
+    assert out["onoise.m.x0.a"].tolist() == [[4e-12, 2e-12], [8e-12, 4e-12]]
+    assert out["onoise.m.x0.a.1overf"].tolist() == [[3e-12, 0.75e-12], [6e-12, 1.5e-12]]
+
+
+@pytest.mark.parametrize("blob, what", [
+    (b"", "missing or cut short"),
+    (plot(4e-12, 3e-12), "plot 2 of 2: missing"),
+    (plot(4e-12, 3e-12) + plot(4e-12, 3e-12)[:-8], "cut short"),
+    (plot(4e-12, 3e-12) * 3, "bytes after the 2 plots"),
+    (plot(4e-12, 3e-12) + plot(4e-12, 3e-12, hz=(1e3, 1e7)), "Hz"),
+    (plot(4e-12, 3e-12) + plot(-4e-12, 3e-12), "negative"),
+    (plot(4e-12, 3e-12) + plot(float("nan"), 3e-12), "not finite"),
+    (plot(4e-12, 3e-12) + raw_plot(NAMES[:2], np.array([[1e3, 1.0], [1e6, 1.0]])), "no vector"),
+    (plot(4e-12, 3e-12) + raw_plot(NAMES, np.ones((2, 3)), plotname="Integrated Noise"), "not a real noise"),
+    (plot(4e-12, 3e-12) + raw_plot(NAMES, np.ones((2, 3)), flags="complex"), "not a real noise"),
+    (plot(4e-12, 3e-12) + b"Plotname: x\nBinary:\n", "not a raw file header"),
+])
+def test_garbled_noise_output_is_an_error(tmp_path: Path, blob: bytes, what: str) -> None:
+    (tmp_path / "n.raw").write_bytes(blob)
+    with pytest.raises(SitlatchError, match=what):
+        gmid.read_noise(tmp_path / "n.raw", NAMES[1:], 2)
+
+
+def test_missing_noise_output_is_an_error(tmp_path: Path) -> None:
+    with pytest.raises(SitlatchError, match="ngspice wrote no noise data"):
+        gmid.read_noise(tmp_path / "n.raw", NAMES[1:], 2)
+
+
+def test_white_density_is_the_whole_less_the_flicker_at_the_highest_frequency() -> None:
+    total = np.array([[5e-12, 5e-13], [5e-12, 2e-13]])
+    flicker = np.array([[4e-12, 4e-13], [4e-12, 1e-13]])
+    out = gmid.densities(total, flicker, "x")
+    assert out["sid_th"] == pytest.approx([9e-26, 3e-26])
+    assert out["sid_fl_1khz"] == pytest.approx([16e-24, 16e-24])
+    assert out["sid_fl_1mhz"] == pytest.approx([16e-26, 1e-26])
+
+
+@pytest.mark.parametrize("ratio, fails", [(1.0 + 1e-9, False), (1.0, True), (0.999, True)])
+def test_no_white_density_left_is_an_error(ratio: float, fails: bool) -> None:
+    flicker = np.array([[4e-12, 4e-13], [4e-12, 4e-13]])
+    total = flicker * np.array([[1.0, 2.0], [1.0, ratio]])
+    if fails:
+        with pytest.raises(SitlatchError, match="no white noise left at 1e\\+06 Hz in run 2"):
+            gmid.densities(total, flicker, "x")
+    else:
+        assert gmid.densities(total, flicker, "x")["sid_th"][1] > 0
+
+
+def test_spread_keeps_the_noise_points_and_follows_gm_between() -> None:
+    grid = gmid.Grid(w=(1.0,), l=(0.5,), vds=(0.9,), vsb=(0.0,), vgs_step=0.1, noise_every=4)
+    index = grid.noise_index
+    assert grid.vgs[index].tolist() == [0.0, 0.4, 0.8, 1.2, 1.6, 1.8]
+    gm = np.linspace(1e-6, 1e-3, len(grid.vgs)).reshape(1, 1, 1, 1, -1)
+    coarse = {q: 2e-20 * gm[..., index] * (k + 1) for k, q in enumerate(gmid.NOISE)}
+    out = gmid.spread_noise(grid, coarse, gm)
+    for k, q in enumerate(gmid.NOISE):
+        assert out[q][..., index] == pytest.approx(coarse[q])
+        assert out[q] == pytest.approx(2e-20 * gm * (k + 1))  # a density proportional to gm is kept exactly
+
+
+@pytest.mark.parametrize("what", ["gm", "density"])
+def test_spread_refuses_a_gm_or_density_that_is_not_positive(what: str) -> None:
+    grid = gmid.Grid(w=(1.0,), l=(0.5,), vds=(0.9,), vsb=(0.0,), vgs_step=0.1, noise_every=4)
+    gm = np.full((1, 1, 1, 1, len(grid.vgs)), 1e-4)
+    coarse = {q: np.full((1, 1, 1, 1, len(grid.noise_index)), 1e-24) for q in gmid.NOISE}
+    if what == "gm":
+        gm[..., 3] = 0.0
+    else:
+        coarse["sid_fl_1mhz"][..., 2] = 0.0
+    with pytest.raises(SitlatchError, match="gm is not positive" if what == "gm" else "sid_fl_1mhz"):
+        gmid.spread_noise(grid, coarse, gm)
+
+
+def test_noise_every_below_one_is_an_error() -> None:
+    with pytest.raises(SitlatchError, match="noise_every"):
+        gmid.Grid(noise_every=0).noise_index
+
+
 # a tiny build (ngspice)
 
 TINY = gmid.Grid(w=(1.0,), l=(0.15, 0.5), vds=(0.9,), vsb=(0.0,), vgs_step=0.1)
@@ -283,6 +419,10 @@ def test_pfet_build_stores_magnitudes_and_ensure_rebuilds_a_stale_table(tmp_path
     assert np.all(t.data["id"][..., -1] > 1e-5) and np.all(t.data["vth"] > 0.3)
     p = gmid.point(t, l=0.5, vds=0.9, vsb=0.0, gm_id=10.0)
     assert 0.3 < p["vgs"] < 1.2 and p["gm"] > 0 and p["gds"] > 0 and p["cgg"] > 0
+    # ngspice's own .noise output read: the white density's gamma in strong inversion, flicker over white at 1 kHz
+    strong = gmid.at_vgs(t, l=0.5, vds=0.9, vsb=0.0, vgs=1.2)
+    assert 0.8 < strong["sid_th"] / (4 * K_T * strong["gm"]) < 3
+    assert strong["sid_fl_1khz"] > strong["sid_th"] > strong["sid_fl_1mhz"] > 0
     # a table of another kit version is rebuilt by ensure(), never read
     stale = {**t.head, "kit_version": "sky130A/sky130_fd_pr@0000"}
     gmid.write_table(path, stale, {q: v * 0 + 1 for q, v in t.data.items()} | {"id": t.data["id"]})

@@ -1,6 +1,6 @@
 * nfet_01v8 alone at one bias: .op values to hold against the gm/ID table (tests/test_gmid.py)
-* w_um, l_um, vgs_v, vds_v, vsb_v come from a .param line the test puts after this title
-Xm1 d g 0 b sky130_fd_pr__nfet_01v8 W={w_um} L={l_um} nf=1
+* vgs_v, vds_v, vsb_v come from a .param line the test puts after this title, and the device line
+* (W 2 L 0.5 um, as the project's netlists write it) after that
 Vg g 0 {vgs_v}
 Vd d 0 {vds_v}
 Vb b 0 {-vsb_v}
