@@ -122,7 +122,8 @@ def deck(flavour: str, process: str, temp: float, grid: Grid) -> str:
 
     # noise, one plot a VGS appended to a raw file a (VSB, VDS). The sweep's save list is dropped first,
     # since every saved operating-point value is otherwise computed again at each .noise, and the whole
-    # plot is written because reading 72 vectors out of it by name costs more than writing all of them.
+    # plot is written because reading each instance's two vectors out of it by name costs more than writing
+    # all of them.
     vgs_list = " ".join(f"{sign * v:g}" for v in grid.vgs[grid.noise_index])
     lines += ["destroy all", "delete all", "set appendwrite", "set filetype=binary"]
     for a, vsb in enumerate(grid.vsb):

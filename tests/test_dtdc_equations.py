@@ -9,7 +9,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from sitlatch import SitlatchError, ngspice
+from sitlatch import SitlatchError, kit, ngspice
 from sitlatch.design import load
 from sitlatch.topologies import dtdc as eq
 
@@ -304,36 +304,54 @@ def test_offset_sums_its_terms_in_quadrature(dv: eq.Devices) -> None:
 # noise
 
 def test_pair_thermal_noise_against_dot_noise(dv: eq.Devices, tmp_path: Path) -> None:
-    """The pair term's input-referred density 8 k T gamma / gm (two devices, one-sided) against a
-    .noise of the input pair alone at the preamp's bias (tail and drains held by ideal sources, the
-    drain-current difference read by a current-controlled source), within [0.7, 1.4]. GAMMA was read off
-    this same run (sitlatch.topologies.dtdc), so this holds the formula's factors (8 k T, one gm per
-    device, two devices) and the bias; a missing 2 or a wrong gm fails."""
+    """The pair term's input-referred density 2 S_id / gm^2 (two devices, one-sided, S_id the tables'
+    white density) against a .noise of the input pair alone at the preamp's bias (tail and drains held by
+    ideal sources, the drain-current difference read by a current-controlled source), within [0.9, 1.1].
+    The first cut reads 4.56e-17 against 4.79e-17 V^2/Hz (0.95) at tt; a missing 2, a wrong gm or a density
+    of another bias fails."""
     pre = eq.preamp(dv)
     d = dv.dev("M1")
-    inst = f"sky130_fd_pr__{d.flavour} W={d.w:g} L={d.l:g} nf={d.nf}"
     deck = "\n".join([
         "* input pair noise", ngspice.header("tt", 27),
         f"Vt tail 0 {pre.v_tail:.4f}", "Vd1 d1 0 0.9", "Vd2 d2 0 0.9",
         "Vcm cm 0 0.9", "Vin vd 0 dc 0 ac 1", "Ep inp cm vd 0 0.5", "En inn cm vd 0 -0.5",
-        f"XM1 m1 inn tail 0 {inst}", f"XM2 m2 inp tail 0 {inst}",
+        kit.mos_line("M1", "m1", "inn", "tail", "0", d.flavour, d.w, d.l, d.nf),
+        kit.mos_line("M2", "m2", "inp", "tail", "0", d.flavour, d.w, d.l, d.nf),
         "Vm1 d1 m1 0", "Vm2 d2 m2 0", "H1 out 0 Vm1 1", "H2 out2 out Vm2 -1",
         ".noise v(out2) Vin dec 5 1e8 1e9",
         ".control", "run", "setplot noise1", "let s_in = mean(inoise_spectrum)",
         "print s_in", ".endc", ".end"])
     res = ngspice.run(deck, tmp_path, name="pair_noise")
     s_sim = res.measures["s_in"] ** 2  # V^2/Hz, input-referred, differential
-    kt = eq.K_B * 300.15
-    s_pred = 8 * kt * eq.GAMMA / pre.gm
-    assert 0.7 < s_pred / s_sim < 1.4, (s_pred, s_sim)
+    s_pred = 2 * pre.sid_th / pre.gm ** 2
+    assert 0.9 < s_pred / s_sim < 1.1, (s_pred, s_sim)
 
 
 def test_noise_terms(dv: eq.Devices) -> None:
     n = eq.noise(dv)
     pre = eq.preamp(dv)
     kt = eq.K_B * 300.15
-    assert n.terms_uV["pair thermal"] == pytest.approx(1e6 * math.sqrt(4 * kt * eq.GAMMA / (pre.gm * pre.t1)))
+    assert n.terms_uV["pair thermal"] == pytest.approx(1e6 * math.sqrt(pre.sid_th / (pre.gm ** 2 * pre.t1)))
+    # the density's own gamma at the pair's bias, which the fixed 1.7 of before stood for
+    assert 1.2 < pre.sid_th / (4 * kt * pre.gm) < 2.5
     assert n.terms_uV["reset kT/C on fn, fp"] == pytest.approx(1e6 * math.sqrt(2 * kt / (pre.c_f + pre.c_x)) / pre.gain)
+
+
+def test_noise_follows_the_stored_density(monkeypatch: pytest.MonkeyPatch) -> None:
+    """Four times the tables' white density doubles the pair's thermal term and leaves the kT/C terms."""
+    design = load(FIRST_CUT / "design.toml")
+    base = eq.noise(eq.Devices(design, COND)).terms_uV
+    op = eq.Devices.op
+
+    def scaled(self: eq.Devices, name: str, vgs: float, vds: float, vsb: float = 0.0) -> dict[str, float]:
+        out = dict(op(self, name, vgs, vds, vsb))
+        out["sid_th"] *= 4
+        return out
+
+    monkeypatch.setattr(eq.Devices, "op", scaled)
+    more = eq.noise(eq.Devices(design, COND)).terms_uV
+    assert more["pair thermal"] == pytest.approx(2 * base["pair thermal"])
+    assert more["reset kT/C on fn, fp"] == pytest.approx(base["reset kT/C on fn, fp"])
 
 
 # errors

@@ -20,10 +20,6 @@ from sitlatch.design import Design, Device
 from sitlatch.topologies import Equations, Figure, Part, Topology, Variable
 
 K_B = 1.380649e-23  # J/K
-# the channel thermal-noise factor is read off a simulation because the tables hold no noise: a .noise of
-# the first cut's input pair (nfet_01v8_lvt 8/0.5 um, nf 4) at its tt bias gives 4.75e-17 V^2/Hz at the
-# input against 8kT/gm = 2.76e-17, and gamma = 1 would understate the noise
-GAMMA = 1.7
 VDS_MIN = 0.05  # the tables' least VDS; a device nearly at vds = 0 is read there
 
 
@@ -146,6 +142,7 @@ class Preamp:
     i_in: float  # A, each input device at balance
     gm_id: float  # 1/V, of an input device
     gm: float  # S, of an input device
+    sid_th: float  # A^2/Hz, white drain-current noise of an input device
     c_f: float  # F, on fn (or fp): devices and wiring
     c_x: float  # F, on xn (or xp), discharged with fn through the switch
     v_s: float  # V, the level where fn and fp stop falling together: vdd less the control PMOS's |VT|
@@ -165,6 +162,7 @@ class PPath:
     v_tailp: float  # V below vdd: the PMOS tail's drop
     i_p: float  # A, each PMOS input device at balance
     gm_p: float  # S, of a PMOS input device
+    sid_p: float  # A^2/Hz, white drain-current noise of a PMOS input device
     c_g: float  # F, on gn (or gp)
     gain_g: float  # (gn - gp) at t1 over (inp - inn)
     gain_p: float  # the PMOS path's part of the preamp's gain
@@ -283,7 +281,7 @@ def _preamp(dv: Devices, dvin: float = 1e-3) -> Preamp:
         else:
             raise SitlatchError("complementary preamp: fn does not fall to the control pair's threshold")
         t1, gain, gain_n = t, dvf, dvf_n
-        pp = PPath(v_tp, i_p, gm_p, c_g, dvg, dvf - dvf_n)
+        pp = PPath(v_tp, i_p, gm_p, mp["sid_th"], c_g, dvg, dvf - dvf_n)
     # just past v_s: MC1 at |VGS| = |VT| + 0.1 V; MS1 follows its gate at v_s with xn a threshold below
     vsb_ms = min(0.6, max(0.0, v_s - 0.6))
     vt_ms = dv.op(member("switch"), vgs=0.6, vds=0.3, vsb=vsb_ms)["vth"]
@@ -292,7 +290,7 @@ def _preamp(dv: Devices, dvin: float = 1e-3) -> Preamp:
     tau2 = c_node / gm_regen
     dv1 = min(gain * dvin, v_s)
     t2 = tau2 * math.log(v_s / dv1)
-    return Preamp(v_tail, i_in, gm_id, m1["gm"], c_f, c_x, v_s, t1, gain, gm_regen, tau2, t2, gain_n, pp)
+    return Preamp(v_tail, i_in, gm_id, m1["gm"], m1["sid_th"], c_f, c_x, v_s, t1, gain, gm_regen, tau2, t2, gain_n, pp)
 
 
 @dataclass(frozen=True)
@@ -574,26 +572,26 @@ class Noise:
 
 def noise(dv: Devices) -> Noise:
     """Input-referred noise sigma of one decision:
-    - the pair's thermal noise integrated over t1: sigma^2 = 4 k T gamma / (gm t1) for the pair
-      (each device's one-sided current density 4kT gamma gm integrated on C over t1, twice, over the
-      signal gain gm t1 / C squared; the regenerative-comparator paper's preamplifier noise);
+    - the pair's thermal noise integrated over t1: sigma^2 = S_id / (gm^2 t1) for the pair (each device's
+      one-sided white drain-current density S_id integrated on C over t1, twice, over the signal gain
+      gm t1 / C squared; the regenerative-comparator paper's preamplifier noise, where S_id = 4 k T gamma gm);
     - the reset noise left on fn and fp by MP1/MP2, kT/C on each, 2kT/C between them, divided by
       the integration gain;
     - the regeneration's own noise, taken as kT/C on each of fn and fp when it begins, divided by the
       integration gain.
     The latch after the regeneration is left out (divided by far more); so is flicker noise, as the
-    integration lasts well under a nanosecond. gamma is GAMMA, read off one .noise run (above)."""
+    integration lasts well under a nanosecond. S_id is the tables' sid_th at the device's bias."""
     kt = K_B * (dv.cond.temp + 273.15)
     pre = preamp(dv)
     c_node = pre.c_f + pre.c_x
     share_n = pre.gain_n / pre.gain
     terms = {
-        "pair thermal": share_n * math.sqrt(4 * kt * GAMMA / (pre.gm * pre.t1)),
+        "pair thermal": share_n * math.sqrt(pre.sid_th / (pre.gm ** 2 * pre.t1)),
         "reset kT/C on fn, fp": math.sqrt(2 * kt / c_node) / pre.gain,
         "regeneration kT/C": math.sqrt(2 * kt / c_node) / pre.gain,
     }
     if pre.p is not None and pre.p.gm_p > 0:
-        terms["PMOS pair thermal"] = (pre.p.gain_p / pre.gain) * math.sqrt(4 * kt * GAMMA / (pre.p.gm_p * pre.t1))
+        terms["PMOS pair thermal"] = (pre.p.gain_p / pre.gain) * math.sqrt(pre.p.sid_p / (pre.p.gm_p ** 2 * pre.t1))
     return Noise({k: v * 1e6 for k, v in terms.items()})
 
 

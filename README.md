@@ -19,7 +19,8 @@ On a fresh machine, from a clone:
 last line is `SIGNOFF FAIL` or `SIGNOFF ERROR`. CI (`.ci/run`) runs `make test` with an empty HOME.
 
 `make` also builds the gm/ID tables (`sitlatch gmid`: nfet_01v8, pfet_01v8, nfet_01v8_lvt and
-pfet_01v8_lvt at tt, ss and ff and -40, 27 and 125 C) into `build/tables/`, and the Pelgrom fit
+pfet_01v8_lvt at tt, ss and ff and -40, 27 and 125 C, each device as the netlists write it, with its
+drain-current noise densities) into `build/tables/`, and the Pelgrom fit
 (`sitlatch pelgrom`: nfet_01v8, nfet_01v8_lvt and pfet_01v8 at tt_mm) into `build/pelgrom/`; a table
 or fit made for another kit version, grid or plan is rebuilt. `python -m sitlatch.gmid_bench` (a benchmark, not a test) sweeps one table's grid both
 as one batched deck and as one deck per (W, L) and prints the two CPU times (`doc/budget.md`). Other targets: `make size` resizes the dtdc into `designs/dtdc/design.toml`; `make schematics` rewrites the committed xschem views from `design.toml`;

@@ -110,6 +110,54 @@ than its CPU time because a CI trial ran beside it). Pelgrom runs shared the mac
 the first row, so it may read a little high. Four flavours are built now (pfet_01v8_lvt added for the
 input-stage study); `make tables` runs them eight at a time.
 
+### Format 4: the netlists' devices and the noise densities
+
+Since format 4 each instance of a table deck is the line that xschem writes for the kit's symbol
+(`kit.mos_line`, with nrd, nrs and the diffusion areas and perimeters), and each table holds three
+more quantities, the drain-current noise density with every terminal held: white (`sid_th`) and
+flicker at 1 kHz and 1 MHz (`sid_fl_1khz`, `sid_fl_1mhz`), in A^2/Hz. `tests/test_gmid_netlist.py`
+holds a table point of every flavour against an `.op` of the same device, written by the schematic
+writer and netlisted by xschem: W 2 um at the flavour's least L (0.15 um, or 0.35 um for
+pfet_01v8_lvt) and at 1 um, at VGS 0.9 V, VDS 0.9 V, VSB 0 and at VGS 0.6 V, VDS 0.3 V, VSB 0.3 V.
+The test's band is 0.5%, and id, gm and gds agree within 1e-5. Format 3 read id up to 3.9% high
+at the least L (nfet_01v8_lvt 3.9%, nfet_01v8 2.9%, pfet_01v8_lvt 2.8%, pfet_01v8 2.7%) and 0.02 to
+0.8% high at 1 um.
+
+The densities come from ngspice's `.noise`, the drain current read through a 1 ohm
+transresistance and each instance's own generators taken from the per-device output. The devices'
+operating-point outputs in ngspice 45 hold no noise quantity, so the other way, from the model's own
+outputs, was not available to measure. A `.noise` costs several points of the DC sweep, most of it
+in writing out the plot of about 500 vectors that each run makes, so it runs at every tenth VGS (0.1 V
+steps, 19 of the 181 points of a curve, 570 runs a table). The densities between are interpolated in
+VGS, the logarithm of each density over gm by a monotone cubic. Against a `.noise` at every VGS on a
+small grid (nfet_01v8 and pfet_01v8 at tt, 27 C, W 1 and 5 um, L 0.15, 1 and 2 um, VDS 0.05 and
+0.9 V, VSB 0 and 0.6 V), the interpolated white density is within 3.0% (nfet_01v8) and 4.3%
+(pfet_01v8), and flicker within 3.8% and 1.9%, wherever the device carries more than 1 nA. Below
+1 nA the white density can be off by a factor of two. A `.noise` at every 50 mV of VGS took 62 core-s
+a table against 16 for the format 3 deck (one run each, 2026-12-25), which is over the budget below.
+
+Cost against format 3: `gmid.build("nfet_01v8", "tt", 27)` from an empty folder with each format's
+code, five runs of each in turn (one ngspice process a run, so one core each), 2026-12-25, CPU time of
+the whole process:
+
+| run | format 3, median | format 4, median | ratio 4/3, median | ratio, least to most |
+|---|---|---|---|---|
+| first, 16:58 to 17:03 UTC (a pytest run on one more core) | 19.7 s | 29.7 s | 1.40 | 1.03 to 1.65 |
+| second, 17:05 to 17:10 UTC | 21.6 s | 30.8 s | 1.41 | 1.14 to 1.74 |
+
+The budget of this change is 1.5 times format 3, which the medians hold. The machine was shared with
+other simulations (load 1 rising to 22 on 8 cores), which the spread of the ratios shows. At 1.41 times
+the 95 CPU-s a flavour of the row above, a flavour's nine tables take about 134 CPU-s, within the
+architecture's 3 min; on this loaded machine the second run's medians make 194 s (format 3) and 277 s (format 4)
+a flavour, so the 3 min were not measured to hold today.
+
+By hand, at one point of the committed small table (`tests/cases/gmid/`, nfet_01v8, W 2 L 0.5 um,
+VGS 1.0 V, a `.noise` point, VDS 0.9 V, VSB 0.3 V): gm is 275.4 uS and sid_th 8.156e-24 A^2/Hz. A pair
+of these devices reads 2 sid_th / gm^2 = 2.151e-16 V^2/Hz at its input. With kT = 4.144e-21 J (27 C)
+and the fixed gamma of 1.7 that the dtdc's noise equation used before, 8kT gamma / gm = 8 x 4.144e-21 x
+1.7 / 275.4e-6 = 2.046e-16 V^2/Hz. The stored density is therefore 4kT gm times 8.156e-24 / (4 x
+4.144e-21 x 275.4e-6) = 1.79 (`tests/test_gmid.py` holds these figures).
+
 ## Pelgrom fit
 
 `sitlatch pelgrom --force` (nfet_01v8, nfet_01v8_lvt, pfet_01v8; 100 instances of 22 geometries a

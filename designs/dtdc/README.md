@@ -458,7 +458,7 @@ the work uncommitted, 2026-12-24):
 | standby, clk low, nA | 0.038 | 0.029 (`.op`) | 1.3 | 1/1.6 to 1.6 |
 | standby, clk high (decided), nA | 0.019 | 0.017 (`.op` held by `.nodeset`) | 1.1 | 1/1.6 to 1.6 |
 | offset: input shift for a 20 mV VT shift on MS1, mV | 4.1 | 2.5 (a staircase of 33 decisions, 0.5 mV steps) | 1.6 | 0.5 to 2 |
-| pair thermal noise density, V^2/Hz | 8kT gamma/gm = 4.75e-17 | 4.75e-17 (`.noise` of the pair) | 1.0 | 0.7 to 1.4 |
+| pair thermal noise density, V^2/Hz | 2 sid_th/gm^2 = 4.56e-17 | 4.79e-17 (`.noise` of the pair) | 0.95 | 0.9 to 1.1 |
 | reset of the winning node fp, clk's fall to 0.9 vdd, ps | 473 | 808 (delay bench, cycle 3) | 0.59 | 0.4 to 0.85 |
 
 The reset row was added with the sizer's reset constraint (Results of the sized design, item 2),
@@ -492,9 +492,14 @@ ss_hot, vcm 1.2 V, the reset equation now reads 884 ps for the committed design 
 study's 1130 ps (the output's reset after fn's rise is the last swing there, and fn starts only after
 gn has fallen, 465 ps into reset), where it read 600 ps before the hold term.
 
-The noise factor gamma = 1.7 was read off that `.noise` run (gamma = 1 would have read 0.58 of
-it), so the noise row holds the formula's other factors, not gamma. At the other corners the delay
-equations read 0.58 to 1.75 times the schematic delay bench (first cut: tt vcm 0.6 1964 against 1121
+The pair's thermal noise is read from the gm/ID tables, which hold each device's white
+drain-current density sid_th at every bias (`doc/budget.md`, gm/ID tables): the term is
+sqrt(sid_th / (gm^2 t1)) for each pair, where it was sqrt(4kT gamma / (gm t1)) with a fixed gamma of 1.7
+read off the `.noise` run above. At the first cut's NMOS pair (tt, vcm 0.9 V) the stored density is
+4kT gm times 1.64, and the row above compares it, with the pair's devices written as the netlists write
+them, against a new run of the same `.noise` (2026-12-25, with the format 4 tables).
+
+At the other corners the delay equations read 0.58 to 1.75 times the schematic delay bench (first cut: tt vcm 0.6 1964 against 1121
 ps, ss -40 C vcm 0.9 343 against 557, vcm 1.2 289 against 495, ff 125 C vcm 0.6 659 against 682,
 vcm 1.2 319 against 334; ss -40 C vcm 0.6: 11377 ps, where the bench makes no decision within the
 2.45 ns phase). The equations read low in the regeneration and high in the integration at low vcm:
@@ -618,6 +623,27 @@ made-up five-device block that way.
 The committed design (`design.toml`): NMOS pair nfet_01v8_lvt 15.52/0.4 um (8 fingers), PMOS pair
 pfet_01v8_lvt 16.38/0.7 um (9 fingers), MT1 5.04/0.15, MT1p 2.2/0.25, helpers 3.64/0.15, latch
 input pair 3.12/0.25, reset pair 2.62/0.25 um.
+
+The gm/ID tables were rebuilt in format 4 (each device with the netlists' nrd, nrs and diffusion
+geometry, which lowers the current of a 0.15 um device by about 3%, and the noise densities). The
+committed design's predicted worst figures moved as below, by `sitlatch.size.predict` on the locked
+corners with `wiring.csv`, and on the schematic without wiring, before with format 3 and the fixed gamma,
+after with format 4 and the stored densities (2026-12-25, the equations of commit 5e1dbbb otherwise).
+The [predicted] block of `design.toml` holds the figures of the equations at the time of its sizing and
+is left as it was, and the design was not resized.
+
+| figure, worst | with wiring.csv, before | after | where | schematic, before | after |
+|---|---|---|---|---|---|
+| delay, ps | 1036 | 1061 | ss_hot, vcm 0.6 | 482 | 495 |
+| energy, fJ | 1645 | 1636 | ff_hot, vcm 0.6 | 925 | 920 |
+| noise, uV rms | 571 | 544 | ff_hot, vcm 1.2 | 897 | 855 |
+| offset sigma, mV | 3.998 | 3.986 | tt, vcm 0.6 | 3.991 | 3.978 |
+| reset, ps | 1556 | 1632 | ss_hot, vcm 0.6 | 890 | 930 |
+| standby, nA | 3.141 | 3.140 | ff_hot, vcm 1.2 | 3.141 | 3.140 |
+
+The lower currents lengthen delay and reset by 2 to 5%. Of the noise's fall, 571 to 554 uV comes from
+the new tables with gamma still 1.7, and 554 to 544 uV from the stored density, which is 4kT gm
+times 1.63 at the NMOS pair's bias there.
 
 The reset constraint (the sizer's own, not a row): run A's extracted delay bench at ss -40 C, vcm
 1.2 V ended its reset phase with fp at 1.52 V and fn at 1.76 V (the last winner not recharged, with
