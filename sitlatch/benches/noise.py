@@ -1,5 +1,3 @@
-"""The dtdc noise bench: a signoff command bench (`cell = "dtdc"`) that prints `vn_uV` and `static_ratio`."""
-
 from __future__ import annotations
 
 import argparse
@@ -773,7 +771,8 @@ def measure(setup: Setup, log=sys.stderr) -> dict[str, float]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m sitlatch.benches.noise", description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(prog="python -m sitlatch.benches.noise",
+                                 description="the dtdc's input-referred noise from clocked decisions")
     ap.add_argument("--seed", type=int, help="the noise's seed (default: SIGNOFF_SEED, else the header's .option seed)")
     a = ap.parse_args(argv)
     t0 = time.time()

@@ -6,8 +6,8 @@ cost is cut, never the count of runs, corners, common modes or samples.
 
 ## The dtdc sign-off run
 
-One `signoff run signoff/dtdc.toml` makes 135 bench runs on the extracted netlist (delay 15, energy
-15, standby 10, kickback 10, lowvdd 5, offset 80), then the planted faults, of which w_halved runs
+One `signoff run signoff/dtdc.toml` makes 145 bench runs on the extracted netlist (delay 15, energy
+15, standby 10, kickback 10, lowvdd 5, noise 10, offset 80), then the planted faults, of which w_halved runs
 the 80 offset samples again on its copy. Each bench run below was run again alone from the deck
 and netlist that signoff wrote (two at a time on this machine's 8 cores, 2026-12-25 between 07:00
 and 07:05 UTC, design of commit b3877e3 with the work on the budget uncommitted), and timed by
@@ -21,6 +21,17 @@ and 07:05 UTC, design of commit b3877e3 with the work on the budget uncommitted)
 | kickback | 10 | 30 s | 9.2 (vcm 0.6) | 10.6 (ss_cold vcm 1.2) | 88 to 102 |
 | lowvdd | 5 | 30 s | 12.1 | 12.7 (ff_cold) | 50 to 58 |
 | offset | 80 | 30 s | 26.5 (vcm 0.6, sample 1) | 30.7 (vcm 1.2, sample 1) | 17 to 19 on the dense placement |
+| noise | 10 | 300 s | 218 (vcm 1.2) | 218 (ss_cold vcm 1.2) | 375 (tt vcm 1.2) |
+
+The noise row is from `signoff sim signoff/dtdc.toml noise` on layout v3's extraction (commit f681916,
+2026-12-25 about 16:50 UTC, the bench's own `cpu_s`, two runs at a time beside two helpers). Its
+"before the cut" is the same bench with 360 decisions and a 25 ps step in its static transient. What
+set its cost: the noise source's points, 50 ps apart, were a V source's pwl, and ngspice takes a
+breakpoint at every point and a few short steps after it. The same points in a B source's
+`pwl(time, ...)` gave the same 60 decisions of a test run, one for one, in 38 core-s against 93, and
+the static transient's output within 0.3% rms in 19 core-s against 90. The static transient now steps
+at the points' spacing (its ratio 1.0399 against 1.0422 with half that step), and the decisions are
+264 (6 levels of 8, then 12 of 18) instead of 360, which puts the sigma's standard error near 10%.
 
 "Before the cut" is ngspice's own elapsed time a run in the signoff runs of the same design, eight
 or more runs at a time (a CI trial on a clean clone of b3877e3 for delay and standby, `signoff sim
