@@ -171,6 +171,10 @@ def sweep(flavour: str, process: str, temp: float, grid: Grid, workdir: Path) ->
                 for q in NOISE:
                     coarse[q][i // nl, i % nl, a, b, :] = dens[q]
     out.update(spread_noise(grid, coarse, out["gm"]))
+
+    # the sweep's own files are some 60 MB a table, which signoff's copies of the project would carry
+    for scratch in [*workdir.glob("noise_*.raw"), *workdir.glob("sweep_*.txt")]:
+        scratch.unlink()
     return out
 
 

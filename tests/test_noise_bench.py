@@ -75,8 +75,8 @@ def test_probit_refuses_garbled_counts() -> None:
 def test_source_amplitude_against_a_hand_figure() -> None:
     # hand: S = 1e-16 V^2/Hz, TS = 50 ps: NA^2 = S / (2 TS) = 1e-16 / 1e-10 = 1e-6, NA = 1 mV
     na = nz.trnoise_amplitude(1e-16, 50e-12)
-    assert na == pytest.approx(1.0e-3, rel=1e-12)
-    assert nz.source_density(na, 50e-12) == pytest.approx(1e-16, rel=1e-12)
+    assert na == pytest.approx(1.0e-3, rel=1e-12, abs=0)
+    assert nz.source_density(na, 50e-12) == pytest.approx(1e-16, rel=1e-12, abs=0)
     for wrong in (math.sqrt(2) * 1e-3, 2e-3, 1e-3 / math.sqrt(2), 0.5e-3):
         assert abs(na / wrong - 1) > 0.25
     with pytest.raises(SitlatchError, match="not a positive number"):
@@ -111,14 +111,14 @@ def test_source_in_ngspice_has_density_2_na2_ts(tmp_path: Path, kind: str) -> No
     raw = ngspice.run(deck, tmp_path, "src").raw()
     f, p = one_sided_psd(raw["time"], raw["v(a)"], ts / 2)
     band = (f > 20e6) & (f < 0.05 / ts)
-    assert np.mean(p[band]) == pytest.approx(2 * na * na * ts, rel=0.06)
+    assert np.mean(p[band]) == pytest.approx(2 * na * na * ts, rel=0.06, abs=0)
 
 
 def test_band_rms_reads_a_sine_in_the_band_and_nothing_outside() -> None:
     t = np.arange(0, 300e-9, nz.TS / 4)
     inside = 1e-3 * np.sin(2 * np.pi * 200e6 * t)
     outside = 1e-3 * np.sin(2 * np.pi * 5e9 * t)
-    assert nz.band_rms(t, inside, 0.0, nz.F_LO, nz.F_HI) == pytest.approx(1e-3 / math.sqrt(2), rel=0.02)
+    assert nz.band_rms(t, inside, 0.0, nz.F_LO, nz.F_HI) == pytest.approx(1e-3 / math.sqrt(2), rel=0.02, abs=0)
     assert nz.band_rms(t, outside, 0.0, nz.F_LO, nz.F_HI) < 2e-5
 
 
@@ -279,14 +279,14 @@ def made_up(tmp_path_factory: pytest.TempPathFactory) -> tuple[nz.Setup, dict[st
 
 def test_static_case_density_and_ratio_on_the_made_up_comparator(made_up: tuple[nz.Setup, dict[str, float]]) -> None:
     s, fig = made_up
-    assert (fig["sn_nV_rtHz"] * 1e-9) ** 2 == pytest.approx(hand_density(), rel=0.01)
+    assert (fig["sn_nV_rtHz"] * 1e-9) ** 2 == pytest.approx(hand_density(), rel=0.01, abs=0)
     assert fig["static_ratio"] == pytest.approx(1.0, abs=0.08)
     # a source sized with the density twice over (two full sources across the pair) reads
     # sqrt(2) more: the same seed, so the same points scaled
     density = hand_density()
     onoise = math.sqrt(density * (nz.F_HI - nz.F_LO)) * 1e3 * GM  # the output rms .noise gives, by hand
     ratio2 = nz.static_ratio(nz.Run(s), 2 * density, onoise)
-    assert ratio2 == pytest.approx(math.sqrt(2) * fig["static_ratio"], rel=0.02)
+    assert ratio2 == pytest.approx(math.sqrt(2) * fig["static_ratio"], rel=0.02, abs=0)
     assert ratio2 > 1.15
 
 
@@ -307,15 +307,15 @@ def test_the_terms_on_the_made_up_comparator_against_hand_values(made_up: tuple[
     k_p = K_G * R_G * (1 - math.exp(-(s.read_s - nz.CURRENT_AT_S) / TAU)) / A_DC
     decay = math.exp(-(s.read_s - nz.PULSE_READ_S) / TAU)
     gain_f, gain_g = A_DC / (K_F * decay), A_DC / (K_G * decay)
-    assert fig["gain_f"] == pytest.approx(gain_f, rel=0.06)
-    assert fig["gain_g"] == pytest.approx(gain_g, rel=0.08)
+    assert fig["gain_f"] == pytest.approx(gain_f, rel=0.06, abs=0)
+    assert fig["gain_g"] == pytest.approx(gain_g, rel=0.08, abs=0)
     preamp = k_n**2 * 8 * kt / R_F + k_p**2 * 8 * kt / R_G
-    assert (fig["preamp_nV_rtHz"] * 1e-9) ** 2 == pytest.approx(preamp, rel=0.04)
+    assert (fig["preamp_nV_rtHz"] * 1e-9) ** 2 == pytest.approx(preamp, rel=0.04, abs=0)
     latch = 2 * kt / (R_L * GL**2) / gain_f**2
-    assert (fig["latch_nV_rtHz"] * 1e-9) ** 2 == pytest.approx(latch, rel=0.12)
+    assert (fig["latch_nV_rtHz"] * 1e-9) ** 2 == pytest.approx(latch, rel=0.12, abs=0)
     var = 2 * kt / (TAU / R_F) * lorentz_share(TAU, *nz.F_KTC)
-    assert (fig["reset_uV"] * 1e-6) ** 2 == pytest.approx(var / gain_f**2 + var / gain_g**2, rel=0.15)
-    assert fig["shares"] == pytest.approx(k_n * GM + k_p * GM_P, rel=0.05)
+    assert (fig["reset_uV"] * 1e-6) ** 2 == pytest.approx(var / gain_f**2 + var / gain_g**2, rel=0.15, abs=0)
+    assert fig["shares"] == pytest.approx(k_n * GM + k_p * GM_P, rel=0.05, abs=0)
 
 
 def test_the_bench_reads_the_sources_sigma_on_the_made_up_comparator(made_up: tuple[nz.Setup, dict[str, float]]) -> None:
@@ -345,17 +345,18 @@ def static(k: float = 1.0) -> nz.Static:
 
 
 def test_each_term_is_referred_by_its_own_gain() -> None:
-    # hand: S_In = (2e-3 * 1e-3)^2 = 4e-12 A^2/Hz over k_n^2 = 1e6: 4e-6 ... written out below
+    # hand: S_In = (out_n / 1 kohm)^2 / band = (2e-6 A)^2 = 4e-12 A^2/Hz, S_Ip = (0.5e-6 A)^2 = 2.5e-13 A^2/Hz
     st = static()
-    assert st.current_n == pytest.approx((2e-3 * 1e-3) ** 2 * 1e6 / 1e6, rel=1e-9)
+    assert st.current_n == pytest.approx(4e-12, rel=1e-9, abs=0)
+    assert st.current_p == pytest.approx(2.5e-13, rel=1e-9, abs=0)
     rf = nz.Referral(k_n=1e3, k_p=4e3, gain_f=5.0, gain_g=20.0)
-    tm = nz.terms(st, rf, latch_v2_hz=1e-16, var_f=1e-8, var_g=4e-8)
+    tm = nz.terms(st, rf, latch_v2_hz=1e-4, var_f=1e-8, var_g=4e-8)
     # preamp: 1e3^2 * 4e-12 + 4e3^2 * 2.5e-13 = 4e-6 + 4e-6 = 8e-6 V^2/Hz
-    assert tm.preamp == pytest.approx(8e-6, rel=1e-9)
-    # latch: 1e-16 / 25 = 4e-18; reset: 1e-8 / 25 + 4e-8 / 400 = 4e-10 + 1e-10
-    assert tm.latch == pytest.approx(4e-18, rel=1e-9)
-    assert tm.reset == pytest.approx(5e-10, rel=1e-9)
-    assert tm.density == pytest.approx(8e-6 + 4e-18, rel=1e-9)
+    assert tm.preamp == pytest.approx(8e-6, rel=1e-9, abs=0)
+    # latch: 1e-4 / 25 = 4e-6; reset: 1e-8 / 25 + 4e-8 / 400 = 4e-10 + 1e-10
+    assert tm.latch == pytest.approx(4e-6, rel=1e-9, abs=0)
+    assert tm.reset == pytest.approx(5e-10, rel=1e-9, abs=0)
+    assert tm.density == pytest.approx(1.2e-5, rel=1e-9, abs=0)
     for wrong in (2 * 8e-6, 8e-6 / 2, 4e-6):
         assert abs(tm.preamp / wrong - 1) > 0.4
 
@@ -364,17 +365,17 @@ def test_the_sum_takes_each_term_once_whichever_is_larger() -> None:
     st = static()
     a = nz.terms(st, nz.Referral(k_n=1e3, k_p=1e2, gain_f=5.0, gain_g=20.0), 1e-16, 1e-8, 4e-8)
     b = nz.terms(st, nz.Referral(k_n=1e2, k_p=1e3, gain_f=20.0, gain_g=5.0), 1e-16, 4e-8, 1e-8)
-    assert a.preamp == pytest.approx(1e6 * st.current_n + 1e4 * st.current_p, rel=1e-9)
-    assert b.preamp == pytest.approx(1e4 * st.current_n + 1e6 * st.current_p, rel=1e-9)
-    assert a.preamp != pytest.approx(b.preamp, rel=0.1)
-    assert a.reset == pytest.approx(1e-8 / 25 + 4e-8 / 400, rel=1e-9)
-    assert b.reset == pytest.approx(4e-8 / 400 + 1e-8 / 25, rel=1e-9)
-    assert a.latch == pytest.approx(1e-16 / 25, rel=1e-9) and b.latch == pytest.approx(1e-16 / 400, rel=1e-9)
+    assert a.preamp == pytest.approx(1e6 * st.current_n + 1e4 * st.current_p, rel=1e-9, abs=0)
+    assert b.preamp == pytest.approx(1e4 * st.current_n + 1e6 * st.current_p, rel=1e-9, abs=0)
+    assert a.preamp != pytest.approx(b.preamp, rel=0.1, abs=0)
+    assert a.reset == pytest.approx(1e-8 / 25 + 4e-8 / 400, rel=1e-9, abs=0)
+    assert b.reset == pytest.approx(4e-8 / 400 + 1e-8 / 25, rel=1e-9, abs=0)
+    assert a.latch == pytest.approx(1e-16 / 25, rel=1e-9, abs=0) and b.latch == pytest.approx(1e-16 / 400, rel=1e-9, abs=0)
 
 
 def test_node_capacitance_is_2kt_over_the_variance() -> None:
     # hand: 2 k (300.15 K) / 1e-7 V^2 = 8.288e-21 / 1e-7 = 82.9 fF
-    assert nz.node_capacitance(1e-7, 27.0) == pytest.approx(82.88e-15, rel=1e-3)
+    assert nz.node_capacitance(1e-7, 27.0) == pytest.approx(82.88e-15, rel=1e-3, abs=0)
 
 
 def test_reset_state_of_an_rc_reads_2kt_over_c(tmp_path: Path) -> None:
@@ -384,7 +385,7 @@ def test_reset_state_of_an_rc_reads_2kt_over_c(tmp_path: Path) -> None:
     res = ngspice.run(deck, tmp_path, "rc")
     var = nz.integrated(res, "f")[1] ** 2
     hand = 2 * K_B * 300.15 / 50e-15 * lorentz_share(10e3 * 50e-15, *nz.F_KTC)
-    assert var == pytest.approx(hand, rel=0.02)
+    assert var == pytest.approx(hand, rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("printed,word", [

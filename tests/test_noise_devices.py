@@ -106,8 +106,8 @@ FLAT = nd.Factors((0.3, 1.8), (1.5, 1.5), 0.8, 1e-3)
 def test_replica_gm_and_gds_against_the_devices_own_op(tmp_path: Path) -> None:
     res = ngspice.run(op_deck(at_bias(m1()), FLAT), tmp_path, "replicas")
     assert res.measures["gm_op"] > 1e-4
-    assert res.measures["gm_replica"] / res.measures["gm_op"] == pytest.approx(1, rel=0.03)
-    assert res.measures["gds_replica"] / res.measures["gds_op"] == pytest.approx(1, rel=0.05)
+    assert res.measures["gm_replica"] / res.measures["gm_op"] == pytest.approx(1, rel=0.03, abs=0)
+    assert res.measures["gds_replica"] / res.measures["gds_op"] == pytest.approx(1, rel=0.05, abs=0)
 
 
 def test_a_device_that_conducts_backwards_is_read_as_it_works(tmp_path: Path) -> None:
@@ -116,11 +116,11 @@ def test_a_device_that_conducts_backwards_is_read_as_it_works(tmp_path: Path) ->
     back = nd.Device(dev.name, dev.s, dev.g, dev.d, dev.b, dev.model, dev.params)
     behind = ngspice.run(op_deck(back, FLAT), tmp_path, "behind")
     for name in ("gm_replica", "gds_replica"):
-        assert behind.measures[name] / ahead.measures[name] == pytest.approx(1, rel=1e-6)
+        assert behind.measures[name] / ahead.measures[name] == pytest.approx(1, rel=1e-6, abs=0)
 
 
 def test_unit_source_is_one_volt_squared_per_hertz() -> None:
-    assert nz.source_density(nd.UNIT_NA, nz.TS) == pytest.approx(1.0, rel=1e-12)
+    assert nz.source_density(nd.UNIT_NA, nz.TS) == pytest.approx(1.0, rel=1e-12, abs=0)
 
 
 def test_source_density_against_4kt_gamma_gm_by_hand(tmp_path: Path) -> None:
@@ -140,7 +140,7 @@ def test_source_density_against_4kt_gamma_gm_by_hand(tmp_path: Path) -> None:
     raw = ngspice.run(deck, tmp_path, "source").raw()
     current, unit = raw["i(vdd)"], raw["v(u_0)"]
     big = np.abs(unit) > 0.5 * nd.UNIT_NA
-    assert np.median((current[big] / unit[big]) ** 2) / hand == pytest.approx(1, rel=0.01)
+    assert np.median((current[big] / unit[big]) ** 2) / hand == pytest.approx(1, rel=0.01, abs=0)
     tu = np.arange(raw["time"][0], raw["time"][-1], nz.TS / 2)
     iu = np.interp(tu, raw["time"], current)
     seg = 2048
@@ -148,14 +148,14 @@ def test_source_density_against_4kt_gamma_gm_by_hand(tmp_path: Path) -> None:
                  for k in range(len(iu) // seg)], axis=0) * 2 * (nz.TS / 2) / seg
     f = np.fft.rfftfreq(seg, nz.TS / 2)
     band = (f > 20e6) & (f < 0.05 / nz.TS)
-    assert np.mean(p[band]) / hand == pytest.approx(1, rel=0.12)
+    assert np.mean(p[band]) / hand == pytest.approx(1, rel=0.12, abs=0)
 
 
 def test_piecewise_factor_joins_its_points_and_holds_at_the_ends() -> None:
     text = nd.piecewise("x", (0.3, 0.5, 1.0), (2.0, 1.0, 1.5))
     for x, want in ((0.1, 2.0), (0.3, 2.0), (0.4, 1.5), (0.75, 1.25), (1.0, 1.5), (1.7, 1.5)):
         expr = text.replace("x", repr(x))
-        assert eval_conditional(expr) == pytest.approx(want, rel=1e-4), x
+        assert eval_conditional(expr) == pytest.approx(want, rel=1e-4, abs=0), x
 
 
 def eval_conditional(expr: str) -> float:
@@ -199,5 +199,5 @@ def test_fit_reads_back_a_known_factor(tmp_path: Path) -> None:
     vgs = 0.65
     gamma = float(np.interp(vgs, factors.vgs, factors.gamma))
     ours = FOUR_KT * (gamma * res.measures["gm_replica"] + factors.eta * res.measures["gds_replica"])
-    assert ours / model == pytest.approx(1, rel=0.1)
+    assert ours / model == pytest.approx(1, rel=0.1, abs=0)
     assert math.isfinite(ours)

@@ -24,6 +24,7 @@ READ_BEFORE_S = 50e-12  # a decision is read this long before clk falls
 TS = 50e-12  # the noise source's point spacing
 F_LO, F_HI = 50e6, 1e9  # the band of the density and of static_ratio (F_HI = 0.05 / TS)
 STATIC_T = 300e-9
+STATIC_FROM_S = 2e-9  # the static transient's source starts after the case's own start-up
 # fn and fp are held at vdd - V_F_DROP in the static case, where the control pair MC1/MC2 is still off
 # at every corner, so the hold breaks the regeneration without taking away a conducting path
 V_F_DROP = 0.3
@@ -667,11 +668,10 @@ def band_rms(t: np.ndarray, v: np.ndarray, t_from: float, f_lo: float, f_hi: flo
 def static_ratio(r: Run, density: float, onoise: float) -> float:
     na = trnoise_amplitude(density, TS)
     rng = np.random.default_rng([r.setup.seed, 1])
-    settle = 2e-9  # the source starts after the static case's own start-up
-    src = noise_points(rng, na, [(settle, STATIC_T)])
+    src = noise_points(rng, na, [(STATIC_FROM_S, STATIC_T)])
     res = r.sim(static_deck(r.setup, src), "static_tran")
     raw = res.raw()
-    rms = band_rms(raw["time"], raw["v(out)"], settle + 1e-9, F_LO, F_HI)
+    rms = band_rms(raw["time"], raw["v(out)"], STATIC_FROM_S + 1e-9, F_LO, F_HI)
     return rms / onoise
 
 

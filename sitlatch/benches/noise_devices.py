@@ -1,5 +1,3 @@
-"""The dtdc's noise with a source at every device: a check of the signoff noise bench, run by hand."""
-
 from __future__ import annotations
 
 import argparse
@@ -24,7 +22,6 @@ FIT_BAND = (1e9, 2e9)
 FIT_VGS = tuple(round(0.3 + 0.1 * k, 2) for k in range(16))  # |vgs| at |vds| = vdd/2, up to vdd
 K_B = nz.K_B
 SIGMA0 = 400e-6  # V: places pass 1 only
-STATIC_FROM_S = 2e-9  # the static transient's own start-up, as the signoff bench leaves it
 QUIET = 1e-40  # V^2/Hz: the signoff bench's input source in the static transient, which must be positive
 
 
@@ -238,7 +235,7 @@ class Run(nz.Run):
 
     def sim(self, deck: str, name: str) -> ngspice.Result:
         if self.devices and self.factors and name == "static_tran":
-            deck = self.with_devices(deck, name, [(STATIC_FROM_S, nz.STATIC_T)], 1)
+            deck = self.with_devices(deck, name, [(nz.STATIC_FROM_S, nz.STATIC_T)], 1)
         elif self.devices and self.factors and name.startswith("pass"):
             m = re.search(r"(?m)^\* noise bench: (\d+) clocked decisions", deck)
             if not m:
@@ -325,7 +322,7 @@ def header_text(corner: str, temp_c: float, vdd: float, seed: int) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m sitlatch.benches.noise_devices", description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(prog="python -m sitlatch.benches.noise_devices", description="the dtdc's noise with a source at every device")
     ap.add_argument("--netlist", default="build/dtdc/dtdc.spice", help="the dtdc's netlist (default: the schematic's)")
     ap.add_argument("--header", help="a model header as signoff writes it (default: the kit's corner at --temp)")
     ap.add_argument("--corner", default="tt")

@@ -440,6 +440,71 @@ its source from the static NMOS path's density alone, which on layout v3's extra
 nV/rtHz at tt, vcm 1.2 V, against 15.8 for the sum of the three terms. The dense placement was not run
 again.
 
+### Per-device noise check
+
+The signoff noise bench's single input source is checked once a design by
+`sitlatch/benches/noise_devices.py`, run by hand outside the signoff run. It places a noise current
+source across the channel of every transistor of the preamps, the latch, the reset devices and the clock
+inverter (27 devices). The signoff bench's input source is held at zero, and that bench's own steps then
+run unchanged: the noise-free bisection, two passes of clocked decisions (264 in all) and the probit fit
+for `vn_uV`.
+
+Each device's source is a B source I = sqrt(S_id(t)) n(t) between its drain and source. n(t) is a white
+noise of 1 V^2/Hz made of Gaussian points 50 ps apart, drawn from the run's seed in a separate stream
+for each device and switched on over the signoff bench's windows. The density is S_id = 4kT
+(gamma(|vgs|) gm + eta gds), where gm and gds follow the device's bias through the cycle. Three replicas
+of the device are placed outside the dtdc. Their gate and bulk are copied from the device by controlled
+sources, and their drain and source are copied from its two channel ends ordered by the current's
+direction, so a device that conducts backwards is read as it works. One replica sits at the device's
+bias, one has its gate 2 mV further on and one has its drain 2 mV further from the source. Their current
+differences give gm and gds at every time point.
+
+gamma and eta are fitted once for each kind of device against ngspice's `.noise` of its drain current,
+with every terminal held by an ideal source, over 1 to 2 GHz. eta is read at vds = 0 and |vgs| = vdd,
+where gm is nil. gamma is then read at |vgs| from 0.3 to 1.8 V in 0.1 V steps with |vds| = vdd/2 and
+joined linearly. Below 1 GHz the flicker noise of the shortest devices is still visible, and above a few
+GHz the drain noise of an off device rises with frequency, so the band leaves both out. At tt the fit
+gives eta 0.81 to 0.85. In strong inversion gamma is 1.1 to 2.3 for the NMOS devices and 0.44 to 0.98
+for the PMOS devices. Flicker noise is not modelled.
+
+The bench also prints two figures. `static_ratio` is the signoff bench's static case driven by the
+device sources instead of its input source: the output rms in a 300 ns transient over 50 MHz to 1 GHz,
+against `.noise` of the whole circuit in the same band. `reset_fn_fp_uV` is the rms of fn - fp at each
+clock rise, taken about the mean of its own level. The tests (`tests/test_noise_devices.py`) hold the
+replicas' gm and gds to the device's `.op` within 3% and 5%, a source's density to 4kT (1.5 gm + 0.8
+gds) by hand within 12%, and a fitted device to `.noise` between the fit's points within 10%.
+
+Both benches were run at tt, vdd 1.8 V, on the same header and schematic netlist. The signoff bench ran
+at commit f681916 on 2026-12-25: seed 1 was `signoff sim signoff/dtdc.toml noise --corner tt --at vcm=V
+--schematic` at 17:13 UTC, and seed 2 was the bench run directly on the same files with `--seed 2` at
+17:52 to 18:00 UTC. The per-device bench ran at commit 313fc4e, 17:32 to 18:00 UTC. vn is given with the
+probit's standard error.
+
+| vcm | seed | signoff bench, uV | per-device bench, uV | ratio | per-device static_ratio | CPU-s, signoff / per-device |
+|---|---|---|---|---|---|---|
+| 0.6 V | 1 | 399.1 +- 40.2 | 311.1 +- 31.8 | 0.78 | 1.019 | 29.6 / 457 |
+| 0.6 V | 2 | 304.7 +- 36.5 | 286.1 +- 30.8 | 0.94 | 0.990 | 25.4 / 511 |
+| 1.2 V | 1 | 750.1 +- 79.3 | 607.1 +- 61.3 | 0.81 | 0.858 | 23.6 / 455 |
+| 1.2 V | 2 | 747.1 +- 77.0 | 652.3 +- 66.5 | 0.87 | 0.837 | 28.8 / 431 |
+
+Over both seeds the per-device bench reads 0.85 of the signoff bench at vcm 0.6 V and 0.84 at 1.2 V,
+within the 30% the two must agree to. At vcm 1.2 V the static case has M1 and M2 in triode (tail 0.20 V,
+xn 0.35 V), and the switch pair MS1/MS2 carries the current. There the signoff bench's `.noise` includes
+the switch pair's flicker noise, 1.75 times its thermal noise over 50 MHz to 1 GHz. The device sources
+leave that out, which is why their `static_ratio` reads 0.84 to 0.86.
+
+The reset's kT/C at vcm 0.6 V against a hand value:
+
+| figure | fn - fp, uV rms | C from 2kT/C, fF |
+|---|---|---|
+| hand: 2kT/(c_f + c_x) with the equations' c_f 10.18 fF and c_x 12.26 fF | 607.8 | 22.44 |
+| signoff bench: `.noise` of the reset state, 10 MHz to 30 GHz | 635.1 | 20.55 |
+| per-device bench: at each clock rise (seeds 1, 2) | 554, 538 | 27.0, 28.6 |
+
+The per-device bench reads about 0.87 of `.noise`. Its sources are on for only 0.1 ns before the clock
+rises and their points are 50 ps apart, so part of the reset's fast noise is missing. Referred to the
+input, this term is 49 uV at vcm 0.6 V and 6 uV at 1.2 V, under 2% of vn in quadrature.
+
 ## Results of the first cut
 
 All extracted (RC) figures are from `signoff run signoff/dtdc.toml` at commit 9dd024b,
@@ -919,6 +984,28 @@ in netlist order, so the 40 samples of v4 are another draw of the same spread as
 estimates at vcm 1.2 V (3.56 and 5.15 mV) lie 36% apart, where the 95% range of a 40-sample sigma is
 about +-22%, and the equations predict 3.79 mV. Which of them stands nearer the true spread was not
 settled (no larger Monte Carlo was run), so v3, whose run met both offset rows, stays the design.
+
+### Run G: layout v3 with the noise bench
+
+`make signoff CORES=6` (`signoff run signoff/dtdc.toml`) on commit f85d5a3 with the manual's edits
+uncommitted (layout v3, the same design as run E, the format 4 gm/ID tables), 2026-12-25 17:40 to
+18:27 UTC, 2,565 s of wall time and 16,047 core-s for the dtdc beside three helpers' runs and the test
+suite. DRC, LVS, extraction and the rebuilt views passed, and all five faults were caught. Every row that run E measured read the
+same figures (offset sigma 2.24 and 3.56 mV, offset_3sigma -6.89 to +11.75 mV, energy 962 to 1795 fJ,
+standby 0.12 to 2.88 nA, the same 4 delay runs lost at vcm 1.2 V), and the noise rows were measured
+for the first time:
+
+| corner | noise, vcm 0.6 V, uV | noise, vcm 1.2 V, uV | static_ratio, 0.6 / 1.2 |
+|---|---|---|---|
+| tt | 309 | 850 | 1.041 / 1.040 |
+| ss_cold | 470 | 1071 | 1.053 / 1.040 |
+| ss_hot | 403 | 1116 | 1.042 / 1.040 |
+| ff_cold | 250 | 948 | 1.041 / 1.040 |
+| ff_hot | 307 | 977 | 1.040 / 1.040 |
+
+The noise row (limit 1000 uV) is missed at ss_cold and ss_hot, vcm 1.2 V, and noise_static_check
+(0.85 to 1.15) is met everywhere. Each noise figure has a standard error of about 10% (86 uV at tt,
+vcm 1.2 V), so ff_cold and ff_hot at vcm 1.2 V are within one standard error of the limit.
 
 ## Energy by device
 
