@@ -400,3 +400,33 @@ def test_a_missing_or_garbled_noise_output_fails(tmp_path: Path, printed: str, w
                          values)
     with pytest.raises(SitlatchError, match=word):
         nz.integrated(res, "f")
+
+
+def fake_result(tmp_path: Path, printed: str) -> ngspice.Result:
+    values, unparsed = ngspice.parse_values(printed)
+    return ngspice.Result(tmp_path / "x.sp", tmp_path, printed, ngspice.measures(tmp_path / "x.log", values, unparsed),
+                          values)
+
+
+@pytest.mark.parametrize("on,off,fails", [("-0.032", "-0.0001", False), ("-0.0051", "0", False),
+                                          ("-0.0049", "0", True), ("0.0001", "-0.0001", True)])
+def test_a_charge_pulse_that_misses_its_pair_fails(tmp_path: Path, on: str, off: str, fails: bool) -> None:
+    res = fake_result(tmp_path, f"step_qf_on = {on}\nstep_qf_off = {off}\n")
+    if fails:
+        with pytest.raises(SitlatchError, match="did not reach the pair"):
+            nz.pulse_step(res, "qf")
+    else:
+        assert nz.pulse_step(res, "qf") == pytest.approx(abs(float(on) - float(off)), rel=1e-9, abs=0)
+
+
+def test_a_shift_past_the_search_fails_and_one_under_the_floor_is_bounded(tmp_path: Path) -> None:
+    vos = 1e-3
+    inside = fake_result(tmp_path, f"cross_x_mv = {(vos + 3e-3) * 1e3}\n")
+    assert nz.shift(inside, "x", vos) == pytest.approx(3e-3, rel=1e-6, abs=0)
+    small = fake_result(tmp_path, f"cross_x_mv = {(vos - 5e-5) * 1e3}\n")
+    assert nz.shift(small, "x", vos) == nz.SHIFT_FLOOR_V
+    edge = fake_result(tmp_path, f"cross_x_mv = {(vos + nz.REFER_SPAN_V - 1e-5) * 1e3}\n")
+    with pytest.raises(SitlatchError, match="end of the search"):
+        nz.shift(edge, "x", vos)
+    with pytest.raises(SitlatchError, match="cross_x_mv"):
+        nz.shift(fake_result(tmp_path, "cross_y_mv = 1\n"), "x", vos)

@@ -8,6 +8,7 @@ import resource
 import sys
 import time
 from dataclasses import dataclass
+from typing import Callable
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +16,7 @@ from scipy import optimize, stats
 
 from sitlatch import SitlatchError, conditions, ngspice, xschem
 from sitlatch.conditions import Conditions
-from sitlatch.topologies.candidates import GEOMETRY
+from sitlatch.topologies.candidates import driver
 
 # the source is on from 0.1 ns before each clock rise to the end of the evaluation phase, because
 # input noise while clk is low reaches nothing and the quiet half cycle keeps its time points
@@ -287,10 +288,7 @@ def _clock(s: Setup) -> list[str]:
     return [
         "* the benches' clock: an ideal pulse through two kit-device inverters",
         f"Vck ck0 0 pulse(0 'vdd' 0 50p 50p {s.high_s - 50e-12:.4g} {s.cond.period_s:.4g})",
-        f"XMPD1 ck1 ck0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 {GEOMETRY}",
-        f"XMND1 ck1 ck0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 {GEOMETRY}",
-        f"XMPD2 clk ck1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 {GEOMETRY}",
-        f"XMND2 clk ck1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 {GEOMETRY}",
+        *driver("ck0", "clk", "vdd", "vdd"),
     ]
 
 
@@ -381,6 +379,26 @@ def reset_deck(s: Setup) -> str:
     return "\n".join(lines) + "\n.end\n"
 
 
+def bisection_loop(s: Setup, each: list[str] | None = None) -> list[str]:
+    """Control lines that halve lo..hi on the sign of one evaluation from the reset state, to BISECT_UV."""
+    return [f"while hi - lo ge {BISECT_UV * 1e-6:g}",
+            "  let mid = (lo + hi)/2",
+            "  alterparam vd0 = $&mid",
+            "  reset",
+            f"  tran {TRAN.format(stop=f'{s.high_s:.4g}')}",
+            f"  meas tran d find v(dec) at={s.read_s:.4g}",
+            "  if d gt 0",
+            "    setplot const",
+            "    let hi = mid",
+            "  else",
+            "    setplot const",
+            "    let lo = mid",
+            "  end",
+            "  destroy all",
+            *(each or []),
+            "end"]
+
+
 def bisect_deck(s: Setup) -> str:
     """Noise-free bisection of the sample's own offset: one evaluation phase a step from the reset state."""
     lines = _common(s, "bisection, noise-free") + [
@@ -396,22 +414,7 @@ def bisect_deck(s: Setup) -> str:
         "let lo = -vd_max",
         "let hi = vd_max",
         "let steps = 0",
-        f"while hi - lo ge {BISECT_UV * 1e-6:g}",
-        "  let mid = (lo + hi)/2",
-        "  alterparam vd0 = $&mid",
-        "  reset",
-        f"  tran {TRAN.format(stop=f'{s.high_s:.4g}')}",
-        f"  meas tran d find v(dec) at={s.read_s:.4g}",
-        "  if d gt 0",
-        "    setplot const",
-        "    let hi = mid",
-        "  else",
-        "    setplot const",
-        "    let lo = mid",
-        "  end",
-        "  destroy all",
-        "  let steps = steps + 1",
-        "end",
+        *bisection_loop(s, ["  let steps = steps + 1"]),
         "let bisect_mV = 1000*(lo + hi)/2",
         "print bisect_mV steps",
         ".endc",
@@ -472,21 +475,7 @@ def referral_deck(s: Setup, vos: float, injections: list[Injection]) -> str:
         lines += [f"alterparam a_{j.tag} = {j.value:.6g}",
                   f"let lo = {vos - REFER_SPAN_V:.9g}",
                   f"let hi = {vos + REFER_SPAN_V:.9g}",
-                  f"while hi - lo ge {BISECT_UV * 1e-6:g}",
-                  "  let mid = (lo + hi)/2",
-                  "  alterparam vd0 = $&mid",
-                  "  reset",
-                  f"  {tran}",
-                  f"  meas tran d find v(dec) at={s.read_s:.4g}",
-                  "  if d gt 0",
-                  "    setplot const",
-                  "    let hi = mid",
-                  "  else",
-                  "    setplot const",
-                  "    let lo = mid",
-                  "  end",
-                  "  destroy all",
-                  "end",
+                  *bisection_loop(s),
                   f"let cross_{j.tag}_mV = 1000*(lo + hi)/2",
                   f"print cross_{j.tag}_mV",
                   f"alterparam a_{j.tag} = 0"]
@@ -608,6 +597,15 @@ def shift(res: ngspice.Result, tag: str, vos: float) -> float:
     return max(moved, SHIFT_FLOOR_V)
 
 
+def pulse_step(res: ngspice.Result, tag: str) -> float:
+    """The step a charge pulse put on its node pair; under a tenth of REFER_DV it missed the pair."""
+    step = abs(res.measures[f"step_{tag}_on"] - res.measures[f"step_{tag}_off"])
+    if not step >= 0.1 * REFER_DV:
+        raise SitlatchError(f"{res.deck}: the charge pulse {tag} stepped its node pair by {step * 1e3:.3g} mV, under "
+                            f"{0.1 * REFER_DV * 1e3:g} mV: it did not reach the pair")
+    return step
+
+
 def refer(r: Run, vos: float, st: Static, c_f: float, c_g: float) -> Referral:
     current = max(st.gm_n, st.gm_p) * REFER_V
     injections = [
@@ -618,8 +616,7 @@ def refer(r: Run, vos: float, st: Static, c_f: float, c_g: float) -> Referral:
     ]
     res = r.sim(referral_deck(r.setup, vos, injections), "referral")
     x, g, qf, qg = injections
-    step_f = abs(res.measures["step_qf_on"] - res.measures["step_qf_off"])
-    step_g = abs(res.measures["step_qg_on"] - res.measures["step_qg_off"])
+    step_f, step_g = pulse_step(res, "qf"), pulse_step(res, "qg")
     return Referral(shift(res, "x", vos) / x.value, shift(res, "g", vos) / g.value,
                     step_f / shift(res, "qf", vos), step_g / shift(res, "qg", vos))
 
@@ -770,22 +767,26 @@ def measure(setup: Setup, log=sys.stderr) -> dict[str, float]:
             "decisions": float(n1.sum() + n2.sum()), "undecided": float(u1 + u2), "cpu_s": cpu}
 
 
+def report(tag: str, figures_of: Callable[[], dict[str, float]]) -> int:
+    """Print the figures as `name = value`, or the fault on stderr with exit status 1."""
+    t0 = time.time()
+    try:
+        figures = figures_of()
+    except SitlatchError as exc:
+        print(f"{tag}: {exc}", file=sys.stderr, flush=True)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"{tag}: done in {time.time() - t0:.0f} s wall", file=sys.stderr)
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m sitlatch.benches.noise",
                                  description="the dtdc's input-referred noise from clocked decisions")
     ap.add_argument("--seed", type=int, help="the noise's seed (default: SIGNOFF_SEED, else the header's .option seed)")
     a = ap.parse_args(argv)
-    t0 = time.time()
-    try:
-        setup = read_setup(dict(os.environ), a.seed)
-        figures = measure(setup)
-    except SitlatchError as exc:
-        print(f"noise: {exc}", file=sys.stderr, flush=True)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"noise: done in {time.time() - t0:.0f} s wall", file=sys.stderr)
-    return 0
+    return report("noise", lambda: measure(read_setup(dict(os.environ), a.seed)))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@ import argparse
 import math
 import re
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -270,8 +269,6 @@ def held_spread(r: Run, name: str, levels: int, each: int) -> tuple[float, float
     return spread[0], spread[1]
 
 
-
-
 def static_check(r: Run) -> tuple[float, float]:
     """The static case with a source at every device: the NMOS path's output in the band over the same
     output of ngspice's .noise of the whole circuit (as static_ratio), and the .noise figure (V rms)."""
@@ -322,7 +319,8 @@ def header_text(corner: str, temp_c: float, vdd: float, seed: int) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m sitlatch.benches.noise_devices", description="the dtdc's noise with a source at every device")
+    ap = argparse.ArgumentParser(prog="python -m sitlatch.benches.noise_devices",
+                                 description="the dtdc's noise with a source at every device")
     ap.add_argument("--netlist", default="build/dtdc/dtdc.spice", help="the dtdc's netlist (default: the schematic's)")
     ap.add_argument("--header", help="a model header as signoff writes it (default: the kit's corner at --temp)")
     ap.add_argument("--corner", default="tt")
@@ -333,9 +331,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--sigma0-uv", type=float, default=SIGMA0 * 1e6, help="a guess of vn that places pass 1")
     ap.add_argument("--out", required=True, help="the run's folder")
     a = ap.parse_args(argv)
-    t0 = time.time()
     out = Path(a.out).resolve()
-    try:
+
+    def figures() -> dict[str, float]:
         out.mkdir(parents=True, exist_ok=True)
         header = Path(a.header) if a.header else out / "header.spice"
         if not a.header:
@@ -343,15 +341,9 @@ def main(argv: list[str] | None = None) -> int:
         env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": a.netlist, "SIGNOFF_DIR": str(out),
                "SIGNOFF_VDD": f"{a.vdd:g}", "SIGNOFF_VCM": f"{a.vcm:g}", "SIGNOFF_CORNER": a.corner,
                "SIGNOFF_SEED": str(a.seed), "SIGNOFF_TEMP": f"{a.temp:g}"}
-        figures = measure(nz.read_setup(env), sigma0=a.sigma0_uv * 1e-6)
-    except SitlatchError as exc:
-        print(f"noise_devices: {exc}", file=sys.stderr, flush=True)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"noise_devices: done in {time.time() - t0:.0f} s wall", file=sys.stderr)
-    return 0
+        return measure(nz.read_setup(env), sigma0=a.sigma0_uv * 1e-6)
 
+    return nz.report("noise_devices", figures)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -169,8 +169,6 @@ PORTS = ("clk", "inp", "inn", "outp", "outn", "vdd", "vss")
 MAX_RUNS = 4  # ngspice runs at once
 TIMEOUT_S = 900.0  # hang guard of one run
 
-GEOMETRY = kit.mos_geometry()
-
 Sizes = dict[str, dict[str, Any]]  # device group -> {"flavour", "w" (total, um), "l" (um), "nf"}
 
 
