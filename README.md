@@ -52,7 +52,7 @@ spicelib is used to read ngspice's raw files. The process kit is sky130A under `
 
 | path | what |
 |---|---|
-| `sitlatch/` | the tool: `kit.py` (sky130A facts), `ngspice.py` (the one runner), `design.py` (design points), `xschem.py` and `templates/` (views and benches), `layout/devices.py` (MOS, taps, guard rings, via stacks), `layout/prims.py` (primitive test cells), `layout/blocks.py` (block layouts), `gmid.py` (gm/ID tables and their lookup), `pelgrom.py` (Pelgrom coefficients from a fixed-seed mismatch run; `doc/models.md`), `conditions.py` (each block's conditions table, `designs/dtdc/conditions.toml`), `topologies/__init__.py` (the topology type that the sizer and the layout generator take), `topologies/dtdc.py` (the dtdc's devices, sizing variables, placement rows and equations), `energy.py` (`sitlatch energy dtdc`, the energy by device), `wiring.py` (a netlist copy with the wiring budget), `topologies/study.py` and `topologies/candidates.py` (the input-stage study), `size.py` (the sizer, `sitlatch size dtdc`), `layout/place.py` (the input pairs' ABBA groups), `layoutcheck.py` (`sitlatch check-layout dtdc`, the layout's own structure check), `offset_mc.py` (the offset Monte Carlo reference), `benches/noise.py` (the noise bench of the signoff run), `benches/noise_devices.py` (a noise source at every device, the check of the noise bench, run by hand), `budget.py` (simulation cost), `netcap.py` (capacitance per net and pair balance of an extracted netlist, and `--budget`, each net against the wiring budget), `benches/sysoffset.py` (the systematic offset of a netlist by a noise-free bisection), `cli.py` |
+| `sitlatch/` | the tool: `kit.py` (sky130A facts), `ngspice.py` (the one runner), `design.py` (design points), `xschem.py` and `templates/` (views and benches), `layout/devices.py` (MOS, taps, guard rings, via stacks), `layout/prims.py` (primitive test cells), `layout/blocks.py` (block layouts), `gmid.py` (gm/ID tables and their lookup), `pelgrom.py` (Pelgrom coefficients from a fixed-seed mismatch run; `doc/models.md`), `conditions.py` (each block's conditions table, `designs/dtdc/conditions.toml`), `topologies/__init__.py` (the topology type that the sizer and the layout generator take), `topologies/dtdc.py` (the dtdc's devices, sizing variables, placement rows and equations), `energy.py` (`sitlatch energy dtdc`, the energy by device), `wiring.py` (a netlist copy with the wiring budget), `topologies/study.py` and `topologies/candidates.py` (the input-stage study), `size.py` (the sizer, `sitlatch size dtdc`), `layout/place.py` (the input pairs' ABBA groups), `layoutcheck.py` (`sitlatch check-layout dtdc`, the layout's own structure check), `offset_mc.py` (the offset Monte Carlo reference), `benches/noise.py` (the noise bench of the signoff run), `benches/noise_devices.py` (a noise source at every device, the check of the noise bench, outside the signoff run), `budget.py` (simulation cost), `netcap.py` (capacitance per net and pair balance of an extracted netlist, and `--budget`, each net against the wiring budget), `benches/sysoffset.py` (the systematic offset of a netlist by a noise-free bisection), `cli.py` |
 | `designs/dtdc/` | the comparator: design point, hand calculation, generated xschem views, results |
 | `signoff/` | signoff configurations, the locked limits, `pending` |
 | `tests/` | pytest; `tests/cases/` inputs the project writes; `tests/faults/` planted faults |

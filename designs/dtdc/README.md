@@ -443,7 +443,7 @@ again.
 ### Per-device noise check
 
 The signoff noise bench's single input source is checked once a design by
-`sitlatch/benches/noise_devices.py`, run by hand outside the signoff run. It places a noise current
+`sitlatch/benches/noise_devices.py`, run from the command line outside the signoff run. It places a noise current
 source across the channel of every transistor of the preamps, the latch, the reset devices and the clock
 inverter (27 devices). The signoff bench's input source is held at zero, and that bench's own steps then
 run unchanged: the noise-free bisection, two passes of clocked decisions (264 in all) and the probit fit
@@ -962,7 +962,7 @@ pairs.
 ### Run F: layout v4, not adopted
 
 `make signoff CORES=5` (`signoff run signoff/dtdc.toml`, now with the noise bench) on commit 1e00b40
-(layout v4 of /work/v4's commits b7fcb93 and 2f9050a, the same design), 2026-12-25 17:12 to 17:40 UTC,
+(layout v4 of commits b7fcb93 and 2f9050a, the same design), 2026-12-25 17:12 to 17:40 UTC,
 stopped during the planted faults. DRC, LVS, extraction and the rebuilt views passed. The spec check
 took 1,078 s of wall time.
 
