@@ -231,3 +231,9 @@ yet, it names that block or bench instead.
      - The start-up bench is to print start_ns only if the final current is within 10 % of that
        corner's operating current and the output then follows +-10 mV, and otherwise to void the run.
      - the ctcomp start-up bench (not built)
+   * - case 3
+     - The dtdc manual named no input source and called one 40-sample draw at tt the offset spread.
+     - wrong figure
+     - fixed
+     - Conditions names the ideal sources; the offset figures are one draw at tt.
+     - none: a document edit

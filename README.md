@@ -5,7 +5,7 @@ itself on blocks that it sizes, draws and signs off. The first block is the low-
 dynamic comparator (`designs/dtdc/`), with a complementary input: sized by `sitlatch size dtdc`,
 written as xschem schematic, symbol and testbenches, drawn on the project's own primitives, clean in
 DRC and LVS, and measured after RC extraction at the five corners of its specification, with its
-offset over 40 mismatch samples at each common mode. What is not met yet is listed in
+offset over 40 mismatch samples at each common mode at tt. What is not met yet is listed in
 `signoff/pending`, and the figures are in `designs/dtdc/README.md`.
 
 ## Set-up and use

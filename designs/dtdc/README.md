@@ -370,6 +370,10 @@ with them apart fails.
 | decisions | 8 after two warm-up ones (energy); 2 before the clock stops (standby); 2 cycles (kickback); 16 (lowvdd) |
 | offset bench | bisection to under 1 mV, then ramps of 0.25 mV steps over +-3 mV, at most 4 slides a ramp |
 | noise bench | 6 levels of 8 decisions, then 12 levels of 18 |
+| input source | ideal voltage sources on inp and inn (10 kohm each for kickback) |
+
+The figures hold for a low-impedance drive. Through 10 kohm the kickback of one decision is still on
+the inputs at the next, and inputs within a few millivolts of the trip point give alternating decisions.
 
 ## Benches
 
@@ -920,7 +924,9 @@ v3, the same design), 2026-12-25 13:22 to 13:46 UTC, 1,248 s of wall time and 8,
 dtdc. DRC, LVS, extraction and the rebuilt views passed; all five faults were caught. w_halved's copy
 failed offset_3sigma first on one void sample (a ramp at vcm 1.2 V that did not cross after its four
 slides), while its other 79 samples read a mean of -100.5 mV and mean - 3 sigma of -112.95 mV at vcm
-1.2 V, far past the limit. The offset Monte Carlo is the reference now kept in `offset_mc.csv`.
+1.2 V, far past the limit. The offset figures of the table below are the reference now kept in
+`offset_mc.csv`. These are one draw of 40 samples at tt. At ss_hot and ff_hot, vcm 1.2 V, the spread
+reaches the 5 mV limit.
 
 | row | run E (layout v3) | run D (layout v2) |
 |---|---|---|
@@ -956,8 +962,7 @@ Energy, fJ (limit 250):
 v3 saves 130 to 230 ps of delay and 25 to 35 fJ where both runs decided. The shorter outputs (15.9 fF
 of wiring against 23.1) and the smaller ltail and tailp are the likely cause; no copy with one class
 of wiring removed was run. The vcm 1.2 V runs are still lost to the systematic
-offset (+1.30 mV at tt by the bisection), and the offset rows gain margin from the balanced input
-pairs.
+offset (+1.30 mV at tt by the bisection).
 
 ### Run F: layout v4, not adopted
 
@@ -982,8 +987,8 @@ Its extraction holds the same devices with the same sizes as v3's (18 input-pair
 pair, 20 of the PMOS pair), but in another order, and each mismatch sample's draws fall on the devices
 in netlist order, so the 40 samples of v4 are another draw of the same spread as v3's. The two
 estimates at vcm 1.2 V (3.56 and 5.15 mV) lie 36% apart, where the 95% range of a 40-sample sigma is
-about +-22%, and the equations predict 3.79 mV. Which of them stands nearer the true spread was not
-settled (no larger Monte Carlo was run), so v3, whose run met both offset rows, stays the design.
+about +-22%, and the equations predict 3.79 mV. The two runs do not settle which of them stands nearer
+the true spread, so v3, whose run met both offset rows, stays the design.
 
 ### Run G: layout v3 with the noise bench
 
