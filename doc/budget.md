@@ -83,11 +83,14 @@ Later trials of the same run on clean clones, each on this machine's 8 cores, 20
 | 38c21ac | 51 min 59 s | 11,973 s (200 CPU-min) | 2,059 s | 10,257 | a layout helper's runs of up to 4 cores throughout |
 | 5e1dbbb | 29 min 48 s | 9,756 s (163 CPU-min) | 1,105 s | 8,412 | nothing |
 | 264c074 | 35 min 14 s | 12,372 s (206 CPU-min) | 1,402 s | 10,884 | nothing |
+| 88efcd5 | 35 min 18 s | 12,150 s (202.5 CPU-min) | 1,360 s | 10,555 | nothing |
+| 84e5a29 | 37 min 49 s | 13,250 s (221 CPU-min) | 1,497 s | 11,658 | nothing |
 
-On 264c074 the dtdc sign-off run holds the ten noise runs (about 2,200 core-s) and the tables are
-format 4 (each about 1.4 times the old sweep); pytest took 8 min 2 s for 1,091 tests (5 listed misses).
-The dtdc sign-off run is now 21% over its 9,000 core-s, by the noise runs, and CI as a whole is 206
-CPU-min, which is about 103 min on a machine of 2 cores, past CI's 60 min there.
+From 264c074 on the dtdc sign-off run holds the ten noise runs (about 2,200 core-s) and the tables are
+format 4 (each about 1.4 times the old sweep); pytest took 8 min 2 s for 1,091 tests (5 listed misses)
+on 264c074 and 8 min 41 s for 1,096 on 84e5a29. The dtdc sign-off run is 17 to 30% over its 9,000
+core-s in these three trials (10,555 to 11,658), by the noise runs, and CI as a whole is 202.5 to 221
+CPU-min, which is about 101 to 110 min on a machine of 2 cores, past CI's 60 min there.
 
 With layout v3 (run E of the dtdc manual, `make signoff CORES=7` on a clean clone of 6cda336,
 2026-12-25 13:22 to 13:46 UTC, with one helper's runs of at most one core beside it) the dtdc sign-off
