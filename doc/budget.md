@@ -85,12 +85,17 @@ Later trials of the same run on clean clones, each on this machine's 8 cores, 20
 | 264c074 | 35 min 14 s | 12,372 s (206 CPU-min) | 1,402 s | 10,884 | nothing |
 | 88efcd5 | 35 min 18 s | 12,150 s (202.5 CPU-min) | 1,360 s | 10,555 | nothing |
 | 84e5a29 | 37 min 49 s | 13,250 s (221 CPU-min) | 1,497 s | 11,658 | nothing |
+| c913fec | 27 min 43 s | 8,482 s (141 CPU-min) | 904 s | 7,024 | nothing; another machine of 8 cores (AMD EPYC), 2026-12-26 |
 
 From 264c074 on the dtdc sign-off run holds the ten noise runs (about 2,200 core-s) and the tables are
 format 4 (each about 1.4 times the old sweep); pytest took 8 min 2 s for 1,091 tests (5 listed misses)
 on 264c074 and 8 min 41 s for 1,096 on 84e5a29. The dtdc sign-off run is 17 to 30% over its 9,000
 core-s in these three trials (10,555 to 11,658), by the noise runs, and CI as a whole is 202.5 to 221
 CPU-min, which is about 101 to 110 min on a machine of 2 cores, past CI's 60 min there.
+c913fec changes only documents against 84e5a29, and its trial ran on another machine; the cause of
+its lower figures (141 against 221 CPU-min, the dtdc sign-off run 7,024 against 11,658 core-s, while
+pytest took 8 min 41 s in both) was not traced. At 141 CPU-min CI would take about 71 min on 2 cores,
+still past CI's 60 min.
 
 With layout v3 (run E of the dtdc manual, `make signoff CORES=7` on a clean clone of 6cda336,
 2026-12-25 13:22 to 13:46 UTC, with one helper's runs of at most one core beside it) the dtdc sign-off
