@@ -73,7 +73,8 @@ two other simulations of at most two cores each running beside it), timed by `/u
 | `signoff run signoff/dtdc.toml` (`make signoff` prints its time) | 1,259 s | 8,271 s |
 | of which the spec check / the faults | 655 s / 603 s | |
 
-Later trials of the same run on clean clones, each on this machine's 8 cores, 2026-12-25:
+Later trials of the same run on clean clones, each on a machine of 8 cores, 2026-12-25 unless its row
+says otherwise:
 
 | commit | the whole `.ci/run`, wall | CPU | signoff dtdc, wall | signoff dtdc, core-s | beside it |
 |---|---|---|---|---|---|

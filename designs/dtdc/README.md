@@ -924,7 +924,7 @@ v3, the same design), 2026-12-25 13:22 to 13:46 UTC, 1,248 s of wall time and 8,
 dtdc. DRC, LVS, extraction and the rebuilt views passed; all five faults were caught. w_halved's copy
 failed offset_3sigma first on one void sample (a ramp at vcm 1.2 V that did not cross after its four
 slides), while its other 79 samples read a mean of -100.5 mV and mean - 3 sigma of -112.95 mV at vcm
-1.2 V, far past the limit. The offset figures of the table below are the reference now kept in
+1.2 V, far past the limit. Run E's offset figures in the table below are the reference now kept in
 `offset_mc.csv`. These are one draw of 40 samples at tt. At ss_hot and ff_hot, vcm 1.2 V, the spread
 reaches the 5 mV limit.
 
